@@ -10,7 +10,7 @@ TEMP ?= 27
 RANGE ?= hi
 VDD ?= 0.6
 
-.PHONY: all netlist symbols cosim tia wake test clean
+.PHONY: all netlist symbols cosim tia wake test check-args clean
 
 all: netlist cosim
 
@@ -28,6 +28,27 @@ symbols:
 	for c in $(LEAVES); do \
 	  $(XSCHEM) --tcl 'set undo_type memory' --command "xschem load xschem/$$c.sch; xschem make_symbol; xschem exit closewindow force" || exit 1; \
 	done
+
+# user targets: one range of the front end at a kit corner, and the wake-up in both ranges
+check-args:
+	@case "$(CORNER)" in tt|ss|ff|sf|fs) ;; *) echo "CORNER must be tt, ss, ff, sf or fs, not '$(CORNER)'" >&2; exit 2;; esac
+	@case "$(RANGE)" in hi|lo) ;; *) echo "RANGE must be hi or lo, not '$(RANGE)'" >&2; exit 2;; esac
+	@[[ "$(TEMP)" =~ ^-?[0-9]+([.][0-9]+)?$$ ]] && awk -v t="$(TEMP)" 'BEGIN{exit !(t >= 0 && t <= 70)}' \
+	  || { echo "TEMP must be a number from 0 to 70 (C), not '$(TEMP)'" >&2; exit 2; }
+	@[[ "$(VDD)" =~ ^[0-9]+([.][0-9]+)?$$ ]] && awk -v v="$(VDD)" 'BEGIN{exit !(v >= 0.55 && v <= 0.65)}' \
+	  || { echo "VDD must be a number from 0.55 to 0.65 (V), not '$(VDD)'" >&2; exit 2; }
+
+tia: check-args netlist
+	POST="$(PYTHON) tia/post_bw.py ac.dat" tia/rundeck benches/ac_$(RANGE).sp $(CORNER) $(TEMP) $(VDD)
+	POST="$(PYTHON) tia/post_pm.py loop.dat" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD)
+	tia/rundeck benches/noise_$(RANGE).sp $(CORNER) $(TEMP) $(VDD)
+
+wake: check-args netlist cosim
+	POST="$(PYTHON) tia/post_settle.py wake.dat" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD)
+	POST="$(PYTHON) tia/post_settle.py wake.dat" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD)
+
+test:
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build

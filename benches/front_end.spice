@@ -1,0 +1,14 @@
+* whole front end on the bench: supplies, static logic levels through 1 kOhm, photodiode, reference, sampling load
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vdd_logic}
+Ven en_drive 0 {en_level}
+Ren en_drive ana_en 1k
+Vrst rst_drive 0 {rst_level}
+Rrst rst_drive fb_rst 1k
+Vrng rng_drive 0 {rng_level}
+Rrng rng_drive rng_hi 1k
+
+xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi dally_tia
+xpd in 0 bench_photodiode
+xref iref 0 bench_iref
+xload out 0 vddl bench_sample
