@@ -1,8 +1,9 @@
 // Wake sequencer of the dally-tia front end, clocked from the 1 MHz bench clock on VDDL.
 // When the synchronized EN rises we power the analog blocks (ana_en) and hold the feedback
-// capacitors in reset for max(N, 16) cycles, then release fb_rst and raise ready M cycles later
-// (with M = 0, ready rises on the same edge that releases fb_rst). A RANGE change while enabled
-// re-enters reset on the edge that loads rng_hi, and EN low returns to the off state at the next edge.
+// capacitors in reset for max(N, 16) cycles, then release fb_rst and raise ready M cycles
+// later (with M = 0, ready rises on the same edge that releases fb_rst). A RANGE change while
+// enabled re-enters reset on the edge that loads rng_hi, and EN low returns to the off state
+// at the next edge.
 
 `timescale 1ns / 1ps
 

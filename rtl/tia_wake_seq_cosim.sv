@@ -1,5 +1,5 @@
-// d_cosim shell for tia_wake_seq with one input and one output vector, since vlnggen reorders ports.
-// d_cosim hands over the bits of a vector MSB first, so the deck lists din[15] first and clk last.
+// d_cosim shell for tia_wake_seq with one input and one output vector, as vlnggen reorders ports.
+// d_cosim takes the bits of a vector MSB first, so a deck lists din[15] first and clk last.
 
 `timescale 1ns / 1ps
 

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Write the synthetic wrdata files of the measurement tests (run from any directory)."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+TAU = 1e-6
+
+
+def write(name, columns, header=None):
+    lines = [] if header is None else [" ".join(header)]
+    for row in np.column_stack(columns):
+        lines.append(" ".join(f"{value: .8e}" for value in row))
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
+def step(t, t_step, v_initial, v_final):
+    return np.where(t < t_step, v_initial,
+                    v_final + (v_initial - v_final) * np.exp(-(t - t_step) / TAU))
+
+
+# steps, tau = 1 us, starting at 2 us
+t = np.linspace(0, 30e-6, 601)
+write("step_rising.txt", [t, step(t, 2e-6, 0.0, 0.3)])
+write("step_falling.txt", [t, step(t, 2e-6, 0.3, 0.1)])
+t_short = t[t <= 5e-6]
+write("step_truncated.txt", [t_short, step(t_short, 2e-6, 0.0, 0.3)])
+
+# wake-like record written as 'wrdata wake.dat v(out) v(en)': EN crosses 0.9 V at 2.37 us,
+# and OUT then rises to 0.3 V with tau = 8 us
+t = np.union1d(np.linspace(0, 100e-6, 1001), [2.365e-6, 2.375e-6])
+en = np.interp(t, [0, 2.365e-6, 2.375e-6, 100e-6], [0, 0, 1.8, 1.8])
+out = np.where(t < 2.37e-6, 0.0, 0.3 * (1 - np.exp(-(t - 2.37e-6) / 8e-6)))
+write("wake_like.txt", [t, out, t, en])
+
+# single pole at 25 kHz, 1 MOhm, and a two-pole loop gain with 60 dB at DC
+f = np.logspace(1, 8, 141)
+response = 1e6 / (1 + 1j * f / 25e3)
+write("pole_25k.txt", [f, response.real, response.imag])
+loop = 1e3 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 2e6))
+write("loop_two_pole.txt", [f, loop.real, loop.imag])
+
+# 1 kHz sine with 1 % second and 0.5 % third harmonic over 2 ms
+t = np.linspace(0, 2e-3, 1001)
+w = 2 * math.pi * 1e3
+write("sine_1k.txt", [t, np.sin(w * t) + 0.01 * np.sin(2 * w * t) + 0.005 * np.sin(3 * w * t)])
+
+# broken files
+lines = (HERE / "pole_25k.txt").read_text().splitlines()
+(HERE / "empty.txt").write_text("")
+nan_row = lines[40].split()
+nan_row[1] = "nan"
+broken = {
+    "garbled.txt": "1.00000000e+03  9.9960x23e-01",
+    "ragged.txt": " ".join(lines[40].split()[:2]),
+    "nan.txt": " ".join(nan_row),
+}
+for name, line in broken.items():
+    (HERE / name).write_text("\n".join(lines[:40] + [line] + lines[41:]) + "\n")

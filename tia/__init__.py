@@ -1,0 +1,1 @@
+"""dally-tia measurement and post-processing scripts."""
