@@ -9,6 +9,7 @@ CORNER ?= tt
 TEMP ?= 27
 RANGE ?= hi
 VDD ?= 0.6
+VDD_LOGIC ?= 1.8
 
 .PHONY: all netlist symbols cosim tia wake test check-args clean
 
@@ -21,6 +22,12 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	$(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# sequencer library for d_cosim, from the RTL through Verilator
+cosim: build/cosim/tia_wake_seq_cosim.so
+
+build/cosim/tia_wake_seq_cosim.so: rtl/tia_wake_seq.sv rtl/tia_wake_seq_cosim.sv rtl/build_cosim.sh
+	rtl/build_cosim.sh .
 
 # symbols are committed; this remakes them after a pin change
 symbols:
@@ -35,17 +42,19 @@ check-args:
 	@case "$(RANGE)" in hi|lo) ;; *) echo "RANGE must be hi or lo, not '$(RANGE)'" >&2; exit 2;; esac
 	@[[ "$(TEMP)" =~ ^-?[0-9]+([.][0-9]+)?$$ ]] && awk -v t="$(TEMP)" 'BEGIN{exit !(t >= 0 && t <= 70)}' \
 	  || { echo "TEMP must be a number from 0 to 70 (C), not '$(TEMP)'" >&2; exit 2; }
+	@[[ "$(VDD_LOGIC)" =~ ^[0-9]+([.][0-9]+)?$$ ]] && awk -v v="$(VDD_LOGIC)" 'BEGIN{exit !(v >= 1.6 && v <= 1.95)}' \
+	  || { echo "VDD_LOGIC must be a number from 1.6 to 1.95 (V), not '$(VDD_LOGIC)'" >&2; exit 2; }
 	@[[ "$(VDD)" =~ ^[0-9]+([.][0-9]+)?$$ ]] && awk -v v="$(VDD)" 'BEGIN{exit !(v >= 0.55 && v <= 0.65)}' \
 	  || { echo "VDD must be a number from 0.55 to 0.65 (V), not '$(VDD)'" >&2; exit 2; }
 
 tia: check-args netlist
-	POST="$(PYTHON) tia/post_bw.py ac.dat" tia/rundeck benches/ac_$(RANGE).sp $(CORNER) $(TEMP) $(VDD)
-	POST="$(PYTHON) tia/post_pm.py loop.dat" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD)
-	tia/rundeck benches/noise_$(RANGE).sp $(CORNER) $(TEMP) $(VDD)
+	POST="$(PYTHON) tia/post_bw.py ac.dat" tia/rundeck benches/ac_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(PYTHON) tia/post_pm.py loop.dat" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	tia/rundeck benches/noise_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
 wake: check-args netlist cosim
-	POST="$(PYTHON) tia/post_settle.py wake.dat" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD)
-	POST="$(PYTHON) tia/post_settle.py wake.dat" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD)
+	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
 test:
 	$(PYTHON) -m pytest -q tests
