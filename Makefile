@@ -49,7 +49,7 @@ check-args:
 
 tia: check-args netlist
 	POST="$(PYTHON) tia/post_bw.py ac.dat" tia/rundeck benches/ac_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
-	POST="$(PYTHON) tia/post_pm.py loop.dat" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(PYTHON) tia/post_pm.py --tian loop.dat" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 	tia/rundeck benches/noise_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
 wake: check-args netlist cosim

@@ -15,8 +15,11 @@ ac dec 20 10 100meg
 alter @vprobe[acmag]=0
 alter @iprobe[acmag]=1
 ac dec 20 10 100meg
-* Tian's return ratio from the voltage and current injections
-let loop = -1/(1 - 1/(2*(ac1.i(vprobe)*v(y) - ac1.v(y)*i(vprobe)) - ac1.v(y) - i(vprobe)))
-wrdata loop.dat loop
+* Tian's injections, combined by tia/post_pm.py --tian
+let v1 = ac1.v(y)
+let i1 = ac1.i(vprobe)
+let v2 = v(y)
+let i2 = i(vprobe)
+wrdata loop.dat v1 i1 v2 i2
 .endc
 .end

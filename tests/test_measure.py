@@ -377,3 +377,42 @@ def test_thd_short_record_raises():
     t = np.linspace(0, 0.5e-3, 501)
     with pytest.raises(MeasureError, match="no whole period"):
         measure.thd(t, np.sin(2 * math.pi * 1e3 * t), 1e3)
+
+
+# Tian's loop gain
+
+def one_transconductor_loop(f, gm=1e-3, ro=100e3, co=10e-12, r1=10e3, c1=100e-12):
+    """Injection responses and true return ratio of gm driving Zo, fed back through Zl = R1 + 1/sC1."""
+    s = 2j * np.pi * f
+    z_out = 1 / (1 / ro + s * co)
+    z_load = r1 + 1 / (s * c1)
+    divider = (1 / (s * c1)) / z_load
+    k = gm * z_out * divider
+    d = z_out + z_load + k * z_load
+    v1, i1 = -z_load / d, -1 / d
+    v2, i2 = z_load * z_out / d, -(1 + k) * z_load / d
+    return (v1, i1, v2, i2), k * z_load / (z_out + z_load)
+
+
+def test_tian_gives_return_ratio():
+    f = np.logspace(3, 8, 51)
+    responses, true_loop = one_transconductor_loop(f)
+    assert np.allclose(measure.tian_loop_gain(*responses), true_loop, rtol=1e-9)
+
+
+def test_tian_runs_swapped_are_wrong():
+    f = np.logspace(3, 8, 51)
+    (v1, i1, v2, i2), true_loop = one_transconductor_loop(f)
+    swapped = measure.tian_loop_gain(v2, i2, v1, i1)
+    assert np.max(np.abs(swapped / true_loop - 1)) > 0.5
+
+
+def test_tian_from_ngspice_probe():
+    f, ys = measure.read_wrdata(CASES / "tian_toy.txt", complex_data=True)
+    _, true_loop = one_transconductor_loop(f)
+    assert np.allclose(measure.tian_loop_gain(*ys), true_loop, rtol=1e-4)
+
+
+def test_tian_unequal_lengths_raise():
+    with pytest.raises(MeasureError):
+        measure.tian_loop_gain([1, 2], [1, 2], [1, 2], [1])

@@ -295,6 +295,24 @@ def unity_gain_crossings(f, loop_gain):
     return crossings
 
 
+def tian_loop_gain(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain T from Tian's two injections at a break in the loop.
+
+    The probe is a voltage source from the amplifier side x to the load side y and a
+    current source into y. The first run drives the voltage source (1 V ac), the second
+    the current source (1 A ac). Each run gives V(y) and the current through the voltage
+    source from x to y:
+
+        T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) - V1 - I2))
+    """
+    v1, i1, v2, i2 = (np.asarray(x, dtype=complex) for x in (v_voltage, i_voltage, v_current, i_current))
+    if not (v1.shape == i1.shape == v2.shape == i2.shape) or v1.ndim != 1 or v1.size == 0:
+        raise MeasureError("Tian's four responses must be equal, non-empty series")
+    if not np.all(np.isfinite(v1) & np.isfinite(i1) & np.isfinite(v2) & np.isfinite(i2)):
+        raise MeasureError("Tian's responses hold a value that is not finite")
+    return -1.0 / (1.0 - 1.0 / (2.0 * (i1 * v2 - v1 * i2) - v1 - i2))
+
+
 def phase_margin(f, loop_gain):
     """Phase margin in degrees, the worst over every unity-gain crossing.
 
