@@ -11,7 +11,8 @@ RANGE ?= hi
 VDD ?= 0.6
 VDD_LOGIC ?= 1.8
 
-.PHONY: all netlist symbols cosim tia wake test check-args clean
+.DELETE_ON_ERROR:
+.PHONY: all netlist symbols cosim tia wake test check-args ota-layout model ppg clean
 
 all: netlist cosim
 
@@ -33,6 +34,7 @@ build/cosim/tia_wake_seq_cosim.so: rtl/tia_wake_seq.sv rtl/tia_wake_seq_cosim.sv
 symbols:
 	@mkdir -p $(HOME)/.xschem
 	for c in $(LEAVES); do \
+	  rm -f xschem/$$c.sym; \
 	  $(XSCHEM) --tcl 'set undo_type memory' --command "xschem load xschem/$$c.sch; xschem make_symbol; xschem exit closewindow force" || exit 1; \
 	done
 
@@ -55,6 +57,10 @@ tia: check-args netlist
 wake: check-args netlist cosim
 	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+
+# parts still to come, listed in signoff/pending
+ota-layout model ppg:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -18,3 +18,7 @@ XMsink IREF gate VSSA VSSA sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 
 XMswitch OUT VDDL hold VSSA sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 Chold hold VSSA 2p
 .ends bench_sample
+
+* The OTA's load-gate node is held by pseudo-resistors of about 100 GOhm, so the default gmin
+* of 1e-12 S would set its level. Every bench lowers it.
+.option gmin=1e-15

@@ -14,24 +14,12 @@ Iph in 0 dc 20n
 .control
 set num_threads=1
 
-* high range, 20 nA and 150 nA
-op
-let out_hi_1 = v(out)
-alter Iph dc=150n
-op
-let out_hi_2 = v(out)
-
-* low range, 0.2 uA and 1.5 uA
+* two photocurrents in each range, both under 80% of the slow_cold full scale
+dc Iph 20n 150n 130n
 alter Vrng dc=0
-alter Iph dc=0.2u
-op
-let out_lo_1 = v(out)
-alter Iph dc=1.5u
-op
-let out_lo_2 = v(out)
-
-let rt_hi = (out_hi_2 - out_hi_1)/130n
-let rt_lo = (out_lo_2 - out_lo_1)/1.3u
+dc Iph 0.2u 1.5u 1.3u
+let rt_hi = (dc1.v(out)[1] - dc1.v(out)[0])/130e-9
+let rt_lo = (v(out)[1] - v(out)[0])/1.3e-6
 let gain_ratio = rt_hi/rt_lo
 let rt_hi_mohm = rt_hi/1e6
 let rt_lo_kohm = rt_lo/1e3

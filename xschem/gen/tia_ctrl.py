@@ -7,7 +7,7 @@ sch = Schematic()
 ports = [("iopin", "VDDA"), ("iopin", "VSSA"), ("iopin", "VDDL"), ("ipin", "ana_en"),
          ("ipin", "fb_rst"), ("ipin", "rng_hi")]
 ports += [("opin", net) for net in
-          ["pd", "pd_b", "rst", "rst_b", "en_l", "pd_l", "hi", "hi_b", "lo", "lo_b"]]
+          ["pd", "pd_b", "rst", "rst_b", "en_l", "pd_l", "hi", "hi_b", "lo", "lo_b", "rst_l"]]
 for i, (kind, net) in enumerate(ports):
     sch.port(kind, -400, -1200 + 40 * i, net)
 
@@ -28,8 +28,8 @@ sch.text(-200, -1330, "VDDL and VDDA PMOS sit in separate n-wells")
 sch.text(-200, -1300, "VDDL inverter PMOS use L=0.35 because L=0.15 leaks 30 nA/um at 1.95 V and 70 C")
 for k, (name, source, drain) in enumerate([
         ("pd_l", "ana_en", "pd_l"), ("en_l", "pd_l", "en_l"), ("rst_l_b", "fb_rst", "rst_l_b"),
-        ("hi_b", "rng_hi", "hi_b"), ("hi", "hi_b", "hi"), ("lo", "rng_hi", "lo"),
-        ("lo_b", "lo", "lo_b")]):
+        ("rst_l", "rst_l_b", "rst_l"), ("hi_b", "rng_hi", "hi_b"), ("hi", "hi_b", "hi"),
+        ("lo", "rng_hi", "lo"), ("lo_b", "lo", "lo_b")]):
     inverter(-100 + 600 * k, -1100, name, "VDDL", source, drain, logic_p, logic_n,
              "L=0.35 for leakage, 35 uA/um at ss", "minimum, 50 fF in 3 ns")
 

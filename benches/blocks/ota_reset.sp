@@ -1,0 +1,97 @@
+* ota_reset: reset phase after power-down, V(inn) - V(inp) and load-gate settling
+.include $ROOT/build/netlist/tia_ota.spice
+.include $ROOT/build/netlist/tia_bias.spice
+
+* The pseudo-resistor nodes sit near 100 GOhm, so the default gmin would set them.
+.option gmin=1e-15
+
+.param iph=100n rf=1meg cf=4p
+.param ton=5u trel=40u tr=10n
+
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vdd_logic}
+
+* enable at ton with reset asserted, release at trel
+Vpd pd_s 0 pwl(0 {vdd} {ton} {vdd} {ton+tr} 0)
+Ven en_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd_logic})
+Vpdl pdl_s 0 pwl(0 {vdd_logic} {ton} {vdd_logic} {ton+tr} 0)
+Vrst rst_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd_logic} {trel} {vdd_logic} {trel+tr} 0)
+Rctl_pd pd_s pd 1k
+Rctl_en en_s en_l 1k
+Rctl_pdl pdl_s pd_l 1k
+Rctl_rst rst_s rst_l 1k
+
+* reference current through an NMOS mirror
+Iref vddl nr 100n
+XMR nr nr 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+XMM iref nr 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+Xbias vdda 0 vddl iref vbn1 vbp2 pd en_l tia_bias
+
+* VCM stand-in, grounded in power-down
+Vvcm vcm_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd/3})
+Rvcm vcm_s inp 100k
+Cvcm inp 0 8p
+
+* The pw2dn subcircuit takes area in m2 and perimeter in m, not um. inp carries
+* three p-wells (two input units and the reset replica), inn two.
+Xota vdda 0 inp inn oa vbn1 pd en_l pd_l rst_l tia_ota
+Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500e-12 perim=160e-6
+Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400e-12 perim=130e-6
+
+* photodiode with its photocurrent present from the start
+Cdiode inn 0 10p
+Rdiode inn 0 1G
+Iph inn 0 {iph}
+
+* feedback network, reset TG across it and sampling load
+Rforce oa fh 3k
+Rf fh inn {rf}
+Cf fh inn {cf}
+Rsense fh sense 3k
+Rsamp sense samp 2k
+Csamp samp 0 2p
+Rreset oa inn r={v(rst_l) > vdd_logic/2 ? 30k : 1e12}
+
+.control
+set num_threads=1
+save inn inp oa xota.cm
+
+* high range, 100 nA
+tran 10n 70u
+let vdiff = v(inn) - v(inp)
+meas tran dv_hi find vdiff at=20u
+meas tran dv_hi_20 find vdiff at=25u
+meas tran cm_hi_end find v(xota.cm) at=39u
+let cm_band = cm_hi_end + 2m
+meas tran tcm_hi when v(xota.cm)=$&cm_band cross=last to=39u
+meas tran out_hi find v(oa) at=70u
+let dv_hi_mv = dv_hi*1e3
+let dv_hi_20_mv = dv_hi_20*1e3
+let tcm_hi_us = (tcm_hi - 5u)*1e6
+echo "dv_15us_hi_mv = $&dv_hi_mv"
+echo "dv_20us_hi_mv = $&dv_hi_20_mv"
+echo "cm_settle_hi_us = $&tcm_hi_us"
+echo "out_after_release_hi_v = $&out_hi"
+
+* low range, 1 uA
+alterparam iph=1u
+alterparam rf=100k
+alterparam cf=10p
+reset
+tran 10n 70u
+let vdiff = v(inn) - v(inp)
+meas tran dv_lo find vdiff at=20u
+meas tran dv_lo_20 find vdiff at=25u
+meas tran cm_lo_end find v(xota.cm) at=39u
+let cm_band = cm_lo_end + 2m
+meas tran tcm_lo when v(xota.cm)=$&cm_band cross=last to=39u
+meas tran out_lo find v(oa) at=70u
+let dv_lo_mv = dv_lo*1e3
+let dv_lo_20_mv = dv_lo_20*1e3
+let tcm_lo_us = (tcm_lo - 5u)*1e6
+echo "dv_15us_lo_mv = $&dv_lo_mv"
+echo "dv_20us_lo_mv = $&dv_lo_20_mv"
+echo "cm_settle_lo_us = $&tcm_lo_us"
+echo "out_after_release_lo_v = $&out_lo"
+.endc
+.end
