@@ -6,14 +6,14 @@
 + IN OUT IREF ana_en fb_rst rng_hi ota_out fb_drive
 
 * level shift and drivers
-xctrl VDDA_CTRL VSSA VDDL ana_en fb_rst rng_hi pd pd_b rst rst_b en_l pd_l hi hi_b lo lo_b rst_l
+xctrl VDDA_CTRL VSSA VDDL ana_en fb_rst rng_hi pd en_l pd_l rst_l hi hi_b lo lo_b force_lo force_lo_b
 + tia_ctrl
 
 * bias, common mode, amplifier, feedback
 xbias VDDA_BIAS VSSA VDDL IREF vbn1 vbp2 pd en_l tia_bias
-xvcm VDDA_VCM VSSA vcm pd pd_b en_l pd_l tia_vcm
+xvcm VDDA_VCM VSSA vcm pd en_l tia_vcm
 xota VDDA_OTA VSSA vcm IN ota_out vbn1 pd en_l pd_l rst_l tia_ota
-xfb VDDA_FB VSSA VDDL IN OUT fb_drive hi hi_b lo lo_b rst rst_b tia_fb
+xfb VDDA_FB VSSA IN OUT fb_drive hi hi_b lo lo_b force_lo force_lo_b tia_fb
 
 * p-well to deep n-well junction under each bulk-driven input. This model takes m2 and m, not
 * the um of the MOS models. The inp well also holds the reset replica's input device.

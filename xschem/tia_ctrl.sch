@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {VDDL and VDDA PMOS sit in separate n-wells} -200 -1330 0 0 0.2 0.2 {}
-T {VDDL inverter PMOS use L=0.35 because L=0.15 leaks 30 nA/um at 1.95 V and 70 C} -200 -1300 0 0 0.2 0.2 {}
+T {VDDL PMOS use L=0.35 because L=0.15 leaks 30 nA/um at 1.95 V and 70 C} -200 -1300 0 0 0.2 0.2 {}
 T {L=0.35 for leakage, 35 uA/um at ss} -60 -1150 0 0 0.2 0.2 {}
 T {minimum, 50 fF in 3 ns} -60 -1050 0 0 0.2 0.2 {}
 T {L=0.35 for leakage, 35 uA/um at ss} 540 -1150 0 0 0.2 0.2 {}
@@ -22,16 +22,14 @@ T {L=0.35 for leakage, 35 uA/um at ss} 3540 -1150 0 0 0.2 0.2 {}
 T {minimum, 50 fF in 3 ns} 3540 -1050 0 0 0.2 0.2 {}
 T {L=0.35 for leakage, 35 uA/um at ss} 4140 -1150 0 0 0.2 0.2 {}
 T {minimum, 50 fF in 3 ns} 4140 -1050 0 0 0.2 0.2 {}
-T {VDDA inverters take only VDDL-level inputs, so every lvt PMOS that is off has its gate at VDDL.} -200 -850 0 0 0.2 0.2 {}
-T {pd_b and rst are therefore driven from pd_l and rst_l_b rather than from pd and rst_b.} -200 -820 0 0 0.2 0.2 {}
-T {lvt, 2.5 uA at 0.55 V, ss, 0 C} -60 -750 0 0 0.2 0.2 {}
-T {gate swings to VDDL, minimum} -60 -650 0 0 0.2 0.2 {}
-T {lvt, 50 fF in 13 ns at slow_cold} 540 -750 0 0 0.2 0.2 {}
-T {gate swings to VDDL, minimum} 540 -650 0 0 0.2 0.2 {}
-T {lvt, 115 fF in 30 ns at slow_cold} 1140 -750 0 0 0.2 0.2 {}
-T {gate swings to VDDL, minimum} 1140 -650 0 0 0.2 0.2 {}
-T {rst drives 0.2 pF of reset switch gate} 1740 -750 0 0 0.2 0.2 {}
-T {gate swings to VDDL, minimum} 1740 -650 0 0 0.2 0.2 {}
+T {L=0.35 for leakage, 35 uA/um at ss} 4740 -1150 0 0 0.2 0.2 {}
+T {minimum, 50 fF in 3 ns} 4740 -1050 0 0 0.2 0.2 {}
+T {force_lo = not(rng_hi and not fb_rst), so reset puts the low-range network in parallel} -200 -920 0 0 0.2 0.2 {}
+T {NAND pull-up, L=0.35 for leakage} -60 -900 0 0 0.2 0.2 {}
+T {series pair, twice the inverter width} 1140 -900 0 0 0.2 0.2 {}
+T {The VDDA inverter takes a VDDL-level input, so its lvt PMOS is off with the gate at VDDL.} -200 -720 0 0 0.2 0.2 {}
+T {lvt, 2.5 uA at 0.55 V, ss, 0 C} -60 -700 0 0 0.2 0.2 {}
+T {gate swings to VDDL, minimum} -60 -600 0 0 0.2 0.2 {}
 T {typed out by xschem/gen/tia_ctrl.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p_VDDA lab=VDDA}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p_VSSA lab=VSSA}
@@ -40,16 +38,15 @@ C {devices/ipin.sym} -400 -1080 0 0 {name=p_ana_en lab=ana_en}
 C {devices/ipin.sym} -400 -1040 0 0 {name=p_fb_rst lab=fb_rst}
 C {devices/ipin.sym} -400 -1000 0 0 {name=p_rng_hi lab=rng_hi}
 C {devices/opin.sym} -400 -960 0 0 {name=p_pd lab=pd}
-C {devices/opin.sym} -400 -920 0 0 {name=p_pd_b lab=pd_b}
-C {devices/opin.sym} -400 -880 0 0 {name=p_rst lab=rst}
-C {devices/opin.sym} -400 -840 0 0 {name=p_rst_b lab=rst_b}
-C {devices/opin.sym} -400 -800 0 0 {name=p_en_l lab=en_l}
-C {devices/opin.sym} -400 -760 0 0 {name=p_pd_l lab=pd_l}
-C {devices/opin.sym} -400 -720 0 0 {name=p_hi lab=hi}
-C {devices/opin.sym} -400 -680 0 0 {name=p_hi_b lab=hi_b}
-C {devices/opin.sym} -400 -640 0 0 {name=p_lo lab=lo}
-C {devices/opin.sym} -400 -600 0 0 {name=p_lo_b lab=lo_b}
-C {devices/opin.sym} -400 -560 0 0 {name=p_rst_l lab=rst_l}
+C {devices/opin.sym} -400 -920 0 0 {name=p_en_l lab=en_l}
+C {devices/opin.sym} -400 -880 0 0 {name=p_pd_l lab=pd_l}
+C {devices/opin.sym} -400 -840 0 0 {name=p_rst_l lab=rst_l}
+C {devices/opin.sym} -400 -800 0 0 {name=p_hi lab=hi}
+C {devices/opin.sym} -400 -760 0 0 {name=p_hi_b lab=hi_b}
+C {devices/opin.sym} -400 -720 0 0 {name=p_lo lab=lo}
+C {devices/opin.sym} -400 -680 0 0 {name=p_lo_b lab=lo_b}
+C {devices/opin.sym} -400 -640 0 0 {name=p_force_lo lab=force_lo}
+C {devices/opin.sym} -400 -600 0 0 {name=p_force_lo_b lab=force_lo_b}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -1100 0 0 {name=Mp_pd_l
 W=2
 L=0.35
@@ -338,7 +335,115 @@ C {devices/lab_pin.sym} 4120 -1030 0 1 {name=l61 sig_type=std_logic lab=lo_b}
 C {devices/lab_pin.sym} 4080 -1000 0 0 {name=l62 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 4120 -970 0 1 {name=l63 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 4120 -1000 0 1 {name=l64 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -700 0 0 {name=Mp_pd
+C {sky130_fd_pr/pfet_01v8.sym} 4700 -1100 0 0 {name=Mp_force_lo_b
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4720 -1130 0 1 {name=l65 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 4680 -1100 0 0 {name=l66 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 4720 -1070 0 1 {name=l67 sig_type=std_logic lab=force_lo_b}
+C {devices/lab_pin.sym} 4720 -1100 0 1 {name=l68 sig_type=std_logic lab=VDDL}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 -1000 0 0 {name=Mn_force_lo_b
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4720 -1030 0 1 {name=l69 sig_type=std_logic lab=force_lo_b}
+C {devices/lab_pin.sym} 4680 -1000 0 0 {name=l70 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 4720 -970 0 1 {name=l71 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 4720 -1000 0 1 {name=l72 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -850 0 0 {name=Mp_force_lo1
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 -880 0 1 {name=l73 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -120 -850 0 0 {name=l74 sig_type=std_logic lab=rng_hi}
+C {devices/lab_pin.sym} -80 -820 0 1 {name=l75 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} -80 -850 0 1 {name=l76 sig_type=std_logic lab=VDDL}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -850 0 0 {name=Mp_force_lo2
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -880 0 1 {name=l77 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 480 -850 0 0 {name=l78 sig_type=std_logic lab=rst_l_b}
+C {devices/lab_pin.sym} 520 -820 0 1 {name=l79 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 520 -850 0 1 {name=l80 sig_type=std_logic lab=VDDL}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=Mn_force_lo1
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 -880 0 1 {name=l81 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 1080 -850 0 0 {name=l82 sig_type=std_logic lab=rng_hi}
+C {devices/lab_pin.sym} 1120 -820 0 1 {name=l83 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 1120 -850 0 1 {name=l84 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -850 0 0 {name=Mn_force_lo2
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 -880 0 1 {name=l85 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 1680 -850 0 0 {name=l86 sig_type=std_logic lab=rst_l_b}
+C {devices/lab_pin.sym} 1720 -820 0 1 {name=l87 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1720 -850 0 1 {name=l88 sig_type=std_logic lab=VSSA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -650 0 0 {name=Mp_pd
 W=2
 L=0.35
 nf=1
@@ -352,11 +457,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -730 0 1 {name=l65 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -120 -700 0 0 {name=l66 sig_type=std_logic lab=ana_en}
-C {devices/lab_pin.sym} -80 -670 0 1 {name=l67 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} -80 -700 0 1 {name=l68 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -600 0 0 {name=Mn_pd
+C {devices/lab_pin.sym} -80 -680 0 1 {name=l89 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -120 -650 0 0 {name=l90 sig_type=std_logic lab=ana_en}
+C {devices/lab_pin.sym} -80 -620 0 1 {name=l91 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} -80 -650 0 1 {name=l92 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -550 0 0 {name=Mn_pd
 W=1
 L=0.15
 nf=1
@@ -370,118 +475,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -630 0 1 {name=l69 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} -120 -600 0 0 {name=l70 sig_type=std_logic lab=ana_en}
-C {devices/lab_pin.sym} -80 -570 0 1 {name=l71 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -80 -600 0 1 {name=l72 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -700 0 0 {name=Mp_pd_b
-W=2
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 -730 0 1 {name=l73 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 480 -700 0 0 {name=l74 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} 520 -670 0 1 {name=l75 sig_type=std_logic lab=pd_b}
-C {devices/lab_pin.sym} 520 -700 0 1 {name=l76 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -600 0 0 {name=Mn_pd_b
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 -630 0 1 {name=l77 sig_type=std_logic lab=pd_b}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l78 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} 520 -570 0 1 {name=l79 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 520 -600 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -700 0 0 {name=Mp_rst_b
-W=2
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 -730 0 1 {name=l81 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1080 -700 0 0 {name=l82 sig_type=std_logic lab=fb_rst}
-C {devices/lab_pin.sym} 1120 -670 0 1 {name=l83 sig_type=std_logic lab=rst_b}
-C {devices/lab_pin.sym} 1120 -700 0 1 {name=l84 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -600 0 0 {name=Mn_rst_b
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1120 -630 0 1 {name=l85 sig_type=std_logic lab=rst_b}
-C {devices/lab_pin.sym} 1080 -600 0 0 {name=l86 sig_type=std_logic lab=fb_rst}
-C {devices/lab_pin.sym} 1120 -570 0 1 {name=l87 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1120 -600 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -700 0 0 {name=Mp_rst
-W=4
-L=0.35
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -730 0 1 {name=l89 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1680 -700 0 0 {name=l90 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 1720 -670 0 1 {name=l91 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 1720 -700 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -600 0 0 {name=Mn_rst
-W=1
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1720 -630 0 1 {name=l93 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 1680 -600 0 0 {name=l94 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 1720 -570 0 1 {name=l95 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1720 -600 0 1 {name=l96 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -80 -580 0 1 {name=l93 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} -120 -550 0 0 {name=l94 sig_type=std_logic lab=ana_en}
+C {devices/lab_pin.sym} -80 -520 0 1 {name=l95 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -80 -550 0 1 {name=l96 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} -100 -450 0 0 {name=Cw_pd_l m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} -100 -480 0 0 {name=l97 sig_type=std_logic lab=pd_l}
 C {devices/lab_pin.sym} -100 -420 0 0 {name=l98 sig_type=std_logic lab=VSSA}
@@ -494,3 +491,6 @@ C {devices/lab_pin.sym} 100 -420 0 0 {name=l102 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 200 -450 0 0 {name=Cw_lo m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 200 -480 0 0 {name=l103 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 200 -420 0 0 {name=l104 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 300 -450 0 0 {name=Cw_force_lo m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 300 -480 0 0 {name=l105 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 300 -420 0 0 {name=l106 sig_type=std_logic lab=VSSA}

@@ -4,20 +4,34 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -1200 0 0 {name=p_VDDA lab=VDDA}
-C {devices/iopin.sym} -400 -1160 0 0 {name=p_VSSA lab=VSSA}
-C {devices/iopin.sym} -400 -1120 0 0 {name=p_VDDL lab=VDDL}
-C {devices/iopin.sym} -400 -1080 0 0 {name=p_IN lab=IN}
-C {devices/opin.sym} -400 -1040 0 0 {name=p_OUT lab=OUT}
-C {devices/iopin.sym} -400 -1000 0 0 {name=p_ota_out lab=ota_out}
-C {devices/ipin.sym} -400 -960 0 0 {name=p_hi lab=hi}
-C {devices/ipin.sym} -400 -920 0 0 {name=p_hi_b lab=hi_b}
-C {devices/ipin.sym} -400 -880 0 0 {name=p_lo lab=lo}
-C {devices/ipin.sym} -400 -840 0 0 {name=p_lo_b lab=lo_b}
-C {devices/ipin.sym} -400 -800 0 0 {name=p_rst lab=rst}
-C {devices/ipin.sym} -400 -760 0 0 {name=p_rst_b lab=rst_b}
 T {Rf array of 50 kOhm units (W=1.41 L=216), 20 in series for 1 MOhm and 2 for 100 kOhm} -200 -1300 0 0 0.2 0.2 {}
 T {draw order D H H H H H H H H H H L L H H H H H H H H H H D for a common centroid} -200 -1270 0 0 0.2 0.2 {}
+T {2 pF units (31.5 x 31.5) with the top plate (c0) on IN and the bottom plate on the driven force node} -200 -930 0 0 0.2 0.2 {}
+T {Cf_hi 4 pF for 40 kHz} -80 -900 0 0 0.2 0.2 {}
+T {Cf_lo 20 pF puts the feedback zero (80 kHz) below the loop crossing} 320 -900 0 0 0.2 0.2 {}
+T {Range TG PMOS wells are on VDDA because every p+ diffusion stays between VSSA and VDDA} -200 -700 0 0 0.2 0.2 {}
+T {force hi, 0.3 uA max, 1.9k at slow_cold} -260 -650 0 0 0.2 0.2 {}
+T {minimum, conducts at fast corners only} 340 -650 0 0 0.2 0.2 {}
+T {force lo, 3 uA at slow_cold, 0.4k (under 0.5% of Rf)} 1240 -650 0 0 0.2 0.2 {}
+T {half the NMOS width, fast corners only} 1840 -650 0 0 0.2 0.2 {}
+T {sense hi, 2 pF sampling charge only} 2740 -650 0 0 0.2 0.2 {}
+T {minimum} 3340 -650 0 0 0.2 0.2 {}
+T {sense lo, same as sense hi} 4240 -650 0 0 0.2 0.2 {}
+T {minimum} 4840 -650 0 0 0.2 0.2 {}
+T {No reset switch of its own: in reset force_lo closes too, so the reset loop is the low-range loop} -200 -430 0 0 0.2 0.2 {}
+T {in parallel with the high-range one, and Cf_hi discharges through Rf_lo.} -200 -400 0 0 0.2 0.2 {}
+T {typed out by xschem/gen/tia_fb.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -1200 0 0 {name=p_VDDA lab=VDDA}
+C {devices/iopin.sym} -400 -1160 0 0 {name=p_VSSA lab=VSSA}
+C {devices/iopin.sym} -400 -1120 0 0 {name=p_IN lab=IN}
+C {devices/opin.sym} -400 -1080 0 0 {name=p_OUT lab=OUT}
+C {devices/iopin.sym} -400 -1040 0 0 {name=p_ota_out lab=ota_out}
+C {devices/ipin.sym} -400 -1000 0 0 {name=p_hi lab=hi}
+C {devices/ipin.sym} -400 -960 0 0 {name=p_hi_b lab=hi_b}
+C {devices/ipin.sym} -400 -920 0 0 {name=p_lo lab=lo}
+C {devices/ipin.sym} -400 -880 0 0 {name=p_lo_b lab=lo_b}
+C {devices/ipin.sym} -400 -840 0 0 {name=p_force_lo lab=force_lo}
+C {devices/ipin.sym} -400 -800 0 0 {name=p_force_lo_b lab=force_lo_b}
 C {sky130_fd_pr/res_high_po.sym} -200 -1100 0 0 {name=Rdum1
 W=1.41
 L=216
@@ -234,18 +248,15 @@ mult=1}
 C {devices/lab_pin.sym} 2100 -1130 0 0 {name=l70 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2100 -1070 0 0 {name=l71 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2080 -1100 0 0 {name=l72 sig_type=std_logic lab=VSSA}
-T {2 pF units (31.5 x 31.5) with the top plate (c0) on IN and the bottom plate on the driven force node} -200 -930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -850 0 0 {name=Chi1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -880 0 0 {name=l73 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} -100 -820 0 0 {name=l74 sig_type=std_logic lab=FH}
-T {Cf_hi 4 pF for 40 kHz} -80 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -850 0 0 {name=Chi2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -880 0 0 {name=l75 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 0 -820 0 0 {name=l76 sig_type=std_logic lab=FH}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -850 0 0 {name=Clo1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -880 0 0 {name=l77 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 300 -820 0 0 {name=l78 sig_type=std_logic lab=FL}
-T {Cf_lo 10 pF} 320 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -850 0 0 {name=Clo2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -880 0 0 {name=l79 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 400 -820 0 0 {name=l80 sig_type=std_logic lab=FL}
@@ -258,7 +269,21 @@ C {devices/lab_pin.sym} 600 -820 0 0 {name=l84 sig_type=std_logic lab=FL}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -850 0 0 {name=Clo5 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -880 0 0 {name=l85 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 700 -820 0 0 {name=l86 sig_type=std_logic lab=FL}
-T {Range TG PMOS wells are on VDDA because every p+ diffusion stays between VSSA and VDDA} -200 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -850 0 0 {name=Clo6 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 -880 0 0 {name=l87 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 800 -820 0 0 {name=l88 sig_type=std_logic lab=FL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -850 0 0 {name=Clo7 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -880 0 0 {name=l89 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 900 -820 0 0 {name=l90 sig_type=std_logic lab=FL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -850 0 0 {name=Clo8 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -880 0 0 {name=l91 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1000 -820 0 0 {name=l92 sig_type=std_logic lab=FL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -850 0 0 {name=Clo9 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -880 0 0 {name=l93 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1100 -820 0 0 {name=l94 sig_type=std_logic lab=FL}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -850 0 0 {name=Clo10 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -880 0 0 {name=l95 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1200 -820 0 0 {name=l96 sig_type=std_logic lab=FL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -600 0 0 {name=Mfh_n
 W=1
 L=0.15
@@ -273,11 +298,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -280 -630 0 1 {name=l87 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} -320 -600 0 0 {name=l88 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} -280 -570 0 1 {name=l89 sig_type=std_logic lab=FH}
-C {devices/lab_pin.sym} -280 -600 0 1 {name=l90 sig_type=std_logic lab=VSSA}
-T {force hi, 0.3 uA max, 1.9k at slow_cold} -260 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -280 -630 0 1 {name=l97 sig_type=std_logic lab=ota_out}
+C {devices/lab_pin.sym} -320 -600 0 0 {name=l98 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} -280 -570 0 1 {name=l99 sig_type=std_logic lab=FH}
+C {devices/lab_pin.sym} -280 -600 0 1 {name=l100 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=Mfh_p
 W=1
 L=0.35
@@ -292,11 +316,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -630 0 1 {name=l91 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} 280 -600 0 0 {name=l92 sig_type=std_logic lab=hi_b}
-C {devices/lab_pin.sym} 320 -570 0 1 {name=l93 sig_type=std_logic lab=FH}
-C {devices/lab_pin.sym} 320 -600 0 1 {name=l94 sig_type=std_logic lab=VDDA}
-T {minimum, conducts at fast corners only} 340 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 -630 0 1 {name=l101 sig_type=std_logic lab=ota_out}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l102 sig_type=std_logic lab=hi_b}
+C {devices/lab_pin.sym} 320 -570 0 1 {name=l103 sig_type=std_logic lab=FH}
+C {devices/lab_pin.sym} 320 -600 0 1 {name=l104 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=Mfl_n
 W=4
 L=0.15
@@ -311,11 +334,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -630 0 1 {name=l95 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} 1180 -600 0 0 {name=l96 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 1220 -570 0 1 {name=l97 sig_type=std_logic lab=FL}
-C {devices/lab_pin.sym} 1220 -600 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-T {force lo, 3 uA at slow_cold, 0.4k (under 0.5% of Rf)} 1240 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -630 0 1 {name=l105 sig_type=std_logic lab=ota_out}
+C {devices/lab_pin.sym} 1180 -600 0 0 {name=l106 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 1220 -570 0 1 {name=l107 sig_type=std_logic lab=FL}
+C {devices/lab_pin.sym} 1220 -600 0 1 {name=l108 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=Mfl_p
 W=2
 L=0.35
@@ -330,11 +352,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -630 0 1 {name=l99 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} 1780 -600 0 0 {name=l100 sig_type=std_logic lab=lo_b}
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=l101 sig_type=std_logic lab=FL}
-C {devices/lab_pin.sym} 1820 -600 0 1 {name=l102 sig_type=std_logic lab=VDDA}
-T {half the NMOS width, fast corners only} 1840 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -630 0 1 {name=l109 sig_type=std_logic lab=ota_out}
+C {devices/lab_pin.sym} 1780 -600 0 0 {name=l110 sig_type=std_logic lab=force_lo_b}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=l111 sig_type=std_logic lab=FL}
+C {devices/lab_pin.sym} 1820 -600 0 1 {name=l112 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -600 0 0 {name=Msh_n
 W=1
 L=0.15
@@ -349,11 +370,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2720 -630 0 1 {name=l103 sig_type=std_logic lab=FH}
-C {devices/lab_pin.sym} 2680 -600 0 0 {name=l104 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2720 -570 0 1 {name=l105 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2720 -600 0 1 {name=l106 sig_type=std_logic lab=VSSA}
-T {sense hi, 2 pF sampling charge only} 2740 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2720 -630 0 1 {name=l113 sig_type=std_logic lab=FH}
+C {devices/lab_pin.sym} 2680 -600 0 0 {name=l114 sig_type=std_logic lab=hi}
+C {devices/lab_pin.sym} 2720 -570 0 1 {name=l115 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2720 -600 0 1 {name=l116 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -600 0 0 {name=Msh_p
 W=1
 L=0.35
@@ -368,11 +388,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3320 -630 0 1 {name=l107 sig_type=std_logic lab=FH}
-C {devices/lab_pin.sym} 3280 -600 0 0 {name=l108 sig_type=std_logic lab=hi_b}
-C {devices/lab_pin.sym} 3320 -570 0 1 {name=l109 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 3320 -600 0 1 {name=l110 sig_type=std_logic lab=VDDA}
-T {minimum} 3340 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3320 -630 0 1 {name=l117 sig_type=std_logic lab=FH}
+C {devices/lab_pin.sym} 3280 -600 0 0 {name=l118 sig_type=std_logic lab=hi_b}
+C {devices/lab_pin.sym} 3320 -570 0 1 {name=l119 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3320 -600 0 1 {name=l120 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 -600 0 0 {name=Msl_n
 W=1
 L=0.15
@@ -387,11 +406,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4220 -630 0 1 {name=l111 sig_type=std_logic lab=FL}
-C {devices/lab_pin.sym} 4180 -600 0 0 {name=l112 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 4220 -570 0 1 {name=l113 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 4220 -600 0 1 {name=l114 sig_type=std_logic lab=VSSA}
-T {sense lo, same as sense hi} 4240 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4220 -630 0 1 {name=l121 sig_type=std_logic lab=FL}
+C {devices/lab_pin.sym} 4180 -600 0 0 {name=l122 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 4220 -570 0 1 {name=l123 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 4220 -600 0 1 {name=l124 sig_type=std_logic lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -600 0 0 {name=Msl_p
 W=1
 L=0.35
@@ -406,65 +424,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4820 -630 0 1 {name=l115 sig_type=std_logic lab=FL}
-C {devices/lab_pin.sym} 4780 -600 0 0 {name=l116 sig_type=std_logic lab=lo_b}
-C {devices/lab_pin.sym} 4820 -570 0 1 {name=l117 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 4820 -600 0 1 {name=l118 sig_type=std_logic lab=VDDA}
-T {minimum} 4840 -650 0 0 0.2 0.2 {}
-T {Reset gate swings only to VDDA with the channel at VCM, so the NMOS runs near threshold.} -200 -430 0 0 0.2 0.2 {}
-T {L=0.5 gives more current than L=0.15 here (reverse short-channel effect of the lvt device).} -200 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -300 0 0 {name=Mrst_n
-W=40
-L=0.5
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -280 -330 0 1 {name=l119 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} -320 -300 0 0 {name=l120 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} -280 -270 0 1 {name=l121 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} -280 -300 0 1 {name=l122 sig_type=std_logic lab=VSSA}
-T {W=40 L=0.5 for Ron at 0.35 V gate drive} -260 -350 0 0 0.2 0.2 {}
-T {The reset switch has no PMOS because an lvt PMOS with its gate held at VDDA leaks 17 nA into IN at fast_hot.} -200 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -300 0 0 {name=Mrst_d
-W=20
-L=0.5
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l123 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l124 sig_type=std_logic lab=rst_b}
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l125 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l126 sig_type=std_logic lab=VSSA}
-T {half-size dummy on IN takes the released channel charge} 940 -350 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4820 -630 0 1 {name=l125 sig_type=std_logic lab=FL}
+C {devices/lab_pin.sym} 4780 -600 0 0 {name=l126 sig_type=std_logic lab=lo_b}
+C {devices/lab_pin.sym} 4820 -570 0 1 {name=l127 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 4820 -600 0 1 {name=l128 sig_type=std_logic lab=VDDA}
 C {devices/capa.sym} 1800 -300 0 0 {name=Cw_IN m=1 value=25f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -330 0 0 {name=l127 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1800 -270 0 0 {name=l128 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1800 -330 0 0 {name=l129 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1800 -270 0 0 {name=l130 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 1900 -300 0 0 {name=Cw_FH m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -330 0 0 {name=l129 sig_type=std_logic lab=FH}
-C {devices/lab_pin.sym} 1900 -270 0 0 {name=l130 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1900 -330 0 0 {name=l131 sig_type=std_logic lab=FH}
+C {devices/lab_pin.sym} 1900 -270 0 0 {name=l132 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 2000 -300 0 0 {name=Cw_FL m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -330 0 0 {name=l131 sig_type=std_logic lab=FL}
-C {devices/lab_pin.sym} 2000 -270 0 0 {name=l132 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2000 -330 0 0 {name=l133 sig_type=std_logic lab=FL}
+C {devices/lab_pin.sym} 2000 -270 0 0 {name=l134 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 2100 -300 0 0 {name=Cw_ota_out m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 -330 0 0 {name=l133 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} 2100 -270 0 0 {name=l134 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2100 -330 0 0 {name=l135 sig_type=std_logic lab=ota_out}
+C {devices/lab_pin.sym} 2100 -270 0 0 {name=l136 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 2200 -300 0 0 {name=Cw_OUT m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 -330 0 0 {name=l135 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2200 -270 0 0 {name=l136 sig_type=std_logic lab=VSSA}
-T {typed out by xschem/gen/tia_fb.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2200 -330 0 0 {name=l137 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2200 -270 0 0 {name=l138 sig_type=std_logic lab=VSSA}

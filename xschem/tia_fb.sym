@@ -12,18 +12,15 @@ T {VDDA} 125 -54 0 1 0.2 0.2 {}
 B 5 147.5 -32.5 152.5 -27.5 {name=VSSA dir=inout}
 L 7 130 -30 150 -30 {}
 T {VSSA} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=VDDL dir=inout}
+B 5 147.5 -12.5 152.5 -7.5 {name=IN dir=inout}
 L 7 130 -10 150 -10 {}
-T {VDDL} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=IN dir=inout}
-L 7 130 10 150 10 {}
-T {IN} 125 6 0 1 0.2 0.2 {}
-B 5 147.5 27.5 152.5 32.5 {name=OUT dir=out}
-L 4 130 30 150 30 {}
-T {OUT} 125 26 0 1 0.2 0.2 {}
-B 5 147.5 47.5 152.5 52.5 {name=ota_out dir=inout}
-L 7 130 50 150 50 {}
-T {ota_out} 125 46 0 1 0.2 0.2 {}
+T {IN} 125 -14 0 1 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=OUT dir=out}
+L 4 130 10 150 10 {}
+T {OUT} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=ota_out dir=inout}
+L 7 130 30 150 30 {}
+T {ota_out} 125 26 0 1 0.2 0.2 {}
 B 5 -152.5 -52.5 -147.5 -47.5 {name=hi dir=in}
 L 4 -150 -50 -130 -50 {}
 T {hi} -125 -54 0 0 0.2 0.2 {}
@@ -36,9 +33,9 @@ T {lo} -125 -14 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=lo_b dir=in}
 L 4 -150 10 -130 10 {}
 T {lo_b} -125 6 0 0 0.2 0.2 {}
-B 5 -152.5 27.5 -147.5 32.5 {name=rst dir=in}
+B 5 -152.5 27.5 -147.5 32.5 {name=force_lo dir=in}
 L 4 -150 30 -130 30 {}
-T {rst} -125 26 0 0 0.2 0.2 {}
-B 5 -152.5 47.5 -147.5 52.5 {name=rst_b dir=in}
+T {force_lo} -125 26 0 0 0.2 0.2 {}
+B 5 -152.5 47.5 -147.5 52.5 {name=force_lo_b dir=in}
 L 4 -150 50 -130 50 {}
-T {rst_b} -125 46 0 0 0.2 0.2 {}
+T {force_lo_b} -125 46 0 0 0.2 0.2 {}

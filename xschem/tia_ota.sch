@@ -359,9 +359,9 @@ C {devices/lab_pin.sym} 500 1230 0 1 {name=l71 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 500 1200 0 1 {name=l72 sig_type=std_logic lab=VDDA}
 T {header} 420 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MP3
-L=2
-W=300
-nf=30
+L=0.5
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -376,11 +376,11 @@ C {devices/lab_pin.sym} 920 1170 0 1 {name=l73 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l74 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l75 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l76 sig_type=std_logic lab=d1}
-T {2.3 uA at tt, sized for 1 uA in the low range} 840 1250 0 0 0.2 0.2 {}
+T {1.9 uA idle at tt; L=0.5 keeps gate area off d1 for pole splitting} 840 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1200 0 0 {name=MP4
-L=2
-W=100
-nf=10
+L=0.5
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -397,7 +397,7 @@ C {devices/lab_pin.sym} 1340 1230 0 1 {name=l79 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l80 sig_type=std_logic lab=d2}
 T {1/3 of MP3} 1260 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 1200 0 0 {name=MN4
-L=2
+L=0.5
 W=8
 nf=1
 mult=1
@@ -414,9 +414,9 @@ C {devices/lab_pin.sym} 1760 1170 0 1 {name=l81 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l82 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1760 1230 0 1 {name=l83 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1760 1200 0 1 {name=l84 sig_type=std_logic lab=VSSA}
-T {1:3 with MN3, L=2 for ro} 1680 1250 0 0 0.2 0.2 {}
+T {1:3 with MN3, weak inversion keeps ng low} 1680 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 1200 0 0 {name=MN3
-L=2
+L=0.5
 W=24
 nf=3
 mult=1
@@ -433,11 +433,11 @@ C {devices/lab_pin.sym} 2180 1170 0 1 {name=l85 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2140 1200 0 0 {name=l86 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 2180 1230 0 1 {name=l87 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2180 1200 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-T {3 x MN4} 2100 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1460 0 0 {name=CC1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {3 x MN4; fingers of 8, the W=2 bin fails at L=0.5} 2100 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1460 0 0 {name=CC1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 1430 0 1 {name=l89 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 60 1490 0 1 {name=l90 sig_type=std_logic lab=d1}
-T {0.5 pF: GBW about 480 kHz at tt} 0 1510 0 0 0.2 0.2 {}
+T {1.15 pF for the low-range margin at slow_cold} 0 1510 0 0 0.2 0.2 {}
 T {Power-down clamps} 0 1720 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1860 0 0 {name=MC1
 L=0.35

@@ -4,14 +4,16 @@ K {}
 V {}
 S {}
 E {}
+T {gate at VDDL, pA off leakage} -60 -1150 0 0 0.2 0.2 {}
+T {16 units of 50 kOhm (W=1.41 L=216) over 8 give VDDA/3 at 0.5 uA and 267k Thevenin} -200 -960 0 0 0.2 0.2 {}
+T {Kept at 4 pF because with 3 pF of OTA bulk load vcm takes 13 us to settle to 0.5% at slow_cold} -200 -520 0 0 0.2 0.2 {}
+T {holds vcm at VSSA, pA off leakage} 340 -450 0 0 0.2 0.2 {}
+T {typed out by xschem/gen/tia_vcm.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p_VDDA lab=VDDA}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p_VSSA lab=VSSA}
 C {devices/opin.sym} -400 -1120 0 0 {name=p_vcm lab=vcm}
 C {devices/ipin.sym} -400 -1080 0 0 {name=p_pd lab=pd}
-C {devices/ipin.sym} -400 -1040 0 0 {name=p_pd_b lab=pd_b}
-C {devices/ipin.sym} -400 -1000 0 0 {name=p_en_l lab=en_l}
-C {devices/ipin.sym} -400 -960 0 0 {name=p_pd_l lab=pd_l}
-T {pd_b and pd_l are not used in this cell} -400 -880 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -400 -1040 0 0 {name=p_en_l lab=en_l}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -1100 0 0 {name=Msw
 W=2
 L=0.15
@@ -30,8 +32,6 @@ C {devices/lab_pin.sym} -80 -1130 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -120 -1100 0 0 {name=l2 sig_type=std_logic lab=en_l}
 C {devices/lab_pin.sym} -80 -1070 0 1 {name=l3 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} -80 -1100 0 1 {name=l4 sig_type=std_logic lab=VSSA}
-T {gate at VDDL, pA off leakage} -60 -1150 0 0 0.2 0.2 {}
-T {16 units of 50 kOhm (W=1.41 L=216) over 8 give VDDA/3 at 0.5 uA and 267k Thevenin} -200 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -850 0 0 {name=Rtop1
 W=1.41
 L=216
@@ -248,7 +248,6 @@ mult=1}
 C {devices/lab_pin.sym} 600 -680 0 0 {name=l74 sig_type=std_logic lab=rb7}
 C {devices/lab_pin.sym} 600 -620 0 0 {name=l75 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 580 -650 0 0 {name=l76 sig_type=std_logic lab=VSSA}
-T {Kept at 4 pF because with 3 pF of OTA bulk load vcm takes 13 us to settle to 0.5% at slow_cold} -200 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -400 0 0 {name=Cdec1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -430 0 0 {name=l77 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -100 -370 0 0 {name=l78 sig_type=std_logic lab=VSSA}
@@ -273,11 +272,9 @@ C {devices/lab_pin.sym} 320 -430 0 1 {name=l81 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l82 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l83 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l84 sig_type=std_logic lab=VSSA}
-T {holds vcm at VSSA, pA off leakage} 340 -450 0 0 0.2 0.2 {}
 C {devices/capa.sym} 600 -400 0 0 {name=Cw_vcm m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 600 -430 0 0 {name=l85 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 600 -370 0 0 {name=l86 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 700 -400 0 0 {name=Cw_top m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 700 -430 0 0 {name=l87 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 700 -370 0 0 {name=l88 sig_type=std_logic lab=VSSA}
-T {typed out by xschem/gen/tia_vcm.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}

@@ -4,26 +4,20 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -49.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -52 0 0 0.2 0.2 {}
-P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
-B 5 147.5 -32.5 152.5 -27.5 {name=VDDA dir=inout}
-L 7 130 -30 150 -30 {}
-T {VDDA} 125 -34 0 1 0.2 0.2 {}
-B 5 147.5 -12.5 152.5 -7.5 {name=VSSA dir=inout}
-L 7 130 -10 150 -10 {}
-T {VSSA} 125 -14 0 1 0.2 0.2 {}
-B 5 147.5 7.5 152.5 12.5 {name=vcm dir=out}
-L 4 130 10 150 10 {}
-T {vcm} 125 6 0 1 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=pd dir=in}
-L 4 -150 -30 -130 -30 {}
-T {pd} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=pd_b dir=in}
-L 4 -150 -10 -130 -10 {}
-T {pd_b} -125 -14 0 0 0.2 0.2 {}
-B 5 -152.5 7.5 -147.5 12.5 {name=en_l dir=in}
-L 4 -150 10 -130 10 {}
-T {en_l} -125 6 0 0 0.2 0.2 {}
-B 5 -152.5 27.5 -147.5 32.5 {name=pd_l dir=in}
-L 4 -150 30 -130 30 {}
-T {pd_l} -125 26 0 0 0.2 0.2 {}
+T {@name} 135 -42 0 0 0.2 0.2 {}
+P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=VDDA dir=inout}
+L 7 130 -20 150 -20 {}
+T {VDDA} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=VSSA dir=inout}
+L 7 130 0 150 0 {}
+T {VSSA} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=vcm dir=out}
+L 4 130 20 150 20 {}
+T {vcm} 125 16 0 1 0.2 0.2 {}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=pd dir=in}
+L 4 -150 -20 -130 -20 {}
+T {pd} -125 -24 0 0 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=en_l dir=in}
+L 4 -150 0 -130 0 {}
+T {en_l} -125 -4 0 0 0.2 0.2 {}

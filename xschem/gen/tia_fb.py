@@ -6,9 +6,9 @@ sch = Schematic()
 
 # ports
 for i, (kind, net) in enumerate([
-        ("iopin", "VDDA"), ("iopin", "VSSA"), ("iopin", "VDDL"), ("iopin", "IN"),
-        ("opin", "OUT"), ("iopin", "ota_out"), ("ipin", "hi"), ("ipin", "hi_b"),
-        ("ipin", "lo"), ("ipin", "lo_b"), ("ipin", "rst"), ("ipin", "rst_b")]):
+        ("iopin", "VDDA"), ("iopin", "VSSA"), ("iopin", "IN"), ("opin", "OUT"),
+        ("iopin", "ota_out"), ("ipin", "hi"), ("ipin", "hi_b"), ("ipin", "lo"),
+        ("ipin", "lo_b"), ("ipin", "force_lo"), ("ipin", "force_lo_b")]):
     sch.port(kind, -400, -1200 + 40 * i, net)
 
 # unit resistor array: 20 units for Rf_hi, 2 for Rf_lo, a dummy at each end
@@ -30,9 +30,9 @@ sch.text(-200, -930, "2 pF units (31.5 x 31.5) with the top plate (c0) on IN and
 for k in range(2):
     sch.mim(-100 + 100 * k, -850, f"Chi{k + 1}", {"c0": "IN", "c1": "FH"}, 31.5, 31.5,
             note="Cf_hi 4 pF for 40 kHz" if k == 0 else None)
-for k in range(5):
+for k in range(10):
     sch.mim(300 + 100 * k, -850, f"Clo{k + 1}", {"c0": "IN", "c1": "FL"}, 31.5, 31.5,
-            note="Cf_lo 10 pF" if k == 0 else None)
+            note="Cf_lo 20 pF puts the feedback zero (80 kHz) below the loop crossing" if k == 0 else None)
 
 # range switches: force (inside the loop) and sense (Kelvin, carries only sampling charge)
 sch.text(-200, -700, "Range TG PMOS wells are on VDDA because every p+ diffusion stays between VSSA and VDDA")
@@ -40,9 +40,9 @@ sch.mos(-300, -600, "Mfh_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "hi", "S": "
         1, 0.15, note="force hi, 0.3 uA max, 1.9k at slow_cold")
 sch.mos(300, -600, "Mfh_p", "pfet_01v8_lvt", {"S": "ota_out", "G": "hi_b", "D": "FH", "B": "VDDA"},
         1, 0.35, note="minimum, conducts at fast corners only")
-sch.mos(1200, -600, "Mfl_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "lo", "S": "FL", "B": "VSSA"},
+sch.mos(1200, -600, "Mfl_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "force_lo", "S": "FL", "B": "VSSA"},
         4, 0.15, note="force lo, 3 uA at slow_cold, 0.4k (under 0.5% of Rf)")
-sch.mos(1800, -600, "Mfl_p", "pfet_01v8_lvt", {"S": "ota_out", "G": "lo_b", "D": "FL", "B": "VDDA"},
+sch.mos(1800, -600, "Mfl_p", "pfet_01v8_lvt", {"S": "ota_out", "G": "force_lo_b", "D": "FL", "B": "VDDA"},
         2, 0.35, note="half the NMOS width, fast corners only")
 sch.mos(2700, -600, "Msh_n", "nfet_01v8_lvt", {"D": "FH", "G": "hi", "S": "OUT", "B": "VSSA"},
         1, 0.15, note="sense hi, 2 pF sampling charge only")
@@ -53,14 +53,9 @@ sch.mos(4200, -600, "Msl_n", "nfet_01v8_lvt", {"D": "FL", "G": "lo", "S": "OUT",
 sch.mos(4800, -600, "Msl_p", "pfet_01v8_lvt", {"S": "FL", "G": "lo_b", "D": "OUT", "B": "VDDA"},
         1, 0.35, note="minimum")
 
-# reset switch across the feedback network
-sch.text(-200, -430, "Reset gate swings only to VDDA with the channel at VCM, so the NMOS runs near threshold.")
-sch.text(-200, -400, "L=0.5 gives more current than L=0.15 here (reverse short-channel effect of the lvt device).")
-sch.mos(-300, -300, "Mrst_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "rst", "S": "IN", "B": "VSSA"},
-        40, 0.5, nf=4, note="W=40 L=0.5 for Ron at 0.35 V gate drive")
-sch.text(-200, -370, "The reset switch has no PMOS because an lvt PMOS with its gate held at VDDA leaks 17 nA into IN at fast_hot.")
-sch.mos(900, -300, "Mrst_d", "nfet_01v8_lvt", {"D": "IN", "G": "rst_b", "S": "IN", "B": "VSSA"},
-        20, 0.5, nf=2, note="half-size dummy on IN takes the released channel charge")
+# reset
+sch.text(-200, -430, "No reset switch of its own: in reset force_lo closes too, so the reset loop is the low-range loop")
+sch.text(-200, -400, "in parallel with the high-range one, and Cf_hi discharges through Rf_lo.")
 
 # estimated wire loads
 sch.wire_load(1800, -300, "IN", "25f")

@@ -7,9 +7,8 @@ sch = Schematic()
 # ports
 for i, (kind, net) in enumerate([
         ("iopin", "VDDA"), ("iopin", "VSSA"), ("opin", "vcm"), ("ipin", "pd"),
-        ("ipin", "pd_b"), ("ipin", "en_l"), ("ipin", "pd_l")]):
+        ("ipin", "en_l")]):
     sch.port(kind, -400, -1200 + 40 * i, net)
-sch.text(-400, -880, "pd_b and pd_l are not used in this cell")
 
 # supply switch
 sch.mos(-100, -1100, "Msw", "nfet_01v8", {"D": "VDDA", "G": "en_l", "S": "top", "B": "VSSA"},
