@@ -12,7 +12,7 @@ VDD ?= 0.6
 VDD_LOGIC ?= 1.8
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist symbols cosim tia wake test check-args ota-layout model ppg clean
+.PHONY: all netlist symbols cosim tia wake plots test check-args ota-layout model ppg clean
 
 all: netlist cosim
 
@@ -57,6 +57,17 @@ tia: check-args netlist
 wake: check-args netlist cosim
 	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+
+# datasheet plots from tt runs of the whole front end
+plots: netlist cosim
+	POST="$(PYTHON) tia/post_bw.py ac.dat" tia/rundeck benches/ac_hi.sp tt 27
+	for bench in loop_hi loop_lo loop_rst; do \
+	  POST="$(PYTHON) tia/post_pm.py --tian loop.dat" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
+	done
+	for bench in wake_hi wake_lo; do \
+	  POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
+	done
+	$(PYTHON) doc/plots.py
 
 # parts still to come, listed in signoff/pending
 ota-layout model ppg:
