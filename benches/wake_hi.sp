@@ -38,6 +38,12 @@ meas tran vin_vcm avg error from=$&from to=$&to
 let vin_vcm_mv = vin_vcm*1e3
 echo "vin_vcm_mv = $&vin_vcm_mv"
 
+* IN after release against IN in reset: what the reset captured wrongly
+meas tran vin_reset avg v(in) from=$&from to=$&to
+meas tran vin_settled avg v(in) from=76u to=80u
+let vin_shift_mv = (vin_settled - vin_reset)*1e3
+echo "vin_shift_mv = $&vin_shift_mv"
+
 * transimpedance from the photocurrent step after READY
 meas tran out_before avg v(out) from=76u to=80u
 meas tran out_after avg v(out) from=116u to=120u
