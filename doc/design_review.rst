@@ -15,8 +15,8 @@ The plan of the front end was reviewed before the circuits were drawn, against t
    * - R1
      - Shorting the OTA's pseudo-resistors in reset joins both first-stage drains, so the reset loop has no reference. At slow_cold, high range, 100 nA and N = 20, IN and OUT run towards a rail and the load-gate node is captured at the wrong current.
      - serious
-     - Each pseudo-resistor is paralleled in reset by a matched switched MOS resistor of a few megohms, never a short.
-     - ``wake_hi`` and ``wake_lo`` print V(IN) - V(VCM) over the last reset cycle (rows ``reset_capture_hi`` and ``reset_capture_lo``, within 2 mV). ``loop_rst`` shows the reset loop stable (row ``reset_loop``, 45 deg).
+     - Never a short. The planned matched switched resistors fell short both ways (see the failure log), so a replica half-stage drives the load-gate node while ``fb_rst`` is high and the first stage keeps its full gain.
+     - ``wake_hi`` and ``wake_lo`` print V(IN) - V(VCM) over the last reset cycle (rows ``reset_capture_hi`` and ``reset_capture_lo``, within 2 mV, met at the three corners). A mismatch set of ``wake_hi`` at slow_cold (10 samples) holds the shift of IN at release within 2 mV (row ``reset_shift_hi_mismatch``, met); V(IN) - V(VCM) itself reaches 4.7 mV there, which is the OTA's input offset, and is listed as unmet. ``loop_rst`` shows the reset loop stable (row ``reset_loop``, 63 deg at slow_cold).
    * - R2
      - An lvt PMOS with its gate clamped only to VDDA leaks 9 to 120 nA at fast_hot, against 50 nA for the whole front end.
      - serious
@@ -51,7 +51,7 @@ The plan of the front end was reviewed before the circuits were drawn, against t
      - The reset count N has a window that nothing enforced (N = 0 leaves the load-gate node at its clamp rail).
      - minor
      - The sequencer holds reset for at least 16 cycles.
-     - ``benches/blocks/seq_cosim.sp`` checks N = 20 and M = 30 in d_cosim. The self-checking RTL bench over N = 0, 1, 15, 16, 28, 63 is not built yet and is listed as pending.
+     - ``benches/blocks/seq_cosim.sp`` checks N = 20 and M = 30 in d_cosim. One ``wake_hi`` run at slow_cold with N = 16 gave 31.8 us and 1.90 mV (outside CI). The self-checking RTL bench over N = 0, 1, 15, 16, 28, 63 is not built yet and is listed as pending.
    * - R9
      - The full scale quoted at typical clips at slow_cold.
      - minor
@@ -61,9 +61,34 @@ The plan of the front end was reviewed before the circuits were drawn, against t
      - In power-down a PMOS gate line clamped to VDDL reaches p+ drains in VDDA wells (the diode-connected IREF PMOS, the OTA load gates through the pseudo-resistors, the output PMOS gate). The drain junctions forward-bias by 1.2 V and VDDL feeds VDDA. The power-down row has only a maximum, so a negative current would pass.
      - serious
      - Every VDDL-clamped gate line is cut from drains and pseudo-resistors in power-down, or clamped to VDDA where that leaks little enough.
-     - ``powerdown`` prints VDDL current and each VDDA branch. sign-off fails a figure that meets its maximum only by being negative.
+     - ``powerdown`` prints VDDL current and each VDDA branch, all positive at the three corners (0.36 nA in all at fast_hot). sign-off fails a figure that meets its maximum only by being negative. In ``tia_bias`` the reference PMOS gate line is cut from its drain by an NMOS switch on ``en_l`` and its wells sit on the gate line, the OTA's load-gate node is clamped to VDDA, and its output PMOS sit under headers gated by ``pd_l``.
    * - S2
      - RANGE had no synchronizer, so a change near a clock edge could reach the range switches outside reset.
      - minor
      - RANGE has its own two-flop synchronizer. The synchronized value is compared with ``rng_hi``, which is loaded on the edge that asserts ``fb_rst`` and drops READY.
-     - ``benches/blocks/seq_cosim.sp`` changes RANGE while awake and checks the restart.
+     - ``benches/blocks/seq_cosim.sp`` changes RANGE while awake and checks the restart (20 reset and 30 ready cycles again).
+
+Review of the changed reset
+---------------------------
+
+The first cut moved away from the plan in one place: there is no reset switch across the feedback network. A switch driven from VDDA measured 659 kOhm at slow_cold, and one driven from VDDL closes a unity-gain loop around the 10 pF photodiode that had 26 deg of margin at slow_cold. In reset the low-range force switch closes as well, so the reset loop is the low-range loop in parallel with the high one. Because the OTA's reset now also needs a VDDL-level line, ``tia_ctrl`` makes ``rst_l``. The change was worked through the same way as the plan, by simulation of the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Id
+     - Case
+     - Result and run
+   * - C1
+     - Reset-loop stability with both networks switched in, at the worst corner.
+     - 63 deg at slow_cold (``loop_rst``).
+   * - C2
+     - Charge from the low-range force switch at release disturbs IN in the high range.
+     - IN moves by -0.86 to -0.58 mV at release over 10 mismatch samples at slow_cold (``reset_shift_hi_mismatch``); the wake stays within 35.8 us.
+   * - C3
+     - With 1 uA in the low range the reset state is the normal low-range state, so nothing has to settle at release.
+     - ``wake_lo`` settles in 13.9 to 20.4 us, within the plan's budget.
+   * - C4
+     - In power-down ``fb_rst`` is high, so both force switches connect IN to the clamped OTA output through the feedback resistors.
+     - ``powerdown`` shows no VDDA branch above 0.32 nA at fast_hot, with every branch positive.

@@ -18,3 +18,54 @@ A pfet_01v8 at L = 0.15 um leaks 30 nA/um at 1.95 V and 70 C, which alone would 
 Level check read negative values as subtractions
 ------------------------------------------------
 The first ``ctrl_levels`` bench composed its level error from signed residues, and ngspice read a value such as -3e-9 inside the expression as a subtraction. It reported a false 100% error at ss 70 C and ff 0 C. The bench now composes absolute errors, and a copy with one ideal level deliberately wrong reports 100%.
+
+Loop-gain formula of the OTA block bench
+----------------------------------------
+The first OTA bench (``benches/blocks/ota_loop.sp``) combined its two injections with a formula and probe orientation that give 213 deg of margin on a one-transconductor loop whose true margin is 59.6 deg. Its figures (84 to 93 deg) were not real. The whole front end, measured with Tian's method as ``tia.measure.tian_loop_gain`` does it (tested on an analytic loop and on an ngspice probe), had 47.7 deg in the low range and 35 deg in reset at tt. The block bench now uses the same probe and post script.
+
+Output stage gate area defeated pole splitting
+----------------------------------------------
+The class-AB output PMOS was W = 300, L = 2, about 5 pF of gate on the first-stage node, against a 0.5 pF Miller capacitor. The second pole then sat near 200 kHz. The output devices went to L = 0.5, the Miller capacitor to 1.15 pF and Cf_lo to 20 pF, which moves the low-range feedback zero (80 kHz) below the crossing. The low-range margin at slow_cold went from 38.6 deg to 61.9 deg.
+
+Output stage current after the shorter devices
+----------------------------------------------
+At L = 0.5 the same W/L drew 6.5 uA in the output stage at tt and the enabled power rose to 5.0 uW. The output PMOS and the mirror were scaled back (W = 32 and W = 10 at L = 0.5, NMOS mirror 8 and 24) for about 1.9 uA idle, and the power is 3.29 uW.
+
+Reset switch across the feedback network
+----------------------------------------
+The reset switch of the plan is driven from VDDA. With its channel at VCM it measured 659 kOhm at slow_cold (``benches/blocks/fb_switch.sp``). Driven from VDDL it is about 2 kOhm, but then the reset loop is a unity-gain follower loaded by the 10 pF photodiode, with 26 deg of margin at slow_cold. The switch was removed: in reset the low-range force switch closes too (``force_lo`` in ``tia_ctrl``), and the reset loop has 63 deg at slow_cold.
+
+Switched resistors across the pseudo-resistors
+----------------------------------------------
+The planned reset of the OTA's load-gate node, switched MOS resistors of a few megohms beside the pseudo-resistors, fell short both ways. At 0.9 MOhm IN was 11.6 mV off with 1 uA in the low range, and at 4.4 MOhm the node took 15 to 19 us and was still 3.4 to 6 mV off. A replica half-stage (one input unit on VCM and one load half) now drives the node while ``rst_l`` is high, and the reset offset equals the normal one.
+
+OTA load and bias details
+-------------------------
+Several first-cut choices in ``tia_ota`` and ``tia_bias`` failed in simulation and were changed:
+
+- Loads with their body on the load-gate node lost the operating point, because the source-to-well current charged a node held only by pseudo-resistors. The loads keep their bodies on the drains, half on each.
+- With all load bodies on their own drains, 1 mV on the load-gate node moved the drains by 28 mV and the output current halved after release. The loads are split, each half with its body on the opposite drain.
+- An lvt PMOS clamp on the load-gate node gated by a VDDA-level signal leaked tens of nA at fast_hot. It is gated by ``en_l`` at VDDL.
+- Loads at L = 0.5 gave 35 to 47 dB of loop gain. They are L = 4.
+- ``vbn1`` took 7 us to start at slow_cold from a 100 nA mirror. The mirror carries 300 nA and starts in 4.4 us.
+- nfet_01v8 at W = 0.42, L = 20 fails the BSIM parameter check at ss, and an lvt W = 2 finger at L = 0.5 fails it too (negative Eta0). Those sizes are avoided.
+
+Default gmin sets the load-gate node
+------------------------------------
+The pseudo-resistors hold the OTA's load-gate node through about 100 GOhm. At ngspice's default gmin of 1e-12 S the node came out 30 mV off. Every bench sets gmin to 1e-15 S.
+
+ngspice run outside the kit's mode
+----------------------------------
+The first block runs used ngspice without the kit's ``ngbehavior=hsa``, in which multi-finger devices are not treated as the kit intends. The OTA drew 4.33 uA there and 4.58 uA in the same deck under signoff. ``tia/rundeck`` now writes the kit's ``.spiceinit`` into each run folder, and its figures match signoff's.
+
+pw2dn diode gives a false operating point
+-----------------------------------------
+With its area in um2 and perimeter in um, the kit's level-3 pw2dn model made the operating point converge to IN = 0.67 V and OUT at VSSA, with 30 uA of KCL error at IN. In m2 and m it behaves at DC but carries almost no junction charge. The diodes take m2 and m, and the junction capacitance that the model gives in um2 (0.21 pF and 0.17 pF) sits beside each as a capacitor.
+
+Deck and script faults
+----------------------
+- In the ratio bench, vectors made with ``let`` after one ``op`` were lost at the next, so the ratio was never computed. The bench uses two ``dc`` sweeps and reads the first by its plot name.
+- ``tia/rundeck`` replaced ``$ROOT`` only in the deck itself, so the d_cosim path in an included file failed to load. It now inlines the project's own includes.
+- vlnggen names the library after the first argument ending in ``.v`` and exits 0 when Verilator fails. The wrapper goes in through a ``.v`` link, and the build is judged by the library and the log.
+- ``<`` and ``>`` in an ngspice ``let`` are read as redirection. The decks use ``lt`` and ``gt``.
+- A wrdata file of four columns can be two vectors with a scale each or three under one scale. The reader takes the layout as an argument and checks that the scale columns agree.
