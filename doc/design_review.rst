@@ -71,7 +71,7 @@ The plan of the front end was reviewed before the circuits were drawn, against t
 Review of the changed reset
 ---------------------------
 
-The first cut moved away from the plan in one place: there is no reset switch across the feedback network. A switch driven from VDDA measured 659 kOhm at slow_cold, and one driven from VDDL closes a unity-gain loop around the 10 pF photodiode that had 26 deg of margin at slow_cold. In reset the low-range force switch closes as well, so the reset loop is the low-range loop in parallel with the high one. Because the OTA's reset now also needs a VDDL-level line, ``tia_ctrl`` makes ``rst_l``. The change was worked through the same way as the plan, by simulation of the cases below.
+The first cut moved away from the plan in one place: there is no reset switch across the feedback network. A switch driven from VDDA measured 659 kOhm at slow_cold, and one driven from VDDL closes a unity-gain loop around the 10 pF photodiode that had 26 deg of margin at slow_cold with the OTA of that time. In reset the low-range force switch closes as well, so the reset loop is the low-range loop in parallel with the high one. Because the OTA's reset now also needs a VDDL-level line, ``tia_ctrl`` makes ``rst_l``. The change was worked through the same way as the plan, by simulation of the cases below.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,7 @@ The first OTA bench (``benches/blocks/ota_loop.sp``) combined its two injections
 
 Output stage gate area defeated pole splitting
 ----------------------------------------------
-The class-AB output PMOS was W = 300, L = 2, about 5 pF of gate on the first-stage node, against a 0.5 pF Miller capacitor. The second pole then sat near 200 kHz. The output devices went to L = 0.5, the Miller capacitor to 1.15 pF and Cf_lo to 20 pF, which moves the low-range feedback zero (80 kHz) below the crossing. The low-range margin at slow_cold went from 38.6 deg to 61.9 deg.
+The class-AB output PMOS was W = 300, L = 2, about 5 pF of gate on the first-stage node, against a 0.5 pF Miller capacitor. The second pole then sat near 200 kHz. The output devices went to L = 0.5, the Miller capacitor to 1.15 pF and Cf_lo to 20 pF, which moves the low-range feedback zero (80 kHz) below the crossing. The low-range margin went from 47.7 deg at tt to 70.5 deg at tt and 61.9 deg at slow_cold.
 
 Output stage current after the shorter devices
 ----------------------------------------------
@@ -33,7 +33,7 @@ At L = 0.5 the same W/L drew 6.5 uA in the output stage at tt and the enabled po
 
 Reset switch across the feedback network
 ----------------------------------------
-The reset switch of the plan is driven from VDDA. With its channel at VCM it measured 659 kOhm at slow_cold (``benches/blocks/fb_switch.sp``). Driven from VDDL it is about 2 kOhm, but then the reset loop is a unity-gain follower loaded by the 10 pF photodiode, with 26 deg of margin at slow_cold. The switch was removed: in reset the low-range force switch closes too (``force_lo`` in ``tia_ctrl``), and the reset loop has 63 deg at slow_cold.
+The reset switch of the plan is driven from VDDA. With its channel at VCM it measured 659 kOhm at slow_cold (``benches/blocks/fb_switch.sp``). Driven from VDDL it is about 2 kOhm, but then the reset loop is a unity-gain follower loaded by the 10 pF photodiode, with 26 deg of margin at slow_cold (with the OTA as it was then, before its Miller capacitor grew). The switch was removed: in reset the low-range force switch closes too (``force_lo`` in ``tia_ctrl``), and the reset loop has 63 deg at slow_cold.
 
 Switched resistors across the pseudo-resistors
 ----------------------------------------------

@@ -10,11 +10,11 @@
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vdd_logic}
 
-* power-down released at ton
+* power-down released at ton, reset held throughout as the sequencer does
 Vpd pd_s 0 pwl(0 {vdd} {ton} {vdd} {ton+tr} 0)
 Ven en_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd_logic})
 Vpdl pdl_s 0 pwl(0 {vdd_logic} {ton} {vdd_logic} {ton+tr} 0)
-Vrst rst_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd_logic})
+Vrst rst_s 0 {vdd_logic}
 Rctl_pd pd_s pd 1k
 Rctl_en en_s en_l 1k
 Rctl_pdl pdl_s pd_l 1k
@@ -26,24 +26,30 @@ XMR nr nr 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 p
 XMM iref nr 0 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 Xbias vdda 0 vddl iref vbn1 vbp2 pd en_l tia_bias
 
-* The pw2dn subcircuit takes area in m2 and perimeter in m, not um. inp carries
-* three p-wells (two input units and the reset replica), inn two.
 * the OTA in reset is the load of vbn1
 Vvcm vcm_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd/3})
 Rvcm vcm_s inp 100k
 Cvcm inp 0 8p
+
+* p-well to deep n-well junction under each input, in um2 and um like the MOS (0.21 pF at
+* 500 um2). inp carries three p-wells (two input units and the reset replica), inn two.
 Xota vdda 0 inp inn oa vbn1 pd en_l pd_l rst_l tia_ota
-Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500e-12 perim=160e-6
-Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400e-12 perim=130e-6
+Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500 perim=160
+Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=130
 Cdiode inn 0 10p
 Rdiode inn 0 1G
-Rforce oa fh 3k
-Rf fh inn 1meg
-Cf fh inn 4p
-Rsense fh sense 3k
+
+* high-range feedback in reset, both force paths closed
+* Switch resistances cover tia_fb at slow_cold (fb_switch).
+Rforce_hi oa fh 2k
+Rf_hi fh inn 1meg
+Cf_hi fh inn 4p
+Rforce_lo oa fl 400
+Rf_lo fl inn 100k
+Cf_lo fl inn 20p
+Rsense fh sense 2k
 Rsamp sense samp 2k
 Csamp samp 0 2p
-Rreset oa inn 30k
 
 .control
 set num_threads=1

@@ -27,13 +27,13 @@ Vvcm vcm_s 0 {vdd/3}
 Rvcm vcm_s inp 100k noisy=0
 Cvcm inp 0 8p
 
-* The pw2dn subcircuit takes area in m2 and perimeter in m, not um. inp carries
-* three p-wells (two input units and the reset replica), inn two.
+* p-well to deep n-well junction under each input, in um2 and um like the MOS (0.21 pF at
+* 500 um2). inp carries three p-wells (two input units and the reset replica), inn two.
 * Vn sits in series with the inverting input and is the noise reference
 Xota vdda 0 inp inn_ota oa vbn1 pd en_l pd_l rst_l tia_ota
 Vn inn inn_ota dc 0 ac 1
-Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500e-12 perim=160e-6
-Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400e-12 perim=130e-6
+Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500 perim=160
+Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=130
 
 Cdiode inn 0 10p
 Rdiode inn 0 1G noisy=0

@@ -14,10 +14,11 @@ VDDL_bias vddl_bias 0 {vdd_logic}
 VDDL vddl 0 {vdd_logic}
 
 * power-down until tw, reset until trel, then enabled
+* The sequencer holds fb_rst high in power-down, so rst_l starts high.
 Vpd pd_s 0 pwl(0 {vdd} {tw} {vdd} {tw+tr} 0)
 Ven en_s 0 pwl(0 0 {tw} 0 {tw+tr} {vdd_logic})
 Vpdl pdl_s 0 pwl(0 {vdd_logic} {tw} {vdd_logic} {tw+tr} 0)
-Vrst rst_s 0 pwl(0 0 {tw} 0 {tw+tr} {vdd_logic} {trel} {vdd_logic} {trel+tr} 0)
+Vrst rst_s 0 pwl(0 {vdd_logic} {trel} {vdd_logic} {trel+tr} 0)
 Rctl_pd pd_s pd 1k
 Rctl_en en_s en_l 1k
 Rctl_pdl pdl_s pd_l 1k
@@ -34,25 +35,28 @@ Vvcm vcm_s 0 pwl(0 0 {tw} 0 {tw+tr} {vdd/3})
 Rvcm vcm_s inp 100k
 Cvcm inp 0 8p
 
-* The pw2dn subcircuit takes area in m2 and perimeter in m, not um. inp carries
-* three p-wells (two input units and the reset replica), inn two.
-* OTA with the p-well diodes of its inputs
+* p-well to deep n-well junction under each input, in um2 and um like the MOS (0.21 pF at
+* 500 um2). inp carries three p-wells (two input units and the reset replica), inn two.
 Xota vdda_ota 0 inp inn oa vbn1 pd en_l pd_l rst_l tia_ota
-Xdwp inp vdda_ota sky130_fd_pr__model__parasitic__diode_pw2dn area=500e-12 perim=160e-6
-Xdwn inn vdda_ota sky130_fd_pr__model__parasitic__diode_pw2dn area=400e-12 perim=130e-6
+Xdwp inp vdda_ota sky130_fd_pr__model__parasitic__diode_pw2dn area=500 perim=160
+Xdwn inn vdda_ota sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=130
 
 * dark photodiode
 Cdiode inn 0 10p
 Rdiode inn 0 1G
 
-* high-range feedback, reset TG and sampling load
-Rforce oa fh 3k
-Rf fh inn 1meg
-Cf fh inn 4p
-Rsense fh sense 3k
+* high-range feedback and sampling load, switch resistances from fb_switch at slow_cold
+Rforce_hi oa fh 2k
+Rf_hi fh inn 1meg
+Cf_hi fh inn 4p
+Rsense fh sense 2k
 Rsamp sense samp 2k
 Csamp samp 0 2p
-Rreset oa inn r={v(rst_l) > vdd_logic/2 ? 30k : 1e12}
+
+* low-range network, closed by force_lo while rst_l is high
+Rforce_lo oa fl r={v(rst_l) > vdd_logic/2 ? 400 : 1e12}
+Rf_lo fl inn 100k
+Cf_lo fl inn 20p
 
 .control
 set num_threads=1

@@ -5,17 +5,21 @@
 * The pseudo-resistor nodes sit near 100 GOhm, so the default gmin would set them.
 .option gmin=1e-15
 
-.param iph=100n rf=1meg cf=4p
+.param iph=100n hi_on=1
 .param ton=5u trel=40u tr=10n
+
+* switch resistances cover tia_fb at slow_cold (fb_switch)
+.param rtg=2k rtg_lo=400
 
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vdd_logic}
 
-* enable at ton with reset asserted, release at trel
+* enable at ton, release the reset at trel
+* The sequencer holds fb_rst high in power-down, so rst_l starts high.
 Vpd pd_s 0 pwl(0 {vdd} {ton} {vdd} {ton+tr} 0)
 Ven en_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd_logic})
 Vpdl pdl_s 0 pwl(0 {vdd_logic} {ton} {vdd_logic} {ton+tr} 0)
-Vrst rst_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd_logic} {trel} {vdd_logic} {trel+tr} 0)
+Vrst rst_s 0 pwl(0 {vdd_logic} {trel} {vdd_logic} {trel+tr} 0)
 Rctl_pd pd_s pd 1k
 Rctl_en en_s en_l 1k
 Rctl_pdl pdl_s pd_l 1k
@@ -32,25 +36,31 @@ Vvcm vcm_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd/3})
 Rvcm vcm_s inp 100k
 Cvcm inp 0 8p
 
-* The pw2dn subcircuit takes area in m2 and perimeter in m, not um. inp carries
-* three p-wells (two input units and the reset replica), inn two.
+* p-well to deep n-well junction under each input, in um2 and um like the MOS (0.21 pF at
+* 500 um2). inp carries three p-wells (two input units and the reset replica), inn two.
 Xota vdda 0 inp inn oa vbn1 pd en_l pd_l rst_l tia_ota
-Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500e-12 perim=160e-6
-Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400e-12 perim=130e-6
+Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500 perim=160
+Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=130
 
 * photodiode with its photocurrent present from the start
 Cdiode inn 0 10p
 Rdiode inn 0 1G
 Iph inn 0 {iph}
 
-* feedback network, reset TG across it and sampling load
-Rforce oa fh 3k
-Rf fh inn {rf}
-Cf fh inn {cf}
-Rsense fh sense 3k
+* both feedback networks with their force switches
+* In the high range force_lo follows rst_l, so the low-range network is closed in reset.
+Rforce_hi oa fh {hi_on > 0.5 ? rtg : 1e12}
+Rf_hi fh inn 1meg
+Cf_hi fh inn 4p
+Rforce_lo oa fl r={hi_on > 0.5 ? (v(rst_l) > vdd_logic/2 ? rtg_lo : 1e12) : rtg_lo}
+Rf_lo fl inn 100k
+Cf_lo fl inn 20p
+
+* sense switch of the selected range and sampling load
+Rsense_hi fh sense {hi_on > 0.5 ? rtg : 1e12}
+Rsense_lo fl sense {hi_on > 0.5 ? 1e12 : rtg}
 Rsamp sense samp 2k
 Csamp samp 0 2p
-Rreset oa inn r={v(rst_l) > vdd_logic/2 ? 30k : 1e12}
 
 .control
 set num_threads=1
@@ -75,8 +85,7 @@ echo "out_after_release_hi_v = $&out_hi"
 
 * low range, 1 uA
 alterparam iph=1u
-alterparam rf=100k
-alterparam cf=10p
+alterparam hi_on=0
 reset
 tran 10n 70u
 let vdiff = v(inn) - v(inp)

@@ -8,15 +8,11 @@ vddl vddl 0 {vdd_logic}
 
 * control lines through 1 kOhm, 10 ns edges
 vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+10n} 0)
-vpdb pdb_src 0 pwl(0 0 {tpd} 0 {tpd+10n} {vdd})
 ven en_src 0 pwl(0 0 {tpd} 0 {tpd+10n} {vdd_logic})
-vpdl pdl_src 0 pwl(0 {vdd_logic} {tpd} {vdd_logic} {tpd+10n} 0)
 r1 pd_src pd 1k
-r2 pdb_src pd_b 1k
-r3 en_src en_l 1k
-r4 pdl_src pd_l 1k
+r2 en_src en_l 1k
 
-xvcm vdda 0 vcm pd pd_b en_l pd_l tia_vcm
+xvcm vdda 0 vcm pd en_l tia_vcm
 
 * OTA bulk load, p-well junction to VDDA and some gate
 cbulk vcm vdda {cload_bulk}
@@ -24,7 +20,7 @@ cgate vcm 0 0.1p
 
 * a second copy, always enabled, for .noise
 vdda2 vdda2 0 dc {vdd} ac 1
-xvcm2 vdda2 0 vcm2 0 vdda2 vddl 0 tia_vcm
+xvcm2 vdda2 0 vcm2 0 vddl tia_vcm
 cbulk2 vcm2 vdda2 {cload_bulk}
 cgate2 vcm2 0 0.1p
 
@@ -37,7 +33,6 @@ let vnorm = v(vcm)/vfinal
 meas tran t_cross when vnorm=0.995 cross=last
 meas tran i_on avg i(vdda) from=50u to=60u
 meas tran i_pd avg i(vdda) from=10u to=19.9u
-meas tran i_pd_l avg i(vddl) from=10u to=19.9u
 meas tran v_pd find v(vcm) at=19.9u
 meas tran vsupply find v(vdda) at=60u
 
@@ -45,14 +40,12 @@ let vcm_ratio = vfinal/vsupply
 let t_settle_us = (t_cross - 20e-6)*1e6
 let i_on_ua = -i_on*1e6
 let i_pd_vdda_na = -i_pd*1e9
-let i_pd_vddl_na = -i_pd_l*1e9
 let v_pd_mv = v_pd*1e3
 echo "vcm_v = $&vfinal"
 echo "vcm_ratio = $&vcm_ratio"
 echo "t_settle_us = $&t_settle_us"
 echo "i_on_ua = $&i_on_ua"
 echo "i_pd_vdda_na = $&i_pd_vdda_na"
-echo "i_pd_vddl_na = $&i_pd_vddl_na"
 echo "v_pd_mv = $&v_pd_mv"
 
 noise v(vcm2) vdda2 lin 1 1k 1k
