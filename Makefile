@@ -12,7 +12,7 @@ VDD ?= 0.6
 VDD_LOGIC ?= 1.8
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist symbols cosim tia wake plots test check-args ota-layout model ppg clean
+.PHONY: all netlist netlist-drawn symbols cosim tia wake plots test check-args ota-layout model ppg clean
 
 all: netlist cosim
 
@@ -23,6 +23,13 @@ $(NETLIST)/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	$(XSCHEM) -n -s --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETLIST) -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+
+# the same netlists without the estimated wire loads, as a drawn block is compared
+netlist-drawn: $(LEAVES:%=$(NETLIST)/drawn/%.spice)
+
+$(NETLIST)/drawn/%.spice: $(NETLIST)/%.spice
+	@mkdir -p $(NETLIST)/drawn
+	grep -v '^Cw_' $< > $@
 
 # sequencer library for d_cosim, from the RTL through Verilator
 cosim: build/cosim/tia_wake_seq_cosim.so
