@@ -33,11 +33,13 @@ Vvcm vcm_s 0 {vdd/3}
 Rvcm vcm_s inp 100k
 Cvcm inp 0 8p
 
-* p-well to deep n-well junction under each input, in um2 and um like the MOS (0.21 pF at
-* 500 um2). inp carries three p-wells (two input units and the reset replica), inn two.
+* p-well to deep n-well junction under each input, as its capacitance at VCM scaled by the
+* kit's corner factor. The kit's pw2dn diode has a series resistance of 9e-10 Ohm, too small
+* for ngspice to resolve its current at these areas, and the OTA operating point lands railed.
+* inp carries three p-wells (two input units and the reset replica), inn two.
 Xota vdda 0 inp inn x vbn1 pd en_l pd_l rst_l tia_ota
-Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500 perim=160
-Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=130
+Cwell_p inp vdda {213f*sw_func_pw_dnw_cj}
+Cwell_n inn vdda {171f*sw_func_pw_dnw_cj}
 
 * photodiode
 Cdiode inn 0 10p
@@ -48,7 +50,7 @@ Iph inn 0 {iph}
 Vprobe x y dc 0 ac 1
 Iprobe 0 y dc 0 ac 0
 
-* both feedback networks with their force switches; the reset closes the low-range one too
+* both feedback networks with their force switches, both closed in reset
 Rforce_hi y fh {hi_on > 0.5 ? rtg : 1e12}
 Rf_hi fh inn 1meg
 Cf_hi fh inn 4p
@@ -98,6 +100,7 @@ wrdata loop_lo.dat v1 i1 v2 i2
 
 * reset in the high range, both force paths closed
 alterparam hi_on=1
+alterparam lo_on=1
 alterparam iph=100n
 alterparam rst_on=1
 reset

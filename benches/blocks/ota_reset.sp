@@ -36,11 +36,13 @@ Vvcm vcm_s 0 pwl(0 0 {ton} 0 {ton+tr} {vdd/3})
 Rvcm vcm_s inp 100k
 Cvcm inp 0 8p
 
-* p-well to deep n-well junction under each input, in um2 and um like the MOS (0.21 pF at
-* 500 um2). inp carries three p-wells (two input units and the reset replica), inn two.
+* p-well to deep n-well junction under each input, as its capacitance at VCM scaled by the
+* kit's corner factor. The kit's pw2dn diode has a series resistance of 9e-10 Ohm, too small
+* for ngspice to resolve its current at these areas, and the OTA operating point lands railed.
+* inp carries three p-wells (two input units and the reset replica), inn two.
 Xota vdda 0 inp inn oa vbn1 pd en_l pd_l rst_l tia_ota
-Xdwp inp vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=500 perim=160
-Xdwn inn vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=400 perim=130
+Cwell_p inp vdda {213f*sw_func_pw_dnw_cj}
+Cwell_n inn vdda {171f*sw_func_pw_dnw_cj}
 
 * photodiode with its photocurrent present from the start
 Cdiode inn 0 10p
