@@ -69,3 +69,4 @@ Deck and script faults
 - vlnggen names the library after the first argument ending in ``.v`` and exits 0 when Verilator fails. The wrapper goes in through a ``.v`` link, and the build is judged by the library and the log.
 - ``<`` and ``>`` in an ngspice ``let`` are read as redirection. The decks use ``lt`` and ``gt``.
 - A wrdata file of four columns can be two vectors with a scale each or three under one scale. The reader takes the layout as an argument and checks that the scale columns agree.
+- The switch bench read off leakage with the wrong sign at fast_hot, because a MOS's ``[id]`` takes the sign of its internal drain, which swaps when the drain is the low side. The bench adds the magnitudes of the two devices.
