@@ -117,7 +117,7 @@ Figures at the three corners. tt is 0.6 V and 27 C, slow_cold is ss at 0.55 V an
      - at most 0.2
      - 0.073
      - 0.070
-     - 0.082
+     - 0.081
      - noise_hi
    * - power-down current at 70 C (nA)
      - at most 50

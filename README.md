@@ -26,7 +26,7 @@ Every figure below comes from the schematic netlists (leaf cells from xschem wit
 | phase margin, low range | at least 50 deg | 61.9 deg | slow_cold | 61.9 to 74.5 deg |
 | wake-up to 1%, high range | at most 60 us | 35.8 us | slow_cold | 30.6 to 35.8 us |
 | wake-up to 1%, low range | at most 60 us | 20.4 us | slow_cold | 13.9 to 20.4 us |
-| input noise, high range, 10 Hz to 25 kHz | at most 0.2 nA rms | 0.082 nA | fast_hot | 0.070 to 0.082 nA |
+| input noise, high range, 10 Hz to 25 kHz | at most 0.2 nA rms | 0.081 nA | fast_hot | 0.070 to 0.081 nA |
 | range ratio, 30 mismatch samples | 9.7 to 10.3 | 10.13 | tt | 10.06 to 10.13 |
 | enabled power, low range at 1 uA | at most 4 uW | 3.29 uW | tt | |
 | power-down current at 70 C | at most 50 nA | 0.36 nA | fast_hot | 0.11 to 0.36 nA |
