@@ -29,7 +29,7 @@ The class-AB output PMOS was W = 300, L = 2, about 5 pF of gate on the first-sta
 
 Output stage current after the shorter devices
 ----------------------------------------------
-At L = 0.5 the same W/L drew 6.5 uA in the output stage at tt and the enabled power rose to 5.0 uW. The output PMOS and the mirror were scaled back (W = 32 and W = 10 at L = 0.5, NMOS mirror 8 and 24) for about 1.9 uA idle, and the power is 3.29 uW.
+At L = 0.5 the same W/L drew 6.5 uA in the output stage at tt and the enabled power rose to 5.0 uW. The output PMOS and the mirror were scaled back (W = 32 and W = 10 at L = 0.5, NMOS mirror 8 and 24), for 2.6 uA idle in the output PMOS at tt, and the power is 3.29 uW.
 
 Reset switch across the feedback network
 ----------------------------------------

@@ -206,6 +206,7 @@ C {devices/lab_pin.sym} 500 370 0 1 {name=l37 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l38 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 500 430 0 1 {name=l39 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 500 400 0 1 {name=l40 sig_type=std_logic lab=m1}
+T {back-to-back with MR1A} 420 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=MR2A
 L=4
 W=0.42
@@ -224,6 +225,7 @@ C {devices/lab_pin.sym} 920 370 0 1 {name=l41 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l42 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 920 430 0 1 {name=l43 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l44 sig_type=std_logic lab=m2}
+T {matches MR1A} 840 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 400 0 0 {name=MR2B
 L=4
 W=0.42
@@ -242,6 +244,7 @@ C {devices/lab_pin.sym} 1340 370 0 1 {name=l45 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1300 400 0 0 {name=l46 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1340 430 0 1 {name=l47 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 1340 400 0 1 {name=l48 sig_type=std_logic lab=m2}
+T {back-to-back with MR2A} 1260 450 0 0 0.2 0.2 {}
 T {Reset: replica half-stage drives cm while rst_l is high} 0 660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 800 0 0 {name=MQN
 L=4
@@ -338,7 +341,7 @@ C {devices/lab_pin.sym} 80 1170 0 1 {name=l65 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 40 1200 0 0 {name=l66 sig_type=std_logic lab=pd_l}
 C {devices/lab_pin.sym} 80 1230 0 1 {name=l67 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 80 1200 0 1 {name=l68 sig_type=std_logic lab=VDDA}
-T {header, a few mV at 2.3 uA} 0 1250 0 0 0.2 0.2 {}
+T {header, a few mV at 2.6 uA} 0 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1200 0 0 {name=MH4
 L=0.35
 W=10
@@ -376,7 +379,7 @@ C {devices/lab_pin.sym} 920 1170 0 1 {name=l73 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l74 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 920 1230 0 1 {name=l75 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l76 sig_type=std_logic lab=d1}
-T {1.9 uA idle at tt; L=0.5 keeps gate area off d1 for pole splitting} 840 1250 0 0 0.2 0.2 {}
+T {2.6 uA idle at tt; L=0.5 keeps gate area off d1 for pole splitting} 840 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1200 0 0 {name=MP4
 L=0.5
 W=10
@@ -495,6 +498,7 @@ C {devices/lab_pin.sym} 920 1830 0 1 {name=l99 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 1860 0 0 {name=l100 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 920 1890 0 1 {name=l101 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 920 1860 0 1 {name=l102 sig_type=std_logic lab=VSSA}
+T {holds OUT at VSSA} 840 1910 0 0 0.2 0.2 {}
 T {Estimated wire loads} 0 2120 0 0 0.4 0.4 {}
 C {devices/capa.sym} 60 2260 0 0 {name=Cw_d1
 m=1

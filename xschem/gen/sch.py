@@ -1,4 +1,4 @@
-"""Small helper that types out xschem leaf schematics with label pins on every device pin."""
+"""Types out xschem leaf schematics with a label pin on every device pin."""
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
