@@ -1,5 +1,4 @@
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
-NRS = 20
 
 OTA_PINS = [('iopin','VDDA'),('iopin','VSSA'),('ipin','inp'),('ipin','inn'),('opin','out'),('ipin','vbn1'),
             ('ipin','pd'),('ipin','en_l'),('ipin','pd_l'),('ipin','rst_l')]

@@ -74,8 +74,8 @@ class Schematic:
             dx, dy = PINS[kind][pin]
             self.label(x + dx, y + dy, net, right=dx > 0)
 
-    def write(self, path):
-        script = "xschem/gen/" + path.split("/")[-1].replace(".sch", ".py")
+    def write(self, path, script=None):
+        script = script or "xschem/gen/" + path.split("/")[-1].replace(".sch", ".py")
         self.text(-400, -1500, f"typed out by {script}, so edit the script and run it again")
         with open(path, "w") as handle:
             handle.write(HEADER + "\n".join(self.lines) + "\n")
