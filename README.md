@@ -49,7 +49,7 @@ On a fresh machine of the project's kind (ngspice, xschem, Verilator, the SKY130
 make test    # the tests alone (pytest on the measurement code)
 ```
 
-`.ci/run` took 39 s of wall time on 8 cores on a clean clone, with the packages already cached.
+`.ci/run` took 39 to 42 s of wall time on 8 cores on a clean clone, with the packages already cached.
 
 The user targets run the whole front end at any process corner (tt, ss, ff, sf, fs), temperature from 0 to 70 C and supply from 0.55 to 0.65 V (`VDD=`, default 0.6, and `VDD_LOGIC=`, default 1.8):
 
