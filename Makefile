@@ -11,6 +11,11 @@ RANGE ?= hi
 VDD ?= 0.6
 VDD_LOGIC ?= 1.8
 
+# post scripts, as signoff/tia.toml runs them
+POST_BW = $(PYTHON) tia/post_bw.py ac.dat
+POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
+POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
+
 .DELETE_ON_ERROR:
 .PHONY: all netlist netlist-drawn symbols cosim tia wake plots test check-args ota-layout model ppg clean
 
@@ -57,22 +62,22 @@ check-args:
 	  || { echo "VDD must be a number from 0.55 to 0.65 (V), not '$(VDD)'" >&2; exit 2; }
 
 tia: check-args netlist
-	POST="$(PYTHON) tia/post_bw.py ac.dat" tia/rundeck benches/ac_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
-	POST="$(PYTHON) tia/post_pm.py --tian loop.dat" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(POST_BW)" tia/rundeck benches/ac_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(POST_PM)" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 	tia/rundeck benches/noise_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
 wake: check-args netlist cosim
-	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
-	POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(POST_SETTLE)" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(POST_SETTLE)" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
 # datasheet plots from tt runs of the whole front end
 plots: netlist cosim
-	POST="$(PYTHON) tia/post_bw.py ac.dat" tia/rundeck benches/ac_hi.sp tt 27
+	POST="$(POST_BW)" tia/rundeck benches/ac_hi.sp tt 27
 	for bench in loop_hi loop_lo loop_rst; do \
-	  POST="$(PYTHON) tia/post_pm.py --tian loop.dat" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
+	  POST="$(POST_PM)" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
 	done
 	for bench in wake_hi wake_lo; do \
-	  POST="$(PYTHON) tia/post_settle.py wake.dat --t-end 80u" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
+	  POST="$(POST_SETTLE)" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
 	done
 	$(PYTHON) doc/plots.py
 

@@ -6,26 +6,8 @@
 .include $ROOT/build/netlist/tia_fb.spice
 .include $ROOT/spice/dally_tia.spice
 .include $ROOT/benches/fixture.spice
-
-* one supply source for each block's VDDA branch
-Vota vdda_ota 0 {vdd}
-Vbias vdda_bias 0 {vdd}
-Vfb vdda_fb 0 {vdd}
-Vvcm vdda_vcm 0 {vdd}
-Vctrl vdda_ctrl 0 {vdd}
-Vddl vddl 0 {vdd_logic}
-Ven en_drive 0 0
-Ren en_drive ana_en 1k
-Vrst rst_drive 0 {vdd_logic}
-Rrst rst_drive fb_rst 1k
-Vrng rng_drive 0 {vdd_logic}
-Rrng rng_drive rng_hi 1k
-
-xdut vdda_ota vdda_bias vdda_fb vdda_vcm vdda_ctrl 0 vddl in out iref ana_en fb_rst rng_hi ota_out ota_out
-+ dally_tia_core
-xpd in 0 bench_photodiode
-xref iref 0 bench_iref
-xload out 0 vddl bench_sample
+.include $ROOT/benches/branches.spice
+.param en_level=0 rst_level={vdd_logic} rng_level={vdd_logic}
 
 .control
 set num_threads=1
