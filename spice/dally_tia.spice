@@ -12,7 +12,7 @@ xctrl VDDA_CTRL VSSA VDDL ana_en fb_rst rng_hi pd en_l pd_l rst_l hi hi_b lo lo_
 * bias, common mode, amplifier, feedback
 xbias VDDA_BIAS VSSA VDDL IREF vbn1 vbp2 pd en_l tia_bias
 xvcm VDDA_VCM VSSA vcm pd en_l tia_vcm
-xota VDDA_OTA VSSA vcm IN ota_out vbn1 pd en_l pd_l rst_l tia_ota
+xota VDDA_OTA VSSA vcm IN ota_out vbn1 pd en_l pd_l rst_l pd tia_ota
 xfb VDDA_FB VSSA IN OUT fb_drive hi hi_b lo lo_b force_lo force_lo_b tia_fb
 
 * p-well to deep n-well junction under each bulk-driven input. The kit's level-3 pw2dn model

@@ -4,6 +4,40 @@ K {}
 V {}
 S {}
 E {}
+T {Input pair: bulk-driven, gate-biased from vbn1, no tail} 0 -540 0 0 0.2 0.2 {}
+T {80 um2 per unit, two units a side for ABBA and 1/f} 100 -450 0 0 0.2 0.2 {}
+T {0.2 uA per unit at VCM 0.2 V} 520 -450 0 0 0.2 0.2 {}
+T {L=4 for ro and matching} 940 -450 0 0 0.2 0.2 {}
+T {p-well per unit in one deep n-well} 1360 -450 0 0 0.2 0.2 {}
+T {Loads: gate on the CMFB node, body split between d1 and d2} 0 -140 0 0 0.2 0.2 {}
+T {0.2 uA, L=4 for ro} 100 -50 0 0 0.2 0.2 {}
+T {body on the other drain} 520 -50 0 0 0.2 0.2 {}
+T {W for 0.16 V pair headroom at ss 0 C} 940 -50 0 0 0.2 0.2 {}
+T {body on the other drain} 1360 -50 0 0 0.2 0.2 {}
+T {Local CMFB pseudo-resistors} 0 260 0 0 0.2 0.2 {}
+T {L=4: above 100 GOhm at tt} 100 350 0 0 0.2 0.2 {}
+T {back-to-back with MR1A} 520 350 0 0 0.2 0.2 {}
+T {matches MR1A} 940 350 0 0 0.2 0.2 {}
+T {back-to-back with MR2A} 1360 350 0 0 0.2 0.2 {}
+T {Reset: replica half-stage drives cm while rst_l is high} 0 660 0 0 0.2 0.2 {}
+T {one input unit, body on inp} 100 750 0 0 0.2 0.2 {}
+T {replica on only in reset} 520 750 0 0 0.2 0.2 {}
+T {one load half, B2G diode} 940 750 0 0 0.2 0.2 {}
+T {minimum size: small kick on release} 1360 750 0 0 0.2 0.2 {}
+T {Output stage: B2G PMOS, NMOS mirror, Miller cap} 0 1060 0 0 0.2 0.2 {}
+T {header, a few mV at 2.6 uA} 100 1150 0 0 0.2 0.2 {}
+T {header} 520 1150 0 0 0.2 0.2 {}
+T {2.6 uA idle at tt; L=0.5 keeps gate area off d1 for pole splitting} 940 1150 0 0 0.2 0.2 {}
+T {1/3 of MP3} 1360 1150 0 0 0.2 0.2 {}
+T {1:3 with MN3, weak inversion keeps ng low} 1780 1150 0 0 0.2 0.2 {}
+T {3 x MN4; fingers of 8, the W=2 bin fails at L=0.5} 2200 1150 0 0 0.2 0.2 {}
+T {1.15 pF for the low-range margin at slow_cold} 80 1410 0 0 0.2 0.2 {}
+T {Power-down clamps} 0 1720 0 0 0.2 0.2 {}
+T {gate at 1.8 V when enabled} 100 1810 0 0 0.2 0.2 {}
+T {clamps need no size} 520 1810 0 0 0.2 0.2 {}
+T {holds OUT at VSSA until the output stage is biased} 940 1810 0 0 0.2 0.2 {}
+T {Estimated wire loads} 0 2120 0 0 0.2 0.2 {}
+T {typed out by xschem/gen/ota_bias.py from xschem/gen/ota_bias_devices.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p_VDDA lab=VDDA}
 C {devices/iopin.sym} -200 -360 0 0 {name=p_VSSA lab=VSSA}
 C {devices/ipin.sym} -200 -320 0 0 {name=p_inp lab=inp}
@@ -14,7 +48,7 @@ C {devices/ipin.sym} -200 -160 0 0 {name=p_pd lab=pd}
 C {devices/ipin.sym} -200 -120 0 0 {name=p_en_l lab=en_l}
 C {devices/ipin.sym} -200 -80 0 0 {name=p_pd_l lab=pd_l}
 C {devices/ipin.sym} -200 -40 0 0 {name=p_rst_l lab=rst_l}
-T {Input pair: bulk-driven, gate-biased from vbn1, no tail} 0 -540 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 0 0 0 {name=p_hold lab=hold}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 -400 0 0 {name=MN1A
 W=20
 L=4
@@ -33,7 +67,6 @@ C {devices/lab_pin.sym} 80 -430 0 1 {name=l1 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l2 sig_type=std_logic lab=vbn1}
 C {devices/lab_pin.sym} 80 -370 0 1 {name=l3 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 80 -400 0 1 {name=l4 sig_type=std_logic lab=inp}
-T {80 um2 per unit, two units a side for ABBA and 1/f} 100 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -400 0 0 {name=MN1B
 W=20
 L=4
@@ -52,7 +85,6 @@ C {devices/lab_pin.sym} 500 -430 0 1 {name=l5 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 460 -400 0 0 {name=l6 sig_type=std_logic lab=vbn1}
 C {devices/lab_pin.sym} 500 -370 0 1 {name=l7 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 500 -400 0 1 {name=l8 sig_type=std_logic lab=inp}
-T {0.2 uA per unit at VCM 0.2 V} 520 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=MN2A
 W=20
 L=4
@@ -71,7 +103,6 @@ C {devices/lab_pin.sym} 920 -430 0 1 {name=l9 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l10 sig_type=std_logic lab=vbn1}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l11 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l12 sig_type=std_logic lab=inn}
-T {L=4 for ro and matching} 940 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -400 0 0 {name=MN2B
 W=20
 L=4
@@ -90,8 +121,6 @@ C {devices/lab_pin.sym} 1340 -430 0 1 {name=l13 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1300 -400 0 0 {name=l14 sig_type=std_logic lab=vbn1}
 C {devices/lab_pin.sym} 1340 -370 0 1 {name=l15 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1340 -400 0 1 {name=l16 sig_type=std_logic lab=inn}
-T {p-well per unit in one deep n-well} 1360 -450 0 0 0.2 0.2 {}
-T {Loads: gate on the CMFB node, body split between d1 and d2} 0 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 0 0 0 {name=MP1A
 W=40
 L=4
@@ -110,7 +139,6 @@ C {devices/lab_pin.sym} 80 30 0 1 {name=l17 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 40 0 0 0 {name=l18 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 80 -30 0 1 {name=l19 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l20 sig_type=std_logic lab=d1}
-T {0.2 uA, L=4 for ro} 100 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MP1B
 W=40
 L=4
@@ -129,7 +157,6 @@ C {devices/lab_pin.sym} 500 30 0 1 {name=l21 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l23 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l24 sig_type=std_logic lab=d2}
-T {body on the other drain} 520 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MP2A
 W=40
 L=4
@@ -148,7 +175,6 @@ C {devices/lab_pin.sym} 920 30 0 1 {name=l25 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l26 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l27 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l28 sig_type=std_logic lab=d2}
-T {W for 0.16 V pair headroom at ss 0 C} 940 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 0 0 0 {name=MP2B
 W=40
 L=4
@@ -167,8 +193,6 @@ C {devices/lab_pin.sym} 1340 30 0 1 {name=l29 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l30 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 1340 -30 0 1 {name=l31 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l32 sig_type=std_logic lab=d1}
-T {body on the other drain} 1360 -50 0 0 0.2 0.2 {}
-T {Local CMFB pseudo-resistors} 0 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 400 0 0 {name=MR1A
 W=0.42
 L=4
@@ -187,7 +211,6 @@ C {devices/lab_pin.sym} 80 430 0 1 {name=l33 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 40 400 0 0 {name=l34 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 80 370 0 1 {name=l35 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 80 400 0 1 {name=l36 sig_type=std_logic lab=m1}
-T {L=4: above 100 GOhm at tt} 100 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 400 0 0 {name=MR1B
 W=0.42
 L=4
@@ -206,7 +229,6 @@ C {devices/lab_pin.sym} 500 430 0 1 {name=l37 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l38 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 500 370 0 1 {name=l39 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 500 400 0 1 {name=l40 sig_type=std_logic lab=m1}
-T {back-to-back with MR1A} 520 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=MR2A
 W=0.42
 L=4
@@ -225,7 +247,6 @@ C {devices/lab_pin.sym} 920 430 0 1 {name=l41 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 880 400 0 0 {name=l42 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 920 370 0 1 {name=l43 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 920 400 0 1 {name=l44 sig_type=std_logic lab=m2}
-T {matches MR1A} 940 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 400 0 0 {name=MR2B
 W=0.42
 L=4
@@ -244,8 +265,6 @@ C {devices/lab_pin.sym} 1340 430 0 1 {name=l45 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 1300 400 0 0 {name=l46 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1340 370 0 1 {name=l47 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 1340 400 0 1 {name=l48 sig_type=std_logic lab=m2}
-T {back-to-back with MR2A} 1360 350 0 0 0.2 0.2 {}
-T {Reset: replica half-stage drives cm while rst_l is high} 0 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 800 0 0 {name=MQN
 W=20
 L=4
@@ -264,7 +283,6 @@ C {devices/lab_pin.sym} 80 770 0 1 {name=l49 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 40 800 0 0 {name=l50 sig_type=std_logic lab=vbn1}
 C {devices/lab_pin.sym} 80 830 0 1 {name=l51 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 80 800 0 1 {name=l52 sig_type=std_logic lab=inp}
-T {one input unit, body on inp} 100 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 800 0 0 {name=MQS
 W=1
 L=0.15
@@ -283,7 +301,6 @@ C {devices/lab_pin.sym} 500 770 0 1 {name=l53 sig_type=std_logic lab=sr}
 C {devices/lab_pin.sym} 460 800 0 0 {name=l54 sig_type=std_logic lab=rst_l}
 C {devices/lab_pin.sym} 500 830 0 1 {name=l55 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 500 800 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-T {replica on only in reset} 520 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 800 0 0 {name=MQP
 W=40
 L=4
@@ -302,7 +319,6 @@ C {devices/lab_pin.sym} 920 830 0 1 {name=l57 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l58 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 920 770 0 1 {name=l59 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 920 800 0 1 {name=l60 sig_type=std_logic lab=xr}
-T {one load half, B2G diode} 940 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 800 0 0 {name=MQW
 W=0.42
 L=0.15
@@ -321,8 +337,6 @@ C {devices/lab_pin.sym} 1340 770 0 1 {name=l61 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1300 800 0 0 {name=l62 sig_type=std_logic lab=rst_l}
 C {devices/lab_pin.sym} 1340 830 0 1 {name=l63 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 1340 800 0 1 {name=l64 sig_type=std_logic lab=VSSA}
-T {minimum size: small kick on release} 1360 750 0 0 0.2 0.2 {}
-T {Output stage: B2G PMOS, NMOS mirror, Miller cap} 0 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1200 0 0 {name=MH3
 W=20
 L=0.35
@@ -341,7 +355,6 @@ C {devices/lab_pin.sym} 80 1230 0 1 {name=l65 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 40 1200 0 0 {name=l66 sig_type=std_logic lab=pd_l}
 C {devices/lab_pin.sym} 80 1170 0 1 {name=l67 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 80 1200 0 1 {name=l68 sig_type=std_logic lab=VDDA}
-T {header, a few mV at 2.6 uA} 100 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1200 0 0 {name=MH4
 W=10
 L=0.35
@@ -360,7 +373,6 @@ C {devices/lab_pin.sym} 500 1230 0 1 {name=l69 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l70 sig_type=std_logic lab=pd_l}
 C {devices/lab_pin.sym} 500 1170 0 1 {name=l71 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 500 1200 0 1 {name=l72 sig_type=std_logic lab=VDDA}
-T {header} 520 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MP3
 W=32
 L=0.5
@@ -379,7 +391,6 @@ C {devices/lab_pin.sym} 920 1230 0 1 {name=l73 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l74 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 920 1170 0 1 {name=l75 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 920 1200 0 1 {name=l76 sig_type=std_logic lab=d1}
-T {2.6 uA idle at tt; L=0.5 keeps gate area off d1 for pole splitting} 940 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1200 0 0 {name=MP4
 W=10
 L=0.5
@@ -398,7 +409,6 @@ C {devices/lab_pin.sym} 1340 1230 0 1 {name=l77 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1300 1200 0 0 {name=l78 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1340 1170 0 1 {name=l79 sig_type=std_logic lab=s4}
 C {devices/lab_pin.sym} 1340 1200 0 1 {name=l80 sig_type=std_logic lab=d2}
-T {1/3 of MP3} 1360 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 1200 0 0 {name=MN4
 W=8
 L=0.5
@@ -417,7 +427,6 @@ C {devices/lab_pin.sym} 1760 1170 0 1 {name=l81 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1720 1200 0 0 {name=l82 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 1760 1230 0 1 {name=l83 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1760 1200 0 1 {name=l84 sig_type=std_logic lab=VSSA}
-T {1:3 with MN3, weak inversion keeps ng low} 1780 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 1200 0 0 {name=MN3
 W=24
 L=0.5
@@ -436,12 +445,9 @@ C {devices/lab_pin.sym} 2180 1170 0 1 {name=l85 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2140 1200 0 0 {name=l86 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 2180 1230 0 1 {name=l87 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2180 1200 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-T {3 x MN4; fingers of 8, the W=2 bin fails at L=0.5} 2200 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1460 0 0 {name=CC1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 1430 0 0 {name=l89 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 60 1490 0 0 {name=l90 sig_type=std_logic lab=d1}
-T {1.15 pF for the low-range margin at slow_cold} 80 1410 0 0 0.2 0.2 {}
-T {Power-down clamps} 0 1720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1860 0 0 {name=MC1
 W=1
 L=0.35
@@ -460,7 +466,6 @@ C {devices/lab_pin.sym} 80 1890 0 1 {name=l91 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 40 1860 0 0 {name=l92 sig_type=std_logic lab=en_l}
 C {devices/lab_pin.sym} 80 1830 0 1 {name=l93 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 80 1860 0 1 {name=l94 sig_type=std_logic lab=VDDA}
-T {gate at 1.8 V when enabled} 100 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1860 0 0 {name=MC2
 W=1
 L=0.5
@@ -479,7 +484,6 @@ C {devices/lab_pin.sym} 500 1830 0 1 {name=l95 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 460 1860 0 0 {name=l96 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 500 1890 0 1 {name=l97 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 500 1860 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-T {clamps need no size} 520 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1860 0 0 {name=MC3
 W=1
 L=0.5
@@ -495,11 +499,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 1830 0 1 {name=l99 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 880 1860 0 0 {name=l100 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 880 1860 0 0 {name=l100 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 920 1890 0 1 {name=l101 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 920 1860 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-T {holds OUT at VSSA} 940 1810 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 2120 0 0 0.2 0.2 {}
 C {devices/capa.sym} 60 2260 0 0 {name=Cw_d1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 60 2230 0 0 {name=l103 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 60 2290 0 0 {name=l104 sig_type=std_logic lab=VSSA}
@@ -521,4 +523,3 @@ C {devices/lab_pin.sym} 2160 2290 0 0 {name=l114 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 60 2520 0 0 {name=Cw_inn m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 60 2490 0 0 {name=l115 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 60 2550 0 0 {name=l116 sig_type=std_logic lab=VSSA}
-T {typed out by xschem/gen/ota_bias.py from xschem/gen/ota_bias_devices.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}

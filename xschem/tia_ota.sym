@@ -4,35 +4,38 @@ format="@name @pinlist @symname"
 template="name=x1"
 }
 T {@symname} -49.5 -6 0 0 0.3 0.3 {}
-T {@name} 135 -82 0 0 0.2 0.2 {}
-P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
-B 5 147.5 -62.5 152.5 -57.5 {name=VDDA dir=inout}
-L 7 130 -60 150 -60 {}
-T {VDDA} 125 -64 0 1 0.2 0.2 {}
-B 5 147.5 -42.5 152.5 -37.5 {name=VSSA dir=inout}
-L 7 130 -40 150 -40 {}
-T {VSSA} 125 -44 0 1 0.2 0.2 {}
-B 5 -152.5 -62.5 -147.5 -57.5 {name=inp dir=in}
-L 4 -150 -60 -130 -60 {}
-T {inp} -125 -64 0 0 0.2 0.2 {}
-B 5 -152.5 -42.5 -147.5 -37.5 {name=inn dir=in}
-L 4 -150 -40 -130 -40 {}
-T {inn} -125 -44 0 0 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=out dir=out}
-L 4 130 -20 150 -20 {}
-T {out} 125 -24 0 1 0.2 0.2 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=vbn1 dir=in}
-L 4 -150 -20 -130 -20 {}
-T {vbn1} -125 -24 0 0 0.2 0.2 {}
-B 5 -152.5 -2.5 -147.5 2.5 {name=pd dir=in}
-L 4 -150 0 -130 0 {}
-T {pd} -125 -4 0 0 0.2 0.2 {}
-B 5 -152.5 17.5 -147.5 22.5 {name=en_l dir=in}
-L 4 -150 20 -130 20 {}
-T {en_l} -125 16 0 0 0.2 0.2 {}
-B 5 -152.5 37.5 -147.5 42.5 {name=pd_l dir=in}
-L 4 -150 40 -130 40 {}
-T {pd_l} -125 36 0 0 0.2 0.2 {}
-B 5 -152.5 57.5 -147.5 62.5 {name=rst_l dir=in}
-L 4 -150 60 -130 60 {}
-T {rst_l} -125 56 0 0 0.2 0.2 {}
+T {@name} 135 -92 0 0 0.2 0.2 {}
+P 4 5 130 -80 -130 -80 -130 80 130 80 130 -80 {}
+B 5 147.5 -72.5 152.5 -67.5 {name=VDDA dir=inout}
+L 7 130 -70 150 -70 {}
+T {VDDA} 125 -74 0 1 0.2 0.2 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=VSSA dir=inout}
+L 7 130 -50 150 -50 {}
+T {VSSA} 125 -54 0 1 0.2 0.2 {}
+B 5 -152.5 -72.5 -147.5 -67.5 {name=inp dir=in}
+L 4 -150 -70 -130 -70 {}
+T {inp} -125 -74 0 0 0.2 0.2 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=inn dir=in}
+L 4 -150 -50 -130 -50 {}
+T {inn} -125 -54 0 0 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=out dir=out}
+L 4 130 -30 150 -30 {}
+T {out} 125 -34 0 1 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=vbn1 dir=in}
+L 4 -150 -30 -130 -30 {}
+T {vbn1} -125 -34 0 0 0.2 0.2 {}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=pd dir=in}
+L 4 -150 -10 -130 -10 {}
+T {pd} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 7.5 -147.5 12.5 {name=en_l dir=in}
+L 4 -150 10 -130 10 {}
+T {en_l} -125 6 0 0 0.2 0.2 {}
+B 5 -152.5 27.5 -147.5 32.5 {name=pd_l dir=in}
+L 4 -150 30 -130 30 {}
+T {pd_l} -125 26 0 0 0.2 0.2 {}
+B 5 -152.5 47.5 -147.5 52.5 {name=rst_l dir=in}
+L 4 -150 50 -130 50 {}
+T {rst_l} -125 46 0 0 0.2 0.2 {}
+B 5 -152.5 67.5 -147.5 72.5 {name=hold dir=in}
+L 4 -150 70 -130 70 {}
+T {hold} -125 66 0 0 0.2 0.2 {}

@@ -37,7 +37,7 @@ Cvcm inp 0 8p
 * kit's corner factor. The kit's pw2dn diode has a series resistance of 9e-10 Ohm, too small
 * for ngspice to resolve its current at these areas, and the OTA operating point lands railed.
 * inp carries three p-wells (two input units and the reset replica), inn two.
-Xota vdda 0 inp inn x vbn1 pd en_l pd_l rst_l tia_ota
+Xota vdda 0 inp inn x vbn1 pd en_l pd_l rst_l pd tia_ota
 Cwell_p inp vdda {213f*sw_func_pw_dnw_cj}
 Cwell_n inn vdda {171f*sw_func_pw_dnw_cj}
 

@@ -32,7 +32,7 @@ Cvcm inp 0 8p
 * for ngspice to resolve its current at these areas, and the OTA operating point lands railed.
 * inp carries three p-wells (two input units and the reset replica), inn two.
 * Vn sits in series with the inverting input and is the noise reference
-Xota vdda 0 inp inn_ota oa vbn1 pd en_l pd_l rst_l tia_ota
+Xota vdda 0 inp inn_ota oa vbn1 pd en_l pd_l rst_l pd tia_ota
 Vn inn inn_ota dc 0 ac 1
 Cwell_p inp vdda {213f*sw_func_pw_dnw_cj}
 Cwell_n inn vdda {171f*sw_func_pw_dnw_cj}

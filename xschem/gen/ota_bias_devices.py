@@ -1,7 +1,7 @@
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
 OTA_PINS = [('iopin','VDDA'),('iopin','VSSA'),('ipin','inp'),('ipin','inn'),('opin','out'),('ipin','vbn1'),
-            ('ipin','pd'),('ipin','en_l'),('ipin','pd_l'),('ipin','rst_l')]
+            ('ipin','pd'),('ipin','en_l'),('ipin','pd_l'),('ipin','rst_l'),('ipin','hold')]
 OTA = [
  ('T','Input pair: bulk-driven, gate-biased from vbn1, no tail'),
  ('M','MN1A',N,'d1','vbn1','VSSA','inp',20,4,2,'80 um2 per unit, two units a side for ABBA and 1/f'),
@@ -34,7 +34,7 @@ OTA = [
  ('T','Power-down clamps'),
  ('M','MC1',P,'cm','en_l','VDDA','VDDA',1,0.35,1,'gate at 1.8 V when enabled'),
  ('M','MC2',N,'ng','pd','VSSA','VSSA',1,0.5,1,'clamps need no size'),
- ('M','MC3',N,'out','pd','VSSA','VSSA',1,0.5,1,'holds OUT at VSSA'),
+ ('M','MC3',N,'out','hold','VSSA','VSSA',1,0.5,1,'holds OUT at VSSA until the output stage is biased'),
  ('T','Estimated wire loads'),
  ('W','Cw_d1','d1','3f'), ('W','Cw_d2','d2','3f'), ('W','Cw_cm','cm','3f'),
  ('W','Cw_ng','ng','2f'), ('W','Cw_out','out','5f'), ('W','Cw_inp','inp','5f'), ('W','Cw_inn','inn','5f'),
