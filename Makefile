@@ -17,7 +17,7 @@ POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
 POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist netlist-drawn symbols cosim tia wake plots test check-args ota-layout model ppg clean
+.PHONY: all netlist netlist-drawn symbols cosim tia wake hold plots crossings test check-args ota-layout model ppg clean
 
 all: netlist cosim
 
@@ -70,6 +70,10 @@ wake: check-args netlist cosim
 	POST="$(POST_SETTLE)" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 	POST="$(POST_SETTLE)" tia/rundeck benches/wake_lo.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
+# one enable held for 100 s, too long for CI
+hold: check-args netlist
+	tia/rundeck benches/long/hold_100s.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+
 # datasheet plots from tt runs of the whole front end
 plots: netlist cosim
 	POST="$(POST_BW)" tia/rundeck benches/ac_hi.sp tt 27
@@ -80,6 +84,10 @@ plots: netlist cosim
 	  POST="$(POST_SETTLE)" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
 	done
 	$(PYTHON) doc/plots.py
+
+# block benches at the corner crossings, JOBS runs at once (default 4), table in doc/crossings.rst
+crossings: netlist cosim
+	$(PYTHON) tools/crossings.py --jobs $(or $(JOBS),4) --output doc/crossings.rst
 
 # parts still to come, listed in signoff/pending
 ota-layout model ppg:

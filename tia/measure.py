@@ -368,3 +368,127 @@ def thd(t, v, f0, harmonics=5, t_start=None, periods=None, samples_per_period=25
         raise MeasureError("no fundamental")
     distortion = math.sqrt(np.sum(amplitudes[1:] ** 2)) / fundamental
     return 20.0 * math.log10(max(distortion, 1e-15))
+
+
+# photocurrent sweep
+
+def _sweep(current, out, minimum=3):
+    """A sweep as arrays, checked to run forward in photocurrent."""
+    current, out = _series(current, out, "current", "out", minimum=minimum)
+    if np.any(np.diff(current) < 0):
+        step = int(np.flatnonzero(np.diff(current) < 0)[0])
+        raise MeasureError(f"the photocurrent falls from {current[step]:g} A to "
+                           f"{current[step + 1]:g} A at point {step + 2}: points out of order")
+    return current, out
+
+
+def _covers(current, start, end):
+    # wrdata keeps ten digits, so an end point written as 2 * full scale may fall short by rounding
+    slack = 1e-6 * abs(end)
+    if current[0] > start + slack or current[-1] < end - slack:
+        raise MeasureError(f"the sweep runs from {current[0]:g} A to {current[-1]:g} A "
+                           f"and does not cover {start:g} A to {end:g} A")
+
+
+def _enough(inside, start, end, points=10):
+    # A sparse sweep can step over a bend or a dip, so it gives no figure.
+    if np.count_nonzero(inside) < points:
+        raise MeasureError(f"{np.count_nonzero(inside)} points from {start:g} A to {end:g} A, "
+                           f"at least {points} needed")
+
+
+def _value_at(current, out, level):
+    """OUT at one photocurrent, linear between points; a repeated current takes its last point."""
+    reversed_current = current[::-1]
+    unique, first = np.unique(reversed_current, return_index=True)
+    return float(np.interp(level, unique, out[::-1][first]))
+
+
+def sweep_span(current, full_scale, reach=2.0, most=2.5):
+    """Check that a sweep runs from 0 to between reach and most times full_scale.
+
+    The upper end tells one range's sweep from the other's, whose full scale is ten times
+    larger. Raises MeasureError otherwise, or when the photocurrent falls along the sweep.
+    """
+    current, _ = _sweep(current, np.zeros_like(np.asarray(current, dtype=float)))
+    if not full_scale > 0:
+        raise MeasureError("full scale must be positive")
+    slack = 1e-6 * full_scale
+    if abs(current[0]) > slack:
+        raise MeasureError(f"the sweep starts at {current[0]:g} A, not at 0")
+    if current[-1] < reach * full_scale - slack:
+        raise MeasureError(f"the sweep ends at {current[-1]:g} A, short of {reach:g} times "
+                           f"full scale ({reach * full_scale:g} A)")
+    if current[-1] > most * full_scale + slack:
+        raise MeasureError(f"the sweep ends at {current[-1]:g} A, beyond {most:g} times "
+                           f"full scale ({most * full_scale:g} A): another range's sweep?")
+
+
+def endpoint_line(current, out, low_current, high_current):
+    """Slope (V/A) and intercept (V) of the line through OUT at two photocurrents.
+
+    OUT is interpolated linearly at each current. Raises MeasureError when the sweep does not
+    cover both, when they are not in order, or when the line does not rise.
+    """
+    current, out = _sweep(current, out)
+    if not 0 <= low_current < high_current:
+        raise MeasureError(f"need 0 <= low ({low_current:g} A) < high ({high_current:g} A)")
+    _covers(current, low_current, high_current)
+    out_low = _value_at(current, out, low_current)
+    out_high = _value_at(current, out, high_current)
+    slope = (out_high - out_low) / (high_current - low_current)
+    if not slope > 0:
+        raise MeasureError(f"OUT does not rise from {low_current:g} A to {high_current:g} A "
+                           f"({out_low:g} V to {out_high:g} V)")
+    return slope, out_low - slope * low_current
+
+
+def linearity_error(current, out, full_scale, low=0.05):
+    """Largest deviation of OUT from the end-point line, in percent of the full-scale swing.
+
+    The line runs through OUT at low * full_scale and at full_scale, and the deviation is taken
+    at every point between them. The full-scale swing is the line's slope times full_scale.
+    An end-point line does not depend on how the simulator spaced its points, as a least-squares
+    line would, and it keeps the reading at full scale on the line.
+    """
+    if not 0 < low < 1:
+        raise MeasureError("low must lie between 0 and 1 of full scale")
+    current, out = _sweep(current, out)
+    slope, intercept = endpoint_line(current, out, low * full_scale, full_scale)
+    inside = (current >= low * full_scale) & (current <= full_scale)
+    _enough(inside, low * full_scale, full_scale)
+    deviation = np.abs(out[inside] - (intercept + slope * current[inside]))
+    return 100.0 * float(deviation.max()) / (slope * full_scale)
+
+
+def fold_back(current, out, end):
+    """Largest fall of OUT below its running maximum from 0 to `end` A of photocurrent, in V.
+
+    0 for a transfer that never falls. The sweep must start at 0 and reach `end`; points beyond
+    it are left out, and OUT at `end` is interpolated.
+    """
+    current, out = _sweep(current, out, minimum=2)
+    if not end > 0:
+        raise MeasureError("the end of the sweep must be a positive current")
+    _covers(current, 0.0, end)
+    inside = current <= end
+    _enough(inside, 0.0, end)
+    values = np.append(out[inside], _value_at(current, out, end))
+    return float(np.max(np.maximum.accumulate(values) - values))
+
+
+def overload_margin(current, out, full_scale, end):
+    """Lowest OUT from full_scale to `end` A of photocurrent, less OUT at full_scale, in V.
+
+    0 when no overload reads below the full-scale reading, negative otherwise. OUT at both ends is
+    interpolated, and the sweep must cover full_scale to `end`.
+    """
+    current, out = _sweep(current, out, minimum=2)
+    if not 0 < full_scale < end:
+        raise MeasureError(f"need 0 < full scale ({full_scale:g} A) < end ({end:g} A)")
+    _covers(current, full_scale, end)
+    inside = (current >= full_scale) & (current <= end)
+    _enough(inside, full_scale, end)
+    at_full_scale = _value_at(current, out, full_scale)
+    values = np.append(out[inside], _value_at(current, out, end))
+    return float(values.min()) - at_full_scale

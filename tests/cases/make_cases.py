@@ -60,3 +60,29 @@ broken = {
 }
 for name, line in broken.items():
     (HERE / name).write_text("\n".join(lines[:40] + [line] + lines[41:]) + "\n")
+
+# photocurrent sweeps as 'wrdata FILE v(out) i(vph)' writes them, 0 to twice full scale in 2 ms:
+# 1 MOhm with 2% compression at full scale, and 100 kOhm folding back by 40 mV above 1.2 times it
+FULL_SCALE_HI, FULL_SCALE_LO = 238e-9, 2.38e-6
+t = np.linspace(100e-6, 2.1e-3, 2001)
+current = np.linspace(0, 2 * FULL_SCALE_HI, 2001)
+out = 0.2 + 1e6 * current * (1 - 0.02 * current / FULL_SCALE_HI)
+write("sweep_hi.txt", [t, out, t, current])
+current = np.linspace(0, 2 * FULL_SCALE_LO, 2001)
+x = current / FULL_SCALE_LO
+out = 0.2 + 1e5 * FULL_SCALE_LO * np.interp(x, [0, 1.2, 1.6, 2], [0, 1.2, 1.2, 1.2])
+out -= np.interp(x, [0, 1.2, 1.6, 2], [0, 0, 0.04, 0.04])
+write("sweep_lo.txt", [t, out, t, current])
+
+# broken sweeps: cut at 1.3 times full scale, rows in reverse, a NaN, a garbled number
+lines = (HERE / "sweep_hi.txt").read_text().splitlines()
+(HERE / "sweep_truncated.txt").write_text("\n".join(lines[:1301]) + "\n")
+(HERE / "sweep_reversed.txt").write_text("\n".join(lines[::-1]) + "\n")
+nan_row = lines[500].split()
+nan_row[1] = "nan"
+broken = {
+    "sweep_nan.txt": " ".join(nan_row),
+    "sweep_garbled.txt": lines[500].replace("e-0", "e-O", 1),
+}
+for name, line in broken.items():
+    (HERE / name).write_text("\n".join(lines[:500] + [line] + lines[501:]) + "\n")
