@@ -11,13 +11,20 @@ RANGE ?= hi
 VDD ?= 0.6
 VDD_LOGIC ?= 1.8
 
+# OTA=extracted runs tia and wake on the OTA that make ota-layout extracted
+OTA ?= schematic
+OTA_NETLIST := build/layout/netlist
+ifeq ($(OTA),extracted)
+export NETLIST_DIR := $(OTA_NETLIST)
+endif
+
 # post scripts, as signoff/tia.toml runs them
 POST_BW = $(PYTHON) tia/post_bw.py ac.dat
 POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
 POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist netlist-drawn symbols cosim tia wake hold plots crossings test check-args ota-layout model ppg clean
+.PHONY: all netlist netlist-drawn symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean
 
 all: netlist cosim
 
@@ -89,8 +96,22 @@ plots: netlist cosim
 crossings: netlist cosim
 	$(PYTHON) tools/crossings.py --jobs $(or $(JOBS),4) --output doc/crossings.rst
 
+# drawn OTA: Magic draws it, signoff judges it, and its extraction joins a copy of the leaves
+ota-layout: netlist netlist-drawn ota-gds
+	signoff run signoff/ota.toml
+	signoff extract signoff/ota.toml tia_ota
+	mkdir -p $(OTA_NETLIST)
+	for c in $(filter-out tia_ota,$(LEAVES)); do ln -sfn ../../netlist/$$c.spice $(OTA_NETLIST)/$$c.spice; done
+	rm -f $(OTA_NETLIST)/tia_ota.spice
+	cp build/extracted/tia_ota.spice $(OTA_NETLIST)/tia_ota.spice
+
+# the drawing alone
+ota-gds:
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_ota.tcl
+
 # parts still to come, listed in signoff/pending
-ota-layout model ppg:
+model ppg:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
 
 test:

@@ -11,8 +11,11 @@ Vrst rst_drive 0 {rst_level}
 Rrst rst_drive fb_rst 1k
 Vrng rng_drive 0 {rng_level}
 Rrng rng_drive rng_hi 1k
+* hold as the sequencer leaves it: high while disabled, low once enabled
+Vhold hold_drive 0 {vdd_logic - en_level}
+Rhold hold_drive hold 1k
 
-xdut vdda_ota vdda_bias vdda_fb vdda_vcm vdda_ctrl 0 vddl in out iref ana_en fb_rst rng_hi ota_out ota_out
+xdut vdda_ota vdda_bias vdda_fb vdda_vcm vdda_ctrl 0 vddl in out iref ana_en fb_rst rng_hi hold ota_out ota_out
 + dally_tia_core
 xpd in 0 bench_photodiode
 xref iref 0 bench_iref

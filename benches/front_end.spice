@@ -7,8 +7,11 @@ Vrst rst_drive 0 {rst_level}
 Rrst rst_drive fb_rst 1k
 Vrng rng_drive 0 {rng_level}
 Rrng rng_drive rng_hi 1k
+* hold as the sequencer leaves it: high while disabled, low once enabled
+Vhold hold_drive 0 {vdd_logic - en_level}
+Rhold hold_drive hold 1k
 
-xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi dally_tia
+xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi hold dally_tia
 xpd in 0 bench_photodiode
 xref iref 0 bench_iref
 xload out 0 vddl bench_sample

@@ -7,8 +7,10 @@ Vrst rst_drive 0 {rst_level}
 Rrst rst_drive fb_rst 1k
 Vrng rng_drive 0 {rng_level}
 Rrng rng_drive rng_hi 1k
+Vhold hold_drive 0 0
+Rhold hold_drive hold 1k
 
-xdut vdda vdda vdda vdda vdda 0 vddl in out iref ana_en fb_rst rng_hi x y dally_tia_core
+xdut vdda vdda vdda vdda vdda 0 vddl in out iref ana_en fb_rst rng_hi hold x y dally_tia_core
 Vprobe x y dc 0 ac 1
 Iprobe 0 y dc 0 ac 0
 xpd in 0 bench_photodiode

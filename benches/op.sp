@@ -10,17 +10,19 @@
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vdd_logic}
 
-* ana_en rises at 5 us and fb_rst falls 20 us later, through 1 kOhm with 10 ns edges. The dc
-* values are what the plain .op sees (enabled, out of reset), and the transient starts from the
-* pwl values at time 0 (power-down).
+* ana_en rises at 5 us, hold falls 6 us and fb_rst 20 us later, through 1 kOhm with 10 ns edges.
+* The dc values are what the plain .op sees (enabled, out of reset). ngspice starts a transient
+* from the dc values too, so they are set to the power-down levels before the transient.
 Ven en_s 0 dc {vdd_logic} pwl(0 0 5u 0 5.01u {vdd_logic})
 Vrst rst_s 0 dc 0 pwl(0 {vdd_logic} 25u {vdd_logic} 25.01u 0)
 Vrng rng_s 0 {vdd_logic}
+Vhold hold_s 0 dc 0 pwl(0 {vdd_logic} 11u {vdd_logic} 11.01u 0)
 Ren en_s ana_en 1k
 Rrst rst_s fb_rst 1k
 Rrng rng_s rng_hi 1k
+Rhold hold_s hold 1k
 
-xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi dally_tia
+xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi hold dally_tia
 xpd in 0 bench_photodiode
 Iph in 0 20n
 xref iref 0 bench_iref
@@ -71,6 +73,10 @@ echo "dc_vds_pair_kt = $&dc_vds_pair_kt"
 echo "dc_vsd_load_kt = $&dc_vsd_load_kt"
 
 * wake through the reset phase, then hold for 120 us
+let full_logic = 2*half
+alter ven dc = 0
+alter vrst dc = $&full_logic
+alter vhold dc = $&full_logic
 save vdda out fb_rst xdut.xcore.xota.d1 xdut.xcore.xota.d2 xdut.xcore.xota.cm
 tran 20n 145u 0 50n
 

@@ -14,15 +14,18 @@
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vdd_logic}
 
-* wake as the sequencer does it: ana_en at 5 us, fb_rst released at 25 us, 1 kOhm sources, 10 ns edges
+* wake as the sequencer does it: ana_en at 5 us, hold released at 11 us and fb_rst at 25 us, 1 kOhm
+* sources, 10 ns edges
 Ven en_s 0 pwl(0 0 5u 0 5.01u {vdd_logic})
 Vrst rst_s 0 pwl(0 {vdd_logic} 25u {vdd_logic} 25.01u 0)
 Vrng rng_s 0 {rng_level}
+Vhold hold_s 0 pwl(0 {vdd_logic} 11u {vdd_logic} 11.01u 0)
 Ren en_s ana_en 1k
 Rrst rst_s fb_rst 1k
 Rrng rng_s rng_hi 1k
+Rhold hold_s hold 1k
 
-xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi dally_tia
+xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi hold dally_tia
 xpd in 0 bench_photodiode
 xref iref 0 bench_iref
 xload out 0 vddl bench_sample

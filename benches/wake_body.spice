@@ -23,7 +23,7 @@ Rlo lo 0 1k
 * sequencer; d_cosim takes each vector MSB first
 .model seq d_cosim simulation="$ROOT/build/cosim/tia_wake_seq_cosim.so" delay=0.5n
 aseq [ dm5 dm4 dm3 dm2 dm1 dm0 dn5 dn4 dn3 dn2 dn1 dn0 drange den drst dclk ]
-+    [ dready drng dfbrst dana ] seq
++    [ dhold dready drng dfbrst dana ] seq
 ain [ clk rst_n en range_hi
 +     lo hi lo hi lo lo
 +     lo hi hi hi hi lo ]
@@ -34,15 +34,20 @@ ain [ clk rst_n en range_hi
 + rise_delay=0.1n fall_delay=0.1n
 
 * sequencer outputs at the logic rail, into the front end through 1 kOhm
-aout [ dana dfbrst drng dready ] [ ana_en_s fb_rst_s rng_hi_s ready ] out_driver
+aout [ dana dfbrst drng dready dhold ] [ ana_en_s fb_rst_s rng_hi_s ready hold_s ] out_driver
 .model out_driver dac_bridge out_low=0 out_high={vdd_logic} out_undef={0.5*vdd_logic}
 + t_rise=5n t_fall=5n
 Rana ana_en_s ana_en 1k
 Rfb fb_rst_s fb_rst 1k
 Rrng rng_hi_s rng_hi 1k
+Rhold hold_s hold 1k
 Cready ready 0 20f
 
-xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi dally_tia
+* The sequencer's outputs come up a few ns into the run, so the operating point is taken with
+* fb_rst and hold high, as they sit in power-down.
+.ic v(fb_rst)={vdd_logic} v(hold)={vdd_logic}
+
+xdut vdda 0 vddl in out iref ana_en fb_rst rng_hi hold dally_tia
 xpd in 0 bench_photodiode
 Iph in 0 pwl(0 {iph} 80u {iph} 80.01u {iph*1.5})
 xref iref 0 bench_iref

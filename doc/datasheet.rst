@@ -35,21 +35,23 @@ Ports
      - input
      - 100 nA
      - bias current sunk from the pin by the chip reference
-   * - ana_en, fb_rst, rng_hi
+   * - ana_en, fb_rst, rng_hi, hold
      - input
      - VDDL logic
      - from the wake sequencer
 
-The sequencer ``tia_wake_seq`` has ``clk``, ``rst_n``, ``en``, ``range_hi``, ``n[5:0]`` and ``m[5:0]`` in, and ``ana_en``, ``fb_rst``, ``rng_hi`` and ``ready`` out.
+The sequencer ``tia_wake_seq`` has ``clk``, ``rst_n``, ``en``, ``range_hi``, ``n[5:0]`` and ``m[5:0]`` in, and ``ana_en``, ``fb_rst``, ``rng_hi``, ``hold`` and ``ready`` out.
 
 Operation
 ---------
 
-When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 16) cycles of the 1 MHz clock, then releases it, and raises READY M cycles later. With N = 20 and M = 30, READY comes 52.8 us after EN (``benches/blocks/seq_cosim.sp`` and the wake benches).
+When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 16) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 25) cycles later. With N = 20 and M = 30, READY comes 52.8 us after EN (``benches/blocks/seq_cosim.sp`` and the wake benches).
+
+The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold. The output stage is biased 4 to 5 us after ``ana_en`` at tt and slow_cold. Released after 4 cycles, the clamp let OUT fall to -111 mV at slow_cold with 2.38 uA in the low range. A longer hold leaves the reset loop less time to bring IN back to VCM, and with 8 cycles the same case captured IN 5.8 mV off VCM.
 
 During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage while ``fb_rst`` is high, because its pseudo-resistors alone would take milliseconds. A change of RANGE while awake restarts the reset phase and drops READY; the range switches only move inside reset.
 
-N from 16 to 28 meets the wake limit at slow_cold with margin. One wake_hi run at slow_cold with N = 16 gave 31.8 us to 1% and V(IN) - V(VCM) of 1.90 mV in the last reset cycle (``tia/rundeck`` on a copy of ``benches/wake_hi.sp`` with N strapped to 16, outside CI).
+N from 16 to 28 meets the wake limit at slow_cold with margin, and M from 25 to 63 raises READY after OUT has settled. A value of N below 16 acts as 16 and a value of M below 25 acts as 25. In the high range at slow_cold, wake_hi gave 32.0 us to 1% with N = 16 and 43.8 us with N = 28, and 50.5 us with N = 28 at fs_hot, the slowest corner after release. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV, just outside the 2 mV that the benches hold at N = 20 (0.98 mV). With M strapped to 0 the sequencer raised READY 25 cycles after release, at 47.8 us, when OUT was 0.49% above its final value at slow_cold. Settling after release took 13.1 us at slow_cold and 19.6 us at fs_hot, so the floor of 25 cycles matches the wake budget's 25 us from release to 1%. These runs used ``tia/rundeck`` on copies of ``benches/wake_hi.sp`` with N or M strapped, outside CI.
 
 Performance
 -----------

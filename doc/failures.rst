@@ -60,7 +60,7 @@ The first block runs used ngspice without the kit's ``ngbehavior=hsa``, in which
 
 pw2dn diode gives a false operating point
 -----------------------------------------
-With its area in um2 and perimeter in um, the kit's level-3 pw2dn model made the operating point converge to IN = 0.67 V and OUT at VSSA, with 30 uA of KCL error at IN. In m2 and m it behaves at DC but carries almost no junction charge. The diodes take m2 and m, and the junction capacitance that the model gives in um2 (0.21 pF and 0.17 pF) sits beside each as a capacitor.
+With its area in um2 and perimeter in um, the kit's level-3 pw2dn model made the operating point converge to IN = 0.67 V and OUT at VSSA, with 30 uA of KCL error at IN. In m2 and m it behaves at DC but carries almost no junction charge. The diodes took m2 and m, with the junction capacitance that the model gives in um2 (0.21 pF and 0.17 pF) beside each as a capacitor. Since the OTA is drawn, the junctions come from its extraction instead, where Magic gives 64 fF from each input well to VDDA. That is about a quarter of the kit's zero-bias figure for the same well, and either is under 2.5% of the photodiode.
 
 Deck and script faults
 ----------------------
@@ -70,3 +70,15 @@ Deck and script faults
 - ``<`` and ``>`` in an ngspice ``let`` are read as redirection. The decks use ``lt`` and ``gt``.
 - A wrdata file of four columns can be two vectors with a scale each or three under one scale. The reader takes the layout as an argument and checks that the scale columns agree.
 - The switch bench read off leakage with the wrong sign at fast_hot, because a MOS's ``[id]`` takes the sign of its internal drain, which swaps when the drain is the low side. The bench adds the magnitudes of the two devices.
+
+Load-gate node held by leakage out of reset
+-------------------------------------------
+With the replica switched off out of reset, nothing but the pseudo-resistors (about 0.45 fA at Vgs = 0 at sf_cold) and the off-leakage of MQW held the load-gate node cm. At sf, 0 C, 0.55 V the enabled operating point had d1 and d2 at 20 mV and the whole front end at 0.51 MOhm and 19.8 kHz. Two fixes were simulated and dropped. A third pseudo-resistor leg to a reference did not converge reliably at sf_cold, and NMOS pseudo-resistors biased into weak inversion gave a DC point but a range ratio of 10.64 at sf_cold. The fix that stands keeps the replica half-stage biased and its switch MQW closed whenever the OTA is enabled (both gated from ``en_l``), so cm sits on the replica's diode at a few megohms and never rests on leakage. The ``op`` bench holds the drains and cm at every corner, and one enable held for 100 s at sf_cold (``make hold CORNER=sf TEMP=0 VDD=0.55 VDD_LOGIC=1.6``) moved IN - VCM by under 0.01 mV and OUT by under 0.01 mV.
+
+Range ratio at the skew corners
+-------------------------------
+The first-stage drains sit at VDDA less the source-gate voltage of the lvt PMOS loads, which at sf_cold puts them at about 0.10 V and at fs_hot at about 0.41 V. The output PMOS gate sits on d1, so the drain level cannot be moved by a separate CMFB without losing the output bias. Over about 25 simulated sizings (load L from 4 to 8, output PMOS L from 0.5 to 1.5 and W/L from 60 to 120, output-stage ratio 3 to 6, Miller capacitor 1.15 to 1.5 pF) the worst nominal ratio never went below about 10.17. The one kept (loads 45/6, output PMOS 144/1.5 with a 1:6 mirror, 1.5 pF) gives 10.06 at tt and 10.17 to 10.29 over the 30 samples at fs_hot. The aim of 10.0 within 1% is not met. The low-range error is the first stage's gain times the output stage's gain into 100 kOhm, and the latter is small at the output stage's idle current.
+
+Low-range output folded back above full scale
+---------------------------------------------
+At sf_cold the first build read 9% low at 2.38 uA and fell to 0.218 V at 3 uA, because the 20/0.35 header and the 32/0.5 output PMOS left saturation. The header went to 96/0.35 and the output PMOS to 144/1.5, and the transfer is now within 0.2% of linear to full scale at every corner. Twice the low-range full scale asks about 0.68 V of OUT, above VDDA, so the output stage must saturate there and OUT then falls by the photocurrent times the resistance of the header, the output PMOS and the force switch. That fall is 16.3 mV at sf_cold and 2.2 mV at tt. With the headers twice as wide again it was still 9.5 mV at sf_cold. Any finite resistance gives some fall, so the strict monotonic row stays unmet, and a second row holds every reading from full scale to twice full scale at or above the full-scale reading.

@@ -1,9 +1,9 @@
 // Wake sequencer of the dally-tia front end, clocked from the 1 MHz bench clock on VDDL.
-// When the synchronized EN rises we power the analog blocks (ana_en) and hold the feedback
-// capacitors in reset for max(N, 16) cycles, then release fb_rst and raise ready M cycles
-// later (with M = 0, ready rises on the same edge that releases fb_rst). A RANGE change while
-// enabled re-enters reset on the edge that loads rng_hi, and EN low returns to the off state
-// at the next edge.
+// When the synchronized EN rises we power the analog blocks (ana_en), clamp the OTA output (hold)
+// for 6 cycles until its output stage is biased, and hold the feedback capacitors in reset for
+// max(N, 16) cycles. Then fb_rst is released and ready rises max(M, 25) cycles later, once OUT has
+// settled. A RANGE change while enabled re-enters reset on the edge that loads rng_hi, and EN low
+// returns to the off state at the next edge.
 
 `timescale 1ns / 1ps
 
@@ -17,10 +17,13 @@ module tia_wake_seq (
   output logic       ana_en,
   output logic       fb_rst,
   output logic       rng_hi,
+  output logic       hold,
   output logic       ready
 );
 
-  localparam logic [5:0] MIN_RESET = 6'd16;
+  localparam logic [5:0] MIN_RESET   = 6'd16;
+  localparam logic [5:0] MIN_READY   = 6'd25;
+  localparam logic [5:0] HOLD_CYCLES = 6'd6;
 
   typedef enum logic [1:0] {
     OFF    = 2'd0,
@@ -34,14 +37,18 @@ module tia_wake_seq (
   state_t     state;
   logic [5:0] count;
   logic       released;
+  logic       biased;
 
   wire [5:0] reset_cycles = (n < MIN_RESET) ? MIN_RESET : n;
+  wire [5:0] ready_cycles = (m < MIN_READY) ? MIN_READY : m;
   wire       en_s         = en_sync[1];
   wire       range_s      = range_sync[1];
   wire       range_change = range_s != rng_hi;
 
-  // Stored inverted so that fb_rst is high out of a two-state power-up, before rst_n arrives.
+  // Stored inverted so that fb_rst and hold are high out of a two-state power-up, before rst_n
+  // arrives.
   assign fb_rst = ~released;
+  assign hold   = ~biased;
 
   // input synchronizers
   always_ff @(posedge clk or negedge rst_n) begin
@@ -61,6 +68,7 @@ module tia_wake_seq (
       count    <= 6'd0;
       ana_en   <= 1'b0;
       released <= 1'b0;
+      biased   <= 1'b0;
       ready    <= 1'b0;
       rng_hi   <= 1'b0;
     end else if (!en_s) begin
@@ -68,6 +76,7 @@ module tia_wake_seq (
       count    <= 6'd0;
       ana_en   <= 1'b0;
       released <= 1'b0;
+      biased   <= 1'b0;
       ready    <= 1'b0;
       rng_hi   <= range_s;
     end else begin
@@ -80,18 +89,16 @@ module tia_wake_seq (
         end
 
         RESET: begin
+          if (count >= HOLD_CYCLES)
+            biased <= 1'b1;
+
           if (range_change) begin
             count  <= 6'd1;
             rng_hi <= range_s;
           end else if (count >= reset_cycles) begin
+            state    <= SETTLE;
             released <= 1'b1;
             count    <= 6'd1;
-            if (m == 6'd0) begin
-              state <= AWAKE;
-              ready <= 1'b1;
-            end else begin
-              state <= SETTLE;
-            end
           end else begin
             count <= count + 6'd1;
           end
@@ -104,7 +111,7 @@ module tia_wake_seq (
             released <= 1'b0;
             ready    <= 1'b0;
             rng_hi   <= range_s;
-          end else if (state == SETTLE && count >= m) begin
+          end else if (state == SETTLE && count >= ready_cycles) begin
             state <= AWAKE;
             ready <= 1'b1;
           end else if (state == SETTLE) begin

@@ -5,7 +5,7 @@
 
 module tia_wake_seq_cosim (
   input  logic [15:0] din,
-  output logic [3:0]  dout
+  output logic [4:0]  dout
 );
 
   tia_wake_seq sequencer (
@@ -18,7 +18,8 @@ module tia_wake_seq_cosim (
     .ana_en   (dout[0]),
     .fb_rst   (dout[1]),
     .rng_hi   (dout[2]),
-    .ready    (dout[3])
+    .ready    (dout[3]),
+    .hold     (dout[4])
   );
 
 endmodule

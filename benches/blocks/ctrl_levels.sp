@@ -14,7 +14,12 @@ r1 en_src ana_en 1k
 r2 rst_src fb_rst 1k
 r3 rng_src rng_hi 1k
 
-xctrl vdda 0 vddl ana_en fb_rst rng_hi pd en_l pd_l rst_l hi hi_b lo lo_b force_lo force_lo_b tia_ctrl
+* hold falls 6 us after ana_en, as the sequencer releases the OTA output clamp
+vhold hold_src 0 pwl(0 {vdd_logic} 26u {vdd_logic} 26.01u 0 70u 0 70.01u {vdd_logic})
+r4 hold_src hold 1k
+
+xctrl vdda 0 vddl ana_en fb_rst rng_hi hold pd en_l pd_l rst_l hold_l hi hi_b lo lo_b force_lo force_lo_b
++ tia_ctrl
 
 * gate loads of the blocks with their wiring
 * pd_l drives the two output-stage headers of the OTA (about 67 fF of gate at tt).
@@ -22,6 +27,7 @@ cpd pd 0 50f
 cen en_l 0 50f
 cpdl pd_l 0 80f
 crst rst_l 0 30f
+chold hold_l 0 10f
 chi hi 0 30f
 chib hi_b 0 30f
 clo lo 0 30f
@@ -71,6 +77,7 @@ let n_pd = v(pd)/va
 let n_en_l = v(en_l)/vl
 let n_pd_l = v(pd_l)/vl
 let n_rst_l = v(rst_l)/vl
+let n_hold_l = v(hold_l)/vl
 let n_hi = v(hi)/vl
 let n_hi_b = v(hi_b)/vl
 let n_lo = v(lo)/vl
@@ -87,6 +94,8 @@ let e_pd_l_pd = abs(n_pd_l - 1)
 meas tran lv_pd_l_pd find e_pd_l_pd at=19.9u
 let e_rst_l_pd = abs(n_rst_l - 1)
 meas tran lv_rst_l_pd find e_rst_l_pd at=19.9u
+let e_hold_l_pd = abs(n_hold_l - 1)
+meas tran lv_hold_l_pd find e_hold_l_pd at=19.9u
 let e_hi_pd = abs(n_hi - 0)
 meas tran lv_hi_pd find e_hi_pd at=19.9u
 let e_hi_b_pd = abs(n_hi_b - 1)
@@ -107,6 +116,8 @@ let e_pd_l_rst_hi = abs(n_pd_l - 0)
 meas tran lv_pd_l_rst_hi find e_pd_l_rst_hi at=29.9u
 let e_rst_l_rst_hi = abs(n_rst_l - 1)
 meas tran lv_rst_l_rst_hi find e_rst_l_rst_hi at=29.9u
+let e_hold_l_rst_hi = abs(n_hold_l - 0)
+meas tran lv_hold_l_rst_hi find e_hold_l_rst_hi at=29.9u
 let e_hi_rst_hi = abs(n_hi - 1)
 meas tran lv_hi_rst_hi find e_hi_rst_hi at=29.9u
 let e_hi_b_rst_hi = abs(n_hi_b - 0)
@@ -127,6 +138,8 @@ let e_pd_l_run_hi = abs(n_pd_l - 0)
 meas tran lv_pd_l_run_hi find e_pd_l_run_hi at=39.9u
 let e_rst_l_run_hi = abs(n_rst_l - 0)
 meas tran lv_rst_l_run_hi find e_rst_l_run_hi at=39.9u
+let e_hold_l_run_hi = abs(n_hold_l - 0)
+meas tran lv_hold_l_run_hi find e_hold_l_run_hi at=39.9u
 let e_hi_run_hi = abs(n_hi - 1)
 meas tran lv_hi_run_hi find e_hi_run_hi at=39.9u
 let e_hi_b_run_hi = abs(n_hi_b - 0)
@@ -147,6 +160,8 @@ let e_pd_l_run_lo = abs(n_pd_l - 0)
 meas tran lv_pd_l_run_lo find e_pd_l_run_lo at=65u
 let e_rst_l_run_lo = abs(n_rst_l - 0)
 meas tran lv_rst_l_run_lo find e_rst_l_run_lo at=65u
+let e_hold_l_run_lo = abs(n_hold_l - 0)
+meas tran lv_hold_l_run_lo find e_hold_l_run_lo at=65u
 let e_hi_run_lo = abs(n_hi - 0)
 meas tran lv_hi_run_lo find e_hi_run_lo at=65u
 let e_hi_b_run_lo = abs(n_hi_b - 1)
@@ -159,7 +174,7 @@ let e_force_lo_run_lo = abs(n_force_lo - 1)
 meas tran lv_force_lo_run_lo find e_force_lo_run_lo at=65u
 let e_force_lo_b_run_lo = abs(n_force_lo_b - 0)
 meas tran lv_force_lo_b_run_lo find e_force_lo_b_run_lo at=65u
-compose level_errors values $&lv_pd_pd $&lv_en_l_pd $&lv_pd_l_pd $&lv_rst_l_pd $&lv_hi_pd $&lv_hi_b_pd $&lv_lo_pd $&lv_lo_b_pd $&lv_force_lo_pd $&lv_force_lo_b_pd $&lv_pd_rst_hi $&lv_en_l_rst_hi $&lv_pd_l_rst_hi $&lv_rst_l_rst_hi $&lv_hi_rst_hi $&lv_hi_b_rst_hi $&lv_lo_rst_hi $&lv_lo_b_rst_hi $&lv_force_lo_rst_hi $&lv_force_lo_b_rst_hi $&lv_pd_run_hi $&lv_en_l_run_hi $&lv_pd_l_run_hi $&lv_rst_l_run_hi $&lv_hi_run_hi $&lv_hi_b_run_hi $&lv_lo_run_hi $&lv_lo_b_run_hi $&lv_force_lo_run_hi $&lv_force_lo_b_run_hi $&lv_pd_run_lo $&lv_en_l_run_lo $&lv_pd_l_run_lo $&lv_rst_l_run_lo $&lv_hi_run_lo $&lv_hi_b_run_lo $&lv_lo_run_lo $&lv_lo_b_run_lo $&lv_force_lo_run_lo $&lv_force_lo_b_run_lo
+compose level_errors values $&lv_pd_pd $&lv_en_l_pd $&lv_pd_l_pd $&lv_rst_l_pd $&lv_hold_l_pd $&lv_hi_pd $&lv_hi_b_pd $&lv_lo_pd $&lv_lo_b_pd $&lv_force_lo_pd $&lv_force_lo_b_pd $&lv_pd_rst_hi $&lv_en_l_rst_hi $&lv_pd_l_rst_hi $&lv_rst_l_rst_hi $&lv_hold_l_rst_hi $&lv_hi_rst_hi $&lv_hi_b_rst_hi $&lv_lo_rst_hi $&lv_lo_b_rst_hi $&lv_force_lo_rst_hi $&lv_force_lo_b_rst_hi $&lv_pd_run_hi $&lv_en_l_run_hi $&lv_pd_l_run_hi $&lv_rst_l_run_hi $&lv_hold_l_run_hi $&lv_hi_run_hi $&lv_hi_b_run_hi $&lv_lo_run_hi $&lv_lo_b_run_hi $&lv_force_lo_run_hi $&lv_force_lo_b_run_hi $&lv_pd_run_lo $&lv_en_l_run_lo $&lv_pd_l_run_lo $&lv_rst_l_run_lo $&lv_hold_l_run_lo $&lv_hi_run_lo $&lv_hi_b_run_lo $&lv_lo_run_lo $&lv_lo_b_run_lo $&lv_force_lo_run_lo $&lv_force_lo_b_run_lo
 let level_err_pct = 100*vecmax(level_errors)
 echo "level_err_pct = $&level_err_pct"
 
@@ -179,6 +194,8 @@ meas tran t_pd_l_fall trig n_pd_l val=0.9 fall=1 td=20u targ n_pd_l val=0.1 fall
 meas tran t_pd_l_rise trig n_pd_l val=0.1 rise=1 td=70u targ n_pd_l val=0.9 rise=1 td=70u
 meas tran t_rst_l_fall trig n_rst_l val=0.9 fall=1 td=30u targ n_rst_l val=0.1 fall=1 td=30u
 meas tran t_rst_l_rise trig n_rst_l val=0.1 rise=1 td=40u targ n_rst_l val=0.9 rise=1 td=40u
+meas tran t_hold_l_fall trig n_hold_l val=0.9 fall=1 td=26u targ n_hold_l val=0.1 fall=1 td=26u
+meas tran t_hold_l_rise trig n_hold_l val=0.1 rise=1 td=70u targ n_hold_l val=0.9 rise=1 td=70u
 meas tran t_hi_rise trig n_hi val=0.1 rise=1 td=25u targ n_hi val=0.9 rise=1 td=25u
 meas tran t_hi_fall trig n_hi val=0.9 fall=1 td=50u targ n_hi val=0.1 fall=1 td=50u
 meas tran t_hi_b_fall trig n_hi_b val=0.9 fall=1 td=25u targ n_hi_b val=0.1 fall=1 td=25u
@@ -194,7 +211,7 @@ meas tran t_force_lo_b_fall trig n_force_lo_b val=0.9 fall=1 td=40u targ n_force
 compose edges_vdda values $&t_pd_fall $&t_pd_rise
 let t_edge_vdda_ns = 1e9*vecmax(edges_vdda)
 echo "t_edge_vdda_ns = $&t_edge_vdda_ns"
-compose edges_vddl values $&t_en_l_rise $&t_en_l_fall $&t_pd_l_fall $&t_pd_l_rise $&t_rst_l_fall $&t_rst_l_rise $&t_hi_rise $&t_hi_fall $&t_hi_b_fall $&t_hi_b_rise $&t_lo_fall $&t_lo_rise $&t_lo_b_rise $&t_lo_b_fall $&t_force_lo_fall $&t_force_lo_rise $&t_force_lo_b_rise $&t_force_lo_b_fall
+compose edges_vddl values $&t_en_l_rise $&t_en_l_fall $&t_pd_l_fall $&t_pd_l_rise $&t_rst_l_fall $&t_rst_l_rise $&t_hold_l_fall $&t_hold_l_rise $&t_hi_rise $&t_hi_fall $&t_hi_b_fall $&t_hi_b_rise $&t_lo_fall $&t_lo_rise $&t_lo_b_rise $&t_lo_b_fall $&t_force_lo_fall $&t_force_lo_rise $&t_force_lo_b_rise $&t_force_lo_b_fall
 let t_edge_vddl_ns = 1e9*vecmax(edges_vddl)
 echo "t_edge_vddl_ns = $&t_edge_vddl_ns"
 let t_pd_fall_ns = 1e9*t_pd_fall
@@ -213,6 +230,10 @@ let t_rst_l_fall_ns = 1e9*t_rst_l_fall
 echo "t_rst_l_fall_ns = $&t_rst_l_fall_ns"
 let t_rst_l_rise_ns = 1e9*t_rst_l_rise
 echo "t_rst_l_rise_ns = $&t_rst_l_rise_ns"
+let t_hold_l_fall_ns = 1e9*t_hold_l_fall
+echo "t_hold_l_fall_ns = $&t_hold_l_fall_ns"
+let t_hold_l_rise_ns = 1e9*t_hold_l_rise
+echo "t_hold_l_rise_ns = $&t_hold_l_rise_ns"
 let t_hi_rise_ns = 1e9*t_hi_rise
 echo "t_hi_rise_ns = $&t_hi_rise_ns"
 let t_hi_fall_ns = 1e9*t_hi_fall

@@ -7,13 +7,13 @@ meas tran va find v(vdda) at=1u
 meas tran vl find v(vddl) at=1u""")
 
 analog = ["pd"]
-logic = ["en_l", "pd_l", "rst_l", "hi", "hi_b", "lo", "lo_b", "force_lo", "force_lo_b"]
+logic = ["en_l", "pd_l", "rst_l", "hold_l", "hi", "hi_b", "lo", "lo_b", "force_lo", "force_lo_b"]
 for net in analog + logic:
     print(f"let n_{net} = v({net})/{'va' if net in analog else 'vl'}")
 
 # nets that sit high in each state, and when the state is sampled
 states = {
-    "pd": ("19.9u", {"pd", "pd_l", "rst_l", "hi_b", "lo", "force_lo"}),
+    "pd": ("19.9u", {"pd", "pd_l", "rst_l", "hold_l", "hi_b", "lo", "force_lo"}),
     "rst_hi": ("29.9u", {"en_l", "rst_l", "hi", "lo_b", "force_lo"}),
     "run_hi": ("39.9u", {"en_l", "hi", "lo_b", "force_lo_b"}),
     "run_lo": ("65u", {"en_l", "hi_b", "lo", "force_lo"}),
@@ -42,7 +42,7 @@ echo "force_lo_dip_pct = $&force_lo_dip_pct"
 print("* 10-90% edges after each sequencer edge")
 edges = [("pd", 20, "fall"), ("pd", 70, "rise"),
          ("en_l", 20, "rise"), ("en_l", 70, "fall"), ("pd_l", 20, "fall"), ("pd_l", 70, "rise"),
-         ("rst_l", 30, "fall"), ("rst_l", 40, "rise"),
+         ("rst_l", 30, "fall"), ("rst_l", 40, "rise"), ("hold_l", 26, "fall"), ("hold_l", 70, "rise"),
          ("hi", 25, "rise"), ("hi", 50, "fall"), ("hi_b", 25, "fall"), ("hi_b", 50, "rise"),
          ("lo", 25, "fall"), ("lo", 50, "rise"), ("lo_b", 25, "rise"), ("lo_b", 50, "fall"),
          ("force_lo", 30, "fall"), ("force_lo", 40, "rise"),

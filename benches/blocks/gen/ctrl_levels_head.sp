@@ -14,7 +14,12 @@ r1 en_src ana_en 1k
 r2 rst_src fb_rst 1k
 r3 rng_src rng_hi 1k
 
-xctrl vdda 0 vddl ana_en fb_rst rng_hi pd en_l pd_l rst_l hi hi_b lo lo_b force_lo force_lo_b tia_ctrl
+* hold falls 6 us after ana_en, as the sequencer releases the OTA output clamp
+vhold hold_src 0 pwl(0 {vdd_logic} 26u {vdd_logic} 26.01u 0 70u 0 70.01u {vdd_logic})
+r4 hold_src hold 1k
+
+xctrl vdda 0 vddl ana_en fb_rst rng_hi hold pd en_l pd_l rst_l hold_l hi hi_b lo lo_b force_lo force_lo_b
++ tia_ctrl
 
 * gate loads of the blocks with their wiring
 * pd_l drives the two output-stage headers of the OTA (about 67 fF of gate at tt).
@@ -22,6 +27,7 @@ cpd pd 0 50f
 cen en_l 0 50f
 cpdl pd_l 0 80f
 crst rst_l 0 30f
+chold hold_l 0 10f
 chi hi 0 30f
 chib hi_b 0 30f
 clo lo 0 30f

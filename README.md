@@ -6,8 +6,8 @@ The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased an
 
 ```
               VDDL 1.8 V                             VDDA 0.6 V
- EN, RANGE -> tia_wake_seq (RTL) -- ana_en, fb_rst, rng_hi --> tia_ctrl -- pd, en_l, pd_l, rst_l,
- CLK 1 MHz    N[5:0], M[5:0]                                              hi, lo, force_lo --> blocks
+ EN, RANGE -> tia_wake_seq (RTL) -- ana_en, fb_rst, rng_hi, hold --> tia_ctrl -- pd, en_l, pd_l, rst_l,
+ CLK 1 MHz    N[5:0], M[5:0]                                                     hold_l, hi, lo, force_lo --> blocks
               READY <--
  IREF -------> tia_bias -- vbn1 --> tia_ota <-- vcm -- tia_vcm
                                       |  ^
