@@ -150,7 +150,7 @@ Verdicts
      - pass
    * - sf_cold
      - pass
-     - FAIL
+     - pass
      - pass
      - pass
      - pass
@@ -158,7 +158,7 @@ Verdicts
      - pass
    * - fs_hot
      - pass
-     - FAIL
+     - pass
      - pass
      - pass
      - pass
@@ -261,80 +261,80 @@ bias_startup (tia_bias)
      - ``vbp2_v``
      - Verdict
    * - tt
-     - 3.822
-     - 1.04
+     - 3.875
+     - 1.039
      - 0.3075
      - 0.3267
      - pass
    * - slow_cold
-     - 4.441
-     - 1.228
+     - 4.482
+     - 1.23
      - 0.3486
      - 0.1759
      - pass
    * - fast_hot
-     - 3.102
-     - 0.8706
+     - 3.2
+     - 0.8728
      - 0.2525
      - 0.5031
      - pass
    * - sf_cold
-     - 4.63
+     - 4.808
      - 1.459
      - 0.303
      - 0.1371
      - pass
    * - fs_hot
-     - 3.331
-     - 0.8352
+     - 3.408
+     - 0.8367
      - 0.2981
      - 0.4483
      - pass
    * - ss_cold_0v65
-     - 4.108
-     - 1.052
+     - 4.132
+     - 1.053
      - 0.3507
      - 0.2747
      - pass
    * - ff_hot_0v55
-     - 3.233
-     - 0.8667
+     - 3.312
+     - 0.8669
      - 0.2508
      - 0.4041
      - pass
    * - ss_hot_0v65
-     - 3.701
-     - 0.9938
+     - 3.748
+     - 0.9952
      - 0.2872
      - 0.3793
      - pass
    * - ff_cold_0v55
-     - 3.833
+     - 3.89
      - 1.039
      - 0.3135
      - 0.2969
      - pass
    * - ff_hot_passives_high
-     - 3.133
-     - 0.8705
+     - 3.217
+     - 0.8728
      - 0.2525
      - 0.5031
      - pass
    * - ss_cold_passives_low
-     - 4.427
-     - 1.228
+     - 4.473
+     - 1.23
      - 0.3486
      - 0.1759
      - pass
    * - sf_hot
-     - 3.762
-     - 1.194
+     - 3.918
+     - 1.193
      - 0.2393
      - 0.2404
      - pass
    * - fs_cold
-     - 3.986
-     - 0.9788
+     - 4.044
+     - 0.9794
      - 0.3591
      - 0.3416
      - pass
@@ -379,108 +379,108 @@ ota_loop (tia_ota)
      - ``f_unity_hi_khz``
      - Verdict
    * - tt
-     - 72.33
-     - 71.05
-     - 73.79
-     - 48.11
-     - 47.78
-     - 90.56
+     - 75.55
+     - 73.11
+     - 77.26
+     - 57.91
+     - 58.16
+     - 79.37
      - pass
    * - slow_cold
-     - 65.77
-     - 61.1
-     - 63.72
-     - 45.64
-     - 45.19
-     - 70.88
+     - 69.07
+     - 67.79
+     - 71.55
+     - 53.98
+     - 54.55
+     - 61.29
      - pass
    * - fast_hot
-     - 76.6
-     - 76.9
-     - 78.4
-     - 43.33
-     - 43.32
-     - 107.3
+     - 78.68
+     - 75.03
+     - 78.35
+     - 55.08
+     - 55.43
+     - 94.61
      - pass
    * - sf_cold
-     - 128.1
-     - 87.44
-     - 58
-     - FAIL 4.883
-     - FAIL 14.16
-     - 13.84
-     - FAIL
+     - 70.24
+     - 64.94
+     - 69.57
+     - 50.29
+     - 50.75
+     - 66.84
+     - pass
    * - fs_hot
-     - 72.87
-     - 74.53
-     - 77.01
-     - FAIL 34.79
-     - FAIL 34.71
-     - 75.77
-     - FAIL
+     - 73.88
+     - 74.49
+     - 77.54
+     - 48.45
+     - 48.44
+     - 67.79
+     - pass
    * - ss_cold_0v65
-     - 72.39
-     - 69.29
-     - 71.79
-     - 49.3
-     - 48.95
-     - 95.38
+     - 76.58
+     - 74.87
+     - 78.83
+     - 58.36
+     - 58.65
+     - 82.77
      - pass
    * - ff_hot_0v55
-     - 72.9
-     - 73.64
-     - 76.12
-     - 41.22
-     - 40.93
-     - 84.12
+     - 74.52
+     - 71.79
+     - 75.96
+     - 53.37
+     - 53.47
+     - 74.76
      - pass
    * - ss_hot_0v65
-     - 71.49
-     - 71.89
-     - 76.52
-     - 47.12
-     - 46.9
-     - 79.84
+     - 75.65
+     - 75.44
+     - 80.2
+     - 55.73
+     - 56.18
+     - 70.5
      - pass
    * - ff_cold_0v55
-     - 72.43
-     - 69.25
-     - 70.96
-     - 46.48
-     - 46.23
-     - 97.08
+     - 74.53
+     - 69.9
+     - 73.46
+     - 56.61
+     - 56.89
+     - 84.4
      - pass
    * - ff_hot_passives_high
-     - 75.28
-     - 80.16
-     - 83.7
-     - 43.33
-     - 43.32
-     - 88.07
+     - 78.75
+     - 79.43
+     - 83.33
+     - 55.08
+     - 55.43
+     - 78.86
      - pass
    * - ss_cold_passives_low
-     - 66.01
-     - 55.64
-     - 57
-     - 45.64
-     - 45.19
-     - 84.7
+     - 68.92
+     - 62.97
+     - 65.89
+     - 53.98
+     - 54.55
+     - 72.4
      - pass
    * - sf_hot
-     - 68.32
-     - 66.6
-     - 70.54
-     - 43.13
-     - 42.41
-     - 69.06
+     - 71.14
+     - 68.79
+     - 74.66
+     - 51.18
+     - 51.4
+     - 60.83
      - pass
    * - fs_cold
-     - 69.28
-     - 66.85
-     - 67.79
-     - 44.71
-     - 44.81
-     - 85.46
+     - 69.74
+     - 68.14
+     - 69.65
+     - 55.13
+     - 55.82
+     - 72.08
      - pass
 
 ota_power (tia_ota)
@@ -519,95 +519,95 @@ ota_power (tia_ota)
      - ``out_on_v``
      - Verdict
    * - tt
-     - 0.01639
+     - 0.01339
      - 0.00133
-     - 1.349e-05
-     - 4.373
-     - 0.2009
+     - 1.348e-05
+     - 4.001
+     - 0.2005
      - pass
    * - slow_cold
-     - 0.001236
+     - 0.0009876
      - 8.439e-05
-     - 6.548e-06
-     - 2.43
-     - 0.1848
+     - 6.564e-06
+     - 2.878
+     - 0.1843
      - pass
    * - fast_hot
-     - 0.3135
+     - 0.2657
      - 0.0279
      - 0.0007309
-     - 6.842
-     - 0.2186
+     - 5.009
+     - 0.2183
      - pass
    * - sf_cold
-     - 0.006334
+     - 0.005203
      - 0.0006526
-     - 6.57e-06
-     - 2.245
-     - 0.1844
+     - 6.578e-06
+     - 2.81
+     - 0.1845
      - pass
    * - fs_hot
-     - 0.08395
+     - 0.0707
      - 0.005274
-     - 0.0007311
-     - 5.03
-     - 0.188
+     - 0.0007312
+     - 3.924
+     - 0.185
      - pass
    * - ss_cold_0v65
-     - 0.00126
-     - 8.837e-05
-     - 6.295e-06
-     - 3.929
-     - 0.2175
+     - 0.001007
+     - 8.835e-05
+     - 6.286e-06
+     - 4.309
+     - 0.2172
      - pass
    * - ff_hot_0v55
-     - 0.3088
+     - 0.2619
      - 0.02699
      - 0.0007312
-     - 5.048
-     - 0.1851
+     - 3.792
+     - 0.1845
      - pass
    * - ss_hot_0v65
-     - 0.1056
+     - 0.08817
      - 0.006915
      - 0.0007291
-     - 4.323
-     - 0.2185
+     - 4.153
+     - 0.2182
      - pass
    * - ff_cold_0v55
-     - 0.004996
+     - 0.004166
      - 0.0004832
-     - 8.282e-06
-     - 4.355
-     - 0.1845
+     - 8.275e-06
+     - 3.705
+     - 0.184
      - pass
    * - ff_hot_passives_high
-     - 0.3135
+     - 0.2657
      - 0.0279
      - 0.0007309
-     - 6.844
-     - 0.2186
+     - 5.009
+     - 0.2183
      - pass
    * - ss_cold_passives_low
-     - 0.001236
+     - 0.0009876
      - 8.439e-05
-     - 6.548e-06
-     - 2.428
-     - 0.1848
+     - 6.563e-06
+     - 2.878
+     - 0.1843
      - pass
    * - sf_hot
-     - 0.3772
+     - 0.316
      - 0.03411
      - 0.0007294
-     - 3.046
-     - 0.1845
+     - 3.027
+     - 0.1844
      - pass
    * - fs_cold
-     - 0.0009419
-     - 6.134e-05
-     - 8.302e-06
-     - 3.892
-     - 0.1856
+     - 0.0007602
+     - 6.133e-05
+     - 8.308e-06
+     - 3.463
+     - 0.1844
      - pass
 
 fb_ratio (tia_fb)
@@ -883,94 +883,94 @@ ctrl_levels (tia_ctrl)
      - ``i_pd_vdda_na``
      - Verdict
    * - tt
-     - 4.24e-06
+     - 4.239e-06
      - 0.2612
-     - 3.571
-     - 3.301
+     - 3.537
+     - 3.185
      - 0.0006627
      - pass
    * - slow_cold
-     - 5.875e-06
+     - 9.061e-06
      - 0.1226
-     - 13.19
-     - 3.291
+     - 13.25
+     - 3.126
      - 0.0005506
      - pass
    * - fast_hot
      - 9.833e-06
      - 0.3276
-     - 3.034
-     - 3.513
+     - 2.478
+     - 2.782
      - 0.006583
      - pass
    * - sf_cold
      - 1.081e-05
      - 0.1163
-     - 24.59
-     - 3.356
+     - 24.57
+     - 3.084
      - 0.0005922
      - pass
    * - fs_hot
-     - 4.574e-06
+     - 5.301e-06
      - 0.3301
-     - 3.247
-     - 3.48
+     - 2.782
+     - 3.202
      - 0.0008801
      - pass
    * - ss_cold_0v65
-     - 5.875e-06
+     - 9.061e-06
      - 0.1226
-     - 5.724
-     - 3.292
+     - 5.643
+     - 3.13
      - 0.0006507
      - pass
    * - ff_hot_0v55
      - 1.285e-05
      - 0.3276
-     - 3.276
-     - 3.513
+     - 2.741
+     - 2.782
      - 0.00566
      - pass
    * - ss_hot_0v65
-     - 7.7e-06
+     - 8.081e-06
      - 0.1182
-     - 3.627
-     - 3.298
+     - 3.668
+     - 3.225
      - 0.0009283
      - pass
    * - ff_cold_0v55
-     - 2.831e-06
+     - 2.842e-06
      - 0.2941
      - 3.216
-     - 3.431
+     - 2.998
      - 0.0006179
      - pass
    * - ff_hot_passives_high
      - 9.833e-06
      - 0.3276
-     - 3.034
-     - 3.513
+     - 2.478
+     - 2.782
      - 0.006583
      - pass
    * - ss_cold_passives_low
-     - 5.875e-06
+     - 9.061e-06
      - 0.1226
-     - 13.19
-     - 3.291
+     - 13.25
+     - 3.126
      - 0.0005506
      - pass
    * - sf_hot
      - 2.646e-05
      - 0.1196
-     - 6.905
-     - 3.3
+     - 6.986
+     - 3.08
      - 0.004392
      - pass
    * - fs_cold
-     - 3.269e-06
+     - 3.507e-06
      - 0.3046
-     - 3.139
-     - 3.478
+     - 2.791
+     - 3.056
      - 0.0005511
      - pass
 
@@ -998,6 +998,15 @@ seq_cosim (tia_wake_seq)
    * - ``t_ready_us``
      - shown
      - EN to READY
+   * - ``floor_reset_cycles``
+     - 16 within 0.02
+     - N below the floor gives 16 cycles of reset
+   * - ``floor_ready_cycles``
+     - 25 within 0.02
+     - M below the floor gives 25 cycles to READY
+   * - ``hold_cycles``
+     - 6 within 0.02
+     - the output clamp holds for 6 cycles after ana_en
 
 .. list-table::
    :header-rows: 1
@@ -1008,6 +1017,9 @@ seq_cosim (tia_wake_seq)
      - ``reset_cycles``
      - ``ready_cycles``
      - ``t_ready_us``
+     - ``floor_reset_cycles``
+     - ``floor_ready_cycles``
+     - ``hold_cycles``
      - Verdict
    * - tt
      - 0
@@ -1015,6 +1027,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - slow_cold
      - 0
@@ -1022,6 +1037,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - fast_hot
      - 0
@@ -1029,6 +1047,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - sf_cold
      - 0
@@ -1036,6 +1057,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - fs_hot
      - 0
@@ -1043,6 +1067,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - ss_cold_0v65
      - 0
@@ -1050,6 +1077,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - ff_hot_0v55
      - 0
@@ -1057,6 +1087,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - ss_hot_0v65
      - 0
@@ -1064,6 +1097,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - ff_cold_0v55
      - 0
@@ -1071,6 +1107,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - ff_hot_passives_high
      - 0
@@ -1078,6 +1117,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - ss_cold_passives_low
      - 0
@@ -1085,6 +1127,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - sf_hot
      - 0
@@ -1092,6 +1137,9 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass
    * - fs_cold
      - 0
@@ -1099,4 +1147,7 @@ seq_cosim (tia_wake_seq)
      - 20
      - 30
      - 52.84
+     - 16
+     - 25
+     - 6
      - pass

@@ -49,114 +49,20 @@ When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third 
 
 The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold. The output stage is biased 4 to 5 us after ``ana_en`` at tt and slow_cold. Released after 4 cycles, the clamp let OUT fall to -111 mV at slow_cold with 2.38 uA in the low range. A longer hold leaves the reset loop less time to bring IN back to VCM, and with 8 cycles the same case captured IN 5.8 mV off VCM.
 
-During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage while ``fb_rst`` is high, because its pseudo-resistors alone would take milliseconds. A change of RANGE while awake restarts the reset phase and drops READY; the range switches only move inside reset.
+During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage whenever the OTA is enabled, because its pseudo-resistors alone would take milliseconds to settle and pass too little current to hold it at sf_cold. A change of RANGE while awake restarts the reset phase and drops READY; the range switches only move inside reset.
 
 N from 16 to 28 meets the wake limit at slow_cold with margin, and M from 25 to 63 raises READY after OUT has settled. A value of N below 16 acts as 16 and a value of M below 25 acts as 25. In the high range at slow_cold, wake_hi gave 32.0 us to 1% with N = 16 and 43.8 us with N = 28, and 50.5 us with N = 28 at fs_hot, the slowest corner after release. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV, just outside the 2 mV that the benches hold at N = 20 (0.98 mV). With M strapped to 0 the sequencer raised READY 25 cycles after release, at 47.8 us, when OUT was 0.49% above its final value at slow_cold. Settling after release took 13.1 us at slow_cold and 19.6 us at fs_hot, so the floor of 25 cycles matches the wake budget's 25 us from release to 1%. These runs used ``tia/rundeck`` on copies of ``benches/wake_hi.sp`` with N or M strapped, outside CI.
 
 Performance
 -----------
 
-Figures at the three corners. tt is 0.6 V and 27 C, slow_cold is ss at 0.55 V and 0 C with res and cap high, fast_hot is ff at 0.65 V and 70 C with res and cap low.
+Every row below is from ``signoff run signoff/tia.toml`` with the OTA extracted from its layout and the other leaves from their schematics, and the two OTA rows from ``signoff run signoff/ota.toml``. The corners are tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The power-down row runs each corner's process and supply at 70 C. A row with mismatch samples gives the spread of its samples, and the stretch rows (offset, THD) run at tt only.
 
-.. list-table::
-   :header-rows: 1
+.. include:: results.rst
 
-   * - Figure
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-     - Bench
-   * - bandwidth, high range (kHz)
-     - at least 25
-     - 50.5
-     - 41.0
-     - 63.2
-     - ac_hi
-   * - phase margin, high range (deg)
-     - at least 50
-     - 71.0
-     - 68.6
-     - 70.4
-     - loop_hi
-   * - phase margin, low range (deg)
-     - at least 50
-     - 70.5
-     - 61.9
-     - 74.5
-     - loop_lo
-   * - phase margin in reset (deg)
-     - at least 45
-     - 72.9
-     - 63.2
-     - 76.9
-     - loop_rst
-   * - wake-up to 1%, high range, 100 nA (us)
-     - at most 60
-     - 32.9
-     - 35.8
-     - 30.6
-     - wake_hi
-   * - wake-up to 1%, low range, 1 uA (us)
-     - at most 60
-     - 17.1
-     - 20.4
-     - 13.9
-     - wake_lo
-   * - V(IN) - V(VCM) in the last reset cycle, high / low range (mV)
-     - within 2
-     - 0.57 / -0.65
-     - 1.18 / -1.26
-     - 0.42 / -1.17
-     - wake_hi, wake_lo
-   * - transimpedance after READY, high range (MOhm)
-     - 0.98 to 1.02 at tt
-     - 0.995
-     - 1.107
-     - 0.873
-     - wake_hi
-   * - input noise, high range, 10 Hz to 25 kHz (nA rms)
-     - at most 0.2
-     - 0.073
-     - 0.070
-     - 0.081
-     - noise_hi
-   * - power-down current at 70 C (nA)
-     - at most 50
-     - 0.20
-     - 0.11
-     - 0.36
-     - powerdown
+The transimpedance follows the sheet resistance of res_high_po, which is why it spans 0.88 to 1.11 MOhm over the corners. The range ratio sits above 10 because the low range has less loop gain at DC, most at sf_cold, where the first-stage drains sit lowest. The noise is a ``.noise`` figure of the enabled, unclocked front end. The sampling switch is held closed in every bench, so no clocked noise is included.
 
-The transimpedance follows the sheet resistance of res_high_po, which is why it spans 0.87 to 1.11 MOhm over the corners. The noise is a ``.noise`` figure of the enabled, unclocked front end. The sampling switch is held closed in every bench, so no clocked noise is included.
-
-At tt only:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Value
-     - Bench
-   * - enabled power, low range at 1 uA (uW)
-     - at most 4
-     - 3.29
-     - power
-   * - range ratio over 30 mismatch samples
-     - 9.7 to 10.3
-     - 10.06 to 10.13
-     - ratio
-   * - output offset, 3 sigma of 30 mismatch samples (mV), stretch
-     - at most 15
-     - 10.0
-     - offset
-   * - THD at 150 mV peak and 1 kHz, high range (dB), stretch
-     - at most -46
-     - -64.3
-     - thd
-
-The range ratio sits above 10 because the low range has less loop gain at DC. Without mismatch, at tt, the ratio bench reads 0.9956 MOhm and 98.67 kOhm, a ratio of 10.09 (``tia/rundeck benches/ratio.sp tt 27``).
+Two rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 3.35 mV at slow_cold, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 17.2 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal.
 
 Supply current
 --------------
@@ -169,7 +75,7 @@ Enabled, low range, 1 uA of photocurrent, tt (``power``). The photocurrent itsel
    * - Branch
      - Current (uA)
    * - tia_ota, with the 1 uA photocurrent
-     - 4.58
+     - 4.42
    * - tia_bias, with the 100 nA reference
      - 0.39
    * - tia_vcm
@@ -188,30 +94,44 @@ Power-down at 70 C (``powerdown``), in nA. Every VDDA branch is positive, so the
      - tt
      - slow_cold
      - fast_hot
+     - sf_cold
+     - fs_hot
    * - tia_ota
-     - 0.180
-     - 0.104
-     - 0.313
+     - 0.150
+     - 0.087
+     - 0.267
+     - 0.317
+     - 0.070
    * - tia_bias
      - 0.014
      - 0.007
      - 0.028
+     - 0.034
+     - 0.005
    * - tia_vcm
      - 0.004
      - 0.001
      - 0.016
+     - 0.011
+     - 0.001
    * - tia_ctrl
      - 0.001
      - 0.0003
      - 0.006
+     - 0.004
+     - 0.0003
    * - tia_fb
      - 0.0002
      - 0.0002
      - 0.0002
+     - 0.0002
+     - 0.0002
    * - VDDL
-     - 0.027
+     - 0.030
      - 0.007
-     - 0.138
+     - 0.161
+     - 0.085
+     - 0.016
 
 Plots
 -----
@@ -222,9 +142,16 @@ Plots
 
 .. image:: img/wake.png
 
-The plots are made by ``make plots`` (``doc/plots.py``) from tt runs of ``ac_hi``, ``loop_hi``, ``loop_lo``, ``loop_rst``, ``wake_hi`` and ``wake_lo``. During the first microseconds of a wake OUT dips below VSSA, because the photocurrent pulls IN down through the feedback network before the OTA is biased. The bench photodiode is a capacitor with a shunt resistor, so it has no forward junction to stop the dip.
+The plots are made by ``make plots`` (``doc/plots.py``) from tt runs of ``ac_hi``, ``loop_hi``, ``loop_lo``, ``loop_rst``, ``wake_hi`` and ``wake_lo`` on the schematic netlists. The OTA output is clamped to VSSA until 6 cycles after ``ana_en``, so OUT stays within a few millivolts of VSSA while the blocks start.
 
-Not yet characterized
----------------------
+OTA layout
+----------
 
-The corner crossings (slow and cold against fast and hot at low supply, passives against transistors) have not been run on the joined front end, the output swing has not been swept to full scale, and the power at 0 and 3 uA has not been recorded. These stand on the pending list with the model, the sequencer's RTL bench and flow, and the OTA layout.
+.. image:: img/ota_layout.png
+
+``tia_ota`` measures 17,115 um2 (``tia_ota.area_um2`` from ``signoff run signoff/ota.toml``). The input units sit in one deep n-well in the order D A B B A D, each in its own p-well, so both inputs have equal well area. The PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D. DRC in KLayout and Magic is clean and netgen LVS matches the schematic. The image is drawn from the GDS by ``layout/plot.py``.
+
+Corner crossings
+----------------
+
+Every block bench was run at the five corners and at eight crossings of process, temperature, supply and passives (``make crossings``), and no block missed a criterion. The table is in ``doc/crossings.rst``.

@@ -15,7 +15,7 @@ The plan of the front end was reviewed before the circuits were drawn, against t
    * - R1
      - Shorting the OTA's pseudo-resistors in reset joins both first-stage drains, so the reset loop has no reference. At slow_cold, high range, 100 nA and N = 20, IN and OUT run towards a rail and the load-gate node is captured at the wrong current.
      - serious
-     - Never a short. The planned matched switched resistors fell short both ways (see the failure log), so a replica half-stage drives the load-gate node while ``fb_rst`` is high and the first stage keeps its full gain.
+     - Never a short. The planned matched switched resistors fell short both ways (see the failure log), so a replica half-stage drives the load-gate node while ``fb_rst`` is high and the first stage keeps its full gain. Since R10 the replica drives it whenever the OTA is enabled.
      - ``wake_hi`` and ``wake_lo`` print V(IN) - V(VCM) over the last reset cycle (rows ``reset_capture_hi`` and ``reset_capture_lo``, within 2 mV, met at the three corners). A mismatch set of ``wake_hi`` at slow_cold (10 samples) holds the shift of IN at release within 2 mV (row ``reset_shift_hi_mismatch``, met); V(IN) - V(VCM) itself reaches 4.7 mV there, which is the OTA's input offset, and is listed as unmet. ``loop_rst`` shows the reset loop stable (row ``reset_loop``, 63 deg at slow_cold).
    * - R2
      - An lvt PMOS with its gate clamped only to VDDA leaks 9 to 120 nA at fast_hot, against 50 nA for the whole front end.
@@ -51,7 +51,7 @@ The plan of the front end was reviewed before the circuits were drawn, against t
      - The reset count N has a window that nothing enforced (N = 0 leaves the load-gate node at its clamp rail).
      - minor
      - The sequencer holds reset for at least 16 cycles.
-     - ``benches/blocks/seq_cosim.sp`` checks N = 20 and M = 30 in d_cosim. One ``wake_hi`` run at slow_cold with N = 16 gave 31.8 us and 1.90 mV (outside CI). The self-checking RTL bench over N = 0, 1, 15, 16, 28, 63 is not built yet and is listed as pending.
+     - ``benches/blocks/seq_cosim.sp`` checks N = 20 and M = 30 in d_cosim, and N = 0 raised to 16. One ``wake_hi`` run at slow_cold with N = 16 gave 32.0 us and 2.03 mV (outside CI). The self-checking RTL bench over N = 0, 1, 15, 16, 28, 63 is not built yet and is listed as pending.
    * - R9
      - The full scale quoted at typical clips at slow_cold.
      - minor
@@ -66,7 +66,47 @@ The plan of the front end was reviewed before the circuits were drawn, against t
      - RANGE had no synchronizer, so a change near a clock edge could reach the range switches outside reset.
      - minor
      - RANGE has its own two-flop synchronizer. The synchronized value is compared with ``rng_hi``, which is loaded on the edge that asserts ``fb_rst`` and drops READY.
-     - ``benches/blocks/seq_cosim.sp`` changes RANGE while awake and checks the restart (20 reset and 30 ready cycles again).
+     - ``benches/blocks/seq_cosim.sp`` changes RANGE while awake and checks the restart, which runs with N = 0 and M = 0 and so on both floors (16 reset and 25 ready cycles).
+
+Review of the front end as first built
+--------------------------------------
+
+The first build was run at the crossings that the specification's ranges allow and read again. Five findings followed, each shown by simulation. Two skew corners (sf_cold and fs_hot) joined the sign-off, and the range ratio now runs its 30 mismatch samples at every corner. The figures below are from ``signoff run signoff/tia.toml`` with the extracted OTA unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R10
+     - Out of reset the load-gate node cm had no DC path but leakage. At sf_cold the enabled operating point had d1 and d2 near 20 mV, the high range read 0.51 MOhm and 19.8 kHz, and 100 s of enable moved IN - VCM by -7.8 mV.
+     - serious
+     - The replica half-stage stays biased and its switch MQW stays closed whenever the OTA is enabled (both gated from ``en_l``), so cm sits on the replica's diode.
+     - ``op`` at every corner, from a wake and from the plain ``.op``: the pair keeps at least 4.31 kT/q (sf_cold), the loads 4.53 kT/q (fs_hot), and cm is within 1.33 mV of the drains' mean (rows ``op_*``, met). ``make hold`` at sf_cold for 100 s moved IN - VCM by -0.003 mV and OUT by -0.004 mV with the extracted OTA (outside CI). The planted fault ``replica_in_reset_only`` fails ``op_dc_pair_headroom``.
+   * - R11
+     - The range ratio was 10.35 to 10.37 at fs_hot and 10.51 at sf_cold, because the first-stage drains sat near a rail and the low-range loop gain fell.
+     - serious
+     - Loads 45/6, output PMOS 144/1.5 with a 1:6 mirror and a 1.5 pF Miller capacitor, with cm fixed as in R10.
+     - ``range_ratio`` at every corner with 30 samples: 10.04 to 10.25, worst at sf_cold (met). The aim of 10.0 within 1% is not reached; the failure log gives the sizings tried.
+   * - R12
+     - At sf_cold the low range read 9% low at full scale and fell to 0.218 V at 3 uA, because the header and the output PMOS left saturation.
+     - serious
+     - Header 96/0.35 and output PMOS 144/1.5.
+     - ``sweep`` at every corner: linearity to full scale within 0.20% (met), every reading up to twice full scale at or above the full-scale one (met). Strictly monotonic to twice full scale is met in the high range (0.89 mV at most) and not in the low range, where OUT falls by up to 17.2 mV at sf_cold once saturated (listed as unmet, with three recorded attempts).
+   * - R13
+     - READY rose before OUT had settled for M below about 23, and M = 0 sampled 30% low.
+     - minor
+     - The sequencer holds READY for at least 25 cycles after release, as it holds reset for at least 16. Settling after release took 19.6 us at fs_hot, the slowest corner.
+     - ``wake_hi`` and ``wake_lo`` print OUT's error at READY (rows ``ready_settled_*``, within 0.16%, met). One ``wake_hi`` run at slow_cold with M = 0 raised READY at 47.8 us with OUT 0.49% from its final value (outside CI). ``seq_cosim`` checks M = 0 raised to 25.
+   * - R14
+     - OUT was driven to -0.34 to -0.41 V and IN to about -0.6 V during wake at slow_cold, because the output clamp let go before the output stage was biased.
+     - minor
+     - A sequencer output ``hold`` keeps the clamp on for 6 cycles after ``ana_en``, and ``tia_ctrl`` drives the clamp gate from VDDL.
+     - ``wake_hi`` and ``wake_lo`` print the lowest OUT and IN from EN to READY (rows ``wake_out_floor_*`` and ``wake_in_floor_*``): OUT no lower than -7.3 mV and IN no lower than -114 mV, which is -Iph Rf in power-down (met). ``seq_cosim`` checks the 6 hold cycles.
 
 Review of the changed reset
 ---------------------------

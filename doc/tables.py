@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Result tables of the README and the datasheet from the last sign-off runs."""
+
+import csv
+import math
+import re
+import sys
+import tomllib
+from collections import OrderedDict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "slow_cold", "fast_hot", "sf_cold", "fs_hot"]
+RUNS = {
+    "tia": ("signoff/tia.toml", "build/signoff/tia/spec/values.csv",
+            "whole front end, extracted OTA"),
+    "ota": ("signoff/ota.toml", "build/signoff/ota/spec/values.csv", "extracted OTA alone"),
+}
+README_START = "<!-- results table: written by doc/tables.py from the last sign-off runs -->"
+README_END = "<!-- end of results table -->"
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files that it includes, in order."""
+    data = tomllib.loads((ROOT / config).read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(data["include"])
+    rows += data.get("spec", [])
+    return rows
+
+
+def values_of(path):
+    table = OrderedDict()
+    with open(ROOT / path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["value"] == "":
+                continue
+            corner = re.match(r"[a-z_]+", record["where"]).group(0)
+            table.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return table
+
+
+def number(value):
+    """Four significant digits; a figure under a thousandth of its unit reads as 0."""
+    if abs(value) < 1e-3:
+        return "0"
+    return f"{value:.4g}"
+
+
+def bound(value):
+    return f"{value:g}"
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{bound(row['min'])} to {bound(row['max'])}"
+    if "min" in row:
+        return f"at least {bound(row['min'])}"
+    return f"at most {bound(row['max'])}"
+
+
+def margin(row, value):
+    bounds = []
+    if "min" in row:
+        bounds.append(value - row["min"])
+    if "max" in row:
+        bounds.append(row["max"] - value)
+    return min(bounds)
+
+
+def worst(row, by_corner):
+    pairs = [(value, corner) for corner in CORNERS for value in by_corner.get(corner, [])]
+    return min(pairs, key=lambda pair: margin(row, pair[0]))
+
+
+def span(values):
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def collect():
+    table = []
+    for run, (config, values_path, source) in RUNS.items():
+        values = values_of(values_path)
+        for row in rows_of(config):
+            if row["name"] not in values:
+                continue
+            table.append((run, row, values[row["name"]], source))
+    return table
+
+
+def readme_block(table):
+    lines = [README_START, "",
+             "| Row | Limit | Unit | Worst | Corner | Over the corners | Source |",
+             "|---|---|---|---|---|---|---|"]
+    for _, row, by_corner, source in table:
+        value, corner = worst(row, by_corner)
+        every = [v for values in by_corner.values() for v in values]
+        kind = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']}{kind} | {limit_text(row)} | {row.get('unit', '')} | "
+                     f"{number(value)} | {corner} | {span(every)} | {source} |")
+    lines += ["", README_END]
+    return "\n".join(lines)
+
+
+def datasheet_table(table):
+    lines = [".. Written by doc/tables.py from the last sign-off runs; do not edit by hand.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Unit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    lines.append("     - Source")
+    for _, row, by_corner, source in table:
+        lines.append(f"   * - {row['name']}")
+        lines.append(f"     - {limit_text(row)}")
+        lines.append(f"     - {row.get('unit', '')}")
+        for corner in CORNERS:
+            values = by_corner.get(corner)
+            lines.append(f"     - {span(values) if values else ''}")
+        lines.append(f"     - {source}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for _, values_path, _ in RUNS.values():
+        if not (ROOT / values_path).is_file():
+            sys.exit(f"tables: no {values_path}; run signoff on both configurations first")
+    table = collect()
+    if not table:
+        sys.exit("tables: the sign-off runs hold no measured row")
+
+    readme = (ROOT / "README.md").read_text()
+    pattern = re.compile(re.escape(README_START) + ".*?" + re.escape(README_END), re.S)
+    if not pattern.search(readme):
+        sys.exit("tables: README.md has no results-table markers")
+    (ROOT / "README.md").write_text(pattern.sub(lambda _: readme_block(table), readme))
+    (ROOT / "doc" / "results.rst").write_text(datasheet_table(table))
+
+
+if __name__ == "__main__":
+    main()

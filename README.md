@@ -17,49 +17,91 @@ The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased an
 
 ## Results
 
-Every figure below comes from the schematic netlists (leaf cells from xschem with junction areas and estimated wire loads), simulated in ngspice by `signoff run signoff/tia.toml`, the run that CI makes. The worst corner is given with the range over the three corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high) and fast_hot (ff, 0.65 V, 70 C, res and cap low). No layout has been drawn yet.
+Every figure below comes from `signoff run signoff/tia.toml` and `signoff run signoff/ota.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The rows named in the specification come first, then the project's own.
 
-| Row | Limit | Worst | Corner | Range over corners |
-|---|---|---|---|---|
-| bandwidth, high range | at least 25 kHz | 41.0 kHz | slow_cold | 41.0 to 63.2 kHz |
-| phase margin, high range | at least 50 deg | 68.6 deg | slow_cold | 68.6 to 71.0 deg |
-| phase margin, low range | at least 50 deg | 61.9 deg | slow_cold | 61.9 to 74.5 deg |
-| wake-up to 1%, high range | at most 60 us | 35.8 us | slow_cold | 30.6 to 35.8 us |
-| wake-up to 1%, low range | at most 60 us | 20.4 us | slow_cold | 13.9 to 20.4 us |
-| input noise, high range, 10 Hz to 25 kHz | at most 0.2 nA rms | 0.081 nA | fast_hot | 0.070 to 0.081 nA |
-| range ratio, 30 mismatch samples | 9.7 to 10.3 | 10.13 | tt | 10.06 to 10.13 |
-| enabled power, low range at 1 uA | at most 4 uW | 3.29 uW | tt | |
-| power-down current at 70 C | at most 50 nA | 0.36 nA | fast_hot | 0.11 to 0.36 nA |
-| transimpedance read after READY | 0.98 to 1.02 MOhm at tt | 0.995 MOhm | tt | 0.873 to 1.107 MOhm |
-| offset, 3 sigma of 30 samples (stretch) | at most 15 mV | 10.0 mV | tt | |
-| THD at 150 mV peak, 1 kHz (stretch) | at most -46 dB | -64.3 dB | tt | |
+<!-- results table: written by doc/tables.py from the last sign-off runs -->
 
-The datasheet (`doc/datasheet.rst`) has the rest, with the plots. Rows that are not built yet (the Python model, the sequencer's RTL bench and flow, the OTA layout, the planted faults) stand in `signoff/pending` with their reasons, as does one measured miss of the project's own (the reset capture under mismatch).
+| Row | Limit | Unit | Worst | Corner | Over the corners | Source |
+|---|---|---|---|---|---|---|
+| bandwidth_hi | at least 25 | kHz | 38.18 | slow_cold | 38.18 to 58.28 | whole front end, extracted OTA |
+| phase_margin_hi | at least 50 | deg | 68.29 | sf_cold | 68.29 to 73.35 | whole front end, extracted OTA |
+| phase_margin_lo | at least 50 | deg | 63.39 | sf_cold | 63.39 to 72.22 | whole front end, extracted OTA |
+| wake_hi | at most 60 | us | 43.01 | fs_hot | 37.26 to 43.01 | whole front end, extracted OTA |
+| wake_lo | at most 60 | us | 19.34 | slow_cold | 15.12 to 19.34 | whole front end, extracted OTA |
+| noise_hi | at most 0.2 | nA rms | 0.08476 | fs_hot | 0.06981 to 0.08476 | whole front end, extracted OTA |
+| range_ratio | 9.7 to 10.3 |  | 10.25 | sf_cold | 10.04 to 10.25 | whole front end, extracted OTA |
+| power_on | at most 4 | uW | 3.187 | tt | 3.187 | whole front end, extracted OTA |
+| power_down | at most 50 | nA | 0.3667 | sf_cold | 0.07762 to 0.3667 | whole front end, extracted OTA |
+| function_typical | 0.98 to 1.02 | MOhm | 0.9981 | tt | 0.9981 | whole front end, extracted OTA |
+| function | 0.8 to 1.2 | MOhm | 0.8778 | fast_hot | 0.8778 to 1.112 | whole front end, extracted OTA |
+| offset (stretch) | at most 15 | mV | 8.58 | tt | -7.054 to 8.58 | whole front end, extracted OTA |
+| thd_hi (stretch) | at most -46 | dB | -72.79 | tt | -72.79 | whole front end, extracted OTA |
+| reset_capture_hi | -2 to 2 | mV | 1.413 | sf_cold | 0.2009 to 1.413 | whole front end, extracted OTA |
+| reset_capture_lo | -2 to 2 | mV | -1.477 | sf_cold | -1.477 to -0.4247 | whole front end, extracted OTA |
+| reset_loop | at least 45 | deg | 67.83 | sf_cold | 67.83 to 75.2 | whole front end, extracted OTA |
+| reset_capture_hi_mismatch | -2 to 2 | mV | 3.346 | slow_cold | -0.6763 to 3.346 | whole front end, extracted OTA |
+| reset_shift_hi_mismatch | -2 to 2 | mV | -0.8092 | slow_cold | -0.8092 to -0.5626 | whole front end, extracted OTA |
+| wake_out_floor_hi | at least -50 | mV | -7.287 | slow_cold | -7.287 to -3.917 | whole front end, extracted OTA |
+| wake_out_floor_lo | at least -50 | mV | -3.059 | slow_cold | -3.059 to -2.357 | whole front end, extracted OTA |
+| wake_in_floor_hi | at least -50 | mV | -16.72 | slow_cold | -16.72 to -9.131 | whole front end, extracted OTA |
+| wake_in_floor_lo | at least -150 | mV | -114.3 | slow_cold | -114.3 to -90.47 | whole front end, extracted OTA |
+| ready_settled_hi | -1 to 1 | % | 0.1616 | slow_cold | -0.03449 to 0.1616 | whole front end, extracted OTA |
+| ready_settled_lo | -1 to 1 | % | 0 | slow_cold | 0 to 0 | whole front end, extracted OTA |
+| op_pair_headroom | at least 4 | kT/q | 4.314 | sf_cold | 4.314 to 15.37 | whole front end, extracted OTA |
+| op_load_headroom | at least 4 | kT/q | 4.528 | fs_hot | 4.528 to 18.72 | whole front end, extracted OTA |
+| op_dc_pair_headroom | at least 4 | kT/q | 4.314 | sf_cold | 4.314 to 15.37 | whole front end, extracted OTA |
+| op_dc_load_headroom | at least 4 | kT/q | 4.528 | fs_hot | 4.528 to 18.72 | whole front end, extracted OTA |
+| op_cm | -10 to 10 | mV | 1.33 | fs_hot | 0.7099 to 1.33 | whole front end, extracted OTA |
+| op_drift | at most 1 | mV | 0 | tt | 0 | whole front end, extracted OTA |
+| sweep_linearity_hi | at most 1 | % | 0.05575 | fs_hot | 0.002459 to 0.05575 | whole front end, extracted OTA |
+| sweep_linearity_lo | at most 1 | % | 0.1965 | fs_hot | 0.01173 to 0.1965 | whole front end, extracted OTA |
+| sweep_overload_hi | at least 0 | mV | 0.1044 | fast_hot | 0.1044 to 0.1318 | whole front end, extracted OTA |
+| sweep_overload_lo | at least 0 | mV | 0.1034 | fast_hot | 0.1034 to 0.1298 | whole front end, extracted OTA |
+| sweep_monotonic_hi | at most 1 | mV | 0.8868 | slow_cold | 0 to 0.8868 | whole front end, extracted OTA |
+| sweep_monotonic_lo | at most 1 | mV | 17.21 | sf_cold | 0.009902 to 17.21 | whole front end, extracted OTA |
+| ota_gain | at least 45 | dB | 48.44 | fs_hot | 48.44 to 58.16 | extracted OTA alone |
+| ota_ugf | at least 150 | kHz | 163.1 | slow_cold | 163.1 to 285.4 | extracted OTA alone |
+
+<!-- end of results table -->
+
+Two rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their reasons, and `doc/failures.rst` keeps the attempts. The rows of the parts still to come (the Python model, the sequencer's RTL bench and flow) stand there too.
+
+## Layout of the OTA
+
+`tia_ota` is drawn by `layout/tia_ota.tcl`, a Magic script that places the kit's own device generators and wires them by hand on metal 1 to 3. The input units sit in one deep n-well in the order D A B B A D, each in its own p-well, and the four PMOS loads in two n-wells by body net, D 1A 2B | 2A 1B D. It measures 17,115 um2 (`tia_ota.area_um2`). DRC in KLayout and Magic is clean and netgen LVS matches the schematic.
+
+![OTA layout](doc/img/ota_layout.png)
+
+The PNG is made from the GDS by `$PYTHON_EXE layout/plot.py build/layout/tia_ota.gds doc/img/ota_layout.png`.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machines that build it (`signoff help`). It runs every bench of `signoff/tia.toml` at each corner, with the fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/tia.limits.toml`, an equal copy of the locked file. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN: every row that was measured passes except the one listed miss, and the rows of the parts still to come are open on the pending list, which CI prints.
+The project needs the `signoff` command, which is installed on the machines that build it (`signoff help`). It runs every bench of a configuration at each corner, with the fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/tia.limits.toml` and `signoff/ota.limits.toml`, equal copies of the locked files. `signoff/ota.toml` judges the drawn OTA alone (DRC, LVS, extraction and its open-loop rows) and `signoff/tia.toml` the whole front end with that extraction in it. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. Today the OTA ends SIGNOFF PASS and the front end SIGNOFF OPEN, with only the rows on the pending list open, which CI prints.
 
 ## Set-up and use
 
-On a fresh machine of the project's kind (ngspice, xschem, Verilator, the SKY130 PDK under `$PDK_ROOT` and `signoff` installed), two commands do the work:
+On a fresh machine of the project's kind (ngspice, xschem, Verilator, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` installed), two commands do the work:
 
 ```
-.ci/run      # installs the packages, builds everything from source, runs the tests and signoff
+.ci/run      # installs the packages, builds everything from source, runs the tests and both sign-offs
 make test    # the tests alone (pytest on the measurement code)
 ```
 
-`.ci/run` took 39 to 42 s of wall time on 8 cores on a clean clone, with the packages already cached.
+CI_TIME_LINE
 
 The user targets run the whole front end at any process corner (tt, ss, ff, sf, fs), temperature from 0 to 70 C and supply from 0.55 to 0.65 V (`VDD=`, default 0.6, and `VDD_LOGIC=`, default 1.8):
 
 ```
 make tia CORNER=ss TEMP=0 RANGE=hi    # bandwidth, phase margin and noise of one range
 make wake CORNER=ff TEMP=70           # EN steps with light present, both ranges, sequencer in d_cosim
+make ota-layout                       # draws the OTA, signs it off and extracts it
+make tia OTA=extracted CORNER=sf TEMP=0 VDD=0.55   # the same runs with the extracted OTA
+make hold CORNER=sf TEMP=0 VDD=0.55 VDD_LOGIC=1.6  # EN held high for 100 s (about a second)
+make crossings                        # block benches at the corner crossings, into doc/crossings.rst
 make plots                            # the datasheet plots, from tt runs
 ```
 
-`make netlist` writes the leaf netlists from xschem into `build/netlist`, and `make cosim` builds the sequencer's d_cosim library through Verilator. `make ota-layout`, `make model` and `make ppg` are not built yet and say so.
+`make tia` and `make wake` take the OTA from its schematic unless `OTA=extracted` is given after `make ota-layout`. The schematic OTA has no model of its input wells' junctions to the deep n-well, which only the extraction carries (64 fF on each input). `make netlist` writes the leaf netlists from xschem into `build/netlist`, and `make cosim` builds the sequencer's d_cosim library through Verilator. `make model` and `make ppg` are not built yet and say so. After a sign-off run, `python3 doc/tables.py` rewrites the results table above and `doc/results.rst`.
 
 ## Layout of the repository
 
@@ -67,11 +109,13 @@ make plots                            # the datasheet plots, from tt runs
 |---|---|
 | `xschem/` | leaf cells `tia_bias`, `tia_ota`, `tia_fb`, `tia_vcm`, `tia_ctrl` with symbols; `xschem/gen/` holds the scripts that type them out |
 | `spice/dally_tia.spice` | the hand-written level above the leaves |
+| `layout/` | the Magic script that draws `tia_ota`, and the script that plots it |
 | `rtl/` | the wake sequencer in SystemVerilog, its d_cosim wrapper and build script |
-| `benches/` | the sign-off benches (plain ngspice decks); `benches/blocks/` holds the block benches |
+| `benches/` | the sign-off benches (plain ngspice decks); `benches/blocks/` holds the block benches and `benches/long/` the 100 s hold |
 | `tia/` | the measurement code (`measure.py`), the post scripts that signoff calls, and `rundeck` for runs outside signoff |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, failure log, plots |
+| `tools/` | the corner-crossing runner and its cases and criteria |
+| `tests/` | pytest tests of the measurement code, with their inputs and the planted faults in `tests/cases/` |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | datasheet, design review, failure log, crossing table, records of attempts, plots |
 
 Python packages come from `requirements.txt` (numpy, scipy, matplotlib, pytest).
