@@ -51,7 +51,7 @@ The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles aft
 
 During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage whenever the OTA is enabled, because its pseudo-resistors alone would take milliseconds to settle and pass too little current to hold it at sf_cold. A change of RANGE while awake restarts the reset phase and drops READY; the range switches only move inside reset.
 
-N from 16 to 28 meets the wake limit at slow_cold with margin, and M from 25 to 63 raises READY after OUT has settled. A value of N below 16 acts as 16 and a value of M below 25 acts as 25. In the high range at slow_cold, wake_hi gave 32.0 us to 1% with N = 16 and 43.8 us with N = 28, and 50.5 us with N = 28 at fs_hot, the slowest corner after release. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV, just outside the 2 mV that the benches hold at N = 20 (0.98 mV). With M strapped to 0 the sequencer raised READY 25 cycles after release, at 47.8 us, when OUT was 0.49% above its final value at slow_cold. Settling after release took 13.1 us at slow_cold and 19.6 us at fs_hot, so the floor of 25 cycles matches the wake budget's 25 us from release to 1%. These runs used ``tia/rundeck`` on copies of ``benches/wake_hi.sp`` with N or M strapped, outside CI.
+N from 16 to 28 meets the wake limit at slow_cold with margin, and M from 25 to 63 raises READY after OUT has settled. A value of N below 16 acts as 16 and a value of M below 25 acts as 25. In the high range at slow_cold, wake_hi gave 32.0 us to 1% with N = 16 and 43.8 us with N = 28, and 50.5 us with N = 28 at fs_hot, the slowest corner after release. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV, just outside the 2 mV that the benches hold at N = 20 (0.98 mV). With M strapped to 0 the sequencer raised READY 25 cycles after release, at 47.8 us, when OUT was 0.49% above its final value at slow_cold. Settling after release took 13.1 us at slow_cold and 19.6 us at fs_hot, so the floor of 25 cycles matches the wake budget's 25 us from release to 1%. These runs used ``tia/rundeck`` on copies of ``benches/wake_hi.sp`` with N or M strapped, outside CI. With the low range's full scale of 2.38 uA, N = 16 captured IN 35 to 37 mV from VCM at slow_cold, so N should be at least 20. Even at N = 20 that case captured IN 2.1 to 6.0 mV from VCM at fast_hot, sf_cold and fs_hot, against under 1.5 mV at the 1 uA of the wake rows.
 
 Performance
 -----------

@@ -82,3 +82,29 @@ The first-stage drains sit at VDDA less the source-gate voltage of the lvt PMOS 
 Low-range output folded back above full scale
 ---------------------------------------------
 At sf_cold the first build read 9% low at 2.38 uA and fell to 0.218 V at 3 uA, because the 20/0.35 header and the 32/0.5 output PMOS left saturation. The header went to 96/0.35 and the output PMOS to 144/1.5, and the transfer is now within 0.2% of linear to full scale at every corner. Twice the low-range full scale asks about 0.68 V of OUT, above VDDA, so the output stage must saturate there and OUT then falls by the photocurrent times the resistance of the header, the output PMOS and the force switch. That fall is 16.3 mV at sf_cold and 2.2 mV at tt. With the headers twice as wide again it was still 9.5 mV at sf_cold. Any finite resistance gives some fall, so the strict monotonic row stays unmet, and a second row holds every reading from full scale to twice full scale at or above the full-scale reading.
+
+OUT driven below VSSA at wake
+-----------------------------
+The output clamp MC3 was released with ``pd``, before the output stage was biased. At slow_cold in the low range with 1 uA the photocurrent, which can only flow through Rf, pulled OUT to -322 mV. The sequencer now holds a separate ``hold`` line for 6 cycles after ``ana_en``. The output stage is biased 4 to 5 us after ``ana_en`` at tt and slow_cold, and a release after 4 cycles still let OUT reach -111 mV at slow_cold with 2.38 uA. A longer hold costs reset capture instead, because d2 runs to its rail while OUT is clamped and the loop needs about 12 us to recover. With N = 20 at slow_cold and 2.38 uA, 6 cycles captured IN within 0.01 mV of VCM, 8 cycles 5.8 mV off and 10 cycles 31.6 mV off.
+
+With MC3's gate driven from VDDA, the clamp let OUT sit 60 mV below VSSA in power-down at slow_cold with 1 uA. ``tia_ctrl`` now buffers ``hold`` onto VDDL as ``hold_l``.
+
+Reset capture at the low range's full scale
+-------------------------------------------
+With 2.38 uA in the low range the reset loop carries the whole photocurrent when it is released from the clamp. With N = 16 at slow_cold it captured IN 35 to 37 mV from VCM, with or without the hold, and with N = 20 it captured -2.1 to -6.0 mV at fast_hot, sf_cold and fs_hot. The wake rows run at half scale (1 uA), where N = 20 captures within 1.5 mV at every corner. This is not fixed, and the datasheet recommends N of at least 20.
+
+Reset capture under mismatch
+----------------------------
+Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's input offset, because the reset loop holds IN at VCM plus that offset. The offset bench gives sigma(Vos) of 3.15 mV at tt. The input pair carries about two thirds of the variance and the loads about one third. Four times the gate area of the pair, and then of the pair and the loads together, still left 5 of 10 samples at slow_cold outside 2 mV, and the larger first stage settled too slowly in reset. Meeting 2 mV over 10 samples would take about sixteen times the gate area, so the row stays unmet. The records are in ``doc/attempts/``.
+
+Operating-point bench started enabled
+-------------------------------------
+The first ``op`` bench gave its enable sources a dc value for the plain ``.op`` and a pwl that starts in power-down for the transient. ngspice starts a transient from the dc value when one is given, so the transient never woke from power-down and its figures only repeated the ``.op``. The bench now sets the dc values to the power-down levels between the two analyses.
+
+OTA layout
+----------
+- A 0.3 um via1 on the 0.23 um finger straps left 0.075 um of metal1 enclosure (KLayout and Magic). Each via1 now gets a 0.35 by 0.4 um metal1 pad and a 0.4 um metal2 pad.
+- On the smallest devices (MQS, MQW and the pseudo-resistors) the straps overhung towards the gate contact row, and the pseudo-resistors' separate source and gate ties were 0.12 um apart. The straps now start at the device centre, and one plate ties source, gate and guard ring.
+- At the 0.44 um finger pitch of L = 0.15 the via pad came 0.125 um from the next strap. The metal1 pad was narrowed to 0.35 um.
+- A via2 on the Miller capacitor's bottom plate under the MIM broke the MIM rules, and the top-plate island sat 0.9 um from the MIM against 1.2 um (KLayout) and 1.34 um (Magic). The via2 moved to the plate strip beside the capacitor and the island 2.0 um away.
+- A ``print`` of a vector that the OTA bench did not save voided every run under signoff. It was removed.
