@@ -14,6 +14,8 @@ Iph in 0 dc 1u ac 1
 set num_threads=1
 * default matrix solver: KLU breaks .noise
 noise v(out) Iph dec 20 10 25k
+setplot noise1
+wrdata noise.dat inoise_spectrum
 setplot noise2
 let in_na = inoise_total*1e9
 let out_uv = onoise_total*1e6

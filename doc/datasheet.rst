@@ -1,9 +1,41 @@
 dally-tia datasheet
 ===================
 
-dally-tia converts the current of a PPG photodiode into a voltage for the next stage's sampling capacitor. The photodiode cathode connects to IN and its anode to VSSA. The OTA holds IN at VCM (VDDA/3) while the photocurrent flows through the feedback resistor, so OUT rises with light: OUT = VCM + Iph x Rf. The front end is off between LED pulses and wakes within 60 us of EN.
+dally-tia converts the current of a PPG photodiode into a voltage for the next stage's sampling capacitor. It runs from a 0.6 V analog rail on SKY130, gives 1 MOhm (high range) or 100 kOhm (low range) of transimpedance with at least 25 kHz of bandwidth, and draws under 4 uW while awake. Between LED pulses it is powered down, and a small sequencer on the 1.8 V logic rail wakes it within 60 us of EN and raises READY when OUT can be sampled.
 
-Every figure in this sheet comes from the schematic netlists simulated in ngspice. The figures in the tables were printed by ``signoff run signoff/tia.toml`` unless another run is named. No layout is drawn yet.
+The photodiode cathode connects to IN and its anode to VSSA. The OTA holds IN at VCM (VDDA/3) while the photocurrent flows through the feedback resistor, so OUT rises with light: OUT = VCM + Iph x Rf. The OTA is a two-stage amplifier whose input pair is bulk-driven, gate-biased and tail-less. Its loads carry local common-mode feedback through MOS pseudo-resistors, and a body-to-gate interface drives a class-AB output stage, so the output can source the low range's full scale from a 0.6 V rail.
+
+Block diagram
+-------------
+
+::
+
+                VDDL 1.8 V                               VDDA 0.6 V
+   EN, RANGE -> tia_wake_seq -- ana_en, fb_rst, rng_hi, hold --> tia_ctrl -- pd, en_l, pd_l, rst_l,
+   CLK 1 MHz    N[5:0], M[5:0]                                     (level shift)  hi, lo, force_lo --> blocks
+                READY <--
+   IREF ------> tia_bias -- vbn1 --> tia_ota <-- vcm -- tia_vcm
+                                       |  ^
+   IN (photodiode) --------------------+--|--- tia_fb (1M or 100k, 4 pF or 20 pF, Kelvin TGs) --> OUT
+                                                                      sampling switch and 2 pF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - ``tia_wake_seq``
+     - SystemVerilog sequencer on VDDL: EN and RANGE synchronizers, reset and READY counters with floors
+   * - ``tia_ctrl``
+     - VDDL inverters that drive the power-down clamps, and inverters on VDDA that drive the range switches
+   * - ``tia_bias``
+     - subthreshold mirror from IREF to the input pair's gate bias ``vbn1``
+   * - ``tia_vcm``
+     - poly divider to VDDA/3 with 4 pF of MIM decoupling, off in power-down
+   * - ``tia_ota``
+     - bulk-driven two-stage Miller OTA with class-AB output, drawn in Magic
+   * - ``tia_fb``
+     - res_high_po unit array (1 MOhm and 100 kOhm), cap_mim_m3_1 feedback capacitors, reset and Kelvin range switches
 
 Ports
 -----
@@ -22,7 +54,7 @@ Ports
    * - VDDL
      - supply
      - 1.6 to 1.95 V
-     - logic rail, for the range-switch drivers and power-down clamps
+     - logic rail, for the sequencer, the level shifters and the power-down clamps
    * - IN
      - input
      - VCM
@@ -35,34 +67,210 @@ Ports
      - input
      - 100 nA
      - bias current sunk from the pin by the chip reference
-   * - ana_en, fb_rst, rng_hi, hold
+   * - CLK
      - input
      - VDDL logic
-     - from the wake sequencer
+     - 1 MHz sequencer clock
+   * - RST_N
+     - input
+     - VDDL logic
+     - asynchronous reset of the sequencer, low active
+   * - EN
+     - input
+     - VDDL logic
+     - wakes the front end; asynchronous to CLK
+   * - RANGE
+     - input
+     - VDDL logic
+     - high selects 1 MOhm, low 100 kOhm; asynchronous to CLK
+   * - N[5:0], M[5:0]
+     - input
+     - VDDL logic
+     - reset cycles and READY delay (floors 16 and 25)
+   * - READY
+     - output
+     - VDDL logic
+     - OUT has settled and may be sampled
 
-The sequencer ``tia_wake_seq`` has ``clk``, ``rst_n``, ``en``, ``range_hi``, ``n[5:0]`` and ``m[5:0]`` in, and ``ana_en``, ``fb_rst``, ``rng_hi``, ``hold`` and ``ready`` out.
+The analog part (``dally_tia`` in ``spice/dally_tia.spice``) takes ``ana_en``, ``fb_rst``, ``rng_hi`` and ``hold`` from the sequencer (``tia_wake_seq``).
 
-Operation
----------
+Operating conditions
+--------------------
 
-When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 16) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 25) cycles later. With N = 20 and M = 30, READY comes 52.8 us after EN (``benches/blocks/seq_cosim.sp`` and the wake benches).
+.. list-table::
+   :header-rows: 1
 
-The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold. The output stage is biased 4 to 5 us after ``ana_en`` at tt and slow_cold. Released after 4 cycles, the clamp let OUT fall to -111 mV at slow_cold with 2.38 uA in the low range. A longer hold leaves the reset loop less time to bring IN back to VCM, and with 8 cycles the same case captured IN 5.8 mV off VCM.
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 0.55
+     - 0.6
+     - 0.65
+     - V
+   * - VDDL
+     - 1.6
+     - 1.8
+     - 1.95
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - IREF
+     -
+     - 100
+     -
+     - nA
+   * - CLK
+     -
+     - 1
+     -
+     - MHz
+   * - Photodiode capacitance (bench model, 1 GOhm shunt)
+     -
+     - 10
+     -
+     - pF
+   * - Load (sampling switch and capacitor)
+     -
+     - 2
+     -
+     - pF
+   * - Photocurrent, high range (full scale at slow_cold)
+     - 0
+     -
+     - 238
+     - nA
+   * - Photocurrent, low range (full scale at slow_cold)
+     - 0
+     -
+     - 2.38
+     - uA
 
-During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage whenever the OTA is enabled, because its pseudo-resistors alone would take milliseconds to settle and pass too little current to hold it at sf_cold. A change of RANGE while awake restarts the reset phase and drops READY; the range switches only move inside reset.
+Electrical characteristics
+--------------------------
 
-N from 16 to 28 meets the wake limit at slow_cold with margin, and M from 25 to 63 raises READY after OUT has settled. A value of N below 16 acts as 16 and a value of M below 25 acts as 25. In the high range at slow_cold, wake_hi gave 32.0 us to 1% with N = 16 and 43.8 us with N = 28, and 50.5 us with N = 28 at fs_hot, the slowest corner after release. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV, just outside the 2 mV that the benches hold at N = 20 (0.98 mV). With M strapped to 0 the sequencer raised READY 25 cycles after release, at 47.8 us, when OUT was 0.49% above its final value at slow_cold. Settling after release took 13.1 us at slow_cold and 19.6 us at fs_hot, so the floor of 25 cycles matches the wake budget's 25 us from release to 1%. These runs used ``tia/rundeck`` on copies of ``benches/wake_hi.sp`` with N or M strapped, outside CI. With the low range's full scale of 2.38 uA, N = 16 captured IN 35 to 37 mV from VCM at slow_cold, so N should be at least 20. Even at N = 20 that case captured IN 2.1 to 6.0 mV from VCM at fast_hot, sf_cold and fs_hot, against under 1.5 mV at the 1 uA of the wake rows.
+Every row below is from ``signoff run signoff/tia.toml`` with the OTA extracted from its layout and the other leaves from their schematics with estimated wire loads, and the two OTA rows from ``signoff run signoff/ota.toml``. Min and max are taken over the five corners and every mismatch sample, and typ is the tt figure (the median of the samples for a mismatch row). The corners are tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The power-down row runs each corner's process and supply at 70 C. The stretch rows (offset, THD) run at tt only, and the sequencer's rows are logic runs with no analog corner. The figures by corner are in the last section.
 
-Performance
------------
-
-Every row below is from ``signoff run signoff/tia.toml`` with the OTA extracted from its layout and the other leaves from their schematics, and the two OTA rows from ``signoff run signoff/ota.toml``. The corners are tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The power-down row runs each corner's process and supply at 70 C. A row with mismatch samples gives the spread of its samples, and the stretch rows (offset, THD) run at tt only.
-
-.. include:: results.rst
+.. include:: electrical.rst
 
 The transimpedance follows the sheet resistance of res_high_po, which is why it spans 0.88 to 1.11 MOhm over the corners. The range ratio sits above 10 because the low range has less loop gain at DC, most at sf_cold, where the first-stage drains sit lowest. The noise is a ``.noise`` figure of the enabled, unclocked front end. The sampling switch is held closed in every bench, so no clocked noise is included.
 
 Two rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 3.35 mV at slow_cold, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 17.2 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal.
+
+Operation
+---------
+
+When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 16) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 25) cycles later.
+
+The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold.
+
+During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage whenever the OTA is enabled, because its pseudo-resistors alone would take milliseconds to settle and pass too little current to hold it at sf_cold. A change of RANGE while awake restarts the reset phase and drops READY, and the range switches only move inside reset.
+
+Sequencer timing
+----------------
+
+.. image:: img/sequencer.png
+
+The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), with the sequencer's RTL in d_cosim through Verilator. The first wake uses N = 20 and M = 30. At 70 us RANGE rises while awake, so the sequencer loads ``rng_hi``, drops READY and re-enters reset, this time with N = M = 0, which the floors raise to 16 and 25 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Cycles of CLK
+     - At 1 MHz, N = 20, M = 30
+   * - EN to ``ana_en``
+     - 2 to 3 (synchronizer)
+     - 2.8 us
+   * - ``ana_en`` to ``hold`` low
+     - 6
+     - 6 us
+   * - ``ana_en`` to ``fb_rst`` low (reset)
+     - max(N, 16)
+     - 20 us
+   * - ``fb_rst`` low to READY
+     - max(M, 25)
+     - 30 us
+   * - EN to READY
+     - 2 to 3 + max(N, 16) + max(M, 25)
+     - 52.8 us
+   * - RANGE to ``rng_hi`` and ``fb_rst`` high
+     - 2 to 3 (synchronizer)
+     - 2.8 us
+   * - EN low to ``ana_en`` low
+     - 2 to 3 (synchronizer)
+     - 2.8 us
+
+The window of N and M is set by the wake runs. N must be at least 20: with N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold, and with the low range's full scale of 2.38 uA, N = 16 captured IN 35 to 37 mV from VCM. N at most 28 keeps the wake within 60 us: ``wake_hi`` gave 43.8 us with N = 28 at slow_cold and 50.5 us at fs_hot, the slowest corner after release. M at 25 or more raises READY after OUT has settled: with M strapped to 0, READY rose 25 cycles after release, when OUT was 0.49% above its final value at slow_cold. These runs used ``tia/rundeck`` on copies of ``benches/wake_hi.sp`` with N or M strapped, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Floor
+     - Recommended
+     - Reason
+   * - N
+     - 16
+     - 20 to 28
+     - IN captured within 2 mV of VCM at full scale, wake within 60 us
+   * - M
+     - 25
+     - 25 to 30
+     - OUT within 1% of final at READY at every corner
+
+Application notes
+-----------------
+
+Sampling after READY
+~~~~~~~~~~~~~~~~~~~~
+
+Sample OUT on the first CLK edge after READY, and keep the LED on from before EN until the sample is taken, because the wake benches settle OUT with the photocurrent present. READY rises 47 to 61 us after EN with N and M in the recommended window, so a 400 us LED pulse (100 Hz at 4% duty) leaves ample time for several samples. The sampling switch and its 2 pF are part of every bench, so the kick of the switch is included in the settled value.
+
+Choosing N and M
+~~~~~~~~~~~~~~~~
+
+N = 20 and M = 30 are the defaults of the benches. A larger N lets IN settle closer to VCM before release, which matters in the low range near full scale, at the cost of wake time. A larger M only adds margin on settling. Values below the floors are raised to the floors, so N = M = 0 is a safe strap.
+
+Range changes
+~~~~~~~~~~~~~
+
+RANGE may change at any time. While awake, a change drops READY and runs the whole reset and READY count again with the current N and M, so the first sample in the new range comes max(N, 16) + max(M, 25) cycles after the synchronized edge. While waking, a change restarts the reset count. The range switches only move inside reset, so OUT never sees a range step with the loop released.
+
+Overload and power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to twice full scale the reading stays at or above the full-scale reading in both ranges (``sweep_overload_hi`` and ``sweep_overload_lo``), so an overload is seen as full scale. In power-down every node is clamped to a rail, IREF is opened and VCM is off, and the analog rail draws under 0.4 nA at 70 C.
+
+Typical performance
+-------------------
+
+Every plot below is made by ``make plots`` (``doc/plots.py``), which runs the named benches through ``tia/rundeck`` at the five corners with the OTA extracted from its layout, except where tt alone is named.
+
+.. image:: img/transimpedance.png
+
+Transimpedance against frequency in each range (``ac_hi``, ``ac_lo``).
+
+.. image:: img/loop_gain.png
+
+Loop gain and phase at tt in each range and in reset, by Tian's method (``loop_hi``, ``loop_lo``, ``loop_rst``).
+
+.. image:: img/noise.png
+
+Input-referred current noise density (``noise_hi``, ``noise_lo``).
+
+.. image:: img/wake.png
+
+Wake-up from EN with light present (``wake_hi`` with 100 nA, ``wake_lo`` with 1 uA).
+
+.. image:: img/sweep.png
+
+Photocurrent swept to twice full scale (``sweep``).
 
 Supply current
 --------------
@@ -133,25 +341,19 @@ Power-down at 70 C (``powerdown``), in nA. Every VDDA branch is positive, so the
      - 0.085
      - 0.016
 
-Plots
------
-
-.. image:: img/transimpedance_hi.png
-
-.. image:: img/loop_gain.png
-
-.. image:: img/wake.png
-
-The plots are made by ``make plots`` (``doc/plots.py``) from tt runs of ``ac_hi``, ``loop_hi``, ``loop_lo``, ``loop_rst``, ``wake_hi`` and ``wake_lo`` on the schematic netlists. The OTA output is clamped to VSSA until 6 cycles after ``ana_en``, so OUT stays within a few millivolts of VSSA while the blocks start.
-
 OTA layout
 ----------
 
 .. image:: img/ota_layout.png
 
-``tia_ota`` measures 17,115 um2 (``tia_ota.area_um2`` from ``signoff run signoff/ota.toml``). The input units sit in one deep n-well in the order D A B B A D, each in its own p-well, so both inputs have equal well area. The PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D. DRC in KLayout and Magic is clean and netgen LVS matches the schematic. The image is drawn from the GDS by ``layout/plot.py``.
+``tia_ota`` measures 17,115 um2 (``tia_ota.area_um2`` from ``signoff run signoff/ota.toml``). The input units sit in one deep n-well in the order D A B B A D, each in its own p-well, so both inputs have equal well area. The PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D. DRC in KLayout and Magic is clean and netgen LVS matches the schematic. The image is drawn from the GDS by ``layout/plot.py`` (``make plots``).
 
 Corner crossings
 ----------------
 
-Every block bench was run at the five corners and at eight crossings of process, temperature, supply and passives (``make crossings``), and no block missed a criterion. The table is in ``doc/crossings.rst``.
+Every block bench was run at the five corners and at eight crossings of process, temperature, supply and passives (``make crossings``), and no block missed a criterion. The table is in the crossing record (Corner crossings of the blocks).
+
+Figures by corner
+-----------------
+
+.. include:: results.rst

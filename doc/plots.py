@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the tt runs that `make plots` leaves in build/run."""
+"""Datasheet plots: runs the benches through tia/rundeck with the extracted OTA, then draws them."""
 
+import argparse
+import os
+import shutil
+import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -13,13 +18,49 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tia import measure  # noqa: E402
 
-RUNS = ROOT / "build" / "run"
+RUNS = ROOT / "build" / "plots"
 IMAGES = ROOT / "doc" / "img"
-CORNER = "tt.27.0.6"
+EXTRACTED = ROOT / "build" / "layout" / "netlist"
+
+# the sign-off corners as rundeck takes them: process, temperature, VDDA, VDDL
+CORNERS = {
+    "tt": ("tt", 27, 0.6, 1.8),
+    "slow_cold": ("ss", 0, 0.55, 1.6),
+    "fast_hot": ("ff", 70, 0.65, 1.95),
+    "sf_cold": ("sf", 0, 0.55, 1.6),
+    "fs_hot": ("fs", 70, 0.55, 1.95),
+}
+EVERY_CORNER = ["ac_hi", "ac_lo", "wake_hi", "wake_lo", "noise_hi", "noise_lo", "sweep"]
+TT_ONLY = ["loop_hi", "loop_lo", "loop_rst", "blocks/seq_cosim"]
 
 
-def run_file(bench, name):
-    return RUNS / f"{bench}.{CORNER}" / name
+def run_folder(bench, corner):
+    process, temp, vdd, _ = CORNERS[corner]
+    return RUNS / f"{Path(bench).name}.{process}.{temp}.{vdd}"
+
+
+def run(job):
+    bench, corner = job
+    process, temp, vdd, vdd_logic = CORNERS[corner]
+    environment = dict(os.environ, NETLIST_DIR=str(EXTRACTED), RUN_ROOT=str(RUNS))
+    environment.pop("POST", None)
+    result = subprocess.run(
+        [str(ROOT / "tia" / "rundeck"), str(ROOT / "benches" / f"{bench}.sp"),
+         process, str(temp), str(vdd), str(vdd_logic)],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"{bench} at {corner} failed:\n{result.stderr}")
+    return bench, corner
+
+
+def run_all(jobs):
+    if not (EXTRACTED / "tia_ota.spice").is_file():
+        sys.exit("plots: no extracted OTA in build/layout/netlist, run make ota-layout first")
+    work = [(bench, corner) for bench in EVERY_CORNER for corner in CORNERS]
+    work += [(bench, "tt") for bench in TT_ONLY]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for bench, corner in pool.map(run, work):
+            print(f"plots: {bench} at {corner}")
 
 
 def save(figure, name):
@@ -28,44 +69,151 @@ def save(figure, name):
     plt.close(figure)
 
 
-# transimpedance, high range
-f, (out,) = measure.read_wrdata(run_file("ac_hi", "ac.dat"), complex_data=True)
-figure, axis = plt.subplots(figsize=(6, 3.5))
-axis.semilogx(f, 20 * np.log10(np.abs(out)), color="tab:blue")
-axis.axvline(measure.bandwidth(f, np.abs(out)), color="gray", linestyle="--", linewidth=0.8)
-axis.set_xlabel("frequency (Hz)")
-axis.set_ylabel("transimpedance (dB Ohm)")
-axis.set_title("High range, tt, schematic (ac_hi)")
-axis.grid(True, which="both", linewidth=0.3)
-save(figure, "transimpedance_hi.png")
+def transimpedance():
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.5), sharey=False)
+    for axis, bench, title in [(axes[0], "ac_hi", "high range"), (axes[1], "ac_lo", "low range")]:
+        for corner in CORNERS:
+            f, (out,) = measure.read_wrdata(run_folder(bench, corner) / "ac.dat", complex_data=True)
+            axis.semilogx(f, 20 * np.log10(np.abs(out)), label=corner)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylabel("transimpedance (dB Ohm)")
+        axis.set_title(f"{title} ({bench})")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[1].legend(fontsize=8)
+    figure.suptitle("Transimpedance over the corners, extracted OTA", fontsize=10)
+    save(figure, "transimpedance.png")
 
-# loop gain in both ranges and in reset
-figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-for bench, label in [("loop_hi", "high range"), ("loop_lo", "low range"), ("loop_rst", "reset")]:
-    f, responses = measure.read_wrdata(run_file(bench, "loop.dat"), complex_data=True)
-    loop_gain = measure.tian_loop_gain(*responses)
-    magnitude.semilogx(f, 20 * np.log10(np.abs(loop_gain)), label=label)
-    phase.semilogx(f, np.degrees(np.unwrap(np.angle(loop_gain))))
-magnitude.axhline(0, color="gray", linewidth=0.8)
-magnitude.set_ylabel("|T| (dB)")
-magnitude.set_title("Loop gain, tt, schematic (loop_hi, loop_lo, loop_rst)")
-magnitude.legend()
-phase.axhline(-180, color="gray", linewidth=0.8)
-phase.set_ylabel("phase (deg)")
-phase.set_xlabel("frequency (Hz)")
-for axis in (magnitude, phase):
-    axis.grid(True, which="both", linewidth=0.3)
-save(figure, "loop_gain.png")
 
-# wake-up from EN in both ranges
-figure, axis = plt.subplots(figsize=(6, 3.5))
-for bench, label in [("wake_hi", "high range, 100 nA"), ("wake_lo", "low range, 1 uA")]:
-    t, (out, enable) = measure.read_wrdata(run_file(bench, "wake.dat"))
-    axis.plot(t * 1e6, out, label=label)
-axis.plot(t * 1e6, enable / enable.max() * 0.1, color="gray", linewidth=0.8, label="EN (scaled)")
-axis.set_xlabel("time (us)")
-axis.set_ylabel("OUT (V)")
-axis.set_title("Wake-up, tt, schematic (wake_hi, wake_lo)")
-axis.legend(loc="lower right")
-axis.grid(True, linewidth=0.3)
-save(figure, "wake.png")
+def loop_gain():
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for bench, label in [("loop_hi", "high range"), ("loop_lo", "low range"), ("loop_rst", "reset")]:
+        f, responses = measure.read_wrdata(run_folder(bench, "tt") / "loop.dat", complex_data=True)
+        gain = measure.tian_loop_gain(*responses)
+        magnitude.semilogx(f, 20 * np.log10(np.abs(gain)), label=label)
+        phase.semilogx(f, np.degrees(np.unwrap(np.angle(gain))))
+    magnitude.axhline(0, color="gray", linewidth=0.8)
+    magnitude.set_ylabel("|T| (dB)")
+    magnitude.set_title("Loop gain, tt, extracted OTA (loop_hi, loop_lo, loop_rst)")
+    magnitude.legend()
+    phase.axhline(-180, color="gray", linewidth=0.8)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", linewidth=0.3)
+    save(figure, "loop_gain.png")
+
+
+def noise():
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.5), sharey=True)
+    for axis, bench, title in [(axes[0], "noise_hi", "high range"), (axes[1], "noise_lo", "low range")]:
+        for corner in CORNERS:
+            f, (density,) = measure.read_wrdata(run_folder(bench, corner) / "noise.dat")
+            axis.loglog(f, density * 1e12, label=corner)
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_title(f"{title} ({bench})")
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_ylabel("input noise (pA/rtHz)")
+    axes[1].legend(fontsize=8)
+    figure.suptitle("Input-referred current noise density, extracted OTA", fontsize=10)
+    save(figure, "noise.png")
+
+
+def wake():
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.5))
+    for axis, bench, title in [(axes[0], "wake_hi", "high range, 100 nA"),
+                               (axes[1], "wake_lo", "low range, 1 uA")]:
+        for corner in CORNERS:
+            t, (out, enable) = measure.read_wrdata(run_folder(bench, corner) / "wake.dat")
+            keep = t <= 80e-6
+            axis.plot(t[keep] * 1e6, out[keep], label=corner)
+        axis.set_xlabel("time from the start of the run (us)")
+        axis.set_ylabel("OUT (V)")
+        axis.set_title(f"{title} ({bench})")
+        axis.grid(True, linewidth=0.3)
+    axes[1].legend(fontsize=8, loc="lower right")
+    figure.suptitle("Wake-up from EN, extracted OTA", fontsize=10)
+    save(figure, "wake.png")
+
+
+def sweep():
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.5))
+    for axis, name, title in [(axes[0], "sweep_hi.dat", "high range"), (axes[1], "sweep_lo.dat", "low range")]:
+        for corner in CORNERS:
+            _, (out, current) = measure.read_wrdata(run_folder("sweep", corner) / name)
+            axis.plot(np.abs(current) * 1e6, out, label=corner)
+        axis.set_xlabel("photocurrent (uA)")
+        axis.set_ylabel("OUT (V)")
+        axis.set_title(f"{title} (sweep)")
+        axis.grid(True, linewidth=0.3)
+    axes[1].legend(fontsize=8, loc="lower right")
+    figure.suptitle("Photocurrent sweep to twice full scale, extracted OTA", fontsize=10)
+    save(figure, "sweep.png")
+
+
+def edges(t, trace, rising):
+    high = trace > trace.max() / 2
+    step = np.flatnonzero(high[1:] & ~high[:-1] if rising else ~high[1:] & high[:-1])
+    return t[step + 1]
+
+
+def sequencer():
+    t, signals = measure.read_wrdata(run_folder("blocks/seq_cosim", "tt") / "seq.dat")
+    names = ["EN", "ana_en", "hold", "fb_rst", "READY", "RANGE", "rng_hi"]
+    trace = dict(zip(names, signals))
+    figure, axis = plt.subplots(figsize=(9, 3.8))
+    for row, name in enumerate(names):
+        base = (len(names) - 1 - row) * 1.5
+        axis.plot(t * 1e6, base + trace[name] / trace[name].max(), color="tab:blue", linewidth=1)
+        axis.text(-2, base + 0.3, name, ha="right", fontsize=9)
+
+    # reset and settle windows, read off the edges
+    # fb_rst is already high in power-down, so a reset starts at ana_en or at a restart
+    starts = np.concatenate([edges(t, trace["ana_en"], rising=True), edges(t, trace["fb_rst"], rising=True)])
+    reset_end = edges(t, trace["fb_rst"], rising=False)
+    ready = edges(t, trace["READY"], rising=True)
+    if len(reset_end) < 2 or len(ready) < 2:
+        sys.exit("plots: seq_cosim shows fewer than two wake sequences")
+    reset_start = [starts[starts < end].max() for end in reset_end]
+    labels = [("N = 20", "M = 30"), ("N = 0", "M = 0")]
+    for start, end, rise, (reset, settle) in zip(reset_start, reset_end, ready, labels):
+        spans = [(start, end, f"{reset}: {(end - start) * 1e6:.0f} us"),
+                 (end, rise, f"{settle}: {(rise - end) * 1e6:.0f} us")]
+        for left, right, text in spans:
+            axis.annotate("", xy=(right * 1e6, -0.6), xytext=(left * 1e6, -0.6),
+                          arrowprops=dict(arrowstyle="<->", linewidth=0.8))
+            axis.text((left + right) / 2 * 1e6, -1.1, text, ha="center", fontsize=8)
+    axis.set_xlim(0, 140)
+    axis.set_ylim(-1.5, len(names) * 1.5)
+    axis.set_yticks([])
+    axis.set_xlabel("time (us), 1 MHz clock")
+    axis.set_title("Wake sequence: N = 20 and M = 30, then a RANGE change with N = M = 0 on the floors (seq_cosim, tt)",
+                   fontsize=10)
+    axis.grid(True, axis="x", linewidth=0.3)
+    save(figure, "sequencer.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=4, help="rundeck runs at once")
+    parser.add_argument("--no-run", action="store_true", help="draw from the runs in build/plots")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        sys.exit("plots: --jobs must be at least 1")
+    if not args.no_run:
+        run_all(args.jobs)
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    transimpedance()
+    loop_gain()
+    noise()
+    wake()
+    sweep()
+    sequencer()
+    ppg = ROOT / "build" / "ppg" / "ppg.png"
+    if ppg.is_file():
+        shutil.copyfile(ppg, IMAGES / "ppg.png")
+    else:
+        sys.exit("plots: no build/ppg/ppg.png, run make model ppg first")
+
+
+if __name__ == "__main__":
+    main()

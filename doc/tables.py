@@ -9,12 +9,13 @@ import tomllib
 from collections import OrderedDict
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow_cold", "fast_hot", "sf_cold", "fs_hot"]
 RUNS = {
-    "tia": ("signoff/tia.toml", "build/signoff/tia/spec/values.csv",
-            "whole front end, extracted OTA"),
-    "ota": ("signoff/ota.toml", "build/signoff/ota/spec/values.csv", "extracted OTA alone"),
+    "tia": ("signoff/tia.toml", "build/signoff/tia/spec/values.csv"),
+    "ota": ("signoff/ota.toml", "build/signoff/ota/spec/values.csv"),
 }
 README_START = "<!-- results table: written by doc/tables.py from the last sign-off runs -->"
 README_END = "<!-- end of results table -->"
@@ -79,14 +80,34 @@ def span(values):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
+def source_of(run, row):
+    bench = row["figure"].split(".")[0]
+    if run == "ota":
+        return "extracted OTA alone"
+    if bench == "model":
+        return "model against the whole front end, extracted OTA"
+    if bench in ("seq_bench", "seq_reset"):
+        return "sequencer RTL"
+    if bench == "flow":
+        return "sequencer, routed by OpenROAD"
+    return "whole front end, extracted OTA"
+
+
+def typical(by_corner):
+    values = by_corner.get("tt")
+    if not values:
+        values = [v for corner in CORNERS for v in by_corner.get(corner, [])]
+    return float(np.median(values))
+
+
 def collect():
     table = []
-    for run, (config, values_path, source) in RUNS.items():
+    for run, (config, values_path) in RUNS.items():
         values = values_of(values_path)
         for row in rows_of(config):
             if row["name"] not in values:
                 continue
-            table.append((run, row, values[row["name"]], source))
+            table.append((run, row, values[row["name"]], source_of(run, row)))
     return table
 
 
@@ -121,8 +142,26 @@ def datasheet_table(table):
     return "\n".join(lines) + "\n"
 
 
+def electrical_table(table):
+    lines = [".. Written by doc/tables.py from the last sign-off runs; do not edit by hand.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Limit", "     - Min", "     - Typ", "     - Max", "     - Unit",
+             "     - Source"]
+    for _, row, by_corner, source in table:
+        every = [v for values in by_corner.values() for v in values]
+        kind = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"   * - {row['name']}{kind}")
+        lines.append(f"     - {limit_text(row)}")
+        lines.append(f"     - {number(min(every))}")
+        lines.append(f"     - {number(typical(by_corner))}")
+        lines.append(f"     - {number(max(every))}")
+        lines.append(f"     - {row.get('unit', '')}")
+        lines.append(f"     - {source}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
-    for _, values_path, _ in RUNS.values():
+    for _, values_path in RUNS.values():
         if not (ROOT / values_path).is_file():
             sys.exit(f"tables: no {values_path}; run signoff on both configurations first")
     table = collect()
@@ -135,6 +174,7 @@ def main():
         sys.exit("tables: README.md has no results-table markers")
     (ROOT / "README.md").write_text(pattern.sub(lambda _: readme_block(table), readme))
     (ROOT / "doc" / "results.rst").write_text(datasheet_table(table))
+    (ROOT / "doc" / "electrical.rst").write_text(electrical_table(table))
 
 
 if __name__ == "__main__":

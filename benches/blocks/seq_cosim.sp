@@ -53,6 +53,7 @@ chold hold 0 20f
 set num_threads=1
 save en range_hi ana_en fb_rst rng_hi ready hold
 tran 2n 140u 0 5n
+wrdata seq.dat v(en) v(ana_en) v(hold) v(fb_rst) v(ready) v(range_hi) v(rng_hi)
 
 let half = half_logic
 let n_cycles = 20
