@@ -4,57 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {VDDL and VDDA PMOS sit in separate n-wells} -200 -1330 0 0 0.2 0.2 {}
-T {VDDL PMOS use L=0.35 because L=0.15 leaks 30 nA/um at 1.95 V and 70 C} -200 -1300 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} -60 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} -60 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 540 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 540 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 1140 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 1140 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 1740 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 1740 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 2340 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 2340 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 2940 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 2940 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 3540 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 3540 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 4140 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 4140 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 4740 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 4740 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 5340 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 5340 -1050 0 0 0.2 0.2 {}
-T {L=0.35 for leakage, 35 uA/um at ss} 5940 -1150 0 0 0.2 0.2 {}
-T {minimum, 50 fF in 3 ns} 5940 -1050 0 0 0.2 0.2 {}
-T {hold_l drives the OTA output clamp from VDDL, because from VDDA OUT sat 60 mV below VSSA at slow_cold, 1 uA} -200 -1270 0 0 0.2 0.2 {}
-T {force_lo = not(rng_hi and not fb_rst), so reset puts the low-range network in parallel} -200 -920 0 0 0.2 0.2 {}
-T {NAND pull-up, L=0.35 for leakage} -60 -900 0 0 0.2 0.2 {}
-T {series pair, twice the inverter width} 1140 -900 0 0 0.2 0.2 {}
-T {The VDDA inverter takes a VDDL-level input, so its lvt PMOS is off with the gate at VDDL.} -200 -720 0 0 0.2 0.2 {}
-T {lvt, 2.5 uA at 0.55 V, ss, 0 C} -60 -700 0 0 0.2 0.2 {}
-T {gate swings to VDDL, minimum} -60 -600 0 0 0.2 0.2 {}
-T {typed out by xschem/gen/tia_ctrl.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 -1200 0 0 {name=p_VDDA lab=VDDA}
-C {devices/iopin.sym} -400 -1160 0 0 {name=p_VSSA lab=VSSA}
-C {devices/iopin.sym} -400 -1120 0 0 {name=p_VDDL lab=VDDL}
-C {devices/ipin.sym} -400 -1080 0 0 {name=p_ana_en lab=ana_en}
-C {devices/ipin.sym} -400 -1040 0 0 {name=p_fb_rst lab=fb_rst}
-C {devices/ipin.sym} -400 -1000 0 0 {name=p_rng_hi lab=rng_hi}
-C {devices/ipin.sym} -400 -960 0 0 {name=p_hold lab=hold}
-C {devices/opin.sym} -400 -920 0 0 {name=p_pd lab=pd}
-C {devices/opin.sym} -400 -880 0 0 {name=p_en_l lab=en_l}
-C {devices/opin.sym} -400 -840 0 0 {name=p_pd_l lab=pd_l}
-C {devices/opin.sym} -400 -800 0 0 {name=p_rst_l lab=rst_l}
-C {devices/opin.sym} -400 -760 0 0 {name=p_hold_l lab=hold_l}
-C {devices/opin.sym} -400 -720 0 0 {name=p_hi lab=hi}
-C {devices/opin.sym} -400 -680 0 0 {name=p_hi_b lab=hi_b}
-C {devices/opin.sym} -400 -640 0 0 {name=p_lo lab=lo}
-C {devices/opin.sym} -400 -600 0 0 {name=p_lo_b lab=lo_b}
-C {devices/opin.sym} -400 -560 0 0 {name=p_force_lo lab=force_lo}
-C {devices/opin.sym} -400 -520 0 0 {name=p_force_lo_b lab=force_lo_b}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -1100 0 0 {name=Mp_pd_l
+C {devices/iopin.sym} -400 -1400 0 1 {name=p_VDDA lab=VDDA}
+C {devices/iopin.sym} -400 -1320 0 1 {name=p_VSSA lab=VSSA}
+C {devices/iopin.sym} -400 -1360 0 1 {name=p_VDDL lab=VDDL}
+C {devices/ipin.sym} -400 -1100 0 0 {name=p_ana_en lab=ana_en}
+C {devices/ipin.sym} -400 -200 0 0 {name=p_fb_rst lab=fb_rst}
+C {devices/ipin.sym} -400 250 0 0 {name=p_rng_hi lab=rng_hi}
+C {devices/ipin.sym} -400 1600 0 0 {name=p_hold lab=hold}
+C {devices/opin.sym} 900 -1100 0 0 {name=p_pd lab=pd}
+C {devices/opin.sym} 900 -650 0 0 {name=p_en_l lab=en_l}
+C {devices/opin.sym} 900 -550 0 0 {name=p_pd_l lab=pd_l}
+C {devices/opin.sym} 900 -200 0 0 {name=p_rst_l lab=rst_l}
+C {devices/opin.sym} 900 1600 0 0 {name=p_hold_l lab=hold_l}
+C {devices/opin.sym} 900 250 0 0 {name=p_hi lab=hi}
+C {devices/opin.sym} 900 350 0 0 {name=p_hi_b lab=hi_b}
+C {devices/opin.sym} 900 800 0 0 {name=p_lo lab=lo}
+C {devices/opin.sym} 900 700 0 0 {name=p_lo_b lab=lo_b}
+C {devices/opin.sym} 900 1330 0 0 {name=p_force_lo lab=force_lo}
+C {devices/opin.sym} 900 1150 0 0 {name=p_force_lo_b lab=force_lo_b}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -700 0 0 {name=Mp_pd_l
 W=2
 L=0.35
 nf=1
@@ -68,11 +36,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -1130 0 1 {name=l1 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} -120 -1100 0 0 {name=l2 sig_type=std_logic lab=ana_en}
-C {devices/lab_pin.sym} -80 -1070 0 1 {name=l3 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} -80 -1100 0 1 {name=l4 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -1000 0 0 {name=Mn_pd_l
+C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=Mn_pd_l
 W=1
 L=0.15
 nf=1
@@ -86,11 +50,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -1030 0 1 {name=l5 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} -120 -1000 0 0 {name=l6 sig_type=std_logic lab=ana_en}
-C {devices/lab_pin.sym} -80 -970 0 1 {name=l7 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -80 -1000 0 1 {name=l8 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -1100 0 0 {name=Mp_en_l
+C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=Mp_en_l
 W=2
 L=0.35
 nf=1
@@ -104,11 +64,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -1130 0 1 {name=l9 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 480 -1100 0 0 {name=l10 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} 520 -1070 0 1 {name=l11 sig_type=std_logic lab=en_l}
-C {devices/lab_pin.sym} 520 -1100 0 1 {name=l12 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -1000 0 0 {name=Mn_en_l
+C {sky130_fd_pr/nfet_01v8.sym} 400 -600 0 0 {name=Mn_en_l
 W=1
 L=0.15
 nf=1
@@ -122,11 +78,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -1030 0 1 {name=l13 sig_type=std_logic lab=en_l}
-C {devices/lab_pin.sym} 480 -1000 0 0 {name=l14 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} 520 -970 0 1 {name=l15 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 520 -1000 0 1 {name=l16 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1100 0 0 {name=Mp_rst_l_b
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=Mp_rst_l_b
 W=2
 L=0.35
 nf=1
@@ -140,11 +92,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -1130 0 1 {name=l17 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 1080 -1100 0 0 {name=l18 sig_type=std_logic lab=fb_rst}
-C {devices/lab_pin.sym} 1120 -1070 0 1 {name=l19 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 1120 -1100 0 1 {name=l20 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -1000 0 0 {name=Mn_rst_l_b
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=Mn_rst_l_b
 W=1
 L=0.15
 nf=1
@@ -158,11 +106,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -1030 0 1 {name=l21 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 1080 -1000 0 0 {name=l22 sig_type=std_logic lab=fb_rst}
-C {devices/lab_pin.sym} 1120 -970 0 1 {name=l23 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1120 -1000 0 1 {name=l24 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -1100 0 0 {name=Mp_rst_l
+C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=Mp_rst_l
 W=2
 L=0.35
 nf=1
@@ -176,11 +120,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -1130 0 1 {name=l25 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 1680 -1100 0 0 {name=l26 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 1720 -1070 0 1 {name=l27 sig_type=std_logic lab=rst_l}
-C {devices/lab_pin.sym} 1720 -1100 0 1 {name=l28 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -1000 0 0 {name=Mn_rst_l
+C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=Mn_rst_l
 W=1
 L=0.15
 nf=1
@@ -194,11 +134,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -1030 0 1 {name=l29 sig_type=std_logic lab=rst_l}
-C {devices/lab_pin.sym} 1680 -1000 0 0 {name=l30 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 1720 -970 0 1 {name=l31 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1720 -1000 0 1 {name=l32 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -1100 0 0 {name=Mp_hi_b
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=Mp_hi_b
 W=2
 L=0.35
 nf=1
@@ -212,11 +148,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 -1130 0 1 {name=l33 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 2280 -1100 0 0 {name=l34 sig_type=std_logic lab=rng_hi}
-C {devices/lab_pin.sym} 2320 -1070 0 1 {name=l35 sig_type=std_logic lab=hi_b}
-C {devices/lab_pin.sym} 2320 -1100 0 1 {name=l36 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -1000 0 0 {name=Mn_hi_b
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mn_hi_b
 W=1
 L=0.15
 nf=1
@@ -230,11 +162,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 -1030 0 1 {name=l37 sig_type=std_logic lab=hi_b}
-C {devices/lab_pin.sym} 2280 -1000 0 0 {name=l38 sig_type=std_logic lab=rng_hi}
-C {devices/lab_pin.sym} 2320 -970 0 1 {name=l39 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2320 -1000 0 1 {name=l40 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 -1100 0 0 {name=Mp_hi
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=Mp_hi
 W=2
 L=0.35
 nf=1
@@ -248,11 +176,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 -1130 0 1 {name=l41 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 2880 -1100 0 0 {name=l42 sig_type=std_logic lab=hi_b}
-C {devices/lab_pin.sym} 2920 -1070 0 1 {name=l43 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2920 -1100 0 1 {name=l44 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 -1000 0 0 {name=Mn_hi
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mn_hi
 W=1
 L=0.15
 nf=1
@@ -266,11 +190,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2920 -1030 0 1 {name=l45 sig_type=std_logic lab=hi}
-C {devices/lab_pin.sym} 2880 -1000 0 0 {name=l46 sig_type=std_logic lab=hi_b}
-C {devices/lab_pin.sym} 2920 -970 0 1 {name=l47 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2920 -1000 0 1 {name=l48 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 -1100 0 0 {name=Mp_lo
+C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=Mp_lo
 W=2
 L=0.35
 nf=1
@@ -284,11 +204,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3520 -1130 0 1 {name=l49 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 3480 -1100 0 0 {name=l50 sig_type=std_logic lab=rng_hi}
-C {devices/lab_pin.sym} 3520 -1070 0 1 {name=l51 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 3520 -1100 0 1 {name=l52 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 -1000 0 0 {name=Mn_lo
+C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=Mn_lo
 W=1
 L=0.15
 nf=1
@@ -302,11 +218,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3520 -1030 0 1 {name=l53 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 3480 -1000 0 0 {name=l54 sig_type=std_logic lab=rng_hi}
-C {devices/lab_pin.sym} 3520 -970 0 1 {name=l55 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 3520 -1000 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 -1100 0 0 {name=Mp_lo_b
+C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=Mp_lo_b
 W=2
 L=0.35
 nf=1
@@ -320,11 +232,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4120 -1130 0 1 {name=l57 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 4080 -1100 0 0 {name=l58 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 4120 -1070 0 1 {name=l59 sig_type=std_logic lab=lo_b}
-C {devices/lab_pin.sym} 4120 -1100 0 1 {name=l60 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 -1000 0 0 {name=Mn_lo_b
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=Mn_lo_b
 W=1
 L=0.15
 nf=1
@@ -338,11 +246,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4120 -1030 0 1 {name=l61 sig_type=std_logic lab=lo_b}
-C {devices/lab_pin.sym} 4080 -1000 0 0 {name=l62 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 4120 -970 0 1 {name=l63 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 4120 -1000 0 1 {name=l64 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 -1100 0 0 {name=Mp_force_lo_b
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=Mp_force_lo_b
 W=2
 L=0.35
 nf=1
@@ -356,11 +260,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 -1130 0 1 {name=l65 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 4680 -1100 0 0 {name=l66 sig_type=std_logic lab=force_lo}
-C {devices/lab_pin.sym} 4720 -1070 0 1 {name=l67 sig_type=std_logic lab=force_lo_b}
-C {devices/lab_pin.sym} 4720 -1100 0 1 {name=l68 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 -1000 0 0 {name=Mn_force_lo_b
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mn_force_lo_b
 W=1
 L=0.15
 nf=1
@@ -374,11 +274,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 4720 -1030 0 1 {name=l69 sig_type=std_logic lab=force_lo_b}
-C {devices/lab_pin.sym} 4680 -1000 0 0 {name=l70 sig_type=std_logic lab=force_lo}
-C {devices/lab_pin.sym} 4720 -970 0 1 {name=l71 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 4720 -1000 0 1 {name=l72 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 -1100 0 0 {name=Mp_hold_l_b
+C {sky130_fd_pr/pfet_01v8.sym} 0 1550 0 0 {name=Mp_hold_l_b
 W=2
 L=0.35
 nf=1
@@ -392,11 +288,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5320 -1130 0 1 {name=l73 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 5280 -1100 0 0 {name=l74 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 5320 -1070 0 1 {name=l75 sig_type=std_logic lab=hold_l_b}
-C {devices/lab_pin.sym} 5320 -1100 0 1 {name=l76 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 -1000 0 0 {name=Mn_hold_l_b
+C {sky130_fd_pr/nfet_01v8.sym} 0 1650 0 0 {name=Mn_hold_l_b
 W=1
 L=0.15
 nf=1
@@ -410,11 +302,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5320 -1030 0 1 {name=l77 sig_type=std_logic lab=hold_l_b}
-C {devices/lab_pin.sym} 5280 -1000 0 0 {name=l78 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 5320 -970 0 1 {name=l79 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 5320 -1000 0 1 {name=l80 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 5900 -1100 0 0 {name=Mp_hold_l
+C {sky130_fd_pr/pfet_01v8.sym} 400 1550 0 0 {name=Mp_hold_l
 W=2
 L=0.35
 nf=1
@@ -428,11 +316,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5920 -1130 0 1 {name=l81 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 5880 -1100 0 0 {name=l82 sig_type=std_logic lab=hold_l_b}
-C {devices/lab_pin.sym} 5920 -1070 0 1 {name=l83 sig_type=std_logic lab=hold_l}
-C {devices/lab_pin.sym} 5920 -1100 0 1 {name=l84 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 5900 -1000 0 0 {name=Mn_hold_l
+C {sky130_fd_pr/nfet_01v8.sym} 400 1650 0 0 {name=Mn_hold_l
 W=1
 L=0.15
 nf=1
@@ -446,11 +330,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 5920 -1030 0 1 {name=l85 sig_type=std_logic lab=hold_l}
-C {devices/lab_pin.sym} 5880 -1000 0 0 {name=l86 sig_type=std_logic lab=hold_l_b}
-C {devices/lab_pin.sym} 5920 -970 0 1 {name=l87 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 5920 -1000 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -850 0 0 {name=Mp_force_lo1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=Mp_force_lo1
 W=2
 L=0.35
 nf=1
@@ -464,11 +344,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -880 0 1 {name=l89 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} -120 -850 0 0 {name=l90 sig_type=std_logic lab=rng_hi}
-C {devices/lab_pin.sym} -80 -820 0 1 {name=l91 sig_type=std_logic lab=force_lo}
-C {devices/lab_pin.sym} -80 -850 0 1 {name=l92 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -850 0 0 {name=Mp_force_lo2
+C {sky130_fd_pr/pfet_01v8.sym} 260 1100 0 0 {name=Mp_force_lo2
 W=2
 L=0.35
 nf=1
@@ -482,11 +358,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -880 0 1 {name=l93 sig_type=std_logic lab=VDDL}
-C {devices/lab_pin.sym} 480 -850 0 0 {name=l94 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 520 -820 0 1 {name=l95 sig_type=std_logic lab=force_lo}
-C {devices/lab_pin.sym} 520 -850 0 1 {name=l96 sig_type=std_logic lab=VDDL}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -850 0 0 {name=Mn_force_lo1
+C {sky130_fd_pr/nfet_01v8.sym} 100 1210 0 0 {name=Mn_force_lo1
 W=2
 L=0.15
 nf=1
@@ -500,11 +372,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1120 -880 0 1 {name=l97 sig_type=std_logic lab=force_lo}
-C {devices/lab_pin.sym} 1080 -850 0 0 {name=l98 sig_type=std_logic lab=rng_hi}
-C {devices/lab_pin.sym} 1120 -820 0 1 {name=l99 sig_type=std_logic lab=nand_mid}
-C {devices/lab_pin.sym} 1120 -850 0 1 {name=l100 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -850 0 0 {name=Mn_force_lo2
+C {sky130_fd_pr/nfet_01v8.sym} 100 1300 0 0 {name=Mn_force_lo2
 W=2
 L=0.15
 nf=1
@@ -518,11 +386,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -880 0 1 {name=l101 sig_type=std_logic lab=nand_mid}
-C {devices/lab_pin.sym} 1680 -850 0 0 {name=l102 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 1720 -820 0 1 {name=l103 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1720 -850 0 1 {name=l104 sig_type=std_logic lab=VSSA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -650 0 0 {name=Mp_pd
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -1150 0 0 {name=Mp_pd
 W=2
 L=0.35
 nf=1
@@ -536,11 +400,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -680 0 1 {name=l105 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -120 -650 0 0 {name=l106 sig_type=std_logic lab=ana_en}
-C {devices/lab_pin.sym} -80 -620 0 1 {name=l107 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} -80 -650 0 1 {name=l108 sig_type=std_logic lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -550 0 0 {name=Mn_pd
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1050 0 0 {name=Mn_pd
 W=1
 L=0.15
 nf=1
@@ -554,25 +414,276 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -580 0 1 {name=l109 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} -120 -550 0 0 {name=l110 sig_type=std_logic lab=ana_en}
-C {devices/lab_pin.sym} -80 -520 0 1 {name=l111 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} -80 -550 0 1 {name=l112 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} -100 -450 0 0 {name=Cw_pd_l m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} -100 -480 0 0 {name=l113 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} -100 -420 0 0 {name=l114 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 0 -450 0 0 {name=Cw_rst_l_b m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 -480 0 0 {name=l115 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_pin.sym} 0 -420 0 0 {name=l116 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 100 -450 0 0 {name=Cw_hi_b m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 -480 0 0 {name=l117 sig_type=std_logic lab=hi_b}
-C {devices/lab_pin.sym} 100 -420 0 0 {name=l118 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 200 -450 0 0 {name=Cw_lo m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 -480 0 0 {name=l119 sig_type=std_logic lab=lo}
-C {devices/lab_pin.sym} 200 -420 0 0 {name=l120 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 300 -450 0 0 {name=Cw_force_lo m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 -480 0 0 {name=l121 sig_type=std_logic lab=force_lo}
-C {devices/lab_pin.sym} 300 -420 0 0 {name=l122 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 400 -450 0 0 {name=Cw_hold_l_b m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 -480 0 0 {name=l123 sig_type=std_logic lab=hold_l_b}
-C {devices/lab_pin.sym} 400 -420 0 0 {name=l124 sig_type=std_logic lab=VSSA}
+C {devices/capa.sym} 160 -580 0 0 {name=Cw_pd_l m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 160 -130 0 0 {name=Cw_rst_l_b m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 160 320 0 0 {name=Cw_hi_b m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 160 770 0 0 {name=Cw_lo m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 380 1220 0 0 {name=Cw_force_lo m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 160 1670 0 0 {name=Cw_hold_l_b m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N -400 -1400 -340 -1400 {}
+N -400 -1360 -340 -1360 {}
+N -400 -1320 -340 -1320 {}
+N -300 -1250 800 -1250 {}
+N -300 -950 800 -950 {}
+N 20 -1180 20 -1250 {}
+N 20 -1120 20 -1080 {}
+N 20 -1020 20 -950 {}
+N 20 -1150 40 -1150 {}
+N 40 -1150 40 -1180 {}
+N 40 -1180 20 -1180 {}
+N 20 -1050 40 -1050 {}
+N 40 -1050 40 -1020 {}
+N 40 -1020 20 -1020 {}
+N -20 -1150 -40 -1150 {}
+N -40 -1150 -40 -1050 {}
+N -40 -1050 -20 -1050 {}
+N -400 -1100 -40 -1100 {}
+N 20 -1100 900 -1100 {}
+N -300 -800 800 -800 {}
+N -300 -500 800 -500 {}
+N 20 -730 20 -800 {}
+N 20 -670 20 -630 {}
+N 20 -570 20 -500 {}
+N 20 -700 40 -700 {}
+N 40 -700 40 -730 {}
+N 40 -730 20 -730 {}
+N 20 -600 40 -600 {}
+N 40 -600 40 -570 {}
+N 40 -570 20 -570 {}
+N -20 -700 -40 -700 {}
+N -40 -700 -40 -600 {}
+N -40 -600 -20 -600 {}
+N 420 -730 420 -800 {}
+N 420 -670 420 -630 {}
+N 420 -570 420 -500 {}
+N 420 -700 440 -700 {}
+N 440 -700 440 -730 {}
+N 440 -730 420 -730 {}
+N 420 -600 440 -600 {}
+N 440 -600 440 -570 {}
+N 440 -570 420 -570 {}
+N 380 -700 360 -700 {}
+N 360 -700 360 -600 {}
+N 360 -600 380 -600 {}
+N -240 -650 -40 -650 {}
+N 20 -650 360 -650 {}
+N 160 -610 160 -650 {}
+N 160 -550 160 -500 {}
+N 840 -550 900 -550 {}
+N 420 -650 900 -650 {}
+N -300 -350 800 -350 {}
+N -300 -50 800 -50 {}
+N 20 -280 20 -350 {}
+N 20 -220 20 -180 {}
+N 20 -120 20 -50 {}
+N 20 -250 40 -250 {}
+N 40 -250 40 -280 {}
+N 40 -280 20 -280 {}
+N 20 -150 40 -150 {}
+N 40 -150 40 -120 {}
+N 40 -120 20 -120 {}
+N -20 -250 -40 -250 {}
+N -40 -250 -40 -150 {}
+N -40 -150 -20 -150 {}
+N 420 -280 420 -350 {}
+N 420 -220 420 -180 {}
+N 420 -120 420 -50 {}
+N 420 -250 440 -250 {}
+N 440 -250 440 -280 {}
+N 440 -280 420 -280 {}
+N 420 -150 440 -150 {}
+N 440 -150 440 -120 {}
+N 440 -120 420 -120 {}
+N 380 -250 360 -250 {}
+N 360 -250 360 -150 {}
+N 360 -150 380 -150 {}
+N -400 -200 -40 -200 {}
+N 20 -200 360 -200 {}
+N 160 -160 160 -200 {}
+N 160 -100 160 -50 {}
+N 420 -200 900 -200 {}
+N -300 100 800 100 {}
+N -300 400 800 400 {}
+N 20 170 20 100 {}
+N 20 230 20 270 {}
+N 20 330 20 400 {}
+N 20 200 40 200 {}
+N 40 200 40 170 {}
+N 40 170 20 170 {}
+N 20 300 40 300 {}
+N 40 300 40 330 {}
+N 40 330 20 330 {}
+N -20 200 -40 200 {}
+N -40 200 -40 300 {}
+N -40 300 -20 300 {}
+N 420 170 420 100 {}
+N 420 230 420 270 {}
+N 420 330 420 400 {}
+N 420 200 440 200 {}
+N 440 200 440 170 {}
+N 440 170 420 170 {}
+N 420 300 440 300 {}
+N 440 300 440 330 {}
+N 440 330 420 330 {}
+N 380 200 360 200 {}
+N 360 200 360 300 {}
+N 360 300 380 300 {}
+N -400 250 -40 250 {}
+N 20 250 360 250 {}
+N 160 290 160 250 {}
+N 160 350 160 400 {}
+N 840 350 900 350 {}
+N 420 250 900 250 {}
+N -300 550 800 550 {}
+N -300 850 800 850 {}
+N 20 620 20 550 {}
+N 20 680 20 720 {}
+N 20 780 20 850 {}
+N 20 650 40 650 {}
+N 40 650 40 620 {}
+N 40 620 20 620 {}
+N 20 750 40 750 {}
+N 40 750 40 780 {}
+N 40 780 20 780 {}
+N -20 650 -40 650 {}
+N -40 650 -40 750 {}
+N -40 750 -20 750 {}
+N 420 620 420 550 {}
+N 420 680 420 720 {}
+N 420 780 420 850 {}
+N 420 650 440 650 {}
+N 440 650 440 620 {}
+N 440 620 420 620 {}
+N 420 750 440 750 {}
+N 440 750 440 780 {}
+N 440 780 420 780 {}
+N 380 650 360 650 {}
+N 360 650 360 750 {}
+N 360 750 380 750 {}
+N -240 700 -40 700 {}
+N 20 700 360 700 {}
+N 160 740 160 700 {}
+N 160 800 160 850 {}
+N 840 800 900 800 {}
+N 420 700 900 700 {}
+N -300 1450 800 1450 {}
+N -300 1750 800 1750 {}
+N 20 1520 20 1450 {}
+N 20 1580 20 1620 {}
+N 20 1680 20 1750 {}
+N 20 1550 40 1550 {}
+N 40 1550 40 1520 {}
+N 40 1520 20 1520 {}
+N 20 1650 40 1650 {}
+N 40 1650 40 1680 {}
+N 40 1680 20 1680 {}
+N -20 1550 -40 1550 {}
+N -40 1550 -40 1650 {}
+N -40 1650 -20 1650 {}
+N 420 1520 420 1450 {}
+N 420 1580 420 1620 {}
+N 420 1680 420 1750 {}
+N 420 1550 440 1550 {}
+N 440 1550 440 1520 {}
+N 440 1520 420 1520 {}
+N 420 1650 440 1650 {}
+N 440 1650 440 1680 {}
+N 440 1680 420 1680 {}
+N 380 1550 360 1550 {}
+N 360 1550 360 1650 {}
+N 360 1650 380 1650 {}
+N -400 1600 -40 1600 {}
+N 20 1600 360 1600 {}
+N 160 1640 160 1600 {}
+N 160 1700 160 1750 {}
+N 420 1600 900 1600 {}
+N -300 1000 800 1000 {}
+N -300 1380 800 1380 {}
+N 20 1070 20 1000 {}
+N 20 1100 40 1100 {}
+N 40 1100 40 1070 {}
+N 40 1070 20 1070 {}
+N 280 1070 280 1000 {}
+N 280 1100 300 1100 {}
+N 300 1100 300 1070 {}
+N 300 1070 280 1070 {}
+N 20 1130 20 1150 {}
+N 20 1150 280 1150 {}
+N 280 1150 280 1130 {}
+N 120 1180 120 1150 {}
+N 120 1240 120 1270 {}
+N 120 1330 120 1380 {}
+N 120 1210 150 1210 {}
+N 120 1300 150 1300 {}
+N -20 1100 -40 1100 {}
+N -40 1100 -40 1210 {}
+N -240 1210 80 1210 {}
+N 80 1300 -240 1300 {}
+N 240 1100 220 1100 {}
+N 620 1070 620 1000 {}
+N 620 1130 620 1170 {}
+N 620 1230 620 1380 {}
+N 620 1100 640 1100 {}
+N 640 1100 640 1070 {}
+N 640 1070 620 1070 {}
+N 620 1200 640 1200 {}
+N 640 1200 640 1230 {}
+N 640 1230 620 1230 {}
+N 580 1100 560 1100 {}
+N 560 1100 560 1200 {}
+N 560 1200 580 1200 {}
+N 280 1150 560 1150 {}
+N 380 1190 380 1150 {}
+N 380 1250 380 1380 {}
+N 840 1330 900 1330 {}
+N 620 1150 900 1150 {}
+C {devices/lab_pin.sym} -340 -1400 0 1 {name=l1 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -340 -1360 0 1 {name=l2 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -340 -1320 0 1 {name=l3 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -300 -1250 0 0 {name=l4 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} -300 -950 0 0 {name=l5 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -300 -800 0 0 {name=l6 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -300 -500 0 0 {name=l7 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -240 -650 0 0 {name=l8 sig_type=std_logic lab=ana_en}
+C {devices/lab_wire.sym} 220 -650 0 0 {name=l9 sig_type=std_logic lab=pd_l}
+C {devices/lab_pin.sym} 840 -550 0 0 {name=l10 sig_type=std_logic lab=pd_l}
+C {devices/lab_pin.sym} -300 -350 0 0 {name=l11 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -300 -50 0 0 {name=l12 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 220 -200 0 0 {name=l13 sig_type=std_logic lab=rst_l_b}
+C {devices/lab_pin.sym} -300 100 0 0 {name=l14 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -300 400 0 0 {name=l15 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 220 250 0 0 {name=l16 sig_type=std_logic lab=hi_b}
+C {devices/lab_pin.sym} 840 350 0 0 {name=l17 sig_type=std_logic lab=hi_b}
+C {devices/lab_pin.sym} -300 550 0 0 {name=l18 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -300 850 0 0 {name=l19 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -240 700 0 0 {name=l20 sig_type=std_logic lab=rng_hi}
+C {devices/lab_wire.sym} 220 700 0 0 {name=l21 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} 840 800 0 0 {name=l22 sig_type=std_logic lab=lo}
+C {devices/lab_pin.sym} -300 1450 0 0 {name=l23 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -300 1750 0 0 {name=l24 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 220 1600 0 0 {name=l25 sig_type=std_logic lab=hold_l_b}
+C {devices/lab_pin.sym} -300 1000 0 0 {name=l26 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} -300 1380 0 0 {name=l27 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 120 1255 3 0 {name=l28 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 150 1210 0 1 {name=l29 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 150 1300 0 1 {name=l30 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -240 1210 0 0 {name=l31 sig_type=std_logic lab=rng_hi}
+C {devices/lab_pin.sym} -240 1300 0 0 {name=l32 sig_type=std_logic lab=rst_l_b}
+C {devices/lab_pin.sym} 220 1100 0 0 {name=l33 sig_type=std_logic lab=rst_l_b}
+C {devices/lab_wire.sym} 440 1150 0 0 {name=l34 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 840 1330 0 0 {name=l35 sig_type=std_logic lab=force_lo}
+T {lvt: 2.5 uA at 0.55 V, ss, 0 C} 60 -1210 0 0 0.2 0.2 {}
+T {gate swings to VDDL, minimum} 60 -990 0 0 0.2 0.2 {}
+T {The input swings to VDDL, so the lvt PMOS is fully off} 240 -1170 0 0 0.2 0.2 {}
+T {while ana_en is high. The n-well of this PMOS is on VDDA,} 240 -1150 0 0 0.2 0.2 {}
+T {apart from the VDDL n-wells.} 240 -1130 0 0 0.2 0.2 {}
+T {hold_l drives the OTA output clamp from VDDL. Driven from VDDA,} 60 1790 0 0 0.2 0.2 {}
+T {OUT sat 60 mV below VSSA at slow_cold with 1 uA.} 60 1810 0 0 0.2 0.2 {}
+T {force_lo = not(rng_hi and not fb_rst): the low-range network is switched in} -380 940 0 0 0.2 0.2 {}
+T {in the low range and in parallel during every reset} -380 960 0 0 0.2 0.2 {}
+T {NAND pull-ups, L=0.35 for leakage} 300 1040 0 0 0.2 0.2 {}
+T {series pair, twice} 160 1300 0 0 0.2 0.2 {}
+T {the inverter width} 160 1320 0 0 0.2 0.2 {}
+T {tia_ctrl: level shifting and decoding of the sequencer outputs} -400 -1560 0 0 0.4 0.4 {}
+T {Every VDDL inverter is 2/0.35 over 1/0.15. The PMOS use L=0.35 because L=0.15 leaks 30 nA/um at 1.95 V and 70 C,} -400 -1500 0 0 0.2 0.2 {}
+T {and still give 35 uA/um at ss. The minimum NMOS charges 50 fF in 3 ns.} -400 -1480 0 0 0.2 0.2 {}

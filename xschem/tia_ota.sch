@@ -4,19 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -200 -400 0 0 {name=p_VDDA lab=VDDA}
-C {devices/iopin.sym} -200 -360 0 0 {name=p_VSSA lab=VSSA}
-C {devices/ipin.sym} -200 -320 0 0 {name=p_inp lab=inp}
-C {devices/ipin.sym} -200 -280 0 0 {name=p_inn lab=inn}
-C {devices/opin.sym} -200 -240 0 0 {name=p_out lab=out}
-C {devices/ipin.sym} -200 -200 0 0 {name=p_vbn1 lab=vbn1}
-C {devices/ipin.sym} -200 -160 0 0 {name=p_pd lab=pd}
-C {devices/ipin.sym} -200 -120 0 0 {name=p_en_l lab=en_l}
-C {devices/ipin.sym} -200 -80 0 0 {name=p_pd_l lab=pd_l}
-C {devices/ipin.sym} -200 -40 0 0 {name=p_rst_l lab=rst_l}
-C {devices/ipin.sym} -200 0 0 0 {name=p_hold lab=hold}
-T {Input pair: bulk-driven, gate-biased from vbn1, no tail} 0 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 -400 0 0 {name=MN1A
+C {devices/iopin.sym} -400 -600 0 1 {name=p_VDDA lab=VDDA}
+C {devices/iopin.sym} -400 500 0 1 {name=p_VSSA lab=VSSA}
+C {devices/ipin.sym} -400 400 0 0 {name=p_inp lab=inp}
+C {devices/ipin.sym} -400 440 0 0 {name=p_inn lab=inn}
+C {devices/opin.sym} 2340 -40 0 0 {name=p_out lab=out}
+C {devices/ipin.sym} -400 -200 0 0 {name=p_vbn1 lab=vbn1}
+C {devices/ipin.sym} -400 -20 0 0 {name=p_pd lab=pd}
+C {devices/ipin.sym} -400 -140 0 0 {name=p_en_l lab=en_l}
+C {devices/ipin.sym} -400 -80 0 0 {name=p_pd_l lab=pd_l}
+C {devices/ipin.sym} -400 100 0 0 {name=p_rst_l lab=rst_l}
+C {devices/ipin.sym} -400 40 0 0 {name=p_hold lab=hold}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN1A
 W=20
 L=4
 nf=2
@@ -30,12 +29,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 -430 0 1 {name=l1 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 40 -400 0 0 {name=l2 sig_type=std_logic lab=vbn1}
-C {devices/lab_pin.sym} 80 -370 0 1 {name=l3 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 80 -400 0 1 {name=l4 sig_type=std_logic lab=inp}
-T {80 um2 per unit, two units a side for ABBA and 1/f} 100 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -400 0 0 {name=MN1B
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MN1B
 W=20
 L=4
 nf=2
@@ -49,12 +43,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 -430 0 1 {name=l5 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 460 -400 0 0 {name=l6 sig_type=std_logic lab=vbn1}
-C {devices/lab_pin.sym} 500 -370 0 1 {name=l7 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 500 -400 0 1 {name=l8 sig_type=std_logic lab=inp}
-T {0.2 uA per unit at VCM 0.2 V} 520 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=MN2A
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 300 0 0 {name=MN2A
 W=20
 L=4
 nf=2
@@ -68,12 +57,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -430 0 1 {name=l9 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 880 -400 0 0 {name=l10 sig_type=std_logic lab=vbn1}
-C {devices/lab_pin.sym} 920 -370 0 1 {name=l11 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 920 -400 0 1 {name=l12 sig_type=std_logic lab=inn}
-T {L=4 for ro and matching} 940 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 -400 0 0 {name=MN2B
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 650 300 0 0 {name=MN2B
 W=20
 L=4
 nf=2
@@ -87,13 +71,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 -430 0 1 {name=l13 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1300 -400 0 0 {name=l14 sig_type=std_logic lab=vbn1}
-C {devices/lab_pin.sym} 1340 -370 0 1 {name=l15 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1340 -400 0 1 {name=l16 sig_type=std_logic lab=inn}
-T {p-well per unit in one deep n-well} 1360 -450 0 0 0.2 0.2 {}
-T {Loads: gate on the CMFB node, body split between d1 and d2} 0 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 0 0 0 {name=MP1A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1A
 W=45
 L=6
 nf=5
@@ -107,12 +85,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 30 0 1 {name=l17 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l18 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 80 -30 0 1 {name=l19 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 80 0 0 1 {name=l20 sig_type=std_logic lab=d1}
-T {0.2 uA; W/L 7.5 puts d1 near 0.25 V at tt, L=6 for ro and low-range loop gain} 100 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 0 0 0 {name=MP1B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MP1B
 W=45
 L=6
 nf=5
@@ -126,12 +99,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 30 0 1 {name=l21 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l22 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l23 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 500 0 0 1 {name=l24 sig_type=std_logic lab=d2}
-T {body on the other drain} 520 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MP2A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -300 0 0 {name=MP2A
 W=45
 L=6
 nf=5
@@ -145,12 +113,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 30 0 1 {name=l25 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l26 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l27 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l28 sig_type=std_logic lab=d2}
-T {matches MP1A; leaves 4 kT/q on pair and load at sf_cold and fs_hot} 940 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 0 0 0 {name=MP2B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -300 0 0 {name=MP2B
 W=45
 L=6
 nf=5
@@ -164,13 +127,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 30 0 1 {name=l29 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1300 0 0 0 {name=l30 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 1340 -30 0 1 {name=l31 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1340 0 0 1 {name=l32 sig_type=std_logic lab=d1}
-T {body on the other drain} 1360 -50 0 0 0.2 0.2 {}
-T {Pseudo-resistors from each drain to cm: above 100 GOhm, so the replica through MQW sets the DC of cm} 0 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 400 0 0 {name=MR1A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -110 0 0 {name=MR1A
 W=0.42
 L=4
 nf=1
@@ -184,12 +141,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 430 0 1 {name=l33 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 40 400 0 0 {name=l34 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 80 370 0 1 {name=l35 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 80 400 0 1 {name=l36 sig_type=std_logic lab=m1}
-T {L=4: above 100 GOhm at tt} 100 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 400 0 0 {name=MR1B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -230 2 1 {name=MR1B
 W=0.42
 L=4
 nf=1
@@ -203,12 +155,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 430 0 1 {name=l37 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 460 400 0 0 {name=l38 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 500 370 0 1 {name=l39 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 500 400 0 1 {name=l40 sig_type=std_logic lab=m1}
-T {back-to-back with MR1A} 520 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=MR2A
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -110 0 0 {name=MR2A
 W=0.42
 L=4
 nf=1
@@ -222,12 +169,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 430 0 1 {name=l41 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l42 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l43 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l44 sig_type=std_logic lab=m2}
-T {matches MR1A} 940 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 400 0 0 {name=MR2B
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 -230 2 1 {name=MR2B
 W=0.42
 L=4
 nf=1
@@ -241,13 +183,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 430 0 1 {name=l45 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 1300 400 0 0 {name=l46 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1340 370 0 1 {name=l47 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 1340 400 0 1 {name=l48 sig_type=std_logic lab=m2}
-T {back-to-back with MR2A} 1360 350 0 0 0.2 0.2 {}
-T {Replica half-stage: holds cm at the loads' bias whenever the OTA is enabled} 0 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 60 800 0 0 {name=MQN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 230 0 0 {name=MQN
 W=20
 L=4
 nf=2
@@ -261,12 +197,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 770 0 1 {name=l49 sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 40 800 0 0 {name=l50 sig_type=std_logic lab=vbn1}
-C {devices/lab_pin.sym} 80 830 0 1 {name=l51 sig_type=std_logic lab=sr}
-C {devices/lab_pin.sym} 80 800 0 1 {name=l52 sig_type=std_logic lab=inp}
-T {one input unit, body on inp} 100 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 800 0 0 {name=MQS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 380 0 0 {name=MQS
 W=1
 L=0.15
 nf=1
@@ -280,12 +211,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 770 0 1 {name=l53 sig_type=std_logic lab=sr}
-C {devices/lab_pin.sym} 460 800 0 0 {name=l54 sig_type=std_logic lab=en_l}
-C {devices/lab_pin.sym} 500 830 0 1 {name=l55 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 500 800 0 1 {name=l56 sig_type=std_logic lab=VSSA}
-T {replica on whenever enabled: cm never rests on leakage} 520 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 800 0 0 {name=MQP
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -300 0 0 {name=MQP
 W=45
 L=6
 nf=5
@@ -299,12 +225,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 830 0 1 {name=l57 sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 880 800 0 0 {name=l58 sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 920 770 0 1 {name=l59 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 920 800 0 1 {name=l60 sig_type=std_logic lab=xr}
-T {one load half, B2G diode} 940 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 800 0 0 {name=MQW
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 -130 2 1 {name=MQW
 W=0.42
 L=0.15
 nf=1
@@ -318,13 +239,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 770 0 1 {name=l61 sig_type=std_logic lab=xr}
-C {devices/lab_pin.sym} 1300 800 0 0 {name=l62 sig_type=std_logic lab=en_l}
-C {devices/lab_pin.sym} 1340 830 0 1 {name=l63 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 1340 800 0 1 {name=l64 sig_type=std_logic lab=VSSA}
-T {closed whenever enabled; a few MOhm against the pseudo-resistors} 1360 750 0 0 0.2 0.2 {}
-T {Output stage: B2G PMOS, NMOS mirror, Miller cap} 0 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1200 0 0 {name=MH3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -500 0 0 {name=MH3
 W=96
 L=0.35
 nf=12
@@ -338,12 +253,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 1230 0 1 {name=l65 sig_type=std_logic lab=s3}
-C {devices/lab_pin.sym} 40 1200 0 0 {name=l66 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} 80 1170 0 1 {name=l67 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 80 1200 0 1 {name=l68 sig_type=std_logic lab=VDDA}
-T {header: sources the low range full scale (2.4 uA at slow_cold) with margin} 100 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1200 0 0 {name=MH4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 -500 0 0 {name=MH4
 W=16
 L=0.35
 nf=2
@@ -357,12 +267,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 1230 0 1 {name=l69 sig_type=std_logic lab=s4}
-C {devices/lab_pin.sym} 460 1200 0 0 {name=l70 sig_type=std_logic lab=pd_l}
-C {devices/lab_pin.sym} 500 1170 0 1 {name=l71 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 500 1200 0 1 {name=l72 sig_type=std_logic lab=VDDA}
-T {header, 1/6 of MH3 as MP4 is of MP3} 520 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1200 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=MP3
 W=144
 L=1.5
 nf=12
@@ -376,12 +281,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l73 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l74 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=l75 sig_type=std_logic lab=s3}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l76 sig_type=std_logic lab=d1}
-T {W/L 96 gives the class-AB drive for the low range; L=1.5 for output ro} 940 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 1200 0 0 {name=MP4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 -300 0 0 {name=MP4
 W=24
 L=1.5
 nf=2
@@ -395,12 +295,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 1230 0 1 {name=l77 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 1300 1200 0 0 {name=l78 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1340 1170 0 1 {name=l79 sig_type=std_logic lab=s4}
-C {devices/lab_pin.sym} 1340 1200 0 1 {name=l80 sig_type=std_logic lab=d2}
-T {1/6 of MP3, same fingers} 1360 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 1200 0 0 {name=MN4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 300 0 0 {name=MN4
 W=4
 L=0.5
 nf=1
@@ -414,12 +309,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1760 1170 0 1 {name=l81 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 1720 1200 0 0 {name=l82 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 1760 1230 0 1 {name=l83 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 1760 1200 0 1 {name=l84 sig_type=std_logic lab=VSSA}
-T {1:6 with MN3, weak inversion keeps ng low} 1780 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2160 1200 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 300 0 0 {name=MN3
 W=24
 L=0.5
 nf=6
@@ -433,17 +323,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2180 1170 0 1 {name=l85 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2140 1200 0 0 {name=l86 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 2180 1230 0 1 {name=l87 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 2180 1200 0 1 {name=l88 sig_type=std_logic lab=VSSA}
-T {6 x MN4 in fingers of 4, as MP3 is 6 x MP4} 2200 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1460 0 0 {name=CC1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 60 1430 0 0 {name=l89 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 60 1490 0 0 {name=l90 sig_type=std_logic lab=d1}
-T {1.5 pF: phase margin above 65 deg in the low range at every corner} 80 1410 0 0 0.2 0.2 {}
-T {Power-down clamps} 0 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 60 1860 0 0 {name=MC1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -150 0 0 {name=CC1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -500 0 0 {name=MC1
 W=1
 L=0.35
 nf=1
@@ -457,12 +338,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 80 1890 0 1 {name=l91 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 40 1860 0 0 {name=l92 sig_type=std_logic lab=en_l}
-C {devices/lab_pin.sym} 80 1830 0 1 {name=l93 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 80 1860 0 1 {name=l94 sig_type=std_logic lab=VDDA}
-T {gate at 1.8 V when enabled} 100 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 1860 0 0 {name=MC2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1850 420 0 0 {name=MC2
 W=1
 L=0.5
 nf=1
@@ -476,12 +352,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 500 1830 0 1 {name=l95 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 460 1860 0 0 {name=l96 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 500 1890 0 1 {name=l97 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 500 1860 0 1 {name=l98 sig_type=std_logic lab=VSSA}
-T {clamps need no size} 520 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1860 0 0 {name=MC3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2180 300 0 0 {name=MC3
 W=1
 L=0.5
 nf=1
@@ -495,31 +366,279 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 1830 0 1 {name=l99 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 880 1860 0 0 {name=l100 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 920 1890 0 1 {name=l101 sig_type=std_logic lab=VSSA}
-C {devices/lab_pin.sym} 920 1860 0 1 {name=l102 sig_type=std_logic lab=VSSA}
-T {holds OUT at VSSA until the output stage is biased} 940 1810 0 0 0.2 0.2 {}
-T {Estimated wire loads} 0 2120 0 0 0.2 0.2 {}
-C {devices/capa.sym} 60 2260 0 0 {name=Cw_d1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 2230 0 0 {name=l103 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 60 2290 0 0 {name=l104 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 480 2260 0 0 {name=Cw_d2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 480 2230 0 0 {name=l105 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 480 2290 0 0 {name=l106 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 900 2260 0 0 {name=Cw_cm m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 2230 0 0 {name=l107 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 900 2290 0 0 {name=l108 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1320 2260 0 0 {name=Cw_ng m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1320 2230 0 0 {name=l109 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 1320 2290 0 0 {name=l110 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 1740 2260 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1740 2230 0 0 {name=l111 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1740 2290 0 0 {name=l112 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 2160 2260 0 0 {name=Cw_inp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2160 2230 0 0 {name=l113 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 2160 2290 0 0 {name=l114 sig_type=std_logic lab=VSSA}
-C {devices/capa.sym} 60 2520 0 0 {name=Cw_inn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 60 2490 0 0 {name=l115 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 60 2550 0 0 {name=l116 sig_type=std_logic lab=VSSA}
-T {typed out by xschem/gen/ota_bias.py from xschem/gen/ota_bias_devices.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
+C {devices/capa.sym} 330 100 0 0 {name=Cw_d1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 760 150 0 0 {name=Cw_d2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 800 -330 0 0 {name=Cw_cm m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1860 150 2 0 {name=Cw_ng m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 2300 50 0 0 {name=Cw_out m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -250 340 2 0 {name=Cw_inp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} -150 340 2 0 {name=Cw_inn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+N -400 -600 2280 -600 {}
+N -400 500 2280 500 {}
+N -400 -200 -340 -200 {}
+N -400 -140 -340 -140 {}
+N -400 -80 -340 -80 {}
+N -400 -20 -340 -20 {}
+N -400 40 -340 40 {}
+N -400 100 -340 100 {}
+N 20 330 20 500 {}
+N 20 300 50 300 {}
+N 50 300 50 400 {}
+N -20 300 -40 300 {}
+N 220 330 220 500 {}
+N 220 300 250 300 {}
+N 250 300 250 400 {}
+N 180 300 160 300 {}
+N 470 330 470 500 {}
+N 470 300 500 300 {}
+N 500 300 500 440 {}
+N 430 300 410 300 {}
+N 670 330 670 500 {}
+N 670 300 700 300 {}
+N 700 300 700 440 {}
+N 630 300 610 300 {}
+N -400 400 250 400 {}
+N -400 440 700 440 {}
+N 20 -330 20 -600 {}
+N -20 -300 -40 -300 {}
+N -40 -300 -40 -400 {}
+N 220 -330 220 -600 {}
+N 180 -300 160 -300 {}
+N 160 -300 160 -400 {}
+N 470 -330 470 -600 {}
+N 430 -300 410 -300 {}
+N 410 -300 410 -400 {}
+N 670 -330 670 -600 {}
+N 630 -300 610 -300 {}
+N 610 -300 610 -400 {}
+N 20 -270 20 270 {}
+N 220 -270 220 270 {}
+N 470 -270 470 270 {}
+N 670 -270 670 270 {}
+N 20 -300 50 -300 {}
+N 50 -300 50 -250 {}
+N 50 -250 20 -250 {}
+N 470 -300 500 -300 {}
+N 500 -300 500 -250 {}
+N 500 -250 470 -250 {}
+N 220 -300 250 -300 {}
+N 670 -300 700 -300 {}
+N -40 -400 160 -400 {}
+N 160 -400 410 -400 {}
+N 410 -400 610 -400 {}
+N 610 -400 1520 -400 {}
+N 20 0 220 0 {}
+N 220 0 1950 0 {}
+N 470 50 670 50 {}
+N 670 50 1700 50 {}
+N 330 70 330 0 {}
+N 760 120 760 50 {}
+N 920 -260 920 -400 {}
+N 920 -200 920 -140 {}
+N 920 -80 920 0 {}
+N 880 -230 860 -230 {}
+N 860 -230 860 -110 {}
+N 860 -110 880 -110 {}
+N 860 -170 920 -170 {}
+N 920 -230 950 -230 {}
+N 950 -230 950 -110 {}
+N 950 -110 920 -110 {}
+N 950 -170 920 -170 {}
+N 1080 -260 1080 -400 {}
+N 1080 -200 1080 -140 {}
+N 1080 -80 1080 50 {}
+N 1040 -230 1020 -230 {}
+N 1020 -230 1020 -110 {}
+N 1020 -110 1040 -110 {}
+N 1020 -170 1080 -170 {}
+N 1080 -230 1110 -230 {}
+N 1110 -230 1110 -110 {}
+N 1110 -110 1080 -110 {}
+N 1110 -170 1080 -170 {}
+N 800 -360 800 -400 {}
+N 1270 -330 1270 -600 {}
+N 1270 -270 1270 200 {}
+N 1230 -300 1210 -300 {}
+N 1210 -300 1210 -240 {}
+N 1210 -240 1270 -240 {}
+N 1270 -300 1300 -300 {}
+N 1300 -300 1300 -240 {}
+N 1300 -240 1270 -240 {}
+N 1270 260 1270 350 {}
+N 1230 230 1210 230 {}
+N 1270 230 1300 230 {}
+N 1270 410 1270 500 {}
+N 1270 380 1290 380 {}
+N 1290 380 1290 410 {}
+N 1290 410 1270 410 {}
+N 1230 380 1210 380 {}
+N 1400 -100 1400 -80 {}
+N 1400 -80 1270 -80 {}
+N 1400 -160 1400 -400 {}
+N 1360 -130 1340 -130 {}
+N 1400 -130 1430 -130 {}
+N 1520 -530 1520 -600 {}
+N 1520 -470 1520 -400 {}
+N 1520 -500 1540 -500 {}
+N 1540 -500 1540 -530 {}
+N 1540 -530 1520 -530 {}
+N 1480 -500 1460 -500 {}
+N 1770 -530 1770 -600 {}
+N 1770 -500 1790 -500 {}
+N 1790 -500 1790 -530 {}
+N 1790 -530 1770 -530 {}
+N 1730 -500 1710 -500 {}
+N 1770 -470 1770 -330 {}
+N 2020 -530 2020 -600 {}
+N 2020 -500 2040 -500 {}
+N 2040 -500 2040 -530 {}
+N 2040 -530 2020 -530 {}
+N 1980 -500 1960 -500 {}
+N 2020 -470 2020 -330 {}
+N 1770 -270 1770 270 {}
+N 2020 -270 2020 270 {}
+N 1700 50 1700 -300 {}
+N 1700 -300 1730 -300 {}
+N 1950 0 1950 -300 {}
+N 1950 -300 1980 -300 {}
+N 1770 -300 1800 -300 {}
+N 2020 -300 2050 -300 {}
+N 1730 300 1710 300 {}
+N 1710 300 1710 240 {}
+N 1710 240 1770 240 {}
+N 1770 200 1960 200 {}
+N 1960 200 1960 300 {}
+N 1960 300 1980 300 {}
+N 1770 330 1770 500 {}
+N 1770 300 1790 300 {}
+N 1790 300 1790 330 {}
+N 1790 330 1770 330 {}
+N 2020 330 2020 500 {}
+N 2020 300 2040 300 {}
+N 2040 300 2040 330 {}
+N 2040 330 2020 330 {}
+N 1900 -120 1900 -100 {}
+N 1900 -100 1950 -100 {}
+N 1900 -180 1900 -200 {}
+N 1900 -200 2020 -200 {}
+N 2020 -40 2340 -40 {}
+N 1870 390 1870 200 {}
+N 1870 450 1870 500 {}
+N 1870 420 1890 420 {}
+N 1890 420 1890 450 {}
+N 1890 450 1870 450 {}
+N 1830 420 1810 420 {}
+N 2200 270 2200 -40 {}
+N 2200 330 2200 500 {}
+N 2200 300 2220 300 {}
+N 2220 300 2220 330 {}
+N 2220 330 2200 330 {}
+N 2160 300 2140 300 {}
+N 1860 180 1860 200 {}
+N 2300 20 2300 -40 {}
+N -250 370 -250 400 {}
+N -150 370 -150 440 {}
+C {devices/lab_pin.sym} -340 -200 0 1 {name=l1 sig_type=std_logic lab=vbn1}
+C {devices/lab_pin.sym} -340 -140 0 1 {name=l2 sig_type=std_logic lab=en_l}
+C {devices/lab_pin.sym} -340 -80 0 1 {name=l3 sig_type=std_logic lab=pd_l}
+C {devices/lab_pin.sym} -340 -20 0 1 {name=l4 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} -340 40 0 1 {name=l5 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} -340 100 0 1 {name=l6 sig_type=std_logic lab=rst_l}
+C {devices/lab_pin.sym} -40 300 0 0 {name=l7 sig_type=std_logic lab=vbn1}
+C {devices/lab_pin.sym} 160 300 0 0 {name=l8 sig_type=std_logic lab=vbn1}
+C {devices/lab_pin.sym} 410 300 0 0 {name=l9 sig_type=std_logic lab=vbn1}
+C {devices/lab_pin.sym} 610 300 0 0 {name=l10 sig_type=std_logic lab=vbn1}
+C {devices/lab_pin.sym} 250 -300 0 1 {name=l11 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 700 -300 0 1 {name=l12 sig_type=std_logic lab=d1}
+C {devices/lab_wire.sym} 300 -400 0 0 {name=l13 sig_type=std_logic lab=cm}
+C {devices/lab_wire.sym} 120 0 0 0 {name=l14 sig_type=std_logic lab=d1}
+C {devices/lab_wire.sym} 560 50 0 0 {name=l15 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 330 130 0 0 {name=l16 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 760 180 0 0 {name=l17 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 890 -170 0 0 {name=l18 sig_type=std_logic lab=m1}
+C {devices/lab_wire.sym} 1050 -170 0 0 {name=l19 sig_type=std_logic lab=m2}
+C {devices/lab_pin.sym} 800 -300 0 0 {name=l20 sig_type=std_logic lab=VSSA}
+C {devices/lab_wire.sym} 1270 -160 3 0 {name=l21 sig_type=std_logic lab=xr}
+C {devices/lab_wire.sym} 1270 305 3 0 {name=l22 sig_type=std_logic lab=sr}
+C {devices/lab_pin.sym} 1210 230 0 0 {name=l23 sig_type=std_logic lab=vbn1}
+C {devices/lab_pin.sym} 1300 230 0 1 {name=l24 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1210 380 0 0 {name=l25 sig_type=std_logic lab=en_l}
+C {devices/lab_pin.sym} 1340 -130 0 0 {name=l26 sig_type=std_logic lab=en_l}
+C {devices/lab_pin.sym} 1430 -130 0 1 {name=l27 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1460 -500 0 0 {name=l28 sig_type=std_logic lab=en_l}
+C {devices/lab_pin.sym} 1710 -500 0 0 {name=l29 sig_type=std_logic lab=pd_l}
+C {devices/lab_wire.sym} 1770 -400 3 0 {name=l30 sig_type=std_logic lab=s4}
+C {devices/lab_pin.sym} 1960 -500 0 0 {name=l31 sig_type=std_logic lab=pd_l}
+C {devices/lab_wire.sym} 2020 -400 3 0 {name=l32 sig_type=std_logic lab=s3}
+C {devices/lab_pin.sym} 1800 -300 0 1 {name=l33 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 2050 -300 0 1 {name=l34 sig_type=std_logic lab=d1}
+C {devices/lab_wire.sym} 1770 120 3 0 {name=l35 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1810 420 0 0 {name=l36 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2140 300 0 0 {name=l37 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1860 120 0 0 {name=l38 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2300 80 0 0 {name=l39 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -250 310 0 0 {name=l40 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} -150 310 0 0 {name=l41 sig_type=std_logic lab=VSSA}
+T {Input pair: bulk-driven, gate-biased from vbn1, no tail} -40 560 0 0 0.25 0.25 {}
+T {80 um2 per unit, two units} 60 240 0 0 0.2 0.2 {}
+T {a side for ABBA and 1/f} 60 260 0 0 0.2 0.2 {}
+T {0.2 uA per unit} 260 240 0 0 0.2 0.2 {}
+T {at VCM 0.2 V} 260 260 0 0 0.2 0.2 {}
+T {L=4 for ro} 510 240 0 0 0.2 0.2 {}
+T {and matching} 510 260 0 0 0.2 0.2 {}
+T {p-well per unit in} 710 240 0 0 0.2 0.2 {}
+T {one deep n-well} 710 260 0 0 0.2 0.2 {}
+T {Loads: gate on the CMFB node, body split between d1 and d2} -40 -700 0 0 0.25 0.25 {}
+T {0.2 uA. W/L 7.5 puts d1 near} 60 -260 0 0 0.2 0.2 {}
+T {0.25 V at tt, L=6 for ro and} 60 -240 0 0 0.2 0.2 {}
+T {low-range loop gain} 60 -220 0 0 0.2 0.2 {}
+T {body on the} 260 -260 0 0 0.2 0.2 {}
+T {other drain} 260 -240 0 0 0.2 0.2 {}
+T {matches MP1A, leaves 4 kT/q} 510 -260 0 0 0.2 0.2 {}
+T {on pair and load at} 510 -240 0 0 0.2 0.2 {}
+T {sf_cold and fs_hot} 510 -220 0 0 0.2 0.2 {}
+T {body on the} 710 -260 0 0 0.2 0.2 {}
+T {other drain} 710 -240 0 0 0.2 0.2 {}
+T {Pseudo-resistors from each drain to cm: above 100 GOhm,} 880 -560 0 0 0.25 0.25 {}
+T {so the replica through MQW sets the DC of cm} 880 -530 0 0 0.25 0.25 {}
+T {back-to-back} 960 -310 0 0 0.2 0.2 {}
+T {with MR1A} 960 -290 0 0 0.2 0.2 {}
+T {L=4: above} 960 -60 0 0 0.2 0.2 {}
+T {100 GOhm at tt} 960 -40 0 0 0.2 0.2 {}
+T {back-to-back} 1120 -310 0 0 0.2 0.2 {}
+T {with MR2A} 1120 -290 0 0 0.2 0.2 {}
+T {matches MR1A} 1120 -60 0 0 0.2 0.2 {}
+T {Replica half-stage: holds cm at the loads' bias} 1160 590 0 0 0.25 0.25 {}
+T {whenever the OTA is enabled} 1160 620 0 0 0.25 0.25 {}
+T {one load half,} 1310 -260 0 0 0.2 0.2 {}
+T {B2G diode} 1310 -240 0 0 0.2 0.2 {}
+T {one input unit,} 1310 160 0 0 0.2 0.2 {}
+T {body on inp} 1310 180 0 0 0.2 0.2 {}
+T {replica on whenever enabled,} 1310 415 0 0 0.2 0.2 {}
+T {so cm never rests on leakage} 1310 435 0 0 0.2 0.2 {}
+T {closed whenever enabled,} 1440 -100 0 0 0.2 0.2 {}
+T {a few MOhm against} 1440 -80 0 0 0.2 0.2 {}
+T {the pseudo-resistors} 1440 -60 0 0 0.2 0.2 {}
+T {gate at 1.8 V} 1560 -530 0 0 0.2 0.2 {}
+T {when enabled} 1560 -510 0 0 0.2 0.2 {}
+T {Output stage: B2G PMOS, NMOS mirror, Miller cap} 1700 -700 0 0 0.25 0.25 {}
+T {header, 1/6 of MH3} 1810 -560 0 0 0.2 0.2 {}
+T {as MP4 is of MP3} 1810 -540 0 0 0.2 0.2 {}
+T {header: sources the low range full scale} 2060 -560 0 0 0.2 0.2 {}
+T {(2.4 uA at slow_cold) with margin} 2060 -540 0 0 0.2 0.2 {}
+T {1/6 of MP3,} 1810 -260 0 0 0.2 0.2 {}
+T {same fingers} 1810 -240 0 0 0.2 0.2 {}
+T {W/L 96 gives the class-AB drive} 2060 -260 0 0 0.2 0.2 {}
+T {for the low range, L=1.5 for output ro} 2060 -240 0 0 0.2 0.2 {}
+T {1:6 with MN3, weak} 1810 340 0 0 0.2 0.2 {}
+T {inversion keeps ng low} 1810 360 0 0 0.2 0.2 {}
+T {6 x MN4 in fingers of 4,} 2060 340 0 0 0.2 0.2 {}
+T {as MP3 is 6 x MP4} 2060 360 0 0 0.2 0.2 {}
+T {1.5 pF: phase margin above 65 deg} 1800 -90 0 0 0.2 0.2 {}
+T {in the low range at every corner} 1800 -70 0 0 0.2 0.2 {}
+T {clamps need} 1960 410 0 0 0.2 0.2 {}
+T {no size} 1960 430 0 0 0.2 0.2 {}
+T {holds OUT at VSSA} 2240 340 0 0 0.2 0.2 {}
+T {until the output} 2240 360 0 0 0.2 0.2 {}
+T {stage is biased} 2240 380 0 0 0.2 0.2 {}
+T {tia_ota: bulk-driven two-stage OTA with a replica-set common-mode node} -400 -860 0 0 0.4 0.4 {}
