@@ -24,7 +24,7 @@ POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
 POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist netlist-drawn symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean
+.PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow
 
 all: netlist cosim
 
@@ -42,6 +42,22 @@ netlist-drawn: $(LEAVES:%=$(NETLIST)/drawn/%.spice)
 $(NETLIST)/drawn/%.spice: $(NETLIST)/%.spice
 	@mkdir -p $(NETLIST)/drawn
 	grep -v '^Cw_' $< > $@
+
+# leaf netlists of commit REF against the working tree, device by device
+schematic-compare:
+	@test -n "$(REF)" || { echo "usage: make schematic-compare REF=<commit>" >&2; exit 2; }
+	$(PYTHON) tools/compare_netlists.py --ref $(REF) --netgen $(if $(VERBOSE),--verbose)
+
+# OTA sheet for the datasheet. xschem prints a PNG only on an X display, so it gets one from xvfb-run.
+schematic-png: doc/img/ota_schematic.png
+
+doc/img/ota_schematic.png: xschem/tia_ota.sch xschem/tia_ota.sym xschem/xschemrc
+	@mkdir -p $(HOME)/.xschem
+	rm -f $@
+	xvfb-run -a -s "-screen 0 2600x1400x24" xschem --rcfile xschem/xschemrc -q \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command "xschem zoom_full; xschem print png $(abspath $@) 2200 1000; xschem exit closewindow force" $<
+	@test -s $@ || { echo "xschem printed no PNG of tia_ota" >&2; exit 1; }
 
 # sequencer library for d_cosim, from the RTL through Verilator
 cosim: build/cosim/tia_wake_seq_cosim.so
@@ -81,16 +97,10 @@ wake: check-args netlist cosim
 hold: check-args netlist
 	tia/rundeck benches/long/hold_100s.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
-# datasheet plots from tt runs of the whole front end
+# datasheet plots from runs of the whole front end with the extracted OTA, JOBS at once
 plots: netlist cosim
-	POST="$(POST_BW)" tia/rundeck benches/ac_hi.sp tt 27
-	for bench in loop_hi loop_lo loop_rst; do \
-	  POST="$(POST_PM)" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
-	done
-	for bench in wake_hi wake_lo; do \
-	  POST="$(POST_SETTLE)" tia/rundeck benches/$$bench.sp tt 27 || exit 1; \
-	done
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --jobs $(or $(JOBS),4)
+	$(PYTHON_EXE) layout/plot.py build/layout/tia_ota.gds doc/img/ota_layout.png
 
 # block benches at the corner crossings, JOBS runs at once (default 4), table in doc/crossings.rst
 crossings: netlist cosim
@@ -110,9 +120,28 @@ ota-gds:
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_ota.tcl
 
-# parts still to come, listed in signoff/pending
-model ppg:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 2
+# model fitted from block runs at one corner, then a 10 s PPG record played through it
+MODEL_NETLIST := $(if $(filter extracted,$(OTA)),$(OTA_NETLIST),$(NETLIST))
+
+model: check-args netlist
+	@[ "$(OTA)" != extracted ] || [ -f $(OTA_NETLIST)/tia_ota.spice ] \
+	  || { echo "make model OTA=extracted: no extracted OTA, run make ota-layout first" >&2; exit 2; }
+	$(PYTHON) tia/model_bench.py --fit-only build/model --process $(CORNER) --temp $(TEMP) \
+	  --vdd $(VDD) --vdd-logic $(VDD_LOGIC) --netlist-dir $(MODEL_NETLIST)
+
+ppg:
+	@[ -f build/model/params.json ] || { echo "make ppg: no build/model/params.json, run make model first" >&2; exit 2; }
+	$(PYTHON) tia/ppg.py build/model/params.json --png build/ppg/ppg.png
+
+# sequencer logic: the self-checking bench, the reset test and the stock flow on sky130hd
+seq-bench:
+	rtl/tb/run.sh seq_bench
+
+seq-reset:
+	rtl/tb/run.sh seq_reset
+
+flow:
+	flow/run.sh
 
 test:
 	$(PYTHON) -m pytest -q tests

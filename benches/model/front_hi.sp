@@ -1,0 +1,22 @@
+* front_hi: transimpedance, bandwidth and input noise of the whole front end, high range
+.include $ROOT/build/netlist/tia_ctrl.spice
+.include $ROOT/build/netlist/tia_bias.spice
+.include $ROOT/build/netlist/tia_vcm.spice
+.include $ROOT/build/netlist/tia_ota.spice
+.include $ROOT/build/netlist/tia_fb.spice
+.include $ROOT/spice/dally_tia.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/front_end.spice
+.param en_level={vdd_logic} rst_level=0 rng_level={vdd_logic}
+Iph in 0 dc 100n ac 1
+
+.control
+set num_threads=1
+* default matrix solver: KLU breaks .noise
+noise v(out) Iph dec 20 10 25k
+setplot noise1
+wrdata front_noise.dat inoise_spectrum
+ac dec 20 100 10meg
+wrdata front_ac.dat v(out)
+.endc
+.end

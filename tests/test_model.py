@@ -1,0 +1,207 @@
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tia import measure, model, model_fit
+from tia.model import ModelError, Params, Range, Timing
+from tia.model_runs import Corner, RunError, Simulator
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+CORNER = {"name": "tt", "process": "tt", "temp": 27, "vdd": 0.6, "vdd_logic": 1.8}
+
+
+def stage(**changes):
+    values = dict(rf=1e6, cf=4e-12, tau_rf=1e-12, a0=1e7, ugf=1e12, zero=math.inf, poles=(), cin=0.0, cin_fb=0.0,
+                  rf_noise=1.287e-13, vos=0.0, vos_reset=0.0, iph_wake=100e-9)
+    values.update(changes)
+    return Range(**values)
+
+
+def params(**changes):
+    values = dict(corner=dict(CORNER), hi=stage(), lo=stage(rf=1e5, cf=20e-12, iph_wake=1e-6),
+                  r_reset=1e6 / 11, cf_reset=24e-12, en_white=0.0, en_corner=0.0, vcm=0.2,
+                  vcm_delay=0.0, vcm_tau=1e-9, vcm_noise=0.0, vcm_noise_pole=1e5,
+                  bias_settle=0.0, offset_drift=0.0, offset_tau=1e-6, i_on=5e-6, i_pd=1e-10, timing=Timing())
+    values.update(changes)
+    return Params(**values)
+
+
+# closed loop
+
+def test_ideal_amplifier_leaves_the_rf_cf_pole():
+    single = stage()
+    assert model.dc_transimpedance(single) == pytest.approx(1e6, rel=1e-4)
+    assert model.bandwidth(single) == pytest.approx(1 / (2 * math.pi * 1e6 * 4e-12), rel=0.01)
+
+
+def test_second_pole_from_the_ota_and_the_photodiode():
+    # Rf (Cpd + Cf) / wu against Rf Cf + 1/wu: a second-order low pass
+    real = stage(a0=1e6, ugf=250e3)
+    wu = 2 * math.pi * 250e3
+    c_total = model.input_capacitance(real) + 4e-12
+    b1, b2 = 1e6 * 4e-12 + 1 / wu, 1e6 * c_total / wu
+    f = np.logspace(2, 6, 401)
+    s = 2j * np.pi * f
+    expected = 1e6 / (1 + s * b1 + s**2 * b2)
+    assert np.allclose(np.abs(model.transimpedance(real, f)), np.abs(expected), rtol=0.01)
+
+
+def test_doubled_cf_halves_the_bandwidth():
+    right, wrong = stage(), stage(cf=8e-12)
+    assert model.bandwidth(wrong) / model.bandwidth(right) == pytest.approx(0.5, rel=0.02)
+
+
+# noise
+
+def test_resistor_noise_alone_integrates_over_the_band():
+    quiet = params()
+    expected = 1.287e-13 * math.sqrt(25e3 - 10)
+    assert model.noise_rms(quiet, quiet.hi) == pytest.approx(expected, rel=1e-3)
+
+
+def test_ota_white_noise_through_the_input_admittance():
+    # 200 nV/rtHz at 10 kHz into 1/Rf + 1/Rsh and 10 pF + 5 fF + 4 pF
+    noisy = params(en_white=200e-9)
+    density = model.noise_density(noisy, replace(noisy.hi, rf_noise=0.0), 10e3)
+    admittance = math.hypot(1e-6 + 1e-9, 2 * math.pi * 10e3 * 14.005e-12)
+    assert density == pytest.approx(200e-9 * admittance, rel=1e-6)
+
+
+# wake
+
+def test_sequencer_edges_follow_the_rtl():
+    t_ana, t_hold, t_release, t_ready = Timing().edges()
+    assert t_ana == pytest.approx(5.205e-6)
+    assert t_hold - t_ana == pytest.approx(6e-6)
+    assert t_release - t_ana == pytest.approx(20e-6)
+    assert t_ready - t_release == pytest.approx(30e-6)
+    _, _, short_release, short_ready = Timing(n=3, m=0).edges()
+    assert short_release - t_ana == pytest.approx(16e-6)
+    assert short_ready - short_release == pytest.approx(25e-6)
+
+
+def test_ideal_release_settles_as_one_exponential():
+    # From 100 nA through Rf/11 to 100 nA through Rf with Rf Cf = 4 us: the band is 1% of
+    # 0.3 V, so OUT settles ln((0.1 - 0.1/11) / 0.003) time constants after release.
+    ideal = params(cf_reset=4e-12)
+    t_release = ideal.timing.edges()[2]
+    expected = t_release - ideal.timing.t_en + 4e-6 * math.log((0.1 - 0.1 / 11) / 0.003)
+    assert model.wake_time(ideal, "hi") == pytest.approx(expected, rel=0.02)
+
+
+def test_doubled_cf_fails_the_wake_comparison():
+    right = params(cf_reset=4e-12)
+    wrong = params(cf_reset=8e-12, hi=stage(cf=8e-12))
+    error = model.error_pct(model.wake_time(wrong, "hi"), model.wake_time(right, "hi"))
+    assert abs(error) > 15
+
+
+def test_params_round_trip(tmp_path):
+    original = params()
+    original.save(tmp_path / "params.json")
+    assert Params.load(tmp_path / "params.json") == original
+
+
+def test_garbled_params_fail(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"corner": CORNER}))
+    with pytest.raises(ModelError):
+        Params.load(path)
+
+
+# fits on block runs with known answers
+
+def test_feedback_fit_finds_rf_cf_and_the_lag():
+    f, (z, _, _) = measure.read_wrdata(CASES / "good" / "fb_ac.dat", 3, complex_data=True)
+    rf, cf, tau = model_fit.fit_feedback(np.real(f), z)
+    assert rf == pytest.approx(1e6, rel=1e-3)
+    assert cf == pytest.approx(4e-12, rel=0.01)
+    assert tau == pytest.approx(100e-9, rel=0.05)
+
+
+def test_ota_fit_finds_gain_doublet_poles_and_input():
+    f, ys = measure.read_wrdata(CASES / "good" / "ota_open.dat", 4, complex_data=True)
+    a0, ugf, zero, poles, cin = model_fit.fit_ota(np.real(f), ys[0], ys[2])
+    assert a0 == pytest.approx(800, rel=1e-3)
+    assert ugf == pytest.approx(250e3, rel=0.02)
+    assert zero == pytest.approx(50e3, rel=0.05)
+    assert poles[0] == pytest.approx(60e3, rel=0.05)
+    assert sorted(poles[1:]) == pytest.approx([2e6, 4e6], rel=0.1)
+    assert cin == pytest.approx(0.5e-12, rel=1e-3)
+
+
+def test_input_capacitance_beside_rf_and_cf():
+    f, (current, _) = measure.read_wrdata(CASES / "good" / "fb_in.dat", 2, complex_data=True)
+    capacitance = model_fit.fit_input_capacitance(np.real(f), current, 1e6, 4e-12, 100e-9)
+    assert capacitance == pytest.approx(0.8e-12, rel=1e-3)
+
+
+def test_offset_drift_fit():
+    t, (error, _) = measure.read_wrdata(CASES / "good" / "ota_wake.dat", 2)
+    drift, tau = model_fit.fit_offset_drift(t, error, 5e-6)
+    assert drift == pytest.approx(2e-3, rel=0.01)
+    assert tau == pytest.approx(3e-6, rel=0.01)
+
+
+def test_flicker_fit():
+    f, (density,) = measure.read_wrdata(CASES / "good" / "ota_noise.dat", 1)
+    white, corner = model_fit.fit_flicker(f, density)
+    assert white == pytest.approx(250e-9, rel=1e-3)
+    assert corner == pytest.approx(300, rel=0.01)
+
+
+def test_settling_fit_on_a_pure_exponential():
+    t, (v,) = measure.read_wrdata(CASES / "good" / "vcm_tran.dat", 1)
+    final, delay, tau = model_fit.fit_settling(t, v, 5e-6)
+    assert final == pytest.approx(0.2, rel=1e-3)
+    assert delay == pytest.approx(0.5e-6, rel=0.02)
+    assert tau == pytest.approx(2e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["garbled", "truncated"])
+def test_bad_ota_run_fails_the_fit(case):
+    with pytest.raises(ModelError):
+        f, ys = model_fit._read(CASES / case, "ota_open.dat", 4, complex_data=True)
+        model_fit.fit_ota(np.real(f), ys[0], ys[2])
+
+
+def test_missing_block_run_fails_the_fit():
+    with pytest.raises(ModelError, match="no ota_open run"):
+        model_fit.fit(CORNER, {})
+
+
+def test_missing_figure_fails_the_fit(tmp_path):
+    runs = {block: ({}, tmp_path) for block in model_fit.BLOCKS}
+    with pytest.raises(ModelError, match="no figure"):
+        model_fit.fit(CORNER, runs)
+
+
+def test_unknown_deck_fails_the_run(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    simulator = Simulator(Corner("tt", "tt", 27, 0.6, 1.8), tmp_path, header, cells)
+    with pytest.raises(RunError):
+        simulator.run("no_such_block")
+
+
+def test_ppg_without_params_exits_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tia" / "ppg.py"),
+                             str(tmp_path / "params.json")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ppg:" in result.stderr
+
+
+def test_bench_outside_signoff_exits_non_zero():
+    environment = {key: value for key, value in __import__("os").environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, str(ROOT / "tia" / "model_bench.py")],
+                            capture_output=True, text=True, env=environment, cwd=ROOT)
+    assert result.returncode != 0

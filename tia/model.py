@@ -1,0 +1,283 @@
+"""Behavioural model of the dally-tia front end, fitted from block runs at one corner."""
+
+import json
+import math
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate
+
+from tia import measure
+
+C_PHOTODIODE = 10e-12
+R_SHUNT = 1e9
+C_WIRE_IN = 5e-15
+NOISE_BAND = (10.0, 25e3)
+OFFSET_DRIFT_START = 12e-6
+
+
+class ModelError(Exception):
+    """A block run is missing or does not fit the model."""
+
+
+@dataclass
+class Range:
+    """Feedback values of one range and the OTA as that range loads it."""
+    rf: float                # ohm
+    cf: float                # F
+    tau_rf: float            # s, lag of the distributed poly resistor
+    a0: float                # OTA DC gain, V/V
+    ugf: float               # OTA gain-bandwidth product, a0 times its dominant pole, Hz
+    zero: float              # OTA doublet zero, Hz (inf when none)
+    poles: tuple             # OTA poles past the dominant one, Hz, the doublet's first
+    cin: float               # OTA input capacitance, F
+    cin_fb: float            # what tia_fb hangs on IN besides Rf and Cf, F
+    rf_noise: float          # feedback network input noise at 1 kHz, A/rtHz
+    vos: float               # OTA input offset referred to zero output, V
+    vos_reset: float         # the same with the reset path as load (high range), V
+    iph_wake: float          # photocurrent of the wake bench, A
+
+
+@dataclass
+class Timing:
+    """Sequencer and bench timing of the wake (the wake benches' clock and EN)."""
+    period: float = 1e-6
+    first_edge: float = 0.205e-6
+    t_en: float = 2.37e-6
+    n: int = 20
+    m: int = 30
+    min_reset: int = 16
+    min_ready: int = 25
+    hold_cycles: int = 6
+    sync_stages: int = 2
+    t_end: float = 80e-6
+
+    def edges(self):
+        """Times of ana_en, the end of hold, the release of fb_rst and READY."""
+        k = math.floor((self.t_en - self.first_edge) / self.period) + 1
+        t_ana = self.first_edge + (k + self.sync_stages) * self.period
+        t_hold = t_ana + self.hold_cycles * self.period
+        t_release = t_ana + max(self.n, self.min_reset) * self.period
+        t_ready = t_release + max(self.m, self.min_ready) * self.period
+        return t_ana, t_hold, t_release, t_ready
+
+
+@dataclass
+class Params:
+    corner: dict
+    hi: Range
+    lo: Range
+    r_reset: float           # high range in reset, Rf_hi parallel Rf_lo
+    cf_reset: float
+    en_white: float          # OTA white noise, V/rtHz
+    en_corner: float         # OTA 1/f corner, Hz
+    vcm: float               # V
+    vcm_delay: float         # s after ana_en
+    vcm_tau: float           # s
+    vcm_noise: float         # V/rtHz at low frequency
+    vcm_noise_pole: float    # Hz
+    bias_settle: float       # s after ana_en, vbn1 within 1%
+    offset_drift: float      # OTA offset still to settle OFFSET_DRIFT_START after ana_en, V
+    offset_tau: float        # s, its time constant
+    i_on: float              # A, awake in the dark
+    i_pd: float              # A, powered down
+    timing: Timing = field(default_factory=Timing)
+
+    def range(self, name):
+        if name not in ("hi", "lo"):
+            raise ModelError(f"no range '{name}' (hi or lo)")
+        return self.hi if name == "hi" else self.lo
+
+    def save(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps(asdict(self), indent=2) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+            for name in ("hi", "lo"):
+                data[name]["poles"] = tuple(data[name]["poles"])
+                data[name] = Range(**data[name])
+            data["timing"] = Timing(**data["timing"])
+            return cls(**data)
+        except (OSError, ValueError, TypeError, KeyError) as error:
+            raise ModelError(f"{path}: not a parameter file of the model ({error})") from None
+
+
+# DC and small signal
+
+def input_capacitance(stage):
+    return C_PHOTODIODE + stage.cin + stage.cin_fb + C_WIRE_IN
+
+
+def ota_gain(stage, s):
+    """A0 / (1 + s/p1) times the doublet (1 + s/z) / (1 + s/p2) and the poles above it."""
+    gain = stage.a0 / (1 + s * stage.a0 / (2 * np.pi * stage.ugf))
+    return gain * ota_shaping(stage, s)
+
+
+def ota_shaping(stage, s):
+    shaping = 1 + s / (2 * np.pi * stage.zero)
+    for pole in stage.poles:
+        shaping = shaping / (1 + s / (2 * np.pi * pole))
+    return shaping
+
+
+def feedback_impedance(stage, s):
+    """Cf across a poly resistor whose current lags by tau_rf (its capacitance to the substrate)."""
+    return 1 / (s * stage.cf + 1 / (stage.rf * (1 + s * stage.tau_rf)))
+
+
+def loop_gain(stage, s):
+    """A(s) times the feedback factor Zin / (Zin + Zf)."""
+    z_in = 1 / (1 / R_SHUNT + s * input_capacitance(stage))
+    return ota_gain(stage, s) * z_in / (z_in + feedback_impedance(stage, s))
+
+
+def transimpedance(stage, f):
+    """Closed-loop OUT over photocurrent, ohm (complex)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    loop = loop_gain(stage, s)
+    return feedback_impedance(stage, s) * loop / (1 + loop)
+
+
+def dc_transimpedance(stage):
+    return float(np.real(transimpedance(stage, 0.0)))
+
+
+def bandwidth(stage):
+    f = np.logspace(1, 7, 1201)
+    return measure.bandwidth(f, transimpedance(stage, f))
+
+
+def output_offset(stage, vcm):
+    """OUT less VCM at zero photocurrent, from the OTA's input offset and finite gain."""
+    return (stage.vos - vcm / stage.a0) * (1 + stage.rf / R_SHUNT)
+
+
+# noise
+
+def noise_density(params, stage, f):
+    """Input-referred current noise, A/rtHz.
+
+    Each voltage source at the OTA input (its own noise and VCM's) reaches the
+    photocurrent through 1/Zf plus the admittance of the input capacitance.
+    """
+    f = np.asarray(f, dtype=float)
+    admittance = np.abs(1 / feedback_impedance(stage, 2j * np.pi * f) + 1 / R_SHUNT
+                        + 2j * np.pi * f * input_capacitance(stage))
+    ota = params.en_white**2 * (1 + params.en_corner / f)
+    vcm = params.vcm_noise**2 / (1 + (f / params.vcm_noise_pole)**2)
+    return np.sqrt(stage.rf_noise**2 + (ota + vcm) * admittance**2)
+
+
+def noise_rms(params, stage, band=NOISE_BAND):
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), 2001)
+    return math.sqrt(integrate.trapezoid(noise_density(params, stage, f)**2, f))
+
+
+# wake
+
+def offset_drift(params, t, t_ana):
+    """The part of the OTA offset that its first stage has not yet settled after enable."""
+    late = max(t - t_ana - OFFSET_DRIFT_START, 0.0)
+    return params.offset_drift * math.exp(-late / params.offset_tau)
+
+
+def vcm_level(params, t, t_ana):
+    rise = np.clip(t - t_ana - params.vcm_delay, 0, None)
+    return params.vcm * (1 - np.exp(-rise / params.vcm_tau))
+
+
+def wake(params, name, step=20e-9):
+    """OUT from VSSA through a wake, sampled every step, with the sequencer's edges.
+
+    The state is IN, the OTA's integrator, one state for each pole past the dominant one,
+    and the current in the feedback resistor. The integrator runs at the gain-bandwidth
+    product once hold has fallen and the bias has settled, and stays between the rails.
+    Until hold falls OUT is clamped to VSSA. In reset the feedback is the reset path,
+    after release that of the range.
+    """
+    stage = params.range(name)
+    timing = params.timing
+    t_ana, t_hold, t_release, _ = timing.edges()
+    c_in = input_capacitance(stage)
+    if name == "hi":
+        r_reset, c_reset = params.r_reset, params.cf_reset
+    else:
+        r_reset, c_reset = stage.rf, stage.cf
+    iph = stage.iph_wake
+    omega_u = 2 * np.pi * stage.ugf
+    omega_a = omega_u / stage.a0
+    omega_poles = 2 * np.pi * np.asarray(stage.poles, dtype=float)
+    # (1 + s/z) / (1 + s/p2) = p2/z + (1 - p2/z) / (1 + s/p2)
+    doublet = stage.poles[0] / stage.zero if stage.poles else 1.0
+    t_run = max(t_hold, t_ana + params.bias_settle)
+    vdd = params.corner["vdd"]
+
+    def output(v_x, poles):
+        """OUT and the inputs of each pole's state."""
+        inputs = []
+        signal = v_x
+        for k, state in enumerate(poles):
+            inputs.append(signal)
+            signal = doublet * signal + (1 - doublet) * state if k == 0 else state
+        return signal, inputs
+
+    def derivative(t, state):
+        v_in, v_x, i_rf = state[0], state[1], state[2]
+        poles = state[3:]
+        rf, cf = (r_reset, c_reset) if t < t_release else (stage.rf, stage.cf)
+        v_out, inputs = output(v_x, poles)
+        di_rf = ((v_out - v_in) / rf - i_rf) / stage.tau_rf
+        dx = 0.0
+        dpoles = np.zeros(len(poles))
+        dout = 0.0
+        if t >= t_run:
+            offset = stage.vos_reset if t < t_release else stage.vos
+            offset += offset_drift(params, t, t_ana)
+            error = vcm_level(params, t, t_ana) + offset - v_in
+            dx = omega_u * error - omega_a * v_x
+            if (v_x <= 0 and dx < 0) or (v_x >= vdd and dx > 0):
+                dx = 0.0
+            dpoles = omega_poles * (np.asarray(inputs) - poles)
+            if len(poles) == 0:
+                dout = dx
+            elif len(poles) == 1:
+                dout = (1 - doublet) * dpoles[0] + doublet * dx
+            else:
+                dout = dpoles[-1]
+        din = (cf * dout + i_rf - iph - v_in / R_SHUNT) / (c_in + cf)
+        return [din, dx, di_rf, *dpoles]
+
+    # power-down: OUT clamped at VSSA, IN pulled below it by the photocurrent
+    t_grid = np.arange(0.0, timing.t_end + step / 2, step)
+    state = [-iph * r_reset, 0.0, iph] + [0.0] * len(stage.poles)
+    breaks = sorted({0.0, t_run, t_release, timing.t_end})
+    pieces = []
+    for start, stop in zip(breaks[:-1], breaks[1:]):
+        last = stop == breaks[-1]
+        inside = t_grid[(t_grid >= start) & ((t_grid <= stop) if last else (t_grid < stop))]
+        solution = integrate.solve_ivp(derivative, (start, stop), state, method="LSODA",
+                                       dense_output=True, max_step=5 * step,
+                                       rtol=1e-8, atol=1e-12)
+        if not solution.success:
+            raise ModelError(f"wake {name}: {solution.message}")
+        values = solution.sol(inside)
+        pieces.append(output(values[1], values[3:])[0])
+        state = list(solution.y[:, -1])
+    return t_grid, np.concatenate(pieces)
+
+
+def wake_time(params, name, band=0.01):
+    """1% wake time from EN, measured as the wake benches measure the transistors."""
+    t, out = wake(params, name)
+    return measure.settling_time(t, out, params.timing.t_en, params.timing.t_end, band=band)
+
+
+def error_pct(model_value, reference):
+    if reference == 0 or not math.isfinite(reference):
+        raise ModelError("no transistor figure to compare with")
+    return 100.0 * (model_value - reference) / reference

@@ -1,0 +1,255 @@
+"""Model parameters from the block runs in benches/model."""
+
+import math
+
+import numpy as np
+from scipy import optimize
+
+from tia import measure
+from tia.model import OFFSET_DRIFT_START, ModelError, Params, Range, Timing
+
+# bench photocurrents of the ota_open deck and the wake benches
+IPH_WAKE = {"hi": 100e-9, "lo": 1e-6}
+
+BLOCKS = {
+    "ota_open": (("vos_hi_mv", "vos_lo_mv", "vos_reset_mv", "out_hi_v", "out_lo_v", "out_reset_v",
+                  "gain_hi_db", "gain_lo_db"), ("ota_open.dat",)),
+    "fb": ((), ("fb_ac.dat", "fb_in.dat", "fb_noise_hi.dat", "fb_noise_lo.dat")),
+    "ota_wake": ((), ("ota_wake.dat",)),
+    "ota_noise": ((), ("ota_noise.dat",)),
+    "vcm": (("vcm_on_ua", "vcm_pd_na"), ("vcm_tran.dat", "vcm_noise.dat")),
+    "bias": ((), ("bias_tran.dat",)),
+    "power": (("i_on_ua", "i_pd_na"), ()),
+}
+VCM_RELEASE = 5e-6
+BIAS_RELEASE = 5e-6
+OTA_RELEASE = 5e-6
+
+
+def _read(folder, name, vectors, complex_data=False):
+    try:
+        return measure.read_wrdata(folder / name, vectors, complex_data=complex_data)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def _at(f, y, frequency):
+    return np.interp(math.log10(frequency), np.log10(f), y)
+
+
+OTA_FIT_BAND = (0.1, 3e6)
+OTA_FIT_LIMIT = 0.3
+# starting points of the OTA fit, log10 Hz: dominant pole, zero, doublet pole, two high poles
+OTA_STARTS = ([2.2, 4.0, 4.5, 6.0, 6.5], [2.4, 4.5, 4.6, 5.8, 6.5],
+              [2.4, 3.5, 4.0, 5.5, 6.0], [2.4, 4.3, 4.7, 5.8, 6.8])
+
+
+def fit_ota(f, gain, current):
+    """DC gain, gain-bandwidth, doublet and high poles, and input capacitance of one OTA run.
+
+    The loop crosses over between the doublet and the high poles, so a single second pole
+    read at the unity-gain frequency misplaces its phase by several degrees.
+    """
+    gain = -np.asarray(gain)
+    if not np.all(np.isfinite(gain)) or len(gain) < 10:
+        raise ModelError("the OTA run holds no usable response")
+    a0 = abs(gain[0])
+    if a0 <= 1:
+        raise ModelError(f"OTA gain {a0:g} at {f[0]:g} Hz is below unity")
+    band = (f >= OTA_FIT_BAND[0]) & (f <= OTA_FIT_BAND[1])
+    if np.count_nonzero(band) < 10 or np.all(np.abs(gain[band]) > 1):
+        raise ModelError("the OTA gain does not cross unity inside the fitted band")
+    s = 2j * np.pi * f[band]
+
+    def response(x):
+        dominant, zero, *poles = 2 * np.pi * 10**np.asarray(x)
+        shaping = (1 + s / zero) / np.prod([1 + s / pole for pole in poles], axis=0)
+        return a0 / (1 + s / dominant) * shaping
+
+    def residual(x):
+        error = np.log(response(x) / gain[band])
+        return np.concatenate([error.real, error.imag])
+
+    best = min((optimize.least_squares(residual, start, bounds=(-1, 9)) for start in OTA_STARTS),
+               key=lambda solution: solution.cost)
+    worst = np.max(np.abs(residual(best.x)))
+    if worst > OTA_FIT_LIMIT:
+        raise ModelError(f"the OTA response does not fit (log error {worst:.2f})")
+
+    # the lowest pole is the dominant one, the next is the doublet's
+    dominant, zero, *poles = 10**best.x
+    poles = sorted([dominant, *poles])
+    cin = abs(_at(f, np.imag(current), 1e3)) / (2 * np.pi * 1e3)
+    return a0, a0 * poles[0], zero, tuple(poles[1:]), cin
+
+
+def fit_feedback(f, z, name="feedback"):
+    """Rf, Cf and the resistor's lag from the network's transimpedance around an ideal amplifier."""
+    rf = abs(z[0])
+    try:
+        f3 = measure.bandwidth(f, z)
+    except measure.MeasureError as error:
+        raise ModelError(f"tia_fb {name}: {error}") from None
+    inside = f <= 10 * f3
+
+    def residual(x):
+        cf, tau = x[0] * 1e-12, x[1] * 1e-9
+        s = 2j * np.pi * f[inside]
+        model = 1 / (s * cf + 1 / (rf * (1 + s * tau)))
+        error = np.log(model / z[inside])
+        return np.concatenate([np.real(error), np.imag(error)])
+
+    start = [1e12 / (2 * np.pi * rf * f3), 10.0]
+    solution = optimize.least_squares(residual, start, bounds=([0.01, 0.01], [1000, 1e5]))
+    if not solution.success:
+        raise ModelError(f"tia_fb {name}: {solution.message}")
+    return rf, solution.x[0] * 1e-12, solution.x[1] * 1e-9
+
+
+def fit_input_capacitance(f, current, rf, cf, tau, frequency=10e3):
+    """Capacitance from IN to the rails inside tia_fb, beside Rf and Cf, from IN's admittance."""
+    s = 2j * np.pi * f
+    admittance = -np.asarray(current) - (s * cf + 1 / (rf * (1 + s * tau)))
+    capacitance = _at(f, np.imag(admittance), frequency) / (2 * np.pi * frequency)
+    if not 0 <= capacitance < cf:
+        raise ModelError(f"tia_fb input capacitance {capacitance:g} F is out of range")
+    return capacitance
+
+
+def fit_flicker(f, density, band=(10.0, 25e3)):
+    """White level and 1/f corner of a voltage noise density, by least squares on its square."""
+    inside = (f >= band[0]) & (f <= band[1])
+    if inside.sum() < 4:
+        raise ModelError("too few noise points in the band")
+    columns = np.vstack([np.ones(inside.sum()), 1 / f[inside]]).T
+    weights = 1 / density[inside]**2
+    solution, *_ = np.linalg.lstsq(columns * weights[:, None], density[inside]**2 * weights,
+                                   rcond=None)
+    white, flicker = solution
+    if white <= 0:
+        raise ModelError(f"noise fit has no white floor ({white:g})")
+    return math.sqrt(white), max(flicker, 0.0) / white
+
+
+def fit_lowpass_noise(f, density):
+    """Low-frequency level and pole of a first-order noise density."""
+    level = density[0]
+    if not level > 0:
+        raise ModelError("VCM noise is zero")
+    below = np.flatnonzero(density < level / math.sqrt(2))
+    pole = f[below[0]] if len(below) else f[-1] * 10
+    return level, pole
+
+
+def fit_offset_drift(t, error, release):
+    """Offset left OFFSET_DRIFT_START after enable and its time constant, from IN - VCM."""
+    late = t >= release + OFFSET_DRIFT_START
+    if np.count_nonzero(late) < 20:
+        raise ModelError("the OTA wake run ends before its offset can be fitted")
+    t, error = t[late] - release - OFFSET_DRIFT_START, error[late]
+
+    def tail(t, final, drift, tau):
+        return final + drift * np.exp(-t / tau)
+
+    try:
+        (_, drift, tau), _ = optimize.curve_fit(tail, t, error, p0=[error[-1], error[0] - error[-1], 3e-6],
+                                                bounds=([-1, -1, 1e-8], [1, 1, 1e-3]))
+    except (RuntimeError, ValueError) as error:
+        raise ModelError(f"offset drift fit failed: {error}") from None
+    return drift, tau
+
+
+def fit_settling(t, v, release):
+    """Final value, delay and time constant of a first-order rise after release."""
+    final = v[-1]
+    after = t >= release
+    t, v = t[after] - release, v[after]
+
+    def rise(t, delay, tau):
+        return final * (1 - np.exp(-np.clip(t - delay, 0, None) / tau))
+
+    try:
+        (delay, tau), _ = optimize.curve_fit(rise, t, v, p0=[0.5e-6, 2e-6],
+                                             bounds=([0, 1e-9], [20e-6, 50e-6]))
+    except (RuntimeError, ValueError) as error:
+        raise ModelError(f"settling fit failed: {error}") from None
+    return final, delay, tau
+
+
+def time_to_band(t, v, release, band=0.01):
+    """Time after release for v to enter and stay within band of its final value."""
+    final = v[-1]
+    outside = np.flatnonzero(np.abs(v - final) > band * abs(final))
+    if len(outside) == 0 or t[outside[-1]] < release:
+        raise ModelError("no settling seen after release")
+    return t[outside[-1] + 1] - release
+
+
+def fit(corner, runs):
+    """Params from the runs of each block, given as {block: (figures, folder)}."""
+    for block, (keys, _) in BLOCKS.items():
+        if block not in runs:
+            raise ModelError(f"no {block} run")
+        figures = runs[block][0]
+        for key in keys:
+            if key not in figures or not math.isfinite(figures[key]):
+                raise ModelError(f"{block}: no figure {key}")
+
+    # OTA open loop, each range's load
+    figures, folder = runs["ota_open"]
+    f, (out_hi, out_lo, current_hi, current_lo) = _read(folder, "ota_open.dat", 4, True)
+    f = np.real(f)
+    ota = {"hi": fit_ota(f, out_hi, current_hi), "lo": fit_ota(f, out_lo, current_lo)}
+
+    # feedback network
+    _, folder = runs["fb"]
+    f_fb, (z_hi, z_lo, z_reset) = _read(folder, "fb_ac.dat", 3, True)
+    f_fb = np.real(f_fb)
+    values = {name: fit_feedback(f_fb, z, name)
+              for name, z in (("hi", z_hi), ("lo", z_lo), ("reset", z_reset))}
+    f_in, currents = _read(folder, "fb_in.dat", 2, True)
+    cin_fb = {name: fit_input_capacitance(np.real(f_in), current, *values[name])
+              for name, current in zip(("hi", "lo"), currents)}
+    rf_noise = {}
+    for name in ("hi", "lo"):
+        f_n, (density,) = _read(folder, f"fb_noise_{name}.dat", 1)
+        rf_noise[name] = float(_at(f_n, density, 1e3))
+
+    # OTA and VCM noise
+    _, folder = runs["ota_noise"]
+    f_n, (density,) = _read(folder, "ota_noise.dat", 1)
+    en_white, en_corner = fit_flicker(f_n, density)
+    vcm_figures, folder = runs["vcm"]
+    f_n, (density,) = _read(folder, "vcm_noise.dat", 1)
+    vcm_noise, vcm_pole = fit_lowpass_noise(f_n, density)
+
+    # VCM and bias settling
+    t, (v,) = _read(folder, "vcm_tran.dat", 1)
+    vcm, vcm_delay, vcm_tau = fit_settling(t, v, VCM_RELEASE)
+    _, folder = runs["bias"]
+    t, (v,) = _read(folder, "bias_tran.dat", 1)
+    bias_settle = time_to_band(t, v, BIAS_RELEASE)
+    _, folder = runs["ota_wake"]
+    t, (error, _) = _read(folder, "ota_wake.dat", 2)
+    drift, drift_tau = fit_offset_drift(t, error, OTA_RELEASE)
+
+    # Each offset is read at its bench's output level and referred back to zero output,
+    # since the model's amplifier carries its finite gain itself.
+    figures = runs["ota_open"][0]
+    offset = {name: figures[f"vos_{name}_mv"] * 1e-3 + figures[f"out_{name}_v"] / ota[load][0]
+              for name, load in (("hi", "hi"), ("lo", "lo"), ("reset", "hi"))}
+    ranges = {}
+    for name in ("hi", "lo"):
+        a0, ugf, zero, poles, cin = ota[name]
+        rf, cf, tau_rf = values[name]
+        ranges[name] = Range(rf=rf, cf=cf, tau_rf=tau_rf, a0=a0, ugf=ugf, zero=zero, poles=poles,
+                             cin=cin, cin_fb=cin_fb[name], rf_noise=rf_noise[name], vos=offset[name],
+                             vos_reset=offset["reset"] if name == "hi" else offset[name],
+                             iph_wake=IPH_WAKE[name])
+    power = runs["power"][0]
+    return Params(corner=corner, hi=ranges["hi"], lo=ranges["lo"],
+                  r_reset=values["reset"][0], cf_reset=values["reset"][1],
+                  en_white=en_white, en_corner=en_corner, vcm=vcm, vcm_delay=vcm_delay,
+                  vcm_tau=vcm_tau, vcm_noise=vcm_noise, vcm_noise_pole=vcm_pole,
+                  bias_settle=bias_settle, offset_drift=drift, offset_tau=drift_tau, i_on=power["i_on_ua"] * 1e-6,
+                  i_pd=power["i_pd_na"] * 1e-9, timing=Timing())
