@@ -160,7 +160,7 @@ Every row below is from ``signoff run signoff/tia.toml`` with the OTA extracted 
 
 The transimpedance follows the sheet resistance of res_high_po, which is why it spans 0.88 to 1.11 MOhm over the corners. The range ratio sits above 10 because the low range has less loop gain at DC, most at sf_cold, where the first-stage drains sit lowest. The noise is a ``.noise`` figure of the enabled, unclocked front end. The sampling switch is held closed in every bench, so no clocked noise is included.
 
-Two rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 3.35 mV at slow_cold, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 17.2 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal.
+Three rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 3.35 mV at slow_cold, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 17.2 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal. The model's 1% wake time in the high range reads 15.3% early at slow_cold, above the specification's 15%, for the reason given under Behavioural model.
 
 Operation
 ---------
@@ -224,6 +224,29 @@ The window of N and M is set by the wake runs. N must be at least 20: with N = 1
      - 25 to 30
      - OUT within 1% of final at READY at every corner
 
+Sequencer verification
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tia_wake_seq`` is checked in Icarus Verilog against a cycle model of its own, written from the sequence above (``rtl/tb/tia_wake_seq_tb.sv``, bench ``seq_bench``). The testbench times 64 wakes over N = 0, 1, 15, 16, 17, 20, 28, 63 and M = 0, 1, 24, 25, 26, 28, 30, 63 in both ranges, changes RANGE at every reset age, while settling and while awake, drives EN and RANGE pulses shorter than the two-flop synchronizer, asserts reset in every state, and ends with 20,000 random cycles from a fixed seed. Every output is compared with the model in every cycle, 143,881 comparisons with no failure. The reset test (``seq_reset``) releases reset from power-up and from each state with the registers made unknown, and finds no unknown output in 1,152 samples.
+
+The sequencer is placed and routed by the stock OpenROAD flow for sky130hd (``flow/run.sh``, bench ``flow``), timed at the slow (1.6 V, 100 C) and fast (1.95 V, -40 C) Liberty corners with a 5% derate on every delay and a 1 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Worst setup slack
+     - 796.47 ns
+   * - Worst hold slack
+     - 0.11 ns
+   * - Violations after detailed routing
+     - 0
+   * - Placed cell area (19 flip-flops)
+     - 1,498 um2
+
+The figures are those of ``signoff run signoff/tia.toml``, which runs all three benches.
+
 Application notes
 -----------------
 
@@ -271,6 +294,10 @@ Wake-up from EN with light present (``wake_hi`` with 100 nA, ``wake_lo`` with 1 
 .. image:: img/sweep.png
 
 Photocurrent swept to twice full scale (``sweep``).
+
+.. image:: img/ppg.png
+
+A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and the model's noise from a fixed seed. The heart rate was recovered as 72.0 bpm, with a pulse signal-to-noise ratio of 16.7 dB and 120 nW of average analog-rail power (2.9 uW awake in the dark, from the model bench's own power run).
 
 Supply current
 --------------
@@ -341,12 +368,67 @@ Power-down at 70 C (``powerdown``), in nA. Every VDDA branch is positive, so the
      - 0.085
      - 0.016
 
+Schematics
+----------
+
+.. image:: img/ota_schematic.png
+
+The OTA as drawn in xschem (``xschem/tia_ota.sch``). The bias, VCM and control leaves are drawn the same way, and the feedback network's regular array of resistor and capacitor units is typed out by ``xschem/gen/tia_fb.py``. xschem prints the sheet only on an X display, so ``make schematic-png`` runs it under ``xvfb-run`` (Debian package xvfb). ``make schematic-compare REF=<commit>`` netlists the leaves of a reference commit and of the working tree and compares them device by device (model, nets and every parameter) and with netgen. Against the commit before the leaves were drawn, all five leaves gave the same circuit and netgen matched each uniquely.
+
 OTA layout
 ----------
 
 .. image:: img/ota_layout.png
 
 ``tia_ota`` measures 17,115 um2 (``tia_ota.area_um2`` from ``signoff run signoff/ota.toml``). The input units sit in one deep n-well in the order D A B B A D, each in its own p-well, so both inputs have equal well area. The PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D. DRC in KLayout and Magic is clean and netgen LVS matches the schematic. The image is drawn from the GDS by ``layout/plot.py`` (``make plots``).
+
+Behavioural model
+-----------------
+
+The model (``tia/model.py``) carries each range as a small-signal loop and the wake as a short simulation of the same loop through the sequencer's edges. Its parameters are fitted at each corner from block runs that the model bench makes itself through the sign-off netlists, with the extracted OTA (``tia/model_bench.py``, decks in ``benches/model``). ``make model`` makes the same runs at one corner and writes ``build/model/params.json``, and ``make ppg`` plays the record above through it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - As implemented
+     - Fitted from
+   * - Feedback
+     - Zf = 1 / (s Cf + 1 / (Rf (1 + s tauR))), tauR the lag of the distributed poly resistor
+     - tia_fb around an ideal amplifier (``fb``)
+   * - IN capacitance
+     - Cin = Cpd + Cota + Cfb + Cw, with Cpd = 10 pF and Cw = 5 fF
+     - OTA input current (``ota_open``), IN admittance of tia_fb with its force node held (``fb``)
+   * - OTA
+     - A = A0 / (1 + s A0 / wu) x (1 + s / wz) / ((1 + s / wp2)(1 + s / wp3)(1 + s / wp4))
+     - ``ota_open``, least squares on the complex response from 0.1 Hz to 3 MHz, OTA loaded by tia_fb and the sampling switch
+   * - Closed loop
+     - ZT = Zf A beta / (1 + A beta), beta = Zin / (Zin + Zf), Zin = 1 / (1/Rsh + s Cin), Rsh = 1 GOhm
+     -
+   * - Noise density
+     - in^2 = iRf^2 + (ew^2 (1 + fc/f) + evcm^2 / (1 + (f/fvcm)^2)) x abs(1/Zf + 1/Rsh + j 2 pi f Cin)^2
+     - ``fb``, ``ota_noise``, ``vcm`` (``.noise``)
+   * - Output offset
+     - OUT - VCM = (Vos - VCM / A0)(1 + Rf / Rsh), Vos referred to zero output
+     - ``ota_open`` operating point
+   * - Sequencer
+     - ana_en 2 cycles after the first clock edge after EN, hold released 6 cycles later, reset released max(N, 16) cycles after ana_en, READY max(M, 25) cycles after release
+     - the RTL
+   * - Start-up
+     - VCM (1 - exp(-(t - tana - td) / tauvcm)), OTA running once hold is released and vbn1 is within 1%, OTA offset Vos + dVos exp(-(t - tana - 12 us) / tauos)
+     - ``vcm``, ``bias``, ``ota_wake``
+   * - Wake
+     - IN, the OTA's integrator (held between the rails), one state for each OTA pole and the current in Rf, integrated through the sequence. In reset the high range's feedback is Rf,hi in parallel with Rf,lo and both capacitors
+     -
+   * - Wake time
+     - OUT within 1% of its final value, from EN, as the wake benches measure the transistors
+     -
+
+The table below sets the model beside the transistors at each corner. Both columns come from the ``model`` bench of ``signoff run signoff/tia.toml``, which runs the whole-circuit wake, ``.ac`` and ``.noise`` of the front end itself.
+
+.. include:: model.rst
+
+The model's 1% wake time agrees with the transistors within 2.4% in the high range and 8.4% in the low range at every corner except slow_cold, where the high range reads 15.3% early, above the specification's 15%. There the transistors overshoot by 2.98 mV after release against a 1% band of 2.95 mV, so their wake time is the re-entry into the band at 42.7 us, while the model overshoots by 2.6 mV, stays inside the band and counts the first entry at 36.2 us. The figure turns on a tenth of a millivolt of overshoot. Three attempts at the model are recorded in the failure log (Model wake time at slow_cold), and the row stays on the pending list. The model's low-range bandwidth reads 16 to 35% below the transistors, whose low-range response peaks where the loop crosses over. The high-range bandwidth and DC transimpedance agree within 2%, and the input noise reads about 10% high.
 
 Corner crossings
 ----------------

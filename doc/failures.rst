@@ -108,3 +108,13 @@ OTA layout
 - At the 0.44 um finger pitch of L = 0.15 the via pad came 0.125 um from the next strap. The metal1 pad was narrowed to 0.35 um.
 - A via2 on the Miller capacitor's bottom plate under the MIM broke the MIM rules, and the top-plate island sat 0.9 um from the MIM against 1.2 um (KLayout) and 1.34 um (Magic). The via2 moved to the plate strip beside the capacitor and the island 2.0 um away.
 - A ``print`` of a vector that the OTA bench did not save voided every run under signoff. It was removed.
+
+Model wake time at slow_cold
+----------------------------
+The first model placed one second pole on the OTA from its excess phase at the unity-gain frequency, measured into an ideal Rf and Cf. Its high-range 1% wake time came out 15.7% early at tt, 16.6% at slow_cold and 18.2% at fast_hot. The transistors overshoot about 3 mV after release, as much as the 1% band, and that overshoot decides their wake time. The measured OTA response has a doublet near the loop's crossover that one pole cannot carry. The OTA is now fitted over 0.1 Hz to 3 MHz with a dominant pole, a doublet and two high poles, loaded by tia_fb itself and the sampling switch, which brought tt, fast_hot, sf_cold and fs_hot within 1%. The OTA offset that the first stage has not settled at release (``benches/model/ota_wake.sp``) and the 0.84 pF that tia_fb hangs on IN were added from block runs too, which left tt at 2.4%. At slow_cold the model still reads 15.3% early: the transistors' overshoot is 2.98 mV against a 2.95 mV band and the model's 2.6 mV, so the two count different crossings of the band. The three attempts are in ``doc/attempts/model_wake_hi_1.txt`` to ``_3.txt``.
+
+Model open-loop deck
+--------------------
+- At sf_cold the open-loop deck's operating point failed within ngspice's 100 iterations, and ngspice fell back to a transient op in which the servo of each loop (a femtohertz low pass) had not moved. The deck read an input offset of -123 mV in the low range, and an offset step built from it made the low-range wake miss by 68%. The deck now allows 1000 iterations, and the model runs fail whenever a deck with ``.op``, ``.ac`` or ``.noise`` falls back to a transient op.
+- ngspice does not expand ``$ROOT`` inside an included file, so the d_cosim library of the wake decks failed to load. The model runs read the project's own includes into each deck.
+- After a ``save``, ``.noise`` reported no data saved and did not run. The model decks run ``.noise`` first and never ``save`` before it.

@@ -111,6 +111,78 @@
      - 0.9817
      - 1.017
      - whole front end, extracted OTA
+   * - model_wake_hi
+     - at most 15
+     - %
+     - 2.37
+     - 15.28
+     - 0.4531
+     - 0.6994
+     - 0.2961
+     - model against the whole front end, extracted OTA
+   * - model_wake_lo
+     - at most 15
+     - %
+     - 8.398
+     - 3.832
+     - 5.282
+     - 0.3237
+     - 4.71
+     - model against the whole front end, extracted OTA
+   * - sequencer_bench
+     - at most 0
+     - 
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - sequencer RTL
+   * - sequencer_bench_checks
+     - at least 1000
+     - 
+     - 1.439e+05
+     - 
+     - 
+     - 
+     - 
+     - sequencer RTL
+   * - sequencer_reset
+     - at most 0
+     - 
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - sequencer RTL
+   * - flow_setup_slack
+     - at least 0
+     - ns
+     - 796.5
+     - 
+     - 
+     - 
+     - 
+     - sequencer, routed by OpenROAD
+   * - flow_hold_slack
+     - at least 0
+     - ns
+     - 0.11
+     - 
+     - 
+     - 
+     - 
+     - sequencer, routed by OpenROAD
+   * - flow_route
+     - at most 0
+     - 
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - sequencer, routed by OpenROAD
    * - offset
      - at most 15
      - mV

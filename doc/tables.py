@@ -12,11 +12,24 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tia.model_runs import FIGURE  # noqa: E402
+
 CORNERS = ["tt", "slow_cold", "fast_hot", "sf_cold", "fs_hot"]
 RUNS = {
     "tia": ("signoff/tia.toml", "build/signoff/tia/spec/values.csv"),
     "ota": ("signoff/ota.toml", "build/signoff/ota/spec/values.csv"),
 }
+MODEL_RUNS = "build/signoff/tia/spec/model/{corner}/command.log"
+MODEL_ROWS = [
+    ("1% wake time, high range", "us", "wake_hi_model_us", "wake_hi_us"),
+    ("1% wake time, low range", "us", "wake_lo_model_us", "wake_lo_us"),
+    ("Bandwidth, high range", "kHz", "bw_hi_model_khz", "bw_hi_khz"),
+    ("Bandwidth, low range", "kHz", "bw_lo_model_khz", "bw_lo_khz"),
+    ("DC transimpedance, high range", "kOhm", "rt_hi_model_kohm", "rt_hi_kohm"),
+    ("DC transimpedance, low range", "kOhm", "rt_lo_model_kohm", "rt_lo_kohm"),
+    ("Input noise, high range, 10 Hz to 25 kHz", "nA rms", "noise_hi_model_na", "noise_hi_na"),
+]
 README_START = "<!-- results table: written by doc/tables.py from the last sign-off runs -->"
 README_END = "<!-- end of results table -->"
 
@@ -160,6 +173,33 @@ def electrical_table(table):
     return "\n".join(lines) + "\n"
 
 
+def model_figures():
+    figures = {}
+    for corner in CORNERS:
+        path = ROOT / MODEL_RUNS.format(corner=corner)
+        if not path.is_file():
+            sys.exit(f"tables: no {path.relative_to(ROOT)}; run signoff on signoff/tia.toml first")
+        figures[corner] = {match.group(1): float(match.group(2))
+                           for match in map(FIGURE.match, path.read_text().splitlines()) if match}
+    return figures
+
+
+def model_table(figures):
+    lines = [".. Written by doc/tables.py from the model bench of the last sign-off run; do not edit by hand.",
+             "", ".. list-table::", "   :header-rows: 1", "",
+             "   * - Figure (model / transistors)", "     - Unit"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for label, unit, model_key, transistor_key in MODEL_ROWS:
+        lines += [f"   * - {label}", f"     - {unit}"]
+        for corner in CORNERS:
+            try:
+                pair = figures[corner][model_key], figures[corner][transistor_key]
+            except KeyError as missing:
+                sys.exit(f"tables: the model bench at {corner} printed no {missing.args[0]}")
+            lines.append(f"     - {number(pair[0])} / {number(pair[1])}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     for _, values_path in RUNS.values():
         if not (ROOT / values_path).is_file():
@@ -175,6 +215,7 @@ def main():
     (ROOT / "README.md").write_text(pattern.sub(lambda _: readme_block(table), readme))
     (ROOT / "doc" / "results.rst").write_text(datasheet_table(table))
     (ROOT / "doc" / "electrical.rst").write_text(electrical_table(table))
+    (ROOT / "doc" / "model.rst").write_text(model_table(model_figures()))
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased an
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` and `signoff run signoff/ota.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The rows named in the specification come first, then the project's own.
+Every figure below comes from `signoff run signoff/tia.toml` and `signoff run signoff/ota.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The model rows compare the behavioural model's 1% wake time with the whole front end at each corner, and the sequencer's rows come from its RTL in Icarus Verilog and from the OpenROAD flow, with no analog corner. The rows named in the specification come first, then the project's own.
 
 <!-- results table: written by doc/tables.py from the last sign-off runs -->
 
@@ -34,6 +34,14 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 | power_down | at most 50 | nA | 0.3667 | sf_cold | 0.07762 to 0.3667 | whole front end, extracted OTA |
 | function_typical | 0.98 to 1.02 | MOhm | 0.9981 | tt | 0.9981 | whole front end, extracted OTA |
 | function | 0.8 to 1.2 | MOhm | 0.8778 | fast_hot | 0.8778 to 1.112 | whole front end, extracted OTA |
+| model_wake_hi | at most 15 | % | 15.28 | slow_cold | 0.2961 to 15.28 | model against the whole front end, extracted OTA |
+| model_wake_lo | at most 15 | % | 8.398 | tt | 0.3237 to 8.398 | model against the whole front end, extracted OTA |
+| sequencer_bench | at most 0 |  | 0 | tt | 0 | sequencer RTL |
+| sequencer_bench_checks | at least 1000 |  | 1.439e+05 | tt | 1.439e+05 | sequencer RTL |
+| sequencer_reset | at most 0 |  | 0 | tt | 0 | sequencer RTL |
+| flow_setup_slack | at least 0 | ns | 796.5 | tt | 796.5 | sequencer, routed by OpenROAD |
+| flow_hold_slack | at least 0 | ns | 0.11 | tt | 0.11 | sequencer, routed by OpenROAD |
+| flow_route | at most 0 |  | 0 | tt | 0 | sequencer, routed by OpenROAD |
 | offset (stretch) | at most 15 | mV | 8.58 | tt | -7.054 to 8.58 | whole front end, extracted OTA |
 | thd_hi (stretch) | at most -46 | dB | -72.79 | tt | -72.79 | whole front end, extracted OTA |
 | reset_capture_hi | -2 to 2 | mV | 1.413 | sf_cold | 0.2009 to 1.413 | whole front end, extracted OTA |
@@ -64,7 +72,7 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 
 <!-- end of results table -->
 
-Two rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their reasons, and `doc/failures.rst` keeps the attempts. The rows of the parts still to come (the Python model, the sequencer's RTL bench and flow) stand there too.
+Three rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). The model's 1% wake time in the high range reads 15.3% early at slow_cold, where the transistors' overshoot after release just leaves the 1% band and the model's stays inside it. All three are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The four-channel version with its ambient-light DAC is not built and stands there too.
 
 ## Layout of the OTA
 
@@ -74,17 +82,25 @@ Two rows are not met. The reset capture under mismatch is the OTA's own input of
 
 The PNG is made from the GDS by `$PYTHON_EXE layout/plot.py build/layout/tia_ota.gds doc/img/ota_layout.png`.
 
+## Model, sequencer and schematics
+
+The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response, input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. `make model` fits it at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY.
+
+The wake sequencer `tia_wake_seq` has a self-checking testbench against a cycle model of its own (`rtl/tb`, 143,881 comparisons in Icarus Verilog), a reset test that counts unknown outputs, and one script (`flow/run.sh`) that takes it through the stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5% derate. It closes with 796 ns of setup slack, 0.11 ns of hold slack and no routing violation, in 1,498 um2 of cells.
+
+The bias, VCM, control and OTA leaves are drawn xschem schematics. The feedback network's regular array of resistor and capacitor units is typed out by `xschem/gen/tia_fb.py`, committed beside its output. `make schematic-compare REF=<commit>` shows device by device, and with netgen, that the leaves of two commits give the same circuit.
+
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machines that build it (`signoff help`). It runs every bench of a configuration at each corner, with the fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/tia.limits.toml` and `signoff/ota.limits.toml`, equal copies of the locked files. `signoff/ota.toml` judges the drawn OTA alone (DRC, LVS, extraction and its open-loop rows) and `signoff/tia.toml` the whole front end with that extraction in it. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. Today the OTA ends SIGNOFF PASS and the front end SIGNOFF OPEN, with only the rows on the pending list open, which CI prints.
+The project needs the `signoff` command, which is installed on the machines that build it (`signoff help`). It runs every bench of a configuration at each corner, with the fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/tia.limits.toml` and `signoff/ota.limits.toml`, equal copies of the locked files. `signoff/ota.toml` judges the drawn OTA alone (DRC, LVS, extraction and its open-loop rows) and `signoff/tia.toml` the whole front end with that extraction in it. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. Today the OTA ends SIGNOFF PASS and the front end SIGNOFF OPEN, with only the rows on the pending list open, which CI prints. Each run also applies its planted faults to a copy of the project (patches in `tests/cases/faults/`, each a slip a designer could make) and requires a row or check to catch them: the replica's current switch gated from the reset line, the high range's Cf units each carrying the unit count, the sequencer's READY floor tested on N, and an OTA load on the wrong well in the layout.
 
 ## Set-up and use
 
-On a fresh machine of the project's kind (ngspice, xschem, Verilator, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` installed), two commands do the work:
+On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, the SKY130 PDK under `$PDK_ROOT` and `signoff` installed), two commands do the work:
 
 ```
 .ci/run      # installs the packages, builds everything from source, runs the tests and both sign-offs
-make test    # the tests alone (pytest on the measurement code)
+make test    # the tests alone (pytest on the measurement code, the model and the flow report reader)
 ```
 
 On a clean clone with an empty HOME and the packages already installed, `.ci/run` took 132 s of wall time on an 8-core machine (9 min 26 s of CPU time), of which 66 s were the front end's spec rows.
@@ -98,23 +114,31 @@ make ota-layout                       # draws the OTA, signs it off and extracts
 make tia OTA=extracted CORNER=sf TEMP=0 VDD=0.55   # the same runs with the extracted OTA
 make hold CORNER=sf TEMP=0 VDD=0.55 VDD_LOGIC=1.6  # EN held high for 100 s (about a second)
 make crossings                        # block benches at the corner crossings, into doc/crossings.rst
-make plots                            # the datasheet plots, from tt runs
+make model CORNER=ss TEMP=0 VDD=0.55  # fit the model at one corner into build/model/params.json
+make ppg                              # a 10 s PPG record through the fitted model, into build/ppg/ppg.png
+make seq-bench                        # the sequencer's self-checking testbench in Icarus Verilog
+make seq-reset                        # its reset test
+make flow                             # the sequencer through OpenROAD-flow-scripts, into build/flow
+make schematic-compare REF=39ee0f3    # the leaf netlists of a commit against the working tree
+make schematic-png                    # the OTA sheet for the datasheet (needs xvfb-run)
+make plots                            # the datasheet plots, at the five corners with the extracted OTA
 ```
 
-`make tia` and `make wake` take the OTA from its schematic unless `OTA=extracted` is given after `make ota-layout`. The schematic OTA has no model of its input wells' junctions to the deep n-well, which only the extraction carries (64 fF on each input). `make netlist` writes the leaf netlists from xschem into `build/netlist`, and `make cosim` builds the sequencer's d_cosim library through Verilator. `make model` and `make ppg` are not built yet and say so. After a sign-off run, `python3 doc/tables.py` rewrites the results table above and `doc/results.rst`.
+`make tia` and `make wake` take the OTA from its schematic unless `OTA=extracted` is given after `make ota-layout`. The schematic OTA has no model of its input wells' junctions to the deep n-well, which only the extraction carries (64 fF on each input). `make netlist` writes the leaf netlists from xschem into `build/netlist`, and `make cosim` builds the sequencer's d_cosim library through Verilator. `make model` takes the same `CORNER`, `TEMP`, `VDD`, `VDD_LOGIC` and `OTA` as `make tia` and rejects a bad one, and `make ppg` needs a `make model` first. After a sign-off run, `python3 doc/tables.py` rewrites the results table above and the datasheet's tables (`doc/results.rst`, `doc/electrical.rst`, `doc/model.rst`).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells `tia_bias`, `tia_ota`, `tia_fb`, `tia_vcm`, `tia_ctrl` with symbols; `xschem/gen/` holds the scripts that type them out |
+| `xschem/` | leaf cells `tia_bias`, `tia_ota`, `tia_fb`, `tia_vcm`, `tia_ctrl` with symbols, drawn in xschem except `tia_fb`, whose resistor and capacitor array `xschem/gen/tia_fb.py` (with its helper `sch.py`) types out |
 | `spice/dally_tia.spice` | the hand-written level above the leaves |
 | `layout/` | the Magic script that draws `tia_ota`, and the script that plots it |
-| `rtl/` | the wake sequencer in SystemVerilog, its d_cosim wrapper and build script |
-| `benches/` | the sign-off benches (plain ngspice decks); `benches/blocks/` holds the block benches and `benches/long/` the 100 s hold |
-| `tia/` | the measurement code (`measure.py`), the post scripts that signoff calls, and `rundeck` for runs outside signoff |
-| `tools/` | the corner-crossing runner and its cases and criteria |
-| `tests/` | pytest tests of the measurement code, with their inputs and the planted faults in `tests/cases/` |
+| `rtl/` | the wake sequencer in SystemVerilog, its d_cosim wrapper and build script; `rtl/tb/` its testbench and reset test |
+| `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints, run script and report reader |
+| `benches/` | the sign-off benches (plain ngspice decks); `benches/blocks/` holds the block benches, `benches/model/` the model's block runs and `benches/long/` the 100 s hold |
+| `tia/` | the measurement code (`measure.py`), the post scripts that signoff calls, `rundeck` for runs outside signoff, the model, its fit, bench and PPG record |
+| `tools/` | the corner-crossing runner and its cases and criteria, and the netlist comparison |
+| `tests/` | pytest tests of the measurement code, the model and the flow report reader, with their inputs and the planted faults in `tests/cases/` |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, failure log, crossing table, records of attempts, plots |
 
