@@ -51,7 +51,7 @@ The plan of the front end was reviewed before the circuits were drawn, against t
      - The reset count N has a window that nothing enforced (N = 0 leaves the load-gate node at its clamp rail).
      - minor
      - The sequencer holds reset for at least 16 cycles.
-     - ``benches/blocks/seq_cosim.sp`` checks N = 20 and M = 30 in d_cosim, and N = 0 raised to 16. One ``wake_hi`` run at slow_cold with N = 16 gave 32.0 us and 2.03 mV (outside CI). The self-checking RTL bench over N = 0, 1, 15, 16, 28, 63 is not built yet and is listed as pending.
+     - ``benches/blocks/seq_cosim.sp`` checks N = 20 and M = 30 in d_cosim, and N = 0 raised to 16. One ``wake_hi`` run at slow_cold with N = 16 gave 32.0 us and 2.03 mV (outside CI). The self-checking RTL bench (``seq_bench``) covers N = 0, 1, 15, 16, 17, 20, 28 and 63 against its cycle model, with no failure.
    * - R9
      - The full scale quoted at typical clips at slow_cold.
      - minor
