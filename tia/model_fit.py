@@ -196,7 +196,7 @@ def fit(corner, runs):
                 raise ModelError(f"{block}: no figure {key}")
 
     # OTA open loop, each range's load
-    figures, folder = runs["ota_open"]
+    open_loop, folder = runs["ota_open"]
     f, (out_hi, out_lo, current_hi, current_lo) = _read(folder, "ota_open.dat", 4, True)
     f = np.real(f)
     ota = {"hi": fit_ota(f, out_hi, current_hi), "lo": fit_ota(f, out_lo, current_lo)}
@@ -219,7 +219,7 @@ def fit(corner, runs):
     _, folder = runs["ota_noise"]
     f_n, (density,) = _read(folder, "ota_noise.dat", 1)
     en_white, en_corner = fit_flicker(f_n, density)
-    vcm_figures, folder = runs["vcm"]
+    _, folder = runs["vcm"]
     f_n, (density,) = _read(folder, "vcm_noise.dat", 1)
     vcm_noise, vcm_pole = fit_lowpass_noise(f_n, density)
 
@@ -235,8 +235,7 @@ def fit(corner, runs):
 
     # Each offset is read at its bench's output level and referred back to zero output,
     # since the model's amplifier carries its finite gain itself.
-    figures = runs["ota_open"][0]
-    offset = {name: figures[f"vos_{name}_mv"] * 1e-3 + figures[f"out_{name}_v"] / ota[load][0]
+    offset = {name: open_loop[f"vos_{name}_mv"] * 1e-3 + open_loop[f"out_{name}_v"] / ota[load][0]
               for name, load in (("hi", "hi"), ("lo", "lo"), ("reset", "hi"))}
     ranges = {}
     for name in ("hi", "lo"):
