@@ -162,6 +162,49 @@ The transimpedance follows the sheet resistance of res_high_po, which is why it 
 
 Three rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 3.35 mV at slow_cold, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 17.2 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal. The model's 1% wake time in the high range reads 15.3% early at slow_cold, above the specification's 15%, for the reason given under Behavioural model.
 
+Noise of one sample
+~~~~~~~~~~~~~~~~~~~
+
+The noise rows above cover the signal band, 10 Hz to 25 kHz. The next stage samples OUT onto 2 pF behind its switch, though, and a sample holds all of OUT's noise that the switch and capacitor pass, together with the switch's own kT/C. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of one sample is an estimate: the rms of a ``.noise`` run on the sampling capacitor with the switch closed, from 10 Hz to 100 GHz (bench ``sample_noise``). The switch, about 0.8 kOhm at tt, puts the corner of its 2 pF at 72 to 116 MHz over the corners, so the sweep ends three decades above it, and the same run to 1 GHz reads under 0.03% lower. The kT/C of 2 pF (45.5 uV at 27 C) is part of the figure. Most of the noise comes from the loop itself between 25 kHz and 1 MHz, where the OTA's noise sees a noise gain of about 1 + Cpd/Cf before the loop rolls off.
+
+The figures below are from ``signoff sim signoff/tia.toml sample_noise`` at the five corners with the extracted OTA. The high range runs at 100 nA and the low range at 1 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - One sample, high range (uV rms)
+     - One sample, low range (uV rms)
+     - OUT, 10 Hz to 25 kHz, high range (uV rms)
+     - Switch corner (MHz)
+   * - tt
+     - 354.0
+     - 225.7
+     - 71.1
+     - 100
+   * - slow_cold
+     - 288.5
+     - 191.0
+     - 75.1
+     - 72
+   * - fast_hot
+     - 422.5
+     - 265.9
+     - 71.1
+     - 116
+   * - sf_cold
+     - 312.4
+     - 201.1
+     - 69.2
+     - 101
+   * - fs_hot
+     - 370.6
+     - 238.2
+     - 85.5
+     - 90
+
+The row ``sample_noise_hi`` holds the high range to 0.5 mV rms at every corner. That is about one LSB of a 10-bit conversion of the 0.45 V output span (0.44 mV), so a sample's noise does not waste the converter's resolution. A filter that limits OUT's noise bandwidth ahead of the sampler would bring a sample down towards the signal band's figure. The front end has none.
+
 Operation
 ---------
 
@@ -297,7 +340,7 @@ Photocurrent swept to twice full scale (``sweep``).
 
 .. image:: img/ppg.png
 
-A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and the model's noise from a fixed seed. The heart rate was recovered as 72.0 bpm, with a pulse signal-to-noise ratio of 16.7 dB and 120 nW of average analog-rail power (2.9 uW awake in the dark, from the model bench's own power run).
+A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and in every sample the model's noise of one sample (356 uV rms at tt, see Noise of one sample) from a fixed seed. The model recovered the heart rate as 72.0 bpm, with a pulse signal-to-noise ratio of 3.7 dB and 120 nW of average analog-rail power (2.9 uW awake in the dark, from the model bench's own power run).
 
 Supply current
 --------------
@@ -406,8 +449,11 @@ The model (``tia/model.py``) carries each range as a small-signal loop and the w
      - ZT = Zf A beta / (1 + A beta), beta = Zin / (Zin + Zf), Zin = 1 / (1/Rsh + s Cin), Rsh = 1 GOhm
      -
    * - Noise density
-     - in^2 = iRf^2 + (ew^2 (1 + fc/f) + evcm^2 / (1 + (f/fvcm)^2)) x abs(1/Zf + 1/Rsh + j 2 pi f Cin)^2
-     - ``fb``, ``ota_noise``, ``vcm`` (``.noise``)
+     - in^2 = iRf^2 + (ew^2 (1 + fc/f) (1 + (f/fz)^2) / (1 + (f/fp)^2) + evcm^2 / (1 + (f/fvcm)^2)) x abs(1/Zf + 1/Rsh + j 2 pi f Cin)^2
+     - ``fb``, ``vcm`` and ``ota_noise`` (``.noise``), the OTA's white level and 1/f corner from 10 Hz to 25 kHz and its step (fz, fp) from 25 kHz to 1 MHz
+   * - Noise of one sample
+     - vs^2 = integral of in^2 abs(ZT)^2 from 10 Hz to 100 MHz + kT/Cs, Cs = 2 pF
+     -
    * - Output offset
      - OUT - VCM = (Vos - VCM / A0)(1 + Rf / Rsh), Vos referred to zero output
      - ``ota_open`` operating point
@@ -429,6 +475,8 @@ The table below sets the model beside the transistors at each corner. Both colum
 .. include:: model.rst
 
 The model's 1% wake time agrees with the transistors within 2.4% in the high range and 8.4% in the low range at every corner except slow_cold, where the high range reads 15.3% early, above the specification's 15%. There the transistors overshoot by 2.98 mV after release against a 1% band of 2.95 mV, so their wake time is the re-entry into the band at 42.7 us, while the model overshoots by 2.6 mV, stays inside the band and counts the first entry at 36.2 us. The figure turns on a tenth of a millivolt of overshoot. Three attempts at the model are recorded in the failure log (Model wake time at slow_cold), and the row stays on the pending list. The model's low-range bandwidth reads 16 to 35% below the transistors, whose low-range response peaks where the loop crosses over. The high-range bandwidth and DC transimpedance agree within 2%, and the input noise reads about 10% high.
+
+The model's noise of one sample in the high range reads 0.5 to 1.6% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (355.7 against 354.0 uV at tt, 292.6 to 428.6 uV over the corners), from ``signoff sim signoff/tia.toml model`` at the five corners. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
 
 Corner crossings
 ----------------

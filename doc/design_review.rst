@@ -132,3 +132,23 @@ The first cut moved away from the plan in one place: there is no reset switch ac
    * - C4
      - In power-down ``fb_rst`` is high, so both force switches connect IN to the clamped OTA output through the feedback resistors.
      - ``powerdown`` shows no VDDA branch above 0.32 nA at fast_hot, with every branch positive.
+
+Review of the whole front end as signed off
+-------------------------------------------
+
+The signed-off front end, with the extracted OTA, the model, the sequencer and its flow, was run again at the crossings and read once more. Each finding was shown by simulation at the case named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The next stage samples OUT onto 2 pF, so a sample holds OUT's whole noise band and not only the signal band of the noise row. At tt a ``.noise`` run from 10 Hz to 20 MHz gave 353 uV rms at OUT against 71 uV in the signal band, and kT/C of 2 pF adds 45 uV. ``make ppg`` used the in-band 79 uV of the model, so its pulse signal-to-noise ratio of 16.7 dB read about 13 dB high.
+     - serious
+     - The model's noise of one sample integrates its input noise density through the closed-loop transimpedance over the whole band and adds kT/C, and ``make ppg`` draws every sample with it. The datasheet gives the noise of one sample as an estimate from a wide-band ``.noise`` run. A filter that limits the noise bandwidth ahead of the sampler is left to a later design.
+     - ``sample_noise`` runs ``.noise`` on the sampling capacitor from 10 Hz to 100 GHz with the switch closed (row ``sample_noise_hi``, at most 0.5 mV rms: 288 to 422 uV over the five corners). The model bench compares the model with the same run (row ``model_sample_noise``, within 15%: 0.5 to 1.6%). Both from ``signoff sim`` at the five corners.

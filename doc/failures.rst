@@ -118,3 +118,11 @@ Model open-loop deck
 - At sf_cold the open-loop deck's operating point failed within ngspice's 100 iterations, and ngspice fell back to a transient op in which the servo of each loop (a femtohertz low pass) had not moved. The deck read an input offset of -123 mV in the low range, and an offset step built from it made the low-range wake miss by 68%. The deck now allows 1000 iterations, and the model runs fail whenever a deck with ``.op``, ``.ac`` or ``.noise`` falls back to a transient op.
 - ngspice does not expand ``$ROOT`` inside an included file, so the d_cosim library of the wake decks failed to load. The model runs read the project's own includes into each deck.
 - After a ``save``, ``.noise`` reported no data saved and did not run. The model decks run ``.noise`` first and never ``save`` before it.
+
+PPG record read with the signal band's noise
+--------------------------------------------
+``make ppg`` added to each sample the model's input noise from 10 Hz to 25 kHz times the transimpedance, 79 uV rms at tt. The next stage samples OUT onto its 2 pF behind a switch, so a sample holds OUT's whole noise band and the switch's kT/C. A wide-band ``.noise`` run on the sampling capacitor (``sample_noise``, 10 Hz to 100 GHz, switch closed) gives 354 uV at tt, so the record's pulse signal-to-noise ratio of 16.7 dB read 13 dB high. ``make ppg`` now draws each sample with the model's noise of one sample (356 uV at tt), and the record gives 3.7 dB. The ``sample_noise_hi`` row holds the transistors' figure at every corner.
+
+Model noise above the signal band
+---------------------------------
+The model's OTA noise was white with a 1/f corner, fitted on a block run that ended at 100 kHz. Over the whole band its noise of one sample read 4.2 to 6.9% below the transistors' wide-band ``.noise`` (329.5 uV against 354.0 uV at tt), most of it between 100 kHz and 2 MHz. The block run taken on to 100 MHz showed the OTA's input noise stepping up from 287 to about 355 nV/rtHz between 100 kHz and 800 kHz at tt. Above 2 MHz its input-referred figure is meaningless, because the gain from the test source falls into a notch near 6 MHz. The block run now ends at 1 MHz, and the model carries the step as a zero and a pole fitted from 25 kHz to 1 MHz (244 and 323 kHz at tt). Its noise of one sample is now 0.5 to 1.6% above the transistors at the five corners.

@@ -29,6 +29,7 @@ MODEL_ROWS = [
     ("DC transimpedance, high range", "kOhm", "rt_hi_model_kohm", "rt_hi_kohm"),
     ("DC transimpedance, low range", "kOhm", "rt_lo_model_kohm", "rt_lo_kohm"),
     ("Input noise, high range, 10 Hz to 25 kHz", "nA rms", "noise_hi_model_na", "noise_hi_na"),
+    ("Noise of one sample on 2 pF, high range", "uV rms", "sample_hi_model_uv", "sample_hi_uv"),
 ]
 README_START = "<!-- results table: written by doc/tables.py from the last sign-off runs -->"
 README_END = "<!-- end of results table -->"

@@ -26,7 +26,8 @@ def stage(**changes):
 
 def params(**changes):
     values = dict(corner=dict(CORNER), hi=stage(), lo=stage(rf=1e5, cf=20e-12, iph_wake=1e-6),
-                  r_reset=1e6 / 11, cf_reset=24e-12, en_white=0.0, en_corner=0.0, vcm=0.2,
+                  r_reset=1e6 / 11, cf_reset=24e-12, en_white=0.0, en_corner=0.0, en_shelf_zero=1e12,
+                  en_shelf_pole=1e12, vcm=0.2,
                   vcm_delay=0.0, vcm_tau=1e-9, vcm_noise=0.0, vcm_noise_pole=1e5,
                   bias_settle=0.0, offset_drift=0.0, offset_tau=1e-6, i_on=5e-6, i_pd=1e-10, timing=Timing())
     values.update(changes)
@@ -74,6 +75,68 @@ def test_ota_white_noise_through_the_input_admittance():
     assert density == pytest.approx(200e-9 * admittance, rel=1e-6)
 
 
+def test_ota_noise_steps_up_by_the_shelf():
+    shelved = params(en_white=200e-9, en_shelf_zero=100e3, en_shelf_pole=300e3)
+    assert model.ota_noise(shelved, 1e3) == pytest.approx(200e-9, rel=1e-3)
+    assert model.ota_noise(shelved, 1e9) == pytest.approx(600e-9, rel=1e-3)
+
+
+# noise of one sample
+
+BOLTZMANN = 1.380649e-23
+
+
+def single_pole_rms(density, rf, cf, band=model.SAMPLE_BAND):
+    """A white current density through Rf || Cf, integrated over band."""
+    corner = 1 / (2 * math.pi * rf * cf)
+    arc = math.atan(band[1] / corner) - math.atan(band[0] / corner)
+    return density * rf * math.sqrt(corner * arc)
+
+
+def test_feedback_resistor_alone_integrates_to_kt_over_cf():
+    # the resistor's own current noise, 4kT/Rf, through Rf || Cf with an ideal amplifier
+    kt = BOLTZMANN * 300.15
+    quiet = params(hi=stage(rf_noise=math.sqrt(4 * kt / 1e6)))
+    assert model.output_noise_rms(quiet, quiet.hi) == pytest.approx(math.sqrt(kt / 4e-12), rel=2e-3)
+
+
+def test_white_current_through_a_single_pole():
+    # 1 pA/rtHz into 1 MOhm || 4 pF: 1 uV/rtHz up to 39.8 kHz, so 250 uV rms
+    white = params(hi=stage(rf_noise=1e-12))
+    expected = single_pole_rms(1e-12, 1e6, 4e-12)
+    assert expected == pytest.approx(250e-6, rel=2e-3)
+    assert model.output_noise_rms(white, white.hi) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("temp", [0.0, 27.0, 70.0])
+def test_sample_adds_kt_over_c_of_the_sampling_capacitor(temp):
+    corner = dict(CORNER, temp=temp)
+    white = params(corner=corner, hi=stage(rf_noise=1e-12))
+    kt_c = BOLTZMANN * (temp + 273.15) / 2e-12
+    expected = math.sqrt(single_pole_rms(1e-12, 1e6, 4e-12)**2 + kt_c)
+    assert model.sample_noise(white, white.hi) == pytest.approx(expected, rel=2e-3)
+    silent = params(corner=corner, hi=stage(rf_noise=0.0))
+    assert model.sample_noise(silent, silent.hi) == pytest.approx(math.sqrt(kt_c), rel=1e-6)
+
+
+def test_sample_band_reaches_past_the_closed_loop():
+    # a real OTA: the integral has settled at the band's top
+    real = params(en_white=280e-9, en_corner=200.0, vcm_noise=60e-9,
+                  hi=stage(a0=800, ugf=225e3, poles=(3e6,)))
+    wide = model.output_noise_rms(real, real.hi, band=(10.0, 1e10))
+    assert model.output_noise_rms(real, real.hi) == pytest.approx(wide, rel=1e-3)
+
+
+def test_sample_noise_needs_a_temperature_and_a_capacitor():
+    broken = params(corner={key: value for key, value in CORNER.items() if key != "temp"})
+    with pytest.raises(ModelError, match="temperature"):
+        model.sample_noise(broken, broken.hi)
+    with pytest.raises(ModelError, match="temperature"):
+        model.sample_noise(params(corner=dict(CORNER, temp="27")), stage())
+    with pytest.raises(ModelError, match="capacitance"):
+        model.sample_noise(params(), stage(), c_sample=0.0)
+
+
 # wake
 
 def test_sequencer_edges_follow_the_rtl():
@@ -107,6 +170,16 @@ def test_params_round_trip(tmp_path):
     original = params()
     original.save(tmp_path / "params.json")
     assert Params.load(tmp_path / "params.json") == original
+
+
+def test_params_without_the_noise_shelf_fail(tmp_path):
+    path = tmp_path / "params.json"
+    params().save(path)
+    data = json.loads(path.read_text())
+    del data["en_shelf_pole"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ModelError):
+        Params.load(path)
 
 
 def test_garbled_params_fail(tmp_path):
@@ -155,6 +228,27 @@ def test_flicker_fit():
     white, corner = model_fit.fit_flicker(f, density)
     assert white == pytest.approx(250e-9, rel=1e-3)
     assert corner == pytest.approx(300, rel=0.01)
+
+
+def test_shelf_fit():
+    f, (density,) = measure.read_wrdata(CASES / "good" / "ota_noise.dat", 1)
+    white, corner = model_fit.fit_flicker(f, density)
+    zero, pole = model_fit.fit_shelf(f, density, white, corner)
+    assert zero == pytest.approx(400e3, rel=0.02)
+    assert pole == pytest.approx(600e3, rel=0.02)
+
+
+def test_shelf_fit_without_the_shelf_band_fails():
+    # the block run as it was, ending at 100 kHz
+    f, (density,) = measure.read_wrdata(CASES / "truncated" / "ota_noise.dat", 1)
+    with pytest.raises(ModelError, match="does not cover"):
+        model_fit.fit_shelf(f, density, 250e-9, 300.0)
+
+
+def test_garbled_ota_noise_fails_the_fit():
+    with pytest.raises(ModelError):
+        f, (density,) = model_fit._read(CASES / "garbled", "ota_noise.dat", 1)
+        model_fit.fit_shelf(f, density, 250e-9, 300.0)
 
 
 def test_settling_fit_on_a_pure_exponential():

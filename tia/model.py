@@ -13,7 +13,11 @@ from tia import measure
 C_PHOTODIODE = 10e-12
 R_SHUNT = 1e9
 C_WIRE_IN = 5e-15
+C_SAMPLE = 2e-12
+BOLTZMANN = 1.380649e-23
 NOISE_BAND = (10.0, 25e3)
+# The closed loop is more than five decades down at 10 MHz in both ranges.
+SAMPLE_BAND = (10.0, 1e8)
 OFFSET_DRIFT_START = 12e-6
 
 
@@ -72,6 +76,8 @@ class Params:
     cf_reset: float
     en_white: float          # OTA white noise, V/rtHz
     en_corner: float         # OTA 1/f corner, Hz
+    en_shelf_zero: float     # OTA noise shelf above the band: its zero, Hz
+    en_shelf_pole: float     # and its pole, Hz
     vcm: float               # V
     vcm_delay: float         # s after ana_en
     vcm_tau: float           # s
@@ -159,6 +165,13 @@ def output_offset(stage, vcm):
 
 # noise
 
+def ota_noise(params, f):
+    """OTA input voltage noise, V/rtHz: white with a 1/f corner, stepped by a shelf at high frequency."""
+    f = np.asarray(f, dtype=float)
+    shelf = (1 + (f / params.en_shelf_zero)**2) / (1 + (f / params.en_shelf_pole)**2)
+    return params.en_white * np.sqrt((1 + params.en_corner / f) * shelf)
+
+
 def noise_density(params, stage, f):
     """Input-referred current noise, A/rtHz.
 
@@ -168,14 +181,35 @@ def noise_density(params, stage, f):
     f = np.asarray(f, dtype=float)
     admittance = np.abs(1 / feedback_impedance(stage, 2j * np.pi * f) + 1 / R_SHUNT
                         + 2j * np.pi * f * input_capacitance(stage))
-    ota = params.en_white**2 * (1 + params.en_corner / f)
     vcm = params.vcm_noise**2 / (1 + (f / params.vcm_noise_pole)**2)
-    return np.sqrt(stage.rf_noise**2 + (ota + vcm) * admittance**2)
+    return np.sqrt(stage.rf_noise**2 + (ota_noise(params, f)**2 + vcm) * admittance**2)
 
 
 def noise_rms(params, stage, band=NOISE_BAND):
     f = np.logspace(math.log10(band[0]), math.log10(band[1]), 2001)
     return math.sqrt(integrate.trapezoid(noise_density(params, stage, f)**2, f))
+
+
+def output_noise_rms(params, stage, band=SAMPLE_BAND):
+    """OUT's rms noise: the input noise density through |ZT| over the band, V."""
+    decades = math.log10(band[1] / band[0])
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), int(500 * decades) + 1)
+    output = noise_density(params, stage, f) * np.abs(transimpedance(stage, f))
+    return math.sqrt(integrate.trapezoid(output**2, f))
+
+
+def sample_noise(params, stage, c_sample=C_SAMPLE, band=SAMPLE_BAND):
+    """rms noise held by one sample on c_sample, V.
+
+    The sampler takes OUT's whole band, not only the signal band, and its switch adds kT/C.
+    """
+    temp = params.corner.get("temp")
+    if not isinstance(temp, (int, float)) or not -273.15 < temp < 1000:
+        raise ModelError(f"no usable corner temperature ({temp!r})")
+    if not c_sample > 0:
+        raise ModelError(f"sampling capacitance {c_sample!r} is not positive")
+    kt_c = BOLTZMANN * (temp + 273.15) / c_sample
+    return math.sqrt(output_noise_rms(params, stage, band)**2 + kt_c)
 
 
 # wake

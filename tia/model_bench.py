@@ -34,7 +34,7 @@ def fit_corner(simulator):
 
 
 def transistor_figures(simulator, params):
-    """Wake time, bandwidth and noise of the whole front end, from its own runs."""
+    """Wake time, bandwidth, noise and sampled noise of the whole front end, from its own runs."""
     figures = {}
     timing = params.timing
     for name in ("hi", "lo"):
@@ -44,13 +44,15 @@ def transistor_figures(simulator, params):
         figures[f"wake_{name}_us"] = measure.settling_time(t, ys[0], t_en, timing.t_end) * 1e6
         figures[f"t_en_{name}_us"] = t_en * 1e6
 
-        _, folder = simulator.run(f"front_{name}", files=("front_ac.dat",))
+        printed, folder = simulator.run(f"front_{name}", files=("front_ac.dat",),
+                                        expect=("sample_uv",) if name == "hi" else ())
         f, (z,) = measure.read_wrdata(folder / "front_ac.dat", 1, complex_data=True)
         figures[f"bw_{name}_khz"] = measure.bandwidth(np.real(f), z) / 1e3
         figures[f"rt_{name}_kohm"] = abs(z[0]) / 1e3
         if name == "hi":
             f, (density,) = measure.read_wrdata(folder / "front_noise.dat", 1)
             figures["noise_hi_na"] = math.sqrt(integrate.trapezoid(density**2, f)) * 1e9
+            figures["sample_hi_uv"] = printed["sample_uv"]
     return figures
 
 
@@ -64,6 +66,7 @@ def model_figures(params):
         figures[f"offset_{name}_model_mv"] = model.output_offset(stage, params.vcm) * 1e3
     figures["noise_hi_model_na"] = model.noise_rms(params, params.hi) * 1e9
     figures["noise_hi_1k_model_pa"] = float(model.noise_density(params, params.hi, 1e3)) * 1e12
+    figures["sample_hi_model_uv"] = model.sample_noise(params, params.hi) * 1e6
     return figures
 
 
@@ -77,6 +80,9 @@ def compare(params, transistors):
         error = model.error_pct(figures[f"wake_{name}_model_us"], transistors[f"wake_{name}_us"])
         figures[f"wake_{name}_err_pct"] = abs(error)
         figures[f"wake_{name}_signed_err_pct"] = error
+    error = model.error_pct(figures["sample_hi_model_uv"], transistors["sample_hi_uv"])
+    figures["sample_noise_err_pct"] = abs(error)
+    figures["sample_noise_signed_err_pct"] = error
     figures.update({key: value for key, value in transistors.items() if not key.startswith("t_en")})
     return figures
 

@@ -131,6 +131,40 @@ def fit_flicker(f, density, band=(10.0, 25e3)):
     return math.sqrt(white), max(flicker, 0.0) / white
 
 
+SHELF_BAND = (25e3, 1e6)
+SHELF_LIMIT = 0.1
+
+
+def fit_shelf(f, density, white, corner, band=SHELF_BAND):
+    """Zero and pole of the step in the OTA noise above the signal band, fitted on a log scale.
+
+    Above about 1 MHz the block run's gain from the noise source falls into a notch, so its
+    input-referred density means little there, and the front end has rolled off anyway.
+    """
+    f, density = np.asarray(f, dtype=float), np.asarray(density, dtype=float)
+    inside = (f >= band[0]) & (f <= band[1])
+    if inside.sum() < 6 or f.max() < 0.99 * band[1]:
+        raise ModelError(f"the OTA noise run does not cover {band[0]:g} to {band[1]:g} Hz")
+    if not np.all(np.isfinite(density[inside]) & (density[inside] > 0)):
+        raise ModelError("the OTA noise run holds a value that is not a positive number")
+    f, density = f[inside], density[inside]
+    floor = white**2 * (1 + corner / f)
+
+    def residual(x):
+        zero, pole = 10**np.asarray(x)
+        shelf = (1 + (f / zero)**2) / (1 + (f / pole)**2)
+        return 0.5 * np.log(floor * shelf) - np.log(density)
+
+    starts = ([5.0, 5.3], [5.5, 5.7], [6.0, 6.5], [5.3, 5.0])
+    best = min((optimize.least_squares(residual, start, bounds=(3, 8)) for start in starts),
+               key=lambda solution: solution.cost)
+    worst = np.max(np.abs(residual(best.x)))
+    if worst > SHELF_LIMIT:
+        raise ModelError(f"the OTA noise shelf does not fit (log error {worst:.2f})")
+    zero, pole = 10**best.x
+    return zero, pole
+
+
 def fit_lowpass_noise(f, density):
     """Low-frequency level and pole of a first-order noise density."""
     level = density[0]
@@ -219,6 +253,7 @@ def fit(corner, runs):
     _, folder = runs["ota_noise"]
     f_n, (density,) = _read(folder, "ota_noise.dat", 1)
     en_white, en_corner = fit_flicker(f_n, density)
+    shelf_zero, shelf_pole = fit_shelf(f_n, density, en_white, en_corner)
     _, folder = runs["vcm"]
     f_n, (density,) = _read(folder, "vcm_noise.dat", 1)
     vcm_noise, vcm_pole = fit_lowpass_noise(f_n, density)
@@ -248,7 +283,8 @@ def fit(corner, runs):
     power = runs["power"][0]
     return Params(corner=corner, hi=ranges["hi"], lo=ranges["lo"],
                   r_reset=values["reset"][0], cf_reset=values["reset"][1],
-                  en_white=en_white, en_corner=en_corner, vcm=vcm, vcm_delay=vcm_delay,
+                  en_white=en_white, en_corner=en_corner, en_shelf_zero=shelf_zero,
+                  en_shelf_pole=shelf_pole, vcm=vcm, vcm_delay=vcm_delay,
                   vcm_tau=vcm_tau, vcm_noise=vcm_noise, vcm_noise_pole=vcm_pole,
                   bias_settle=bias_settle, offset_drift=drift, offset_tau=drift_tau, i_on=power["i_on_ua"] * 1e-6,
                   i_pd=power["i_pd_na"] * 1e-9, timing=Timing())

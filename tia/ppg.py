@@ -54,7 +54,7 @@ def heart_rate(samples, rate):
 
 
 def play(params, seed=SEED):
-    """OUT sampled at READY for each LED pulse, with the fitted noise and settling."""
+    """OUT sampled at READY for each LED pulse, with the noise of one sample and the settling."""
     stage = params.hi
     timing = params.timing
     t_ready = timing.edges()[3]
@@ -64,8 +64,9 @@ def play(params, seed=SEED):
     final = float(np.mean(out[t >= 0.95 * timing.t_end]))
     settled = float(np.interp(t_ready, t, out)) / final
 
+    # Each sample holds OUT's whole noise band and the sampling switch's kT/C.
     gain = model.dc_transimpedance(stage)
-    noise = model.noise_rms(params, stage) * gain
+    noise = model.sample_noise(params, stage)
     times = np.arange(0, DURATION, 1 / PULSE_RATE) + (t_ready - timing.t_en)
     current = photocurrent(times)
     random = np.random.default_rng(seed)
@@ -101,7 +102,7 @@ def main():
     print(f"hr_played_bpm = {HEART_RATE_BPM:.1f}")
     print(f"hr_recovered_bpm = {recovered:.1f}")
     print(f"pulse_snr_db = {snr_db:.1f}")
-    print(f"noise_out_uv = {noise * 1e6:.1f}")
+    print(f"sample_noise_uv = {noise * 1e6:.1f}")
     print(f"power_avg_nw = {power * 1e9:.1f}")
     print(f"power_awake_uw = {vdd * params.i_on * 1e6:.3f}")
 

@@ -1,4 +1,4 @@
-* front_hi: transimpedance, bandwidth and input noise of the whole front end, high range
+* front_hi: transimpedance, bandwidth, input noise and sampled noise of the whole front end, high range
 .include $ROOT/build/netlist/tia_ctrl.spice
 .include $ROOT/build/netlist/tia_bias.spice
 .include $ROOT/build/netlist/tia_vcm.spice
@@ -16,6 +16,10 @@ set num_threads=1
 noise v(out) Iph dec 20 10 25k
 setplot noise1
 wrdata front_noise.dat inoise_spectrum
+* whole spectrum on the sampling capacitor, to three decades past the switch's own corner
+noise v(xload.hold) Iph dec 20 10 100g
+let sample_uv = onoise_total*1e6
+echo "sample_uv = $&sample_uv"
 ac dec 20 100 10meg
 wrdata front_ac.dat v(out)
 .endc

@@ -45,7 +45,7 @@ Csamp samp 0 2p
 .control
 set num_threads=1
 * default matrix solver: KLU breaks .noise
-noise v(oa) Vn dec 10 10 100k
+noise v(oa) Vn dec 10 10 1meg
 setplot noise1
 wrdata ota_noise.dat inoise_spectrum
 .endc

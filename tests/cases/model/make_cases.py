@@ -10,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 RF, CF, TAU_RF = 1e6, 4e-12, 100e-9
 A0, UGF, ZERO, POLES, CIN = 800.0, 250e3, 50e3, (60e3, 2e6, 4e6), 0.5e-12
 EN_WHITE, EN_CORNER = 250e-9, 300.0
+SHELF_ZERO, SHELF_POLE = 400e3, 600e3
 
 
 def write(folder, name, columns):
@@ -46,9 +47,11 @@ for pole in POLES:
 current = -s * CIN
 write("good", "ota_open.dat", complex_columns(f, gain, gain, current, current))
 
-# OTA noise, white 250 nV/rtHz with a 300 Hz flicker corner
-f = np.logspace(1, 5, 41)
-write("good", "ota_noise.dat", [f, EN_WHITE * np.sqrt(1 + EN_CORNER / f)])
+# OTA noise, white 250 nV/rtHz with a 300 Hz flicker corner, stepping up by 1.5 between
+# 400 and 600 kHz
+f = np.logspace(1, 6, 51)
+shelf = (1 + (f / SHELF_ZERO)**2) / (1 + (f / SHELF_POLE)**2)
+write("good", "ota_noise.dat", [f, EN_WHITE * np.sqrt((1 + EN_CORNER / f) * shelf)])
 
 # VCM rising with a 0.5 us delay and a 2 us time constant after release at 5 us
 t = np.linspace(0, 45e-6, 901)
@@ -66,5 +69,9 @@ good = (HERE / "good" / "ota_open.dat").read_text().splitlines()
 (HERE / "garbled").mkdir(exist_ok=True)
 (HERE / "garbled" / "ota_open.dat").write_text(
     "\n".join(good[:50] + ["1.0e+03 nan-ish 0.0 1.0e+03 1.0 0.0"] + good[51:]) + "\n")
+noise = (HERE / "good" / "ota_noise.dat").read_text().splitlines()
+(HERE / "garbled" / "ota_noise.dat").write_text(
+    "\n".join(noise[:45] + ["5.0e+05 -"] + noise[46:]) + "\n")
 (HERE / "truncated").mkdir(exist_ok=True)
 (HERE / "truncated" / "ota_open.dat").write_text("\n".join(good[:20]) + "\n")
+(HERE / "truncated" / "ota_noise.dat").write_text("\n".join(noise[:41]) + "\n")
