@@ -16,17 +16,39 @@ Crst rst_n 0 10f
 Cen en 0 10f
 Crange range_hi 0 10f
 
-* N = 20 (010100) and M = 30 (011110) strapped to the logic rail
-Rhi vddl hi 1k
-Rlo lo 0 1k
+* N and M strapped bit by bit from n_strap and m_strap, each bit at the logic rail or ground through 1 kOhm
+Vn5 n5_s 0 {vdd_logic*(floor(n_strap/32) - 2*floor(n_strap/64))}
+Vn4 n4_s 0 {vdd_logic*(floor(n_strap/16) - 2*floor(n_strap/32))}
+Vn3 n3_s 0 {vdd_logic*(floor(n_strap/8) - 2*floor(n_strap/16))}
+Vn2 n2_s 0 {vdd_logic*(floor(n_strap/4) - 2*floor(n_strap/8))}
+Vn1 n1_s 0 {vdd_logic*(floor(n_strap/2) - 2*floor(n_strap/4))}
+Vn0 n0_s 0 {vdd_logic*(n_strap - 2*floor(n_strap/2))}
+Vm5 m5_s 0 {vdd_logic*(floor(m_strap/32) - 2*floor(m_strap/64))}
+Vm4 m4_s 0 {vdd_logic*(floor(m_strap/16) - 2*floor(m_strap/32))}
+Vm3 m3_s 0 {vdd_logic*(floor(m_strap/8) - 2*floor(m_strap/16))}
+Vm2 m2_s 0 {vdd_logic*(floor(m_strap/4) - 2*floor(m_strap/8))}
+Vm1 m1_s 0 {vdd_logic*(floor(m_strap/2) - 2*floor(m_strap/4))}
+Vm0 m0_s 0 {vdd_logic*(m_strap - 2*floor(m_strap/2))}
+Rn5 n5_s n5 1k
+Rn4 n4_s n4 1k
+Rn3 n3_s n3 1k
+Rn2 n2_s n2 1k
+Rn1 n1_s n1 1k
+Rn0 n0_s n0 1k
+Rm5 m5_s m5 1k
+Rm4 m4_s m4 1k
+Rm3 m3_s m3 1k
+Rm2 m2_s m2 1k
+Rm1 m1_s m1 1k
+Rm0 m0_s m0 1k
 
 * sequencer; d_cosim takes each vector MSB first
 .model seq d_cosim simulation="$ROOT/build/cosim/tia_wake_seq_cosim.so" delay=0.5n
 aseq [ dm5 dm4 dm3 dm2 dm1 dm0 dn5 dn4 dn3 dn2 dn1 dn0 drange den drst dclk ]
 +    [ dhold dready drng dfbrst dana ] seq
 ain [ clk rst_n en range_hi
-+     lo hi lo hi lo lo
-+     lo hi hi hi hi lo ]
++     n5 n4 n3 n2 n1 n0
++     m5 m4 m3 m2 m1 m0 ]
 +   [ dclk drst den drange
 +     dn5 dn4 dn3 dn2 dn1 dn0
 +     dm5 dm4 dm3 dm2 dm1 dm0 ] in_buffer

@@ -1,7 +1,7 @@
 // Wake sequencer of the dally-tia front end, clocked from the 1 MHz bench clock on VDDL.
 // When the synchronized EN rises we power the analog blocks (ana_en), clamp the OTA output (hold)
 // for 6 cycles until its output stage is biased, and hold the feedback capacitors in reset for
-// max(N, 16) cycles. Then fb_rst is released and ready rises max(M, 25) cycles later, once OUT has
+// max(N, 20) cycles. Then fb_rst is released and ready rises max(M, 34) cycles later, once OUT has
 // settled. A RANGE change while enabled re-enters reset on the edge that loads rng_hi, and EN low
 // returns to the off state at the next edge.
 
@@ -21,8 +21,8 @@ module tia_wake_seq (
   output logic       ready
 );
 
-  localparam logic [5:0] MIN_RESET   = 6'd16;
-  localparam logic [5:0] MIN_READY   = 6'd25;
+  localparam logic [5:0] MIN_RESET   = 6'd20;
+  localparam logic [5:0] MIN_READY   = 6'd34;
   localparam logic [5:0] HOLD_CYCLES = 6'd6;
 
   typedef enum logic [1:0] {

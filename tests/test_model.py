@@ -81,10 +81,13 @@ def test_sequencer_edges_follow_the_rtl():
     assert t_ana == pytest.approx(5.205e-6)
     assert t_hold - t_ana == pytest.approx(6e-6)
     assert t_release - t_ana == pytest.approx(20e-6)
-    assert t_ready - t_release == pytest.approx(30e-6)
+    assert t_ready - t_release == pytest.approx(36e-6)
     _, _, short_release, short_ready = Timing(n=3, m=0).edges()
-    assert short_release - t_ana == pytest.approx(16e-6)
-    assert short_ready - short_release == pytest.approx(25e-6)
+    assert short_release - t_ana == pytest.approx(20e-6)
+    assert short_ready - short_release == pytest.approx(34e-6)
+    _, _, long_release, long_ready = Timing(n=24, m=38).edges()
+    assert long_release - t_ana == pytest.approx(24e-6)
+    assert long_ready - long_release == pytest.approx(38e-6)
 
 
 def test_ideal_release_settles_as_one_exponential():

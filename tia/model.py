@@ -46,9 +46,9 @@ class Timing:
     first_edge: float = 0.205e-6
     t_en: float = 2.37e-6
     n: int = 20
-    m: int = 30
-    min_reset: int = 16
-    min_ready: int = 25
+    m: int = 36
+    min_reset: int = 20
+    min_ready: int = 34
     hold_cycles: int = 6
     sync_stages: int = 2
     t_end: float = 80e-6

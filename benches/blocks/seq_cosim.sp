@@ -1,4 +1,4 @@
-seq_cosim: wake sequencer RTL in d_cosim (Verilator), N = 20 and M = 30, then both 0, EN asynchronous to CLK
+seq_cosim: wake sequencer RTL in d_cosim (Verilator), N = 24 and M = 38, then both 0, EN asynchronous to CLK
 
 * sequencer, built by rtl/build_cosim.sh
 * d_cosim takes each vector MSB first: din[15] (m5) leads and din[0] (clk) ends the list.
@@ -23,14 +23,15 @@ crst rst_n 0 10f
 cen en 0 10f
 crange range_hi 0 10f
 
-* N = 20 (010100) and M = 30 (011110) for the first wake. Their set bits drop at 60 us, while
-* awake, so the restart after the range change runs with N = 0 and M = 0 on both floors.
-vearly early_s 0 pwl(0 {vdd_logic} 60u {vdd_logic} 60.01u 0)
+* N = 24 (011000) and M = 38 (100110) for the first wake, the top of the datasheet's window.
+* Their set bits drop at 69 us, after READY, so the restart after the range change runs with
+* N = 0 and M = 0 on both floors.
+vearly early_s 0 pwl(0 {vdd_logic} 69u {vdd_logic} 69.01u 0)
 rearly early_s early 1k
 rlo lo 0 1k
 ain [ clk rst_n en range_hi
-+     lo early lo early lo lo
-+     lo early early early early lo ]
++     lo early early lo lo lo
++     early lo lo early early lo ]
 +   [ dclk drst den drange
 +     dn5 dn4 dn3 dn2 dn1 dn0
 +     dm5 dm4 dm3 dm2 dm1 dm0 ] in_buffer
@@ -56,10 +57,10 @@ tran 2n 140u 0 5n
 wrdata seq.dat v(en) v(ana_en) v(hold) v(fb_rst) v(ready) v(range_hi) v(rng_hi)
 
 let half = half_logic
-let n_cycles = 20
-let m_cycles = 30
-let n_floor = 16
-let m_floor = 25
+let n_cycles = 24
+let m_cycles = 38
+let n_floor = 20
+let m_floor = 34
 let hold_after_ana = 6
 let period = 1u
 let tolerance = 20n
@@ -98,7 +99,7 @@ meas tran t_hold_rise when v(hold)=half rise=1 td=2.5u
 * range change while awake
 meas tran t_range when v(range_hi)=half rise=1
 meas tran t_rng when v(rng_hi)=half rise=1
-meas tran t_fb_restart when v(fb_rst)=half rise=1 td=60u
+meas tran t_fb_restart when v(fb_rst)=half rise=1 td=70u
 meas tran t_ready_drop when v(ready)=half fall=1
 meas tran t_fb_fall2 when v(fb_rst)=half fall=2
 meas tran t_ready2 when v(ready)=half rise=2

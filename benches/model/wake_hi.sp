@@ -7,7 +7,7 @@
 .include $ROOT/spice/dally_tia.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/wake_body.spice
-.param range_level={vdd_logic} iph=100n
+.param range_level={vdd_logic} iph=100n n_strap=20 m_strap=36
 
 
 .control

@@ -7,7 +7,7 @@
 .include $ROOT/spice/dally_tia.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/wake_body.spice
-.param range_level=0 iph=1u
+.param range_level=0 iph=1u n_strap=20 m_strap=36
 
 .control
 set num_threads=1

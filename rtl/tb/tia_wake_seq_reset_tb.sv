@@ -6,14 +6,14 @@ module tia_wake_seq_reset_tb;
 
   localparam real PERIOD = 1000.0;
   localparam real DRIVE  = 300.0;
-  localparam int  WAKE_CYCLES = 120;
+  localparam int  WAKE_CYCLES = 140;
 
   logic       clk      = 1'b0;
   logic       rst_n    = 1'b1;
   logic       en       = 1'b0;
   logic       range_hi = 1'b0;
-  logic [5:0] n        = 6'd16;
-  logic [5:0] m        = 6'd25;
+  logic [5:0] n        = 6'd20;
+  logic [5:0] m        = 6'd34;
   logic       ana_en, fb_rst, rng_hi, hold, ready;
 
   tia_wake_seq dut (.*);
@@ -38,8 +38,8 @@ module tia_wake_seq_reset_tb;
     end
   endtask
 
-  // Cycles after EN rises to reach each state with n = 16 and m = 25
-  int    state_cycles [4] = '{1, 8, 30, 60};
+  // Cycles after EN rises to reach each state with n = 20 and m = 34
+  int    state_cycles [4] = '{1, 10, 40, 70};
   string state_names  [4] = '{"OFF", "RESET", "SETTLE", "AWAKE"};
 
   task automatic force_unknown();

@@ -4,8 +4,8 @@
 
 module tia_wake_seq_tb;
 
-  localparam int MIN_RESET   = 16;
-  localparam int MIN_READY   = 25;
+  localparam int MIN_RESET   = 20;
+  localparam int MIN_READY   = 34;
   localparam int HOLD_CYCLES = 6;
   localparam int SYNC_STAGES = 2;
 
@@ -24,8 +24,8 @@ module tia_wake_seq_tb;
   logic       rst_n    = 1'b0;
   logic       en       = 1'b0;
   logic       range_hi = 1'b0;
-  logic [5:0] n        = 6'd16;
-  logic [5:0] m        = 6'd25;
+  logic [5:0] n        = 6'd20;
+  logic [5:0] m        = 6'd34;
   logic       ana_en, fb_rst, rng_hi, hold, ready;
 
   tia_wake_seq dut (.*);
@@ -241,8 +241,8 @@ module tia_wake_seq_tb;
   endtask
 
   localparam int EDGES = 8;
-  logic [5:0] n_edges [EDGES] = '{6'd0, 6'd1, 6'd15, 6'd16, 6'd17, 6'd28, 6'd63, 6'd20};
-  logic [5:0] m_edges [EDGES] = '{6'd0, 6'd1, 6'd24, 6'd25, 6'd26, 6'd28, 6'd63, 6'd30};
+  logic [5:0] n_edges [EDGES] = '{6'd0, 6'd1, 6'd19, 6'd20, 6'd21, 6'd24, 6'd25, 6'd63};
+  logic [5:0] m_edges [EDGES] = '{6'd0, 6'd1, 6'd33, 6'd34, 6'd35, 6'd36, 6'd38, 6'd63};
 
   phase_t states [4] = '{OFF, RESET, SETTLE, AWAKE};
 
@@ -263,8 +263,8 @@ module tia_wake_seq_tb;
       end
 
     // RANGE changes while waking and while awake
-    n = 6'd16;
-    m = 6'd25;
+    n = 6'd20;
+    m = 6'd34;
     for (int at_age = 0; at_age < MIN_RESET; at_age++) begin
       toggle_range_at(RESET, at_age, MIN_RESET + MIN_READY + 4);
       go_off();
