@@ -990,20 +990,20 @@ seq_cosim (tia_wake_seq)
      - at most 0
      - every edge was found
    * - ``reset_cycles``
-     - 20 within 0.02
-     - N = 20 cycles of reset
+     - 24 within 0.02
+     - N = 24 cycles of reset
    * - ``ready_cycles``
-     - 30 within 0.02
-     - M = 30 cycles to READY
+     - 38 within 0.02
+     - M = 38 cycles to READY
    * - ``t_ready_us``
      - shown
      - EN to READY
    * - ``floor_reset_cycles``
-     - 16 within 0.02
-     - N below the floor gives 16 cycles of reset
+     - 20 within 0.02
+     - N below the floor gives 20 cycles of reset
    * - ``floor_ready_cycles``
-     - 25 within 0.02
-     - M below the floor gives 25 cycles to READY
+     - 34 within 0.02
+     - M below the floor gives 34 cycles to READY
    * - ``hold_cycles``
      - 6 within 0.02
      - the output clamp holds for 6 cycles after ana_en
@@ -1024,130 +1024,130 @@ seq_cosim (tia_wake_seq)
    * - tt
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - slow_cold
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - fast_hot
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - sf_cold
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - fs_hot
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - ss_cold_0v65
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - ff_hot_0v55
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - ss_hot_0v65
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - ff_cold_0v55
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - ff_hot_passives_high
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - ss_cold_passives_low
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - sf_hot
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass
    * - fs_cold
      - 0
      - 0
+     - 24
+     - 38
+     - 64.84
      - 20
-     - 30
-     - 52.84
-     - 16
-     - 25
+     - 34
      - 6
      - pass

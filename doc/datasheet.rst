@@ -86,7 +86,7 @@ Ports
    * - N[5:0], M[5:0]
      - input
      - VDDL logic
-     - reset cycles and READY delay (floors 16 and 25)
+     - reset cycles and READY delay (floors 20 and 34)
    * - READY
      - output
      - VDDL logic
@@ -165,9 +165,9 @@ Three rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle i
 Operation
 ---------
 
-When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 16) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 25) cycles later.
+When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 20) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 34) cycles later.
 
-The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold.
+The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold, and down to -283 mV at the low range's full scale (see Input excursion at full scale).
 
 During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage whenever the OTA is enabled, because its pseudo-resistors alone would take milliseconds to settle and pass too little current to hold it at sf_cold. A change of RANGE while awake restarts the reset phase and drops READY, and the range switches only move inside reset.
 
@@ -176,14 +176,14 @@ Sequencer timing
 
 .. image:: img/sequencer.png
 
-The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), with the sequencer's RTL in d_cosim through Verilator. The first wake uses N = 20 and M = 30. At 70 us RANGE rises while awake, so the sequencer loads ``rng_hi``, drops READY and re-enters reset, this time with N = M = 0, which the floors raise to 16 and 25 cycles.
+The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), with the sequencer's RTL in d_cosim through Verilator. The first wake uses N = 24 and M = 38, the top of the window below. At 70 us RANGE rises while awake, so the sequencer loads ``rng_hi``, drops READY and re-enters reset, this time with N = M = 0, which the floors raise to 20 and 34 cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - Interval
      - Cycles of CLK
-     - At 1 MHz, N = 20, M = 30
+     - At 1 MHz, N = 20, M = 36
    * - EN to ``ana_en``
      - 2 to 3 (synchronizer)
      - 2.8 us
@@ -191,14 +191,14 @@ The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), w
      - 6
      - 6 us
    * - ``ana_en`` to ``fb_rst`` low (reset)
-     - max(N, 16)
+     - max(N, 20)
      - 20 us
    * - ``fb_rst`` low to READY
-     - max(M, 25)
-     - 30 us
+     - max(M, 34)
+     - 36 us
    * - EN to READY
-     - 2 to 3 + max(N, 16) + max(M, 25)
-     - 52.8 us
+     - 2 to 3 + max(N, 20) + max(M, 34)
+     - 58.8 us
    * - RANGE to ``rng_hi`` and ``fb_rst`` high
      - 2 to 3 (synchronizer)
      - 2.8 us
@@ -206,28 +206,115 @@ The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), w
      - 2 to 3 (synchronizer)
      - 2.8 us
 
-The window of N and M is set by the wake runs. N must be at least 20: with N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold, and with the low range's full scale of 2.38 uA, N = 16 captured IN 35 to 37 mV from VCM. N at most 28 keeps the wake within 60 us: ``wake_hi`` gave 43.8 us with N = 28 at slow_cold and 50.5 us at fs_hot, the slowest corner after release. M at 25 or more raises READY after OUT has settled: with M strapped to 0, READY rose 25 cycles after release, when OUT was 0.49% above its final value at slow_cold. These runs used ``tia/rundeck`` on copies of ``benches/wake_hi.sp`` with N or M strapped, outside CI.
+The window of N and M is set by wakes at full scale (238 nA in the high range, 2.38 uA in the low range) at 70 C, where OUT settles slowest after release. The high range sets both ends. At slow_cold and 70 C its OUT reaches the 1% band 15 us after release, overshoots by 2.1% at about 21 us and comes back into the band at 29 us, with a time constant of about 7 us. The low range's loop stays closed across release, because the reset loop is the low-range loop itself, so its wake (17 to 27 us) does not depend on N and OUT at READY is within 0.001% of final.
+
+N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold with 100 nA, and N = 16 captured IN 35 to 37 mV from VCM at the low range's full scale. N at most 24 keeps the high range's wake about 4 us inside 60 us: 55.9 us at slow_cold and 70 C, and 55.0 to 56.8 us over 10 mismatch samples there. N = 28 took 60.0 us at the same case, and 4 of 10 samples took longer. M must be at least 34, which leaves OUT about 5 us more than it needs after release. The worst pairing is N = 24 with M = 34, where OUT at READY was 0.35% from its final value at slow_cold and 70 C, and 0.29 to 0.43% over 10 mismatch samples. M = 25 gave 1.7% there. A larger M only delays READY, and the window stops at 38 so that READY comes at most 65 us after EN.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Floor
-     - Recommended
+     - Window
      - Reason
    * - N
-     - 16
-     - 20 to 28
-     - IN captured within 2 mV of VCM at full scale, wake within 60 us
+     - 20
+     - 20 to 24
+     - IN settled at VCM before release (floor), wake within 60 us at full scale and 70 C (top)
    * - M
-     - 25
-     - 25 to 30
-     - OUT within 1% of final at READY at every corner
+     - 34
+     - 34 to 38
+     - OUT within 1% of final at READY at full scale and 70 C (floor), READY within 65 us of EN (top)
+
+The rows below come from the four full-scale wake benches, each at every corner with its process and supply at 70 C, and the high range's also at the corners' own temperatures (fast_hot and fs_hot are at 70 C already). ``wake_*_full_bottom`` straps N = 20 and M = 34, and ``wake_*_full_top`` N = 24 and M = 38. Each figure is from ``signoff sim signoff/tia.toml`` of the named bench with the OTA extracted from its layout and the other leaves from their schematics. The rows ``wake_full_*`` and ``ready_full_*`` in ``signoff/tia.toml`` hold them to 60 us and 1%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, temperature
+     - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - sf_cold
+     - fs_hot
+   * - ``wake_hi_full_bottom``, 70 C
+     - wake (us)
+     - 44.92
+     - 51.78
+     - 39.80
+     - 47.14
+     - 46.34
+   * -
+     - OUT at READY (%)
+     - -0.054
+     - 0.327
+     - -0.008
+     - -0.121
+     - -0.071
+   * - ``wake_hi_full_top``, 70 C
+     - wake (us)
+     - 48.92
+     - 55.92
+     - 43.80
+     - 51.15
+     - 50.36
+   * -
+     - OUT at READY (%)
+     - -0.040
+     - 0.089
+     - 0.001
+     - -0.099
+     - -0.064
+   * - ``wake_hi_full_bottom``, own temperature
+     - wake (us)
+     - 43.04
+     - 47.85
+     - 39.80
+     - 44.47
+     - 46.34
+   * -
+     - OUT at READY (%)
+     - -0.040
+     - 0.048
+     - -0.008
+     - -0.086
+     - -0.071
+   * - ``wake_hi_full_top``, own temperature
+     - wake (us)
+     - 47.04
+     - 51.91
+     - 43.80
+     - 48.46
+     - 50.36
+   * -
+     - OUT at READY (%)
+     - -0.022
+     - -0.025
+     - 0.001
+     - -0.043
+     - -0.064
+   * - ``wake_lo_full_bottom`` and ``wake_lo_full_top``, 70 C
+     - wake (us)
+     - 20.20
+     - 26.93
+     - 16.94
+     - 21.55
+     - 24.33
+   * -
+     - OUT at READY (%)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+
+The mismatch set (``wake_full_hi_top_mismatch``, 10 samples of ``wake_hi_full_top`` at slow_cold and 70 C) woke in 55.0 to 56.8 us. The pairing N = 24, M = 34 and the former top N = 28 were run outside CI, with ``--at n_strap=`` and ``--at m_strap=`` on ``wake_hi_full_top`` at every corner at 70 C. With N = 24 and M = 34 OUT at READY was -0.05% (tt), 0.35% (slow_cold), -0.01% (fast_hot), -0.12% (sf_cold) and -0.07% (fs_hot).
 
 Sequencer verification
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``tia_wake_seq`` is checked in Icarus Verilog against a cycle model of its own, written from the sequence above (``rtl/tb/tia_wake_seq_tb.sv``, bench ``seq_bench``). The testbench times 64 wakes over N = 0, 1, 15, 16, 17, 20, 28, 63 and M = 0, 1, 24, 25, 26, 28, 30, 63 in both ranges, changes RANGE at every reset age, while settling and while awake, drives EN and RANGE pulses shorter than the two-flop synchronizer, asserts reset in every state, and ends with 20,000 random cycles from a fixed seed. Every output is compared with the model in every cycle, 143,881 comparisons with no failure. The reset test (``seq_reset``) releases reset from power-up and from each state with the registers made unknown, and finds no unknown output in 1,152 samples.
+``tia_wake_seq`` is checked in Icarus Verilog against a cycle model of its own, written from the sequence above (``rtl/tb/tia_wake_seq_tb.sv``, bench ``seq_bench``). The testbench times 64 wakes over N = 0, 1, 19, 20, 21, 24, 25, 63 and M = 0, 1, 33, 34, 35, 36, 38, 63 in both ranges, changes RANGE at every reset age, while settling and while awake, drives EN and RANGE pulses shorter than the two-flop synchronizer, asserts reset in every state, and ends with 20,000 random cycles from a fixed seed. Every output is compared with the model in every cycle, 155,886 comparisons with no failure. The reset test (``seq_reset``) releases reset from power-up and from each state with the registers made unknown, and finds no unknown output in 1,332 samples.
 
 The sequencer is placed and routed by the stock OpenROAD flow for sky130hd (``flow/run.sh``, bench ``flow``), timed at the slow (1.6 V, 100 C) and fast (1.95 V, -40 C) Liberty corners with a 5% derate on every delay and a 1 MHz clock.
 
@@ -237,15 +324,15 @@ The sequencer is placed and routed by the stock OpenROAD flow for sky130hd (``fl
    * - Figure
      - Value
    * - Worst setup slack
-     - 796.47 ns
+     - 796.82 ns
    * - Worst hold slack
      - 0.11 ns
    * - Violations after detailed routing
      - 0
    * - Placed cell area (19 flip-flops)
-     - 1,498 um2
+     - 1,478 um2
 
-The figures are those of ``signoff run signoff/tia.toml``, which runs all three benches.
+The figures are from ``make seq-bench``, ``make seq-reset`` and ``make flow`` on the RTL with the floors of 20 and 34. ``signoff run signoff/tia.toml`` runs the same three benches.
 
 Application notes
 -----------------
@@ -253,17 +340,65 @@ Application notes
 Sampling after READY
 ~~~~~~~~~~~~~~~~~~~~
 
-Sample OUT on the first CLK edge after READY, and keep the LED on from before EN until the sample is taken, because the wake benches settle OUT with the photocurrent present. READY rises 47 to 61 us after EN with N and M in the recommended window, so a 400 us LED pulse (100 Hz at 4% duty) leaves ample time for several samples. The sampling switch and its 2 pF are part of every bench, so the kick of the switch is included in the settled value.
+Sample OUT on the first CLK edge after READY, and keep the LED on from before EN until the sample is taken, because the wake benches settle OUT with the photocurrent present. READY rises 56 to 65 us after EN with N and M in the window, so a 400 us LED pulse (100 Hz at 4% duty) leaves ample time for several samples. The sampling switch and its 2 pF are part of every bench, so the kick of the switch is included in the settled value.
 
 Choosing N and M
 ~~~~~~~~~~~~~~~~
 
-N = 20 and M = 30 are the defaults of the benches. A larger N lets IN settle closer to VCM before release, which matters in the low range near full scale, at the cost of wake time. A larger M only adds margin on settling. Values below the floors are raised to the floors, so N = M = 0 is a safe strap.
+N = 20 and M = 36 are the defaults of the benches. Strap N and M inside the window. A larger N lets IN settle closer to VCM before release, at the cost of wake time, and above 24 the high range's wake at full scale comes within a few microseconds of 60 us at slow_cold and 70 C (60.0 us with N = 28). A larger M only delays READY. Values below the floors are raised to them, so N = M = 0 gives the bottom of the window (N = 20, M = 34), which the ``wake_*_full_bottom`` rows cover at full scale. The low range's capture at full scale still depends on N, as the next section shows.
+
+Reset capture at full scale
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the high range the reset holds IN within 1 mV of VCM at full scale: 0.03 to 0.98 mV over the five corners at 70 C and at their own temperatures, with N = 20 and N = 24. Over 10 mismatch samples at slow_cold and 70 C it spans -1.8 to 2.2 mV, which is the OTA's own offset.
+
+In the low range the capture at full scale is not within 2 mV. IN starts from -Iph x Rf below VSSA (down to -283 mV), and at slow_cold the reset loop has not brought it all the way to VCM by release. The table gives V(IN) - V(VCM) over the last reset cycle in mV, from ``wake_lo_full_bottom`` (N = 20) and ``wake_lo_full_top`` (N = 24) with the extracted OTA. fast_hot and fs_hot sit at 70 C in both rows of a pair. The low range's loop stays closed through release and carries IN on to VCM, so its wake and OUT at READY are not affected (see the window table above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - N, temperature
+     - tt
+     - slow_cold
+     - fast_hot
+     - sf_cold
+     - fs_hot
+   * - 20, 70 C
+     - -2.07
+     - 25.15
+     - -2.13
+     - -6.79
+     - -1.12
+   * - 24, 70 C
+     - -2.33
+     - 6.01
+     - -2.08
+     - -5.54
+     - -4.80
+   * - 20, own temperature
+     - -2.07
+     - 3.55
+     - -2.13
+     - -6.44
+     - -1.12
+   * - 24, own temperature
+     - -1.66
+     - -4.41
+     - -2.08
+     - -5.69
+     - -4.80
+
+Input excursion at full scale
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In power-down and for the first 6 cycles after ``ana_en``, OUT is clamped to VSSA and the photocurrent flows through Rf, so IN sits at -Iph x Rf below VSSA. At full scale the lowest IN from EN to READY is -21.6 to -28.4 mV in the high range and -214 to -283 mV in the low range (``wake_*_full_*`` at 70 C, lowest at slow_cold; -272 mV at slow_cold and 0 C), while OUT stays within 14 mV of VSSA. The ``wake_in_floor_lo`` row holds IN above -150 mV at the bench's 1 uA, not at full scale.
+
+Only the photodiode's own junction is forward-biased there, by as much as IN is below VSSA. The junctions of the front end on IN stay reverse-biased: IN is the p-well of the OTA's inn input units, whose sources sit at VSSA and drains at d2, and that p-well sits in a deep n-well on VDDA. The feedback network touches IN with poly resistors and MIM capacitors only. The bench's photodiode is a capacitor with a shunt resistor and has no junction, so the forward current of a real photodiode is not simulated. That current flows from VSSA into IN beside Rf and can only lift IN towards VSSA.
 
 Range changes
 ~~~~~~~~~~~~~
 
-RANGE may change at any time. While awake, a change drops READY and runs the whole reset and READY count again with the current N and M, so the first sample in the new range comes max(N, 16) + max(M, 25) cycles after the synchronized edge. While waking, a change restarts the reset count. The range switches only move inside reset, so OUT never sees a range step with the loop released.
+RANGE may change at any time. While awake, a change drops READY and runs the whole reset and READY count again with the current N and M, so the first sample in the new range comes max(N, 20) + max(M, 34) cycles after the synchronized edge. While waking, a change restarts the reset count. The range switches only move inside reset, so OUT never sees a range step with the loop released.
 
 Overload and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -412,7 +547,7 @@ The model (``tia/model.py``) carries each range as a small-signal loop and the w
      - OUT - VCM = (Vos - VCM / A0)(1 + Rf / Rsh), Vos referred to zero output
      - ``ota_open`` operating point
    * - Sequencer
-     - ana_en 2 cycles after the first clock edge after EN, hold released 6 cycles later, reset released max(N, 16) cycles after ana_en, READY max(M, 25) cycles after release
+     - ana_en 2 cycles after the first clock edge after EN, hold released 6 cycles later, reset released max(N, 20) cycles after ana_en, READY max(M, 34) cycles after release
      - the RTL
    * - Start-up
      - VCM (1 - exp(-(t - tana - td) / tauvcm)), OTA running once hold is released and vbn1 is within 1%, OTA offset Vos + dVos exp(-(t - tana - 12 us) / tauos)

@@ -108,6 +108,36 @@ The first build was run at the crossings that the specification's ranges allow a
      - A sequencer output ``hold`` keeps the clamp on for 6 cycles after ``ana_en``, and ``tia_ctrl`` drives the clamp gate from VDDL.
      - ``wake_hi`` and ``wake_lo`` print the lowest OUT and IN from EN to READY (rows ``wake_out_floor_*`` and ``wake_in_floor_*``): OUT no lower than -7.3 mV and IN no lower than -114 mV, which is -Iph Rf in power-down (met). ``seq_cosim`` checks the 6 hold cycles.
 
+Review of the whole front end as signed off
+-------------------------------------------
+
+The signed-off front end, with the extracted OTA, the model, the sequencer and its flow, was run again at the crossings and read once more. The findings on the sequencer's window and on full scale are below. Figures are from ``signoff sim`` of the named benches with the extracted OTA unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R15
+     - At ss, 0.55 V, 70 C with res and cap high and 238 nA in the high range, N = 28 (the top of the window) woke in 60.0 us, and 4 of 10 mismatch samples took longer. With M at its floor of 25, OUT at READY was 1.71% from its final value.
+     - serious
+     - The window was set again from full-scale wakes at 70 C: N from 20 to 24 and M from 34 to 38, and the RTL floors M at 34. The bench defaults are N = 20 and M = 36.
+     - ``wake_hi_full_bottom``, ``wake_hi_full_top``, ``wake_lo_full_bottom`` and ``wake_lo_full_top`` at every corner at 70 C (rows ``wake_full_*`` and ``ready_full_*``), the high range also at the corners' own temperatures, and 10 mismatch samples of ``wake_hi_full_top`` at slow_cold and 70 C (row ``wake_full_hi_top_mismatch``). Worst wake 55.9 us (55.0 to 56.8 us over the samples), worst OUT at READY 0.33%, both at slow_cold and 70 C (met, not yet in a full sign-off run).
+   * - R18
+     - The RTL floored N at 16 while the datasheet asked for 20 and called N = 0 a safe strap. In the low range at 2.38 uA the capture at release was far outside the datasheet's 2 mV.
+     - minor
+     - The RTL floors N at 20. The datasheet gives the low range's capture at full scale as measured, and no longer calls any strap safe beyond what the full-scale rows cover.
+     - ``seq_bench`` covers N = 0, 1, 19, 20, 21, 24, 25 and 63 and M = 0, 1, 33, 34, 35, 36, 38 and 63 with no failure; ``seq_cosim`` checks N = 0 raised to 20 and M = 0 to 34. The full-scale wake benches print V(IN) - V(VCM) in the last reset cycle: -6.8 to 25.2 mV in the low range at 70 C (worst at slow_cold with N = 20), and 0.03 to 0.98 mV in the high range.
+   * - R19
+     - At 2.4 uA IN fell to -274 mV at slow_cold during power-up, below the -150 mV that ``wake_in_floor_lo`` holds at 1 uA.
+     - minor
+     - Stated in the datasheet: only the photodiode's own junction is forward-biased, by as much as IN is below VSSA, while the junctions of the front end on IN stay reverse-biased.
+     - The full-scale wake benches print the lowest IN and OUT from EN to READY: IN down to -283 mV in the low range at slow_cold and 70 C (-272 mV at 0 C) and -28.4 mV in the high range, OUT no lower than -13.9 mV.
+
 Review of the changed reset
 ---------------------------
 

@@ -91,7 +91,17 @@ With MC3's gate driven from VDDA, the clamp let OUT sit 60 mV below VSSA in powe
 
 Reset capture at the low range's full scale
 -------------------------------------------
-With 2.38 uA in the low range the reset loop carries the whole photocurrent when it is released from the clamp. With N = 16 at slow_cold it captured IN 35 to 37 mV from VCM, with or without the hold, and with N = 20 it captured -2.1 to -6.0 mV at fast_hot, sf_cold and fs_hot. The wake rows run at half scale (1 uA), where N = 20 captures within 1.5 mV at every corner. This is not fixed, and the datasheet recommends N of at least 20.
+With 2.38 uA in the low range the reset loop carries the whole photocurrent when it is released from the clamp. With N = 16 at slow_cold it captured IN 35 to 37 mV from VCM, with or without the hold, and with N = 20 it captured -2.1 to -6.0 mV at fast_hot, sf_cold and fs_hot. The wake rows run at half scale (1 uA), where N = 20 captures within 1.5 mV at every corner. This is not fixed. The sequencer now floors N at 20 (see the next entries), and the datasheet gives the capture at full scale as measured. At 70 C it reaches 25.2 mV at slow_cold with N = 20 and 6.0 mV with N = 24. The low range's loop stays closed through release, so its wake and OUT at READY are not affected.
+
+N floor below the recommended window
+------------------------------------
+The RTL raised N to at least 16 while the datasheet asked for 20 and called N = 0 a safe strap. N = 0 then reset for 16 cycles, which at the low range's full scale captured IN 35 to 37 mV from VCM at slow_cold, and 2.03 mV in the high range at slow_cold with 100 nA. The floor is now 20, the bottom of the window, and the RTL bench checks N = 19, 20 and 21.
+
+Sequencer window at full scale and 70 C
+---------------------------------------
+The window of N from 20 to 28 and the M floor of 25 were set from wakes at half scale and the corners' own temperatures. At full scale the high range settles more slowly after release, and most slowly at 70 C. At slow_cold and 70 C with 238 nA, OUT enters the 1% band 15 us after release, overshoots by 2.1% and comes back into the band only at 29 us, with a time constant of about 7 us. N = 28 then woke in 60.0 us, and M = 25 raised READY with OUT 1.71% from its final value (0.82% at sf_cold and 0.68% at fs_hot, both at 70 C). The window is now N from 20 to 24 and M from 34 to 38, with about 4 us of margin on each, and the M floor is 34. The rows ``wake_full_*`` and ``ready_full_*`` hold both ends of the window at full scale in each range at 70 C.
+
+Shortening the settling after release was weighed instead. The overshoot and its tail come from the loop itself, so it would take a change of the OTA or the feedback network, and a smaller Cf_hi would raise the bandwidth and the noise bandwidth and lower the phase margin. The window was moved, which leaves every other row as it was.
 
 Reset capture under mismatch
 ----------------------------

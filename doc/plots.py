@@ -174,7 +174,7 @@ def sequencer():
     if len(reset_end) < 2 or len(ready) < 2:
         sys.exit("plots: seq_cosim shows fewer than two wake sequences")
     reset_start = [starts[starts < end].max() for end in reset_end]
-    labels = [("N = 20", "M = 30"), ("N = 0", "M = 0")]
+    labels = [("N = 24", "M = 38"), ("N = 0", "M = 0")]
     for start, end, rise, (reset, settle) in zip(reset_start, reset_end, ready, labels):
         spans = [(start, end, f"{reset}: {(end - start) * 1e6:.0f} us"),
                  (end, rise, f"{settle}: {(rise - end) * 1e6:.0f} us")]
@@ -186,7 +186,7 @@ def sequencer():
     axis.set_ylim(-1.5, len(names) * 1.5)
     axis.set_yticks([])
     axis.set_xlabel("time (us), 1 MHz clock")
-    axis.set_title("Wake sequence: N = 20 and M = 30, then a RANGE change with N = M = 0 on the floors (seq_cosim, tt)",
+    axis.set_title("Wake sequence: N = 24 and M = 38, then a RANGE change with N = M = 0 on the floors (seq_cosim, tt)",
                    fontsize=10)
     axis.grid(True, axis="x", linewidth=0.3)
     save(figure, "sequencer.png")

@@ -86,7 +86,7 @@ The PNG is made from the GDS by `$PYTHON_EXE layout/plot.py build/layout/tia_ota
 
 The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response, input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. `make model` fits it at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY.
 
-The wake sequencer `tia_wake_seq` has a self-checking testbench against a cycle model of its own (`rtl/tb`, 143,881 comparisons in Icarus Verilog), a reset test that counts unknown outputs, and one script (`flow/run.sh`) that takes it through the stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5% derate. It closes with 796 ns of setup slack, 0.11 ns of hold slack and no routing violation, in 1,498 um2 of cells.
+The wake sequencer `tia_wake_seq` holds reset for max(N, 20) cycles and raises READY max(M, 34) cycles after release. The datasheet's window (N from 20 to 24, M from 34 to 38) comes from wakes at full scale at 70 C, which rows of the project's own hold at both ends of the window in each range. The sequencer has a self-checking testbench against a cycle model of its own (`rtl/tb`, 155,886 comparisons in Icarus Verilog), a reset test that counts unknown outputs, and one script (`flow/run.sh`) that takes it through the stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5% derate. It closes with 797 ns of setup slack, 0.11 ns of hold slack and no routing violation, in 1,478 um2 of cells.
 
 The bias, VCM, control and OTA leaves are drawn xschem schematics. The feedback network's regular array of resistor and capacitor units is typed out by `xschem/gen/tia_fb.py`, committed beside its output. `make schematic-compare REF=<commit>` shows device by device, and with netgen, that the leaves of two commits give the same circuit.
 
