@@ -50,8 +50,8 @@ The plan of the front end was reviewed before the circuits were drawn, against t
    * - R8
      - The reset count N has a window that nothing enforced (N = 0 leaves the load-gate node at its clamp rail).
      - minor
-     - The sequencer holds reset for at least 16 cycles.
-     - ``benches/blocks/seq_cosim.sp`` checks N = 20 and M = 30 in d_cosim, and N = 0 raised to 16. One ``wake_hi`` run at slow_cold with N = 16 gave 32.0 us and 2.03 mV (outside CI). The self-checking RTL bench (``seq_bench``) covers N = 0, 1, 15, 16, 17, 20, 28 and 63 against its cycle model, with no failure.
+     - The sequencer holds reset for at least 16 cycles, and for at least 20 since R18.
+     - ``benches/blocks/seq_cosim.sp`` checks N = 24 and M = 38 in d_cosim, and N = 0 and M = 0 raised to the floors. One ``wake_hi`` run at slow_cold with N = 16 gave 32.0 us and 2.03 mV (outside CI). The self-checking RTL bench (``seq_bench``) covers N = 0, 1, 19, 20, 21, 24, 25 and 63 against its cycle model, with no failure.
    * - R9
      - The full scale quoted at typical clips at slow_cold.
      - minor
@@ -66,7 +66,7 @@ The plan of the front end was reviewed before the circuits were drawn, against t
      - RANGE had no synchronizer, so a change near a clock edge could reach the range switches outside reset.
      - minor
      - RANGE has its own two-flop synchronizer. The synchronized value is compared with ``rng_hi``, which is loaded on the edge that asserts ``fb_rst`` and drops READY.
-     - ``benches/blocks/seq_cosim.sp`` changes RANGE while awake and checks the restart, which runs with N = 0 and M = 0 and so on both floors (16 reset and 25 ready cycles).
+     - ``benches/blocks/seq_cosim.sp`` changes RANGE while awake and checks the restart, which runs with N = 0 and M = 0 and so on both floors (20 reset and 34 ready cycles).
 
 Review of the front end as first built
 --------------------------------------
@@ -100,7 +100,7 @@ The first build was run at the crossings that the specification's ranges allow a
    * - R13
      - READY rose before OUT had settled for M below about 23, and M = 0 sampled 30% low.
      - minor
-     - The sequencer holds READY for at least 25 cycles after release, as it holds reset for at least 16. Settling after release took 19.6 us at fs_hot, the slowest corner.
+     - The sequencer holds READY for at least 25 cycles after release, as it holds reset for at least 16. R15 and R18 raised the floors to 34 and 20. Settling after release took 19.6 us at fs_hot, the slowest corner.
      - ``wake_hi`` and ``wake_lo`` print OUT's error at READY (rows ``ready_settled_*``, within 0.16%, met). One ``wake_hi`` run at slow_cold with M = 0 raised READY at 47.8 us with OUT 0.49% from its final value (outside CI). ``seq_cosim`` checks M = 0 raised to 25.
    * - R14
      - OUT was driven to -0.34 to -0.41 V and IN to about -0.6 V during wake at slow_cold, because the output clamp let go before the output stage was biased.
@@ -111,7 +111,7 @@ The first build was run at the crossings that the specification's ranges allow a
 Review of the whole front end as signed off
 -------------------------------------------
 
-The signed-off front end, with the extracted OTA, the model, the sequencer and its flow, was run again at the crossings and read once more. The findings on the sequencer's window and on full scale are below. Figures are from ``signoff sim`` of the named benches with the extracted OTA unless a run is named.
+The signed-off front end, with the extracted OTA, the model, the sequencer and its flow, was run again at the crossings and read once more. Each finding was shown by simulation at the case named. Figures are from ``signoff sim`` of the named benches with the extracted OTA unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The signed-off front end, with the extracted OTA, the model, the sequencer and i
      - serious
      - The window was set again from full-scale wakes at 70 C: N from 20 to 24 and M from 34 to 38, and the RTL floors M at 34. The bench defaults are N = 20 and M = 36.
      - ``wake_hi_full_bottom``, ``wake_hi_full_top``, ``wake_lo_full_bottom`` and ``wake_lo_full_top`` at every corner at 70 C (rows ``wake_full_*`` and ``ready_full_*``), the high range also at the corners' own temperatures, and 10 mismatch samples of ``wake_hi_full_top`` at slow_cold and 70 C (row ``wake_full_hi_top_mismatch``). Worst wake 55.9 us (55.0 to 56.8 us over the samples), worst OUT at READY 0.33%, both at slow_cold and 70 C (met, not yet in a full sign-off run).
+   * - R16
+     - The next stage samples OUT onto 2 pF, so a sample holds OUT's whole noise band and not only the signal band of the noise row. At tt a ``.noise`` run from 10 Hz to 20 MHz gave 353 uV rms at OUT against 71 uV in the signal band, and kT/C of 2 pF adds 45 uV. ``make ppg`` used the in-band 79 uV of the model, so its pulse signal-to-noise ratio of 16.7 dB read about 13 dB high.
+     - serious
+     - The model's noise of one sample integrates its input noise density through the closed-loop transimpedance over the whole band and adds kT/C, and ``make ppg`` draws every sample with it. The datasheet gives the noise of one sample as an estimate from a wide-band ``.noise`` run. A filter that limits the noise bandwidth ahead of the sampler is left to a later design.
+     - ``sample_noise`` runs ``.noise`` on the sampling capacitor from 10 Hz to 100 GHz with the switch closed (row ``sample_noise_hi``, at most 0.5 mV rms: 288 to 422 uV over the five corners). The model bench compares the model with the same run (row ``model_sample_noise``, within 15%: 0.5 to 1.6%). Both from ``signoff sim`` at the five corners.
    * - R18
      - The RTL floored N at 16 while the datasheet asked for 20 and called N = 0 a safe strap. In the low range at 2.38 uA the capture at release was far outside the datasheet's 2 mV.
      - minor
@@ -162,23 +167,3 @@ The first cut moved away from the plan in one place: there is no reset switch ac
    * - C4
      - In power-down ``fb_rst`` is high, so both force switches connect IN to the clamped OTA output through the feedback resistors.
      - ``powerdown`` shows no VDDA branch above 0.32 nA at fast_hot, with every branch positive.
-
-Review of the whole front end as signed off
--------------------------------------------
-
-The signed-off front end, with the extracted OTA, the model, the sequencer and its flow, was run again at the crossings and read once more. Each finding was shown by simulation at the case named.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 30 26
-
-   * - Id
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-   * - R16
-     - The next stage samples OUT onto 2 pF, so a sample holds OUT's whole noise band and not only the signal band of the noise row. At tt a ``.noise`` run from 10 Hz to 20 MHz gave 353 uV rms at OUT against 71 uV in the signal band, and kT/C of 2 pF adds 45 uV. ``make ppg`` used the in-band 79 uV of the model, so its pulse signal-to-noise ratio of 16.7 dB read about 13 dB high.
-     - serious
-     - The model's noise of one sample integrates its input noise density through the closed-loop transimpedance over the whole band and adds kT/C, and ``make ppg`` draws every sample with it. The datasheet gives the noise of one sample as an estimate from a wide-band ``.noise`` run. A filter that limits the noise bandwidth ahead of the sampler is left to a later design.
-     - ``sample_noise`` runs ``.noise`` on the sampling capacitor from 10 Hz to 100 GHz with the switch closed (row ``sample_noise_hi``, at most 0.5 mV rms: 288 to 422 uV over the five corners). The model bench compares the model with the same run (row ``model_sample_noise``, within 15%: 0.5 to 1.6%). Both from ``signoff sim`` at the five corners.
