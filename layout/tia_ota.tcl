@@ -112,17 +112,17 @@ proc dummy {name} {
 }
 
 # channel B0, below the input pair
-set top [channel b0 0.0 {VSSA inn inp d2 d1}]
+set top [channel b0 0.0 {VSSA inn inp d2 d1 xr VDDA}]
 
 # Input units in one deep n-well, columns D A B B A D, each column its own p-well.
-# A is the inp side (MN1A under the replica input MQN, MN1B under a dummy) and B the
-# inn side (each unit under a dummy), so both bodies have two equal p-wells and the
-# pair's centroids coincide. The end columns are dummies on VSSA and give the outer
-# units the same neighbours as the inner ones.
+# A is the inp side and B the inn side. The lower row is the pair and the upper row
+# the replica's input units, so each side's body has two equal p-wells and the pair
+# and the replica share one centroid. The end columns are dummies on VSSA and give
+# the outer units the same neighbours as the inner ones.
 set ya [expr {$top + 4.2}]
 set columns {
-    {dl0 {} dl1 {}} {MN1A d1 MQN inp} {MN2A d2 DB1 inn}
-    {MN2B d2 DB2 inn} {MN1B d1 DA2 inp} {dr0 {} dr1 {}}
+    {dl0 {} dl1 {}} {MN1A d1 MQN1A inp} {MN2A d2 MQN2A inn}
+    {MN2B d2 MQN2B inn} {MN1B d1 MQN1B inp} {dr0 {} dr1 {}}
 }
 set x 2.0
 set col 0
@@ -168,31 +168,53 @@ foreach column $columns {
     sd $lower b0 VSSA $drain
     gate $lower mid vbn1
     body $lower b0 $well
-    if {$upper ne "MQN"} { dummy $upper }
+    gate $upper mid vbn1
 }
-gate MQN mid vbn1
 
-# channel B1: replica input below, loads above
-set b1 [expr {$dy2 + 1.2}]
+# Replica loads, two by two in their own n-well on xr beside the deep n-well. The
+# lower pair strap down to B0 and the upper pair up to B1.
+set x [expr {$dx2 + 5.0}]
+set yq [expr {$ya + 0.4}]
+foreach {lower upper} {MQP1A MQP2A MQP2B MQP1B} {
+    set x0 $x
+    set x [dev $lower pfet_01v8_lvt 5 6 10 $x $yq top]
+    dev $upper pfet_01v8_lvt 5 6 10 $x0 [expr {$yq + [get $lower h] + 1.0}] bottom
+    sd $lower b0 VDDA xr
+    body $lower b0 xr
+    gate_to_body $lower
+    set x [expr {$x + 0.6}]
+}
+set xq2 [expr {$x - 0.6}]
+rect nwell [expr {$dx2 + 4.7}] [expr {$yq - 0.3}] [expr {$xq2 + 0.3}] \
+    [expr {[get MQP2A y] + [get MQP2A h] + 0.3}]
+
+# channel B1: replica input and loads below, loads above
+set b1 [expr {max($dy2, [get MQP2A y] + [get MQP2A h] + 0.3) + 1.2}]
 set top [channel b1 $b1 {sr xr VDDA d2 d1}]
-foreach {i net} {0 sr 1 xr 2 sr} { strap [stripe MQN $i] [get MQN cy] b1 $net }
+foreach name {MQP2A MQP1B} {
+    sd $name b1 VDDA xr
+    body $name b1 xr
+    gate_to_body $name
+}
+foreach name {MQN1A MQN2A MQN2B MQN1B} {
+    foreach {i net} {0 sr 1 xr 2 sr} { strap [stripe $name $i] [get $name cy] b1 $net }
+}
 strap $xt [expr {$dy2 - 1.0}] b1 VDDA
 
 # Loads in two n-wells by body net, D 1A 2B | 2A 1B D, so MP1 and MP2 share a
 # centroid and the end dummies give the outer loads a neighbour. The wells keep
 # 4.5 um from the deep n-well, which is on another net.
-set yl [expr {$dy2 + 5.8}]
+set yl [expr {$top + 0.6}]
 set x 0.0
 set wells {
     d1 {dl2 {} MP1A d1 MP2B d2}
     d2 {MP2A d2 MP1B d1 dr2 {}}
-    xr {MQP xr}
 }
 foreach {well devices} $wells {
     set x0 $x
     foreach {name drain} $devices {
         set nf [expr {$drain eq "" ? 1 : 5}]
-        set x [expr {[dev $name pfet_01v8_lvt $nf 6 9 $x $yl top] + 0.6}]
+        set x [expr {[dev $name pfet_01v8_lvt $nf 6 10 $x $yl top] + 0.6}]
         if {$drain eq ""} {
             dummy $name
         } else {
@@ -203,7 +225,6 @@ foreach {well devices} $wells {
     rect nwell [expr {$x0 - 0.3}] [expr {$yl - 0.3}] [expr {$x - 0.1}] [expr {$yl + [get MP1A h] + 0.3}]
     set x [expr {$x + 2.0}]
 }
-gate_to_body MQP
 
 # channel B2: load gates below, output row above
 set b2 [expr {$yl + [get MP1A h] + 1.2}]
@@ -217,8 +238,8 @@ set row {
     VDDA {MH3 pfet 12 0.35 8 MH4 pfet 2 0.35 8 MC1 pfet 1 0.35 1}
     d1 {MP3 pfet 12 1.5 12}
     d2 {MP4 pfet 2 1.5 12}
-    VSSA {MN3 nfet 6 0.5 4 MN4 nfet 1 0.5 4 MC2 nfet 1 0.5 1 MC3 nfet 1 0.5 1
-          MQS nfet 1 0.15 1 MQW nfet 1 0.15 0.42}
+    VSSA {MN3 nfet 6 1 8 MN4 nfet 1 1 6.8 MC2 nfet 1 0.5 1 MC3 nfet 1 0.5 1
+          MQS nfet 1 0.15 4 MQW nfet 1 0.15 0.42}
     m1 {MR1A pfet 1 4 0.42 MR1B pfet 1 4 0.42}
     m2 {MR2A pfet 1 4 0.42 MR2B pfet 1 4 0.42}
 }
