@@ -202,8 +202,9 @@ foreach name {MQN1A MQN2A MQN2B MQN1B} {
 strap $xt [expr {$dy2 - 1.0}] b1 VDDA
 
 # Loads in two n-wells by body net, D 1A 2B | 2A 1B D, so MP1 and MP2 share a
-# centroid and the end dummies give the outer loads a neighbour. The wells keep
-# 4.5 um from the deep n-well, which is on another net.
+# centroid and the end dummies give the outer loads a neighbour. The d1 loads are
+# 0.6% narrower on purpose: the offset of about 0.9 mV that this gives centres the
+# reset capture between the high range and the low range at 1 uA.
 set yl [expr {$top + 0.6}]
 set x 0.0
 set wells {
@@ -214,7 +215,8 @@ foreach {well devices} $wells {
     set x0 $x
     foreach {name drain} $devices {
         set nf [expr {$drain eq "" ? 1 : 5}]
-        set x [expr {[dev $name pfet_01v8_lvt $nf 6 10 $x $yl top] + 0.6}]
+        set w [expr {$drain eq "d1" ? 9.94 : 10}]
+        set x [expr {[dev $name pfet_01v8_lvt $nf 6 $w $x $yl top] + 0.6}]
         if {$drain eq ""} {
             dummy $name
         } else {
@@ -235,7 +237,7 @@ foreach name {MP1A MP2B MP2A MP1B} { gate $name b2 cm }
 set yo [expr {$top + 1.4}]
 set x 0.0
 set row {
-    VDDA {MH3 pfet 12 0.35 8 MH4 pfet 2 0.35 8 MC1 pfet 1 0.35 1}
+    VDDA {MH3 pfet 12 0.35 8 MH4 pfet 2 0.35 8 MC1 pfet 1 0.35 1 MC4 pfet 1 0.35 1}
     d1 {MP3 pfet 12 1.5 12}
     d2 {MP4 pfet 2 1.5 12}
     VSSA {MN3 nfet 6 1 8 MN4 nfet 1 1 6.8 MC2 nfet 1 0.5 1 MC3 nfet 1 0.5 1
@@ -263,6 +265,7 @@ set xmim $x
 sd MH3 b2 VDDA s3
 sd MH4 b2 VDDA s4
 sd MC1 b2 VDDA cm
+sd MC4 b2 VDDA xr
 sd MP3 b2 s3 out
 sd MP4 b2 s4 ng
 sd MN3 b2 VSSA out
@@ -284,6 +287,7 @@ set top [channel b3 $b3 {en_l pd_l pd hold ng}]
 gate MH3 b3 pd_l
 gate MH4 b3 pd_l
 gate MC1 b3 en_l
+gate MC4 b3 en_l
 gate MN3 b3 ng
 gate MN4 b3 ng
 gate MC2 b3 pd

@@ -72,7 +72,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1A
-W=50
+W=49.7
 L=6
 nf=5
 mult=1
@@ -86,7 +86,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=MP1B
-W=50
+W=49.7
 L=6
 nf=5
 mult=1
@@ -422,6 +422,20 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2030 -500 0 0 {name=MC4
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2550 420 0 0 {name=MC2
 W=1
 L=0.5
@@ -561,6 +575,12 @@ N 1400 -80 1270 -80 {}
 N 1400 -160 1400 -400 {}
 N 1360 -130 1340 -130 {}
 N 1400 -130 1430 -130 {}
+N 2050 -530 2050 -600 {}
+N 2050 -500 2070 -500 {}
+N 2070 -500 2070 -530 {}
+N 2070 -530 2050 -530 {}
+N 2010 -500 1990 -500 {}
+N 2050 -470 2050 -430 {}
 N 2220 -530 2220 -600 {}
 N 2220 -470 2220 -400 {}
 N 2220 -500 2240 -500 {}
@@ -688,6 +708,8 @@ C {devices/lab_pin.sym} 1300 230 0 1 {name=l24 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 1210 380 0 0 {name=l25 sig_type=std_logic lab=en_l}
 C {devices/lab_pin.sym} 1340 -130 0 0 {name=l26 sig_type=std_logic lab=en_l}
 C {devices/lab_pin.sym} 1430 -130 0 1 {name=l27 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1990 -500 0 0 {name=l120 sig_type=std_logic lab=en_l}
+C {devices/lab_pin.sym} 2050 -430 0 1 {name=l121 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 2160 -500 0 0 {name=l28 sig_type=std_logic lab=en_l}
 C {devices/lab_pin.sym} 2410 -500 0 0 {name=l29 sig_type=std_logic lab=pd_l}
 C {devices/lab_wire.sym} 2470 -400 3 0 {name=l30 sig_type=std_logic lab=s4}
@@ -723,6 +745,9 @@ T {between the pair and load floors,} 60 -240 0 0 0.2 0.2 {}
 T {L=6 for ro and loop gain} 60 -220 0 0 0.2 0.2 {}
 T {body on the} 260 -260 0 0 0.2 0.2 {}
 T {other drain} 260 -240 0 0 0.2 0.2 {}
+T {W 49.7 on both d1 loads:} 260 -220 0 0 0.2 0.2 {}
+T {0.9 mV of offset centres} 260 -200 0 0 0.2 0.2 {}
+T {the reset capture} 260 -180 0 0 0.2 0.2 {}
 T {matches MP1A, leaves 15 mV} 510 -260 0 0 0.2 0.2 {}
 T {over 4 kT/q on pair and load} 510 -240 0 0 0.2 0.2 {}
 T {at sf_cold and fs_hot} 510 -220 0 0 0.2 0.2 {}
@@ -750,6 +775,8 @@ T {closed whenever enabled,} 1440 -100 0 0 0.2 0.2 {}
 T {a few MOhm against} 1440 -80 0 0 0.2 0.2 {}
 T {the pseudo-resistors} 1440 -60 0 0 0.2 0.2 {}
 T {gate at 1.8 V} 2260 -530 0 0 0.2 0.2 {}
+T {clamps xr to VDDA} 2090 -560 0 0 0.2 0.2 {}
+T {in power-down} 2090 -540 0 0 0.2 0.2 {}
 T {when enabled} 2260 -510 0 0 0.2 0.2 {}
 T {Output stage: B2G PMOS, NMOS mirror, Miller cap} 2400 -700 0 0 0.25 0.25 {}
 T {header, 1/6 of MH3} 2510 -560 0 0 0.2 0.2 {}
