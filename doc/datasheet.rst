@@ -3,7 +3,7 @@ dally-tia datasheet
 
 dally-tia converts the current of a PPG photodiode into a voltage for the next stage's sampling capacitor. It runs from a 0.6 V analog rail on SKY130, gives 1 MOhm (high range) or 100 kOhm (low range) of transimpedance with at least 25 kHz of bandwidth, and draws under 4 uW while awake. Between LED pulses it is powered down, and a small sequencer on the 1.8 V logic rail wakes it within 60 us of EN and raises READY when OUT can be sampled.
 
-The photodiode cathode connects to IN and its anode to VSSA. The OTA holds IN at VCM (VDDA/3) while the photocurrent flows through the feedback resistor, so OUT rises with light: OUT = VCM + Iph x Rf. The OTA is a two-stage amplifier whose input pair is bulk-driven, gate-biased and tail-less. Its loads carry local common-mode feedback through MOS pseudo-resistors, and a body-to-gate interface drives a class-AB output stage, so the output can source the low range's full scale from a 0.6 V rail.
+The photodiode cathode connects to IN and its anode to VSSA. The OTA holds IN at VCM (VDDA/3) while the photocurrent flows through the feedback resistor, so OUT rises with light: OUT = VCM + Iph x Rf. The OTA is a two-stage amplifier whose input pair is bulk-driven, gate-biased and tail-less. A body-to-gate interface drives a class-AB output stage, so the output can source the low range's full scale from a 0.6 V rail. The common-mode level of the first stage is set by a replica of it, described under Operation.
 
 Block diagram
 -------------
@@ -169,7 +169,9 @@ When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third 
 
 The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold.
 
-During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node is driven by a replica half-stage whenever the OTA is enabled, because its pseudo-resistors alone would take milliseconds to settle and pass too little current to hold it at sf_cold. A change of RANGE while awake restarts the reset phase and drops READY, and the range switches only move inside reset.
+During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node cm is driven by a replica of the first stage whenever the OTA is enabled. The replica has four input units, two with their bodies on IN and two on VCM, into four diode-connected loads of the same size as the first stage's loads, and its diode node joins cm through a small switch. The pseudo-resistors from each drain to cm are over 100 GOhm, so they would take milliseconds to settle and pass too little current to hold cm at sf_cold, and the replica overrides them. The loads' local common-mode feedback therefore does not act. The first-stage drains settle where the loads carry the pair's current with cm on their gates, which is the replica's diode voltage, VDDA less the source-gate voltage of a load. Because d1 also drives the output PMOS, the output stage's idle current stays in ratio with the loads at every corner. A change of RANGE while awake restarts the reset phase and drops READY, and the range switches only move inside reset.
+
+That voltage moves with the PMOS threshold, from about 0.11 V at sf_cold to about 0.42 V at fs_hot at 0.55 V, so without mismatch the drains keep only about 15 mV beyond the 4 kT/q that the input pair needs at sf_cold and the loads need at fs_hot. The load size centres the drains between those two floors. The replica's units on both inputs average the pair's mismatch, and the output mirror's ratio is trimmed so that d1 and d2 sit together. Over 30 mismatch samples at each of the five corners the input pair keeps at least 4.36 kT/q (sf_cold) and the loads 4.29 kT/q (fs_hot), about 8.5 mV beyond either floor (``signoff sim signoff/tia.toml op``, extracted OTA). In power-down cm and the replica's diode node are clamped to VDDA. The two loads on d1 are 0.6% narrower than those on d2, which gives the OTA about +0.9 mV of input offset. That centres the reset capture between the high range, where the output stage is nearly idle, and the low range at 1 uA, where it must source the photocurrent.
 
 Sequencer timing
 ----------------
@@ -380,7 +382,7 @@ OTA layout
 
 .. image:: img/ota_layout.png
 
-``tia_ota`` measures 17,115 um2 (``tia_ota.area_um2`` from ``signoff run signoff/ota.toml``). The input units sit in one deep n-well in the order D A B B A D, each in its own p-well, so both inputs have equal well area. The PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D. DRC in KLayout and Magic is clean and netgen LVS matches the schematic. The image is drawn from the GDS by ``layout/plot.py`` (``make plots``).
+``tia_ota`` measures 14,627 um2 (``tia_ota.area_um2`` from ``signoff run signoff/ota.toml``). The input units sit in one deep n-well in two rows in the columns D A B B A D, each column in its own p-well, so both inputs have equal well area. The lower row is the input pair and the upper row the replica's input units, so the two share one centroid. The PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D, and the replica's loads two by two in their own n-well beside the deep n-well. DRC in KLayout and Magic is clean and netgen LVS matches the schematic. The image is drawn from the GDS by ``layout/plot.py`` (``make plots``).
 
 Behavioural model
 -----------------

@@ -118,3 +118,21 @@ Model open-loop deck
 - At sf_cold the open-loop deck's operating point failed within ngspice's 100 iterations, and ngspice fell back to a transient op in which the servo of each loop (a femtohertz low pass) had not moved. The deck read an input offset of -123 mV in the low range, and an offset step built from it made the low-range wake miss by 68%. The deck now allows 1000 iterations, and the model runs fail whenever a deck with ``.op``, ``.ac`` or ``.noise`` falls back to a transient op.
 - ngspice does not expand ``$ROOT`` inside an included file, so the d_cosim library of the wake decks failed to load. The model runs read the project's own includes into each deck.
 - After a ``save``, ``.noise`` reported no data saved and did not run. The model decks run ``.noise`` first and never ``save`` before it.
+
+First-stage drains under mismatch
+---------------------------------
+The operating-point rows were first held without mismatch. With 30 samples at sf_cold the lower first-stage drain kept only 3.88 to 4.59 kT/q, 2 samples under the 4 kT/q floor, and at fs_hot the loads kept 4.28 to 4.74 kT/q (``signoff sim signoff/tia.toml op``, extracted OTA). Three things added up:
+
+- d1 sat 9 to 10 mV above d2 at both skew corners. The output mirror MN3/MN4 (24/0.5 against 4/0.5) ran with its drains at about 0.2 V and 0.42 V, and MP4 worked close to triode, so the loop asked for that split to balance the output stage. The split took about 5 mV from each floor.
+- The drains are sensed only through the loads' body effect, so a current error between the replica and the first stage reaches them multiplied by about 1/(n - 1), some 2 to 3 mV per millivolt of threshold. With one replica unit against the inp side, the replica and the d1 side of the pair and loads set a drain sigma of about 3 to 4 mV, and the 2 um2 MN4 added about 2.5 mV to d1 - d2.
+- The drains sat about 11 mV above the pair floor at sf_cold and 21 mV under the load floor at fs_hot.
+
+MN3 and MN4 went to L = 1 (48/1 and 6.8/1), which removes the split. The replica grew from one unit to four, the upper row of the input array (two units on inp and two on inn, A B B A as the pair) into four loads, so it shares the pair's centroid and averages both sides. Its switch MQS went to W = 4 for the current. The loads and the replica loads went from 45/6 to 50/6, which puts both skew corners about 14 to 15 mV from their floors. Over 30 samples at each of the five corners the pair now keeps at least 4.36 kT/q and the loads 4.29 kT/q. The enabled power at tt rose from 3.19 to 3.51 uW, most of it the replica. A narrower replica PMOS centres the drains as well, but it leaves cm 3 to 4 mV below the drains, and op_cm reached -9.5 mV over the samples on the schematic.
+
+Reset capture after the split was removed
+-----------------------------------------
+The old split had worked as an input offset of about +0.7 to +1.1 mV. Without it the low range's reset capture, where the output stage sources 1 uA, fell to -2.31 mV at sf_cold and -2.25 mV at fs_hot, because it takes about 20 mV more d2 - d1 to source that current and the first stage has a gain of only about 9 to 13 at the skew corners. Restoring the split would have cost the drains their mismatch margin. The two d1 loads are instead 0.6% narrower than the d2 loads (49.7 against 50), an offset of about +0.9 mV that does not move the drains. The high range now captures 0.73 to 1.16 mV and the low range -1.40 to 0.23 mV over the five corners.
+
+Replica diode node held by leakage in power-down
+------------------------------------------------
+With four replica loads, the replica's diode node xr, which nothing held in power-down, made the wake benches' starting operating point fail at slow_cold. ngspice fell back to a transient start with IN at -428 mV, and wake_in_floor_lo read -163 mV against its -150 mV floor. A clamp MC4, like MC1 on cm, now ties xr to VDDA in power-down, and the low range's lowest IN is -114 mV again. The high range's wake deck at slow_cold still starts through ngspice's fallback, as it did with the old OTA, and its figures match the old ones.

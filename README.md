@@ -2,7 +2,7 @@
 
 dally-tia is the photodiode transimpedance front end of a wrist-worn optical heart-rate (PPG) chip, on SKY130. It runs from a 0.6 V analog rail, gives 1 MOhm (high range) or 100 kOhm (low range) of transimpedance with at least 25 kHz of bandwidth, draws under 4 uW while awake and sleeps between LED pulses. A small sequencer on the chip's 1.8 V logic rail wakes it, holds the feedback network in reset while the bias and VCM settle, and raises READY for the ADC.
 
-The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased and tail-less. Its loads carry local common-mode feedback through MOS pseudo-resistors, and a body-to-gate interface drives a class-AB output stage. The photodiode cathode (IN) drives the bulk of one input device, and VCM (VDDA/3) the other.
+The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased and tail-less, and a body-to-gate interface drives a class-AB output stage. The photodiode cathode (IN) drives the bulk of one input device, and VCM (VDDA/3) the other. The gate node of the PMOS loads (cm) is held by a replica of the first stage, four input units (two with their bodies on IN, two on VCM) into four diode-connected loads, whenever the OTA is enabled. The MOS pseudo-resistors from each drain to cm are still drawn, but at over 100 GOhm they are overridden by the replica, so the loads' local common-mode feedback does not act. The first-stage drains therefore sit at the replica's diode voltage, VDDA less the source-gate voltage of a load, and because d1 also drives the output PMOS the output stage's idle current stays in ratio with the loads at every corner.
 
 ```
               VDDL 1.8 V                             VDDA 0.6 V
@@ -76,7 +76,7 @@ Three rows are not met. The reset capture under mismatch is the OTA's own input 
 
 ## Layout of the OTA
 
-`tia_ota` is drawn by `layout/tia_ota.tcl`, a Magic script that places the kit's own device generators and wires them by hand on metal 1 to 3. The input units sit in one deep n-well in the order D A B B A D, each in its own p-well, and the four PMOS loads in two n-wells by body net, D 1A 2B | 2A 1B D. It measures 17,115 um2 (`tia_ota.area_um2`). DRC in KLayout and Magic is clean and netgen LVS matches the schematic.
+`tia_ota` is drawn by `layout/tia_ota.tcl`, a Magic script that places the kit's own device generators and wires them by hand on metal 1 to 3. The input units sit in one deep n-well in two rows in the columns D A B B A D, each column in its own p-well. The lower row is the input pair and the upper row the replica's four input units, so the pair and the replica share one centroid and each input has two equal p-wells. The four PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D, and the replica's four loads two by two in their own n-well beside the deep n-well. It measures 14,627 um2 (`tia_ota.area_um2`). DRC in KLayout and Magic is clean and netgen LVS matches the schematic.
 
 ![OTA layout](doc/img/ota_layout.png)
 
