@@ -240,7 +240,7 @@ set row {
     VDDA {MH3 pfet 12 0.35 8 MH4 pfet 2 0.35 8 MC1 pfet 1 0.35 1 MC4 pfet 1 0.35 1}
     d1 {MP3 pfet 12 1.5 12}
     d2 {MP4 pfet 2 1.5 12}
-    VSSA {MN3 nfet 6 1 8 MN4 nfet 1 1 6.8 MC2 nfet 1 0.5 1 MC3 nfet 1 0.5 1
+    VSSA {MN3 nfet 6 0.5 4 MN4 nfet 1 0.5 3.4 MC2 nfet 1 0.5 1 MC3 nfet 1 0.5 1
           MQS nfet 1 0.15 4 MQW nfet 1 0.15 0.42}
     m1 {MR1A pfet 1 4 0.42 MR1B pfet 1 4 0.42}
     m2 {MR2A pfet 1 4 0.42 MR2B pfet 1 4 0.42}

@@ -380,8 +380,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2450 300 0 0 {name=MN4
-W=6.8
-L=1
+W=3.4
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -394,8 +394,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 300 0 0 {name=MN3
-W=48
-L=1
+W=24
+L=0.5
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -787,10 +787,10 @@ T {1/6 of MP3,} 2510 -260 0 0 0.2 0.2 {}
 T {same fingers} 2510 -240 0 0 0.2 0.2 {}
 T {W/L 96 gives the class-AB drive} 2760 -260 0 0 0.2 0.2 {}
 T {for the low range, L=1.5 for output ro} 2760 -240 0 0 0.2 0.2 {}
-T {W 6.8 trims the 1:6 for} 2510 340 0 0 0.2 0.2 {}
+T {W 3.4 trims the 1:6 for} 2510 340 0 0 0.2 0.2 {}
 T {MN3's lower drain: d1 = d2} 2510 360 0 0 0.2 0.2 {}
-T {fingers of 8, L=1 for} 2760 340 0 0 0.2 0.2 {}
-T {matching to MN4} 2760 360 0 0 0.2 0.2 {}
+T {6 x MN4 in fingers of 4,} 2760 340 0 0 0.2 0.2 {}
+T {L=0.5 keeps the ng pole high} 2760 360 0 0 0.2 0.2 {}
 T {1.5 pF: phase margin above 65 deg} 2500 -90 0 0 0.2 0.2 {}
 T {in the low range at every corner} 2500 -70 0 0 0.2 0.2 {}
 T {clamps need} 2660 410 0 0 0.2 0.2 {}
