@@ -261,80 +261,80 @@ bias_startup (tia_bias)
      - ``vbp2_v``
      - Verdict
    * - tt
-     - 3.875
-     - 1.039
+     - 4.745
+     - 1.032
      - 0.3075
      - 0.3267
      - pass
    * - slow_cold
-     - 4.482
-     - 1.23
+     - 5.494
+     - 1.194
      - 0.3486
      - 0.1759
      - pass
    * - fast_hot
-     - 3.2
-     - 0.8728
+     - 3.883
+     - 0.8688
      - 0.2525
      - 0.5031
      - pass
    * - sf_cold
-     - 4.808
-     - 1.459
+     - 5.434
+     - 1.301
      - 0.303
      - 0.1371
      - pass
    * - fs_hot
-     - 3.408
-     - 0.8367
+     - 4.187
+     - 0.8324
      - 0.2981
      - 0.4483
      - pass
    * - ss_cold_0v65
-     - 4.132
-     - 1.053
+     - 5.092
+     - 1.043
      - 0.3507
      - 0.2747
      - pass
    * - ff_hot_0v55
-     - 3.312
-     - 0.8669
+     - 4.065
+     - 0.8619
      - 0.2508
      - 0.4041
      - pass
    * - ss_hot_0v65
-     - 3.748
-     - 0.9952
+     - 4.614
+     - 0.9879
      - 0.2872
      - 0.3793
      - pass
    * - ff_cold_0v55
-     - 3.89
-     - 1.039
+     - 4.759
+     - 1.032
      - 0.3135
      - 0.2969
      - pass
    * - ff_hot_passives_high
-     - 3.217
-     - 0.8728
+     - 3.925
+     - 0.8688
      - 0.2525
      - 0.5031
      - pass
    * - ss_cold_passives_low
-     - 4.473
-     - 1.23
+     - 5.48
+     - 1.194
      - 0.3486
      - 0.1759
      - pass
    * - sf_hot
-     - 3.918
-     - 1.193
+     - 4.65
+     - 1.175
      - 0.2393
      - 0.2404
      - pass
    * - fs_cold
-     - 4.044
-     - 0.9794
+     - 4.972
+     - 0.9744
      - 0.3591
      - 0.3416
      - pass
@@ -379,108 +379,108 @@ ota_loop (tia_ota)
      - ``f_unity_hi_khz``
      - Verdict
    * - tt
-     - 75.55
-     - 73.11
-     - 77.26
-     - 57.91
-     - 58.16
-     - 79.37
+     - 74.2
+     - 73.25
+     - 78.6
+     - 57.96
+     - 58.19
+     - 73.62
      - pass
    * - slow_cold
-     - 69.07
-     - 67.79
-     - 71.55
-     - 53.98
-     - 54.55
-     - 61.29
+     - 67.56
+     - 67.29
+     - 72.36
+     - 54.31
+     - 54.79
+     - 58.22
      - pass
    * - fast_hot
-     - 78.68
-     - 75.03
-     - 78.35
-     - 55.08
-     - 55.43
-     - 94.61
+     - 77.93
+     - 75.64
+     - 79.84
+     - 54.56
+     - 55.12
+     - 86.91
      - pass
    * - sf_cold
-     - 70.24
-     - 64.94
-     - 69.57
-     - 50.29
-     - 50.75
-     - 66.84
+     - 68.97
+     - 64.39
+     - 70.36
+     - 51.01
+     - 51.21
+     - 63.62
      - pass
    * - fs_hot
-     - 73.88
-     - 74.49
-     - 77.54
-     - 48.45
-     - 48.44
-     - 67.79
+     - 72.37
+     - 74.89
+     - 79.09
+     - 47.9
+     - 47.99
+     - 62.62
      - pass
    * - ss_cold_0v65
-     - 76.58
-     - 74.87
-     - 78.83
-     - 58.36
-     - 58.65
-     - 82.77
+     - 74.85
+     - 75.23
+     - 80.44
+     - 58.46
+     - 58.72
+     - 76.83
      - pass
    * - ff_hot_0v55
-     - 74.52
-     - 71.79
-     - 75.96
-     - 53.37
-     - 53.47
-     - 74.76
+     - 73.56
+     - 71.87
+     - 77.12
+     - 53.04
+     - 53.21
+     - 69.28
      - pass
    * - ss_hot_0v65
-     - 75.65
-     - 75.44
-     - 80.2
-     - 55.73
-     - 56.18
-     - 70.5
+     - 74.07
+     - 75.94
+     - 81.95
+     - 55.5
+     - 56.12
+     - 65.1
      - pass
    * - ff_cold_0v55
-     - 74.53
-     - 69.9
-     - 73.46
-     - 56.61
-     - 56.89
-     - 84.4
+     - 73.56
+     - 69.52
+     - 74.18
+     - 56.66
+     - 56.92
+     - 78.9
      - pass
    * - ff_hot_passives_high
-     - 78.75
-     - 79.43
-     - 83.33
-     - 55.08
-     - 55.43
-     - 78.86
+     - 77
+     - 80.46
+     - 85.48
+     - 54.56
+     - 55.12
+     - 71.85
      - pass
    * - ss_cold_passives_low
-     - 68.92
-     - 62.97
-     - 65.89
-     - 53.98
-     - 54.55
-     - 72.4
+     - 67.99
+     - 62.15
+     - 66.23
+     - 54.31
+     - 54.79
+     - 69.08
      - pass
    * - sf_hot
-     - 71.14
-     - 68.79
-     - 74.66
-     - 51.18
-     - 51.4
-     - 60.83
+     - 69.8
+     - 68.35
+     - 75.61
+     - 51.29
+     - 51.52
+     - 57.04
      - pass
    * - fs_cold
-     - 69.74
-     - 68.14
-     - 69.65
-     - 55.13
-     - 55.82
-     - 72.08
+     - 68.5
+     - 67.58
+     - 69.9
+     - 55.19
+     - 55.83
+     - 68.75
      - pass
 
 ota_power (tia_ota)
@@ -519,95 +519,95 @@ ota_power (tia_ota)
      - ``out_on_v``
      - Verdict
    * - tt
-     - 0.01339
+     - 0.01467
      - 0.00133
      - 1.348e-05
-     - 4.001
-     - 0.2005
+     - 4.526
+     - 0.2012
      - pass
    * - slow_cold
-     - 0.0009876
+     - 0.00104
      - 8.439e-05
-     - 6.564e-06
-     - 2.878
-     - 0.1843
+     - 6.585e-06
+     - 3.329
+     - 0.1847
      - pass
    * - fast_hot
-     - 0.2657
+     - 0.311
      - 0.0279
      - 0.0007309
-     - 5.009
-     - 0.2183
+     - 5.61
+     - 0.22
      - pass
    * - sf_cold
-     - 0.005203
+     - 0.005858
      - 0.0006526
-     - 6.578e-06
-     - 2.81
-     - 0.1845
+     - 6.57e-06
+     - 3.255
+     - 0.1846
      - pass
    * - fs_hot
-     - 0.0707
+     - 0.08184
      - 0.005274
      - 0.0007312
-     - 3.924
-     - 0.185
+     - 4.407
+     - 0.1855
      - pass
    * - ss_cold_0v65
-     - 0.001007
-     - 8.835e-05
-     - 6.286e-06
-     - 4.309
-     - 0.2172
+     - 0.001059
+     - 8.836e-05
+     - 6.287e-06
+     - 4.903
+     - 0.2178
      - pass
    * - ff_hot_0v55
-     - 0.2619
+     - 0.307
      - 0.02699
      - 0.0007312
-     - 3.792
-     - 0.1845
+     - 4.26
+     - 0.1854
      - pass
    * - ss_hot_0v65
-     - 0.08817
+     - 0.1007
      - 0.006915
      - 0.0007291
-     - 4.153
-     - 0.2182
+     - 4.708
+     - 0.2199
      - pass
    * - ff_cold_0v55
-     - 0.004166
+     - 0.0047
      - 0.0004832
-     - 8.275e-06
-     - 3.705
-     - 0.184
+     - 8.278e-06
+     - 4.181
+     - 0.1846
      - pass
    * - ff_hot_passives_high
-     - 0.2657
+     - 0.311
      - 0.0279
      - 0.0007309
-     - 5.009
-     - 0.2183
+     - 5.61
+     - 0.22
      - pass
    * - ss_cold_passives_low
-     - 0.0009876
+     - 0.00104
      - 8.439e-05
-     - 6.563e-06
-     - 2.878
-     - 0.1843
+     - 6.585e-06
+     - 3.329
+     - 0.1847
      - pass
    * - sf_hot
-     - 0.316
+     - 0.3691
      - 0.03411
      - 0.0007294
-     - 3.027
-     - 0.1844
+     - 3.451
+     - 0.1853
      - pass
    * - fs_cold
-     - 0.0007602
+     - 0.0008006
      - 6.133e-05
-     - 8.308e-06
-     - 3.463
-     - 0.1844
+     - 8.271e-06
+     - 3.966
+     - 0.1849
      - pass
 
 fb_ratio (tia_fb)

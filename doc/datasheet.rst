@@ -160,14 +160,14 @@ Every row below is from ``signoff run signoff/tia.toml`` with the OTA extracted 
 
 The transimpedance follows the sheet resistance of res_high_po, which is why it spans 0.88 to 1.11 MOhm over the corners. The range ratio sits above 10 because the low range has less loop gain at DC, most at sf_cold, where the first-stage drains sit lowest. The noise is a ``.noise`` figure of the enabled, unclocked front end. The sampling switch is held closed in every bench, so no clocked noise is included.
 
-Three rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 3.35 mV at slow_cold, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 17.2 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal. The model's 1% wake time in the high range reads 15.3% early at slow_cold, above the specification's 15%, for the reason given under Behavioural model.
+Two rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 7.67 mV at slow_cold over 10 samples, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 8.0 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal.
 
 Noise of one sample
 ~~~~~~~~~~~~~~~~~~~
 
-The noise rows above cover the signal band, 10 Hz to 25 kHz. The next stage samples OUT onto 2 pF behind its switch, though, and a sample holds all of OUT's noise that the switch and capacitor pass, together with the switch's own kT/C. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of one sample is an estimate: the rms of a ``.noise`` run on the sampling capacitor with the switch closed, from 10 Hz to 100 GHz (bench ``sample_noise``). The switch, about 0.8 kOhm at tt, puts the corner of its 2 pF at 72 to 116 MHz over the corners, so the sweep ends three decades above it, and the same run to 1 GHz reads under 0.03% lower. The kT/C of 2 pF (45.5 uV at 27 C) is part of the figure. Most of the noise comes from the loop itself between 25 kHz and 1 MHz, where the OTA's noise sees a noise gain of about 1 + Cpd/Cf before the loop rolls off.
+The noise rows above cover the signal band, 10 Hz to 25 kHz. The next stage samples OUT onto 2 pF behind its switch, though, and a sample holds all of OUT's noise that the switch and capacitor pass, together with the switch's own kT/C. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of one sample is an estimate: the rms of a ``.noise`` run on the sampling capacitor with the switch closed, from 10 Hz to 100 GHz (bench ``sample_noise``). The switch, about 0.8 kOhm at tt, puts the corner of its 2 pF at 72 to 116 MHz over the corners, so the sweep ends three decades above it, and the same run to 1 GHz reads under 0.02% lower. The kT/C of 2 pF (45.5 uV at 27 C) is part of the figure. Most of the noise comes from the loop itself between 25 kHz and 1 MHz, where the OTA's noise sees a noise gain of about 1 + Cpd/Cf before the loop rolls off.
 
-The figures below are from ``signoff sim signoff/tia.toml sample_noise`` at the five corners with the extracted OTA. The high range runs at 100 nA and the low range at 1 uA.
+The figures below are from the last ``signoff run signoff/tia.toml`` (bench ``sample_noise``) at the five corners with the extracted OTA. The high range runs at 100 nA and the low range at 1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -178,29 +178,29 @@ The figures below are from ``signoff sim signoff/tia.toml sample_noise`` at the 
      - OUT, 10 Hz to 25 kHz, high range (uV rms)
      - Switch corner (MHz)
    * - tt
-     - 354.0
-     - 225.7
-     - 71.1
+     - 365.6
+     - 231.4
+     - 72.6
      - 100
    * - slow_cold
-     - 288.5
-     - 191.0
-     - 75.1
+     - 298.6
+     - 194.9
+     - 76.4
      - 72
    * - fast_hot
-     - 422.5
-     - 265.9
-     - 71.1
+     - 435.7
+     - 272.3
+     - 73.2
      - 116
    * - sf_cold
-     - 312.4
-     - 201.1
-     - 69.2
-     - 101
+     - 324.9
+     - 206.0
+     - 70.2
+     - 100
    * - fs_hot
-     - 370.6
-     - 238.2
-     - 85.5
+     - 382.6
+     - 243.6
+     - 88.1
      - 90
 
 The row ``sample_noise_hi`` holds the high range to 0.5 mV rms at every corner. That is about one LSB of a 10-bit conversion of the 0.45 V output span (0.44 mV), so a sample's noise does not waste the converter's resolution. A filter that limits OUT's noise bandwidth ahead of the sampler would bring a sample down towards the signal band's figure. The front end has none.
@@ -210,7 +210,7 @@ Operation
 
 When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 20) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 34) cycles later.
 
-The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold, and down to -283 mV at the low range's full scale (see Input excursion at full scale).
+The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. ``tia_ctrl`` drives the clamp gate from VDDL, so OUT stays within a few millivolts of VSSA. In power-down IN sits at -Iph x Rf, which is -114 mV in the low range at 1 uA and slow_cold, and down to -304 mV at the low range's full scale (see Input excursion at full scale).
 
 During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node cm is driven by a replica of the first stage whenever the OTA is enabled. The replica has four input units, two with their bodies on IN and two on VCM, into four diode-connected loads of the same size as the first stage's loads, and its diode node joins cm through a small switch. The pseudo-resistors from each drain to cm are over 100 GOhm, so they would take milliseconds to settle and pass too little current to hold cm at sf_cold, and the replica overrides them. The loads' local common-mode feedback therefore does not act. The first-stage drains settle where the loads carry the pair's current with cm on their gates, which is the replica's diode voltage, VDDA less the source-gate voltage of a load. Because d1 also drives the output PMOS, the output stage's idle current stays in ratio with the loads at every corner. A change of RANGE while awake restarts the reset phase and drops READY, and the range switches only move inside reset.
 
@@ -251,9 +251,9 @@ The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), w
      - 2 to 3 (synchronizer)
      - 2.8 us
 
-The window of N and M is set by wakes at full scale (238 nA in the high range, 2.38 uA in the low range) at 70 C, where OUT settles slowest after release. The high range sets both ends. At slow_cold and 70 C its OUT reaches the 1% band 15 us after release, overshoots by 2.1% at about 21 us and comes back into the band at 29 us, with a time constant of about 7 us. The low range's loop stays closed across release, because the reset loop is the low-range loop itself, so its wake (17 to 27 us) does not depend on N and OUT at READY is within 0.001% of final.
+The window of N and M is set by wakes at full scale (238 nA in the high range, 2.38 uA in the low range) at 70 C, where OUT settles slowest after release. The high range sets both ends. At slow_cold and 70 C its OUT reaches the 1% band about 17 us after release, overshoots by 2.6% at about 23 us and comes back into the band about 30 us after release. The low range's loop stays closed across release, because the reset loop is the low-range loop itself, so its wake (17 to 27 us) does not depend on N and OUT at READY is within 0.001% of final.
 
-N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold with 100 nA, and N = 16 captured IN 35 to 37 mV from VCM at the low range's full scale. N at most 24 keeps the high range's wake about 4 us inside 60 us: 55.9 us at slow_cold and 70 C, and 55.0 to 56.8 us over 10 mismatch samples there. N = 28 took 60.0 us at the same case, and 4 of 10 samples took longer. M must be at least 34, which leaves OUT about 5 us more than it needs after release. The worst pairing is N = 24 with M = 34, where OUT at READY was 0.35% from its final value at slow_cold and 70 C, and 0.29 to 0.43% over 10 mismatch samples. M = 25 gave 1.7% there. A larger M only delays READY, and the window stops at 38 so that READY comes at most 65 us after EN.
+N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold with 100 nA, and N = 16 captured IN 35 to 37 mV from VCM at the low range's full scale. N at most 24 keeps the high range's wake about 3 us inside 60 us: 56.8 us at slow_cold and 70 C, and 56.1 to 58.0 us over 10 mismatch samples there. N = 28 took 60.0 us at the same case with the OTA as first signed off, and 4 of 10 samples took longer. M must be at least 34, which leaves OUT about 5 us more than it needs after release. The worst pairing is N = 24 with M = 34, where OUT at READY was 0.35% from its final value at slow_cold and 70 C. M = 25 gave 1.7% there with the OTA as first signed off. A larger M only delays READY, and the window stops at 38 so that READY comes at most 65 us after EN.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2
      - 34 to 38
      - OUT within 1% of final at READY at full scale and 70 C (floor), READY within 65 us of EN (top)
 
-The rows below come from the four full-scale wake benches, each at every corner with its process and supply at 70 C, and the high range's also at the corners' own temperatures (fast_hot and fs_hot are at 70 C already). ``wake_*_full_bottom`` straps N = 20 and M = 34, and ``wake_*_full_top`` N = 24 and M = 38. Each figure is from ``signoff sim signoff/tia.toml`` of the named bench with the OTA extracted from its layout and the other leaves from their schematics. The rows ``wake_full_*`` and ``ready_full_*`` in ``signoff/tia.toml`` hold them to 60 us and 1%.
+The rows below come from the four full-scale wake benches, each at every corner with its process and supply at 70 C, and the high range's also at the corners' own temperatures (fast_hot and fs_hot are at 70 C already). ``wake_*_full_bottom`` straps N = 20 and M = 34, and ``wake_*_full_top`` N = 24 and M = 38. Each figure is from the last ``signoff run signoff/tia.toml``, with the OTA extracted from its layout and the other leaves from their schematics. The rows ``wake_full_*`` and ``ready_full_*`` in ``signoff/tia.toml`` hold them to 60 us and 1%.
 
 .. list-table::
    :header-rows: 1
@@ -285,67 +285,67 @@ The rows below come from the four full-scale wake benches, each at every corner 
      - fs_hot
    * - ``wake_hi_full_bottom``, 70 C
      - wake (us)
-     - 44.92
-     - 51.78
-     - 39.80
-     - 47.14
-     - 46.34
+     - 45.49
+     - 52.56
+     - 40.31
+     - 47.67
+     - 46.84
    * -
      - OUT at READY (%)
-     - -0.054
-     - 0.327
-     - -0.008
-     - -0.121
-     - -0.071
+     - -0.124
+     - 0.310
+     - -0.004
+     - -0.242
+     - -0.169
    * - ``wake_hi_full_top``, 70 C
      - wake (us)
-     - 48.92
-     - 55.92
-     - 43.80
-     - 51.15
-     - 50.36
+     - 49.49
+     - 56.76
+     - 44.31
+     - 51.67
+     - 50.84
    * -
      - OUT at READY (%)
-     - -0.040
-     - 0.089
-     - 0.001
-     - -0.099
-     - -0.064
+     - -0.072
+     - 0.036
+     - 0.008
+     - -0.176
+     - -0.118
    * - ``wake_hi_full_bottom``, own temperature
      - wake (us)
-     - 43.04
-     - 47.85
-     - 39.80
-     - 44.47
-     - 46.34
+     - 43.58
+     - 48.36
+     - 40.31
+     - 44.82
+     - 46.84
    * -
      - OUT at READY (%)
-     - -0.040
-     - 0.048
-     - -0.008
-     - -0.086
-     - -0.071
+     - -0.072
+     - -0.019
+     - -0.004
+     - -0.133
+     - -0.169
    * - ``wake_hi_full_top``, own temperature
      - wake (us)
-     - 47.04
-     - 51.91
-     - 43.80
-     - 48.46
-     - 50.36
+     - 47.57
+     - 52.42
+     - 44.31
+     - 48.80
+     - 50.84
    * -
      - OUT at READY (%)
-     - -0.022
-     - -0.025
-     - 0.001
-     - -0.043
-     - -0.064
+     - -0.029
+     - -0.073
+     - 0.008
+     - -0.056
+     - -0.118
    * - ``wake_lo_full_bottom`` and ``wake_lo_full_top``, 70 C
      - wake (us)
-     - 20.20
-     - 26.93
-     - 16.94
-     - 21.55
-     - 24.33
+     - 19.25
+     - 25.94
+     - 15.96
+     - 22.88
+     - 20.84
    * -
      - OUT at READY (%)
      - 0.000
@@ -354,7 +354,7 @@ The rows below come from the four full-scale wake benches, each at every corner 
      - 0.000
      - 0.000
 
-The mismatch set (``wake_full_hi_top_mismatch``, 10 samples of ``wake_hi_full_top`` at slow_cold and 70 C) woke in 55.0 to 56.8 us. The pairing N = 24, M = 34 and the former top N = 28 were run outside CI, with ``--at n_strap=`` and ``--at m_strap=`` on ``wake_hi_full_top`` at every corner at 70 C. With N = 24 and M = 34 OUT at READY was -0.05% (tt), 0.35% (slow_cold), -0.01% (fast_hot), -0.12% (sf_cold) and -0.07% (fs_hot).
+The mismatch set (``wake_full_hi_top_mismatch``, 10 samples of ``wake_hi_full_top`` at slow_cold and 70 C) woke in 56.1 to 58.0 us. The pairing N = 24, M = 34 was run outside CI with ``signoff sim signoff/tia.toml wake_hi_full_top --at temp=70 --at m_strap=34`` at every corner, and OUT at READY was -0.12% (tt), 0.35% (slow_cold), 0.00% (fast_hot), -0.24% (sf_cold) and -0.17% (fs_hot). The former top N = 28 was run the same way with ``--at n_strap=28`` before the OTA's replica grew.
 
 Sequencer verification
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -395,9 +395,9 @@ N = 20 and M = 36 are the defaults of the benches. Strap N and M inside the wind
 Reset capture at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the high range the reset holds IN within 1 mV of VCM at full scale: 0.03 to 0.98 mV over the five corners at 70 C and at their own temperatures, with N = 20 and N = 24. Over 10 mismatch samples at slow_cold and 70 C it spans -1.8 to 2.2 mV, which is the OTA's own offset.
+In the high range the reset holds IN within 2 mV of VCM at full scale without mismatch: 0.18 to 1.67 mV over the five corners at 70 C and at their own temperatures, with N = 20 and N = 24 (last ``signoff run signoff/tia.toml``). Under mismatch the capture carries the OTA's own offset, as at half scale (see the pending list).
 
-In the low range the capture at full scale is not within 2 mV. IN starts from -Iph x Rf below VSSA (down to -283 mV), and at slow_cold the reset loop has not brought it all the way to VCM by release. The table gives V(IN) - V(VCM) over the last reset cycle in mV, from ``wake_lo_full_bottom`` (N = 20) and ``wake_lo_full_top`` (N = 24) with the extracted OTA. fast_hot and fs_hot sit at 70 C in both rows of a pair. The low range's loop stays closed through release and carries IN on to VCM, so its wake and OUT at READY are not affected (see the window table above).
+In the low range the capture at full scale is not within 2 mV. IN starts from -Iph x Rf below VSSA (down to -304 mV), and at slow_cold the reset loop has not brought it all the way to VCM by release. The table gives V(IN) - V(VCM) over the last reset cycle in mV, from ``wake_lo_full_bottom`` (N = 20) and ``wake_lo_full_top`` (N = 24) with the extracted OTA, at 70 C from the last ``signoff run signoff/tia.toml`` and at the own temperatures of tt, slow_cold and sf_cold from ``signoff sim`` with ``--at temp=``. fast_hot and fs_hot sit at 70 C in both rows of a pair. The low range's loop stays closed through release and carries IN on to VCM, so its wake and OUT at READY are not affected (see the window table above).
 
 .. list-table::
    :header-rows: 1
@@ -409,34 +409,34 @@ In the low range the capture at full scale is not within 2 mV. IN starts from -I
      - sf_cold
      - fs_hot
    * - 20, 70 C
-     - -2.07
-     - 25.15
-     - -2.13
-     - -6.79
-     - -1.12
+     - -1.86
+     - 28.46
+     - -1.67
+     - -6.83
+     - -4.28
    * - 24, 70 C
-     - -2.33
-     - 6.01
-     - -2.08
-     - -5.54
-     - -4.80
+     - -1.68
+     - 2.83
+     - -1.63
+     - -5.13
+     - -5.81
    * - 20, own temperature
-     - -2.07
-     - 3.55
-     - -2.13
-     - -6.44
-     - -1.12
+     - -1.48
+     - 11.00
+     - -1.67
+     - -6.17
+     - -4.28
    * - 24, own temperature
-     - -1.66
-     - -4.41
-     - -2.08
-     - -5.69
-     - -4.80
+     - -1.05
+     - -4.27
+     - -1.63
+     - -5.04
+     - -5.81
 
 Input excursion at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In power-down and for the first 6 cycles after ``ana_en``, OUT is clamped to VSSA and the photocurrent flows through Rf, so IN sits at -Iph x Rf below VSSA. At full scale the lowest IN from EN to READY is -21.6 to -28.4 mV in the high range and -214 to -283 mV in the low range (``wake_*_full_*`` at 70 C, lowest at slow_cold; -272 mV at slow_cold and 0 C), while OUT stays within 14 mV of VSSA. The ``wake_in_floor_lo`` row holds IN above -150 mV at the bench's 1 uA, not at full scale.
+In power-down and for the first 6 cycles after ``ana_en``, OUT is clamped to VSSA and the photocurrent flows through Rf, so IN sits at -Iph x Rf below VSSA. At full scale the lowest IN from EN to READY is -21.6 to -28.4 mV in the high range and -214 to -304 mV in the low range (``wake_*_full_*`` at 70 C, lowest at slow_cold; -272 mV at slow_cold and 0 C). OUT stays within 14 mV of VSSA except in the low range at slow_cold and 70 C, where it dips to -40 mV as the clamp lets go. The ``wake_in_floor_lo`` row holds IN above -150 mV at the bench's 1 uA, not at full scale.
 
 Only the photodiode's own junction is forward-biased there, by as much as IN is below VSSA. The junctions of the front end on IN stay reverse-biased: IN is the p-well of the OTA's inn input units, whose sources sit at VSSA and drains at d2, and that p-well sits in a deep n-well on VDDA. The feedback network touches IN with poly resistors and MIM capacitors only. The bench's photodiode is a capacitor with a shunt resistor and has no junction, so the forward current of a real photodiode is not simulated. That current flows from VSSA into IN beside Rf and can only lift IN towards VSSA.
 
@@ -448,7 +448,7 @@ RANGE may change at any time. While awake, a change drops READY and runs the who
 Overload and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Up to twice full scale the reading stays at or above the full-scale reading in both ranges (``sweep_overload_hi`` and ``sweep_overload_lo``), so an overload is seen as full scale. In power-down every node is clamped to a rail, IREF is opened and VCM is off, and the analog rail draws under 0.4 nA at 70 C.
+Up to twice full scale the reading stays at or above the full-scale reading in both ranges (``sweep_overload_hi`` and ``sweep_overload_lo``), so an overload is seen as full scale. In power-down every node is clamped to a rail, IREF is opened and VCM is off, and the analog rail draws under 0.5 nA at 70 C (0.42 nA at sf_cold, last sign-off run).
 
 Typical performance
 -------------------
@@ -477,7 +477,7 @@ Photocurrent swept to twice full scale (``sweep``).
 
 .. image:: img/ppg.png
 
-A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and in every sample the model's noise of one sample (356 uV rms at tt, see Noise of one sample) from a fixed seed. The model recovered the heart rate as 72.0 bpm, with a pulse signal-to-noise ratio of 3.7 dB and 120 nW of average analog-rail power (2.9 uW awake in the dark, from the model bench's own power run).
+A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and in every sample the model's noise of one sample (380 uV rms at tt, see Noise of one sample) from a fixed seed. The model recovered the heart rate as 72.0 bpm, with a pulse signal-to-noise ratio of 3.1 dB and 132 nW of average analog-rail power (3.2 uW awake in the dark, from the model bench's own power run).
 
 Supply current
 --------------
@@ -611,9 +611,9 @@ The table below sets the model beside the transistors at each corner. Both colum
 
 .. include:: model.rst
 
-The model's 1% wake time agrees with the transistors within 2.4% in the high range and 8.4% in the low range at every corner except slow_cold, where the high range reads 15.3% early, above the specification's 15%. There the transistors overshoot by 2.98 mV after release against a 1% band of 2.95 mV, so their wake time is the re-entry into the band at 42.7 us, while the model overshoots by 2.6 mV, stays inside the band and counts the first entry at 36.2 us. The figure turns on a tenth of a millivolt of overshoot. Three attempts at the model are recorded in the failure log (Model wake time at slow_cold), and the row stays on the pending list. The model's low-range bandwidth reads 16 to 35% below the transistors, whose low-range response peaks where the loop crosses over. The high-range bandwidth and DC transimpedance agree within 2%, and the input noise reads about 10% high.
+The model's 1% wake time agrees with the transistors within 1.2% in the high range and 7.7% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too (44.72 us against 44.70 us); the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The model's low-range bandwidth reads 17 to 35% below the transistors, whose low-range response peaks where the loop crosses over. The high-range bandwidth agrees within 3% and the DC transimpedance within 2.2% in both ranges, and the input noise reads 11 to 13% high. The figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above).
 
-The model's noise of one sample in the high range reads 0.5 to 1.6% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (355.7 against 354.0 uV at tt, 292.6 to 428.6 uV over the corners), from ``signoff sim signoff/tia.toml model`` at the five corners. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
+The model's noise of one sample in the high range reads 2.0 to 4.9% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (380.1 against 365.6 uV at tt, 304.6 to 457.1 uV over the corners), from the model bench of the last ``signoff run signoff/tia.toml``. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
 
 Corner crossings
 ----------------

@@ -16,7 +16,7 @@ The plan of the front end was reviewed before the circuits were drawn, against t
      - Shorting the OTA's pseudo-resistors in reset joins both first-stage drains, so the reset loop has no reference. At slow_cold, high range, 100 nA and N = 20, IN and OUT run towards a rail and the load-gate node is captured at the wrong current.
      - serious
      - Never a short. The planned matched switched resistors fell short both ways (see the failure log), so a replica half-stage drives the load-gate node while ``fb_rst`` is high and the first stage keeps its full gain. Since R10 the replica drives it whenever the OTA is enabled.
-     - ``wake_hi`` and ``wake_lo`` print V(IN) - V(VCM) over the last reset cycle (rows ``reset_capture_hi`` and ``reset_capture_lo``, within 2 mV, met at the three corners). A mismatch set of ``wake_hi`` at slow_cold (10 samples) holds the shift of IN at release within 2 mV (row ``reset_shift_hi_mismatch``, met); V(IN) - V(VCM) itself reaches 4.7 mV there, which is the OTA's input offset, and is listed as unmet. ``loop_rst`` shows the reset loop stable (row ``reset_loop``, 63 deg at slow_cold).
+     - ``wake_hi`` and ``wake_lo`` print V(IN) - V(VCM) over the last reset cycle (rows ``reset_capture_hi`` and ``reset_capture_lo``, within 2 mV, met at the three corners). A mismatch set of ``wake_hi`` at slow_cold (10 samples) holds the shift of IN at release within 2 mV (row ``reset_shift_hi_mismatch``, met); V(IN) - V(VCM) itself reaches 7.7 mV there, which is the OTA's input offset, and is listed as unmet. ``loop_rst`` shows the reset loop stable (row ``reset_loop``, 63 deg at slow_cold).
    * - R2
      - An lvt PMOS with its gate clamped only to VDDA leaks 9 to 120 nA at fast_hot, against 50 nA for the whole front end.
      - serious
@@ -126,22 +126,27 @@ The signed-off front end, with the extracted OTA, the model, the sequencer and i
      - At ss, 0.55 V, 70 C with res and cap high and 238 nA in the high range, N = 28 (the top of the window) woke in 60.0 us, and 4 of 10 mismatch samples took longer. With M at its floor of 25, OUT at READY was 1.71% from its final value.
      - serious
      - The window was set again from full-scale wakes at 70 C: N from 20 to 24 and M from 34 to 38, and the RTL floors M at 34. The bench defaults are N = 20 and M = 36.
-     - ``wake_hi_full_bottom``, ``wake_hi_full_top``, ``wake_lo_full_bottom`` and ``wake_lo_full_top`` at every corner at 70 C (rows ``wake_full_*`` and ``ready_full_*``), the high range also at the corners' own temperatures, and 10 mismatch samples of ``wake_hi_full_top`` at slow_cold and 70 C (row ``wake_full_hi_top_mismatch``). Worst wake 55.9 us (55.0 to 56.8 us over the samples), worst OUT at READY 0.33%, both at slow_cold and 70 C (met, not yet in a full sign-off run).
+     - ``wake_hi_full_bottom``, ``wake_hi_full_top``, ``wake_lo_full_bottom`` and ``wake_lo_full_top`` at every corner at 70 C (rows ``wake_full_*`` and ``ready_full_*``), the high range also at the corners' own temperatures, and 10 mismatch samples of ``wake_hi_full_top`` at slow_cold and 70 C (row ``wake_full_hi_top_mismatch``). Worst wake 56.8 us (56.1 to 58.0 us over the samples), worst OUT at READY 0.31%, both at slow_cold and 70 C (met).
    * - R16
      - The next stage samples OUT onto 2 pF, so a sample holds OUT's whole noise band and not only the signal band of the noise row. At tt a ``.noise`` run from 10 Hz to 20 MHz gave 353 uV rms at OUT against 71 uV in the signal band, and kT/C of 2 pF adds 45 uV. ``make ppg`` used the in-band 79 uV of the model, so its pulse signal-to-noise ratio of 16.7 dB read about 13 dB high.
      - serious
      - The model's noise of one sample integrates its input noise density through the closed-loop transimpedance over the whole band and adds kT/C, and ``make ppg`` draws every sample with it. The datasheet gives the noise of one sample as an estimate from a wide-band ``.noise`` run. A filter that limits the noise bandwidth ahead of the sampler is left to a later design.
-     - ``sample_noise`` runs ``.noise`` on the sampling capacitor from 10 Hz to 100 GHz with the switch closed (row ``sample_noise_hi``, at most 0.5 mV rms: 288 to 422 uV over the five corners). The model bench compares the model with the same run (row ``model_sample_noise``, within 15%: 0.5 to 1.6%). Both from ``signoff sim`` at the five corners.
+     - ``sample_noise`` runs ``.noise`` on the sampling capacitor from 10 Hz to 100 GHz with the switch closed (row ``sample_noise_hi``, at most 0.5 mV rms: 299 to 436 uV over the five corners). The model bench compares the model with the same run (row ``model_sample_noise``, within 15%: 2.0 to 4.9%). Both from the last ``signoff run signoff/tia.toml``.
+   * - R17
+     - Since R10 the replica holds cm through its switch and overrides the pseudo-resistors, so the loads' local common-mode feedback no longer acts, and the README still described it. Over 30 mismatch samples at sf_cold the input pair kept 3.88 to 4.59 kT/q, so 2 of 30 fell under the 4 kT/q floor of the operating-point rows, which ran without mismatch.
+     - serious
+     - The replica has four input units, two on each input, in the upper row of the input array beside the pair, into four loads, so it shares the pair's centroid. The loads are 50/6, which centres the drains between the pair's floor at sf_cold and the loads' floor at fs_hot, and MN4 is trimmed to 3.4/0.5 so that d1 and d2 sit together. The README and the datasheet describe cm as the replica holds it.
+     - The ``op`` rows run 30 mismatch samples at every corner: the pair keeps at least 4.27 kT/q (sf_cold) and the loads 4.29 kT/q (fs_hot), and cm stays within 5.1 mV of the drains' mean (met). The reset capture under mismatch, which is the OTA's input offset, widened with the new replica (see the pending list).
    * - R18
      - The RTL floored N at 16 while the datasheet asked for 20 and called N = 0 a safe strap. In the low range at 2.38 uA the capture at release was far outside the datasheet's 2 mV.
      - minor
      - The RTL floors N at 20. The datasheet gives the low range's capture at full scale as measured, and no longer calls any strap safe beyond what the full-scale rows cover.
-     - ``seq_bench`` covers N = 0, 1, 19, 20, 21, 24, 25 and 63 and M = 0, 1, 33, 34, 35, 36, 38 and 63 with no failure; ``seq_cosim`` checks N = 0 raised to 20 and M = 0 to 34. The full-scale wake benches print V(IN) - V(VCM) in the last reset cycle: -6.8 to 25.2 mV in the low range at 70 C (worst at slow_cold with N = 20), and 0.03 to 0.98 mV in the high range.
+     - ``seq_bench`` covers N = 0, 1, 19, 20, 21, 24, 25 and 63 and M = 0, 1, 33, 34, 35, 36, 38 and 63 with no failure; ``seq_cosim`` checks N = 0 raised to 20 and M = 0 to 34. The full-scale wake benches print V(IN) - V(VCM) in the last reset cycle: -6.8 to 28.5 mV in the low range at 70 C (worst at slow_cold with N = 20), and 0.18 to 1.67 mV in the high range (last sign-off run).
    * - R19
      - At 2.4 uA IN fell to -274 mV at slow_cold during power-up, below the -150 mV that ``wake_in_floor_lo`` holds at 1 uA.
      - minor
      - Stated in the datasheet: only the photodiode's own junction is forward-biased, by as much as IN is below VSSA, while the junctions of the front end on IN stay reverse-biased.
-     - The full-scale wake benches print the lowest IN and OUT from EN to READY: IN down to -283 mV in the low range at slow_cold and 70 C (-272 mV at 0 C) and -28.4 mV in the high range, OUT no lower than -13.9 mV.
+     - The full-scale wake benches print the lowest IN and OUT from EN to READY: IN down to -304 mV in the low range at slow_cold and 70 C (-272 mV at 0 C) and -28.4 mV in the high range, OUT no lower than -40 mV (low range, slow_cold, 70 C) and -13.9 mV elsewhere.
 
 Review of the changed reset
 ---------------------------

@@ -91,7 +91,7 @@ With MC3's gate driven from VDDA, the clamp let OUT sit 60 mV below VSSA in powe
 
 Reset capture at the low range's full scale
 -------------------------------------------
-With 2.38 uA in the low range the reset loop carries the whole photocurrent when it is released from the clamp. With N = 16 at slow_cold it captured IN 35 to 37 mV from VCM, with or without the hold, and with N = 20 it captured -2.1 to -6.0 mV at fast_hot, sf_cold and fs_hot. The wake rows run at half scale (1 uA), where N = 20 captures within 1.5 mV at every corner. This is not fixed. The sequencer now floors N at 20 (see the next entries), and the datasheet gives the capture at full scale as measured. At 70 C it reaches 25.2 mV at slow_cold with N = 20 and 6.0 mV with N = 24. The low range's loop stays closed through release, so its wake and OUT at READY are not affected.
+With 2.38 uA in the low range the reset loop carries the whole photocurrent when it is released from the clamp. With N = 16 at slow_cold it captured IN 35 to 37 mV from VCM, with or without the hold, and with N = 20 it captured -2.1 to -6.0 mV at fast_hot, sf_cold and fs_hot. The wake rows run at half scale (1 uA), where N = 20 captures within 1.5 mV at every corner. This is not fixed. The sequencer now floors N at 20 (see the next entries), and the datasheet gives the capture at full scale as measured. At 70 C it reaches 28.5 mV at slow_cold with N = 20 and 2.8 mV with N = 24. The low range's loop stays closed through release, so its wake and OUT at READY are not affected.
 
 N floor below the recommended window
 ------------------------------------
@@ -105,7 +105,7 @@ Shortening the settling after release was weighed instead. The overshoot and its
 
 Reset capture under mismatch
 ----------------------------
-Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's input offset, because the reset loop holds IN at VCM plus that offset. The offset bench gives sigma(Vos) of 3.15 mV at tt. The input pair carries about two thirds of the variance and the loads about one third. Four times the gate area of the pair, and then of the pair and the loads together, still left 5 of 10 samples at slow_cold outside 2 mV, and the larger first stage settled too slowly in reset. Meeting 2 mV over 10 samples would take about sixteen times the gate area, so the row stays unmet. The records are in ``doc/attempts/``.
+Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's input offset, because the reset loop holds IN at VCM plus that offset. The offset bench gives sigma(Vos) of 3.15 mV at tt. The input pair carries about two thirds of the variance and the loads about one third. Four times the gate area of the pair, and then of the pair and the loads together, still left 5 of 10 samples at slow_cold outside 2 mV, and the larger first stage settled too slowly in reset. Meeting 2 mV over 10 samples would take about sixteen times the gate area, so the row stays unmet. The records are in ``doc/attempts/``. The four-unit replica that keeps the first-stage drains off their floors under mismatch widened the capture at slow_cold from -0.68 to 3.35 mV to -4.07 to 7.67 mV over the same 10 samples, and the offset row at tt from 8.6 to 10.8 mV (3 sigma). The drains' margin was kept, because a drain on its floor takes the first stage's gain with it, while the offset is a constant error of every reading.
 
 Operating-point bench started enabled
 -------------------------------------
@@ -121,7 +121,7 @@ OTA layout
 
 Model wake time at slow_cold
 ----------------------------
-The first model placed one second pole on the OTA from its excess phase at the unity-gain frequency, measured into an ideal Rf and Cf. Its high-range 1% wake time came out 15.7% early at tt, 16.6% at slow_cold and 18.2% at fast_hot. The transistors overshoot about 3 mV after release, as much as the 1% band, and that overshoot decides their wake time. The measured OTA response has a doublet near the loop's crossover that one pole cannot carry. The OTA is now fitted over 0.1 Hz to 3 MHz with a dominant pole, a doublet and two high poles, loaded by tia_fb itself and the sampling switch, which brought tt, fast_hot, sf_cold and fs_hot within 1%. The OTA offset that the first stage has not settled at release (``benches/model/ota_wake.sp``) and the 0.84 pF that tia_fb hangs on IN were added from block runs too, which left tt at 2.4%. At slow_cold the model still reads 15.3% early: the transistors' overshoot is 2.98 mV against a 2.95 mV band and the model's 2.6 mV, so the two count different crossings of the band. The three attempts are in ``doc/attempts/model_wake_hi_1.txt`` to ``_3.txt``.
+The first model placed one second pole on the OTA from its excess phase at the unity-gain frequency, measured into an ideal Rf and Cf. Its high-range 1% wake time came out 15.7% early at tt, 16.6% at slow_cold and 18.2% at fast_hot. The transistors overshoot about 3 mV after release, as much as the 1% band, and that overshoot decides their wake time. The measured OTA response has a doublet near the loop's crossover that one pole cannot carry. The OTA is now fitted over 0.1 Hz to 3 MHz with a dominant pole, a doublet and two high poles, loaded by tia_fb itself and the sampling switch, which brought tt, fast_hot, sf_cold and fs_hot within 1%. The OTA offset that the first stage has not settled at release (``benches/model/ota_wake.sp``) and the 0.84 pF that tia_fb hangs on IN were added from block runs too, which left tt at 2.4%. At slow_cold the model still reads 15.3% early: the transistors' overshoot is 2.98 mV against a 2.95 mV band and the model's 2.6 mV, so the two count different crossings of the band. The three attempts are in ``doc/attempts/model_wake_hi_1.txt`` to ``_3.txt``. With the OTA's first stage centred for mismatch (First-stage drains under mismatch, below) the same model reads 44.72 us against the transistors' 44.70 us at slow_cold, and the row is met at every corner.
 
 Model open-loop deck
 --------------------

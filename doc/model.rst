@@ -12,50 +12,57 @@
      - fs_hot
    * - 1% wake time, high range
      - us
-     - 39.9 / 38.97
-     - 36.21 / 42.75
-     - 37.42 / 37.26
-     - 42.27 / 41.97
-     - 43.14 / 43.01
+     - 40.6 / 40.88
+     - 44.72 / 44.7
+     - 37.9 / 38.33
+     - 42.8 / 42.66
+     - 43.7 / 44.08
    * - 1% wake time, low range
      - us
-     - 17.81 / 16.43
-     - 20.08 / 19.34
-     - 15.92 / 15.12
-     - 18.44 / 18.5
-     - 18.23 / 19.13
+     - 18.07 / 17.91
+     - 19.72 / 20.13
+     - 16.58 / 15.41
+     - 18.96 / 17.73
+     - 18.75 / 18.85
    * - Bandwidth, high range
      - kHz
-     - 47.29 / 46.56
-     - 37.81 / 38.18
-     - 59.77 / 58.28
-     - 46.72 / 47.29
-     - 44.5 / 44.07
+     - 47.45 / 46.97
+     - 38.27 / 38.7
+     - 59.57 / 57.95
+     - 47.04 / 47.59
+     - 44.66 / 43.97
    * - Bandwidth, low range
      - kHz
-     - 82.07 / 98.32
-     - 67.44 / 88.28
-     - 104.1 / 126.7
-     - 87.26 / 134.7
-     - 76.55 / 94.33
+     - 82.7 / 99.66
+     - 68.76 / 90.49
+     - 104.3 / 126.7
+     - 89.65 / 138.3
+     - 77.01 / 94.51
    * - DC transimpedance, high range
      - kOhm
-     - 999.2 / 998.5
-     - 1113 / 1112
+     - 999.2 / 998.6
+     - 1114 / 1112
      - 878.6 / 877.7
-     - 984.7 / 982.4
-     - 1021 / 1018
+     - 984.9 / 982.9
+     - 1020 / 1018
    * - DC transimpedance, low range
      - kOhm
-     - 99.92 / 99.25
-     - 111.4 / 110
-     - 87.87 / 87.03
-     - 98.48 / 96.25
-     - 102.1 / 99.89
+     - 99.92 / 99.26
+     - 111.4 / 110.1
+     - 87.86 / 87.02
+     - 98.5 / 96.4
+     - 102 / 99.82
    * - Input noise, high range, 10 Hz to 25 kHz
      - nA rms
-     - 0.07962 / 0.0721
-     - 0.07828 / 0.06949
-     - 0.08838 / 0.08087
-     - 0.07878 / 0.07057
-     - 0.0936 / 0.08459
+     - 0.08142 / 0.0732
+     - 0.0794 / 0.07031
+     - 0.09213 / 0.08308
+     - 0.0798 / 0.07127
+     - 0.09668 / 0.08666
+   * - Noise of one sample on 2 pF, high range
+     - uV rms
+     - 380.1 / 365.6
+     - 304.6 / 298.6
+     - 457.1 / 435.7
+     - 332.6 / 324.9
+     - 399.1 / 382.6

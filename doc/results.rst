@@ -15,70 +15,70 @@
    * - bandwidth_hi
      - at least 25
      - kHz
-     - 46.56
-     - 38.18
-     - 58.28
-     - 47.29
-     - 44.07
+     - 46.97
+     - 38.7
+     - 57.95
+     - 47.59
+     - 43.97
      - whole front end, extracted OTA
    * - phase_margin_hi
      - at least 50
      - deg
-     - 73.35
-     - 71.17
-     - 71.36
-     - 68.29
-     - 71.52
+     - 71.9
+     - 69.76
+     - 70.24
+     - 66.96
+     - 70.02
      - whole front end, extracted OTA
    * - phase_margin_lo
      - at least 50
      - deg
-     - 71.18
-     - 67.41
-     - 71.15
-     - 63.39
-     - 72.22
+     - 71.08
+     - 66.79
+     - 71.44
+     - 62.82
+     - 72.38
      - whole front end, extracted OTA
    * - wake_hi
      - at most 60
      - us
-     - 38.97
-     - 42.75
-     - 37.26
-     - 41.97
-     - 43.01
+     - 40.88
+     - 44.7
+     - 38.33
+     - 42.66
+     - 44.08
      - whole front end, extracted OTA
    * - wake_lo
      - at most 60
      - us
-     - 16.43
-     - 19.34
-     - 15.12
-     - 18.5
-     - 19.13
+     - 17.91
+     - 20.13
+     - 15.41
+     - 17.73
+     - 18.85
      - whole front end, extracted OTA
    * - noise_hi
      - at most 0.2
      - nA rms
-     - 0.07225
-     - 0.06981
-     - 0.08089
-     - 0.07065
-     - 0.08476
+     - 0.07331
+     - 0.07058
+     - 0.08307
+     - 0.07131
+     - 0.08677
      - whole front end, extracted OTA
    * - range_ratio
      - 9.7 to 10.3
      - 
-     - 10.04 to 10.09
-     - 10.07 to 10.14
-     - 10.06 to 10.11
+     - 10.04 to 10.1
+     - 10.08 to 10.15
+     - 10.07 to 10.13
      - 10.16 to 10.25
-     - 10.15 to 10.24
+     - 10.16 to 10.26
      - whole front end, extracted OTA
    * - power_on
      - at most 4
      - uW
-     - 3.187
+     - 3.507
      - 
      - 
      - 
@@ -87,16 +87,16 @@
    * - power_down
      - at most 50
      - nA
-     - 0.1694
-     - 0.09498
-     - 0.3162
-     - 0.3667
-     - 0.07762
+     - 0.1913
+     - 0.1074
+     - 0.3617
+     - 0.4199
+     - 0.08875
      - whole front end, extracted OTA
    * - function_typical
      - 0.98 to 1.02
      - MOhm
-     - 0.9981
+     - 0.998
      - 
      - 
      - 
@@ -105,29 +105,29 @@
    * - function
      - 0.8 to 1.2
      - MOhm
-     - 0.9981
-     - 1.112
+     - 0.998
+     - 1.111
      - 0.8778
-     - 0.9817
-     - 1.017
+     - 0.982
+     - 1.016
      - whole front end, extracted OTA
    * - model_wake_hi
      - at most 15
      - %
-     - 2.37
-     - 15.28
-     - 0.4531
-     - 0.6994
-     - 0.2961
+     - 0.7044
+     - 0.03826
+     - 1.123
+     - 0.325
+     - 0.8749
      - model against the whole front end, extracted OTA
    * - model_wake_lo
      - at most 15
      - %
-     - 8.398
-     - 3.832
-     - 5.282
-     - 0.3237
-     - 4.71
+     - 0.8982
+     - 2.021
+     - 7.612
+     - 6.949
+     - 0.5228
      - model against the whole front end, extracted OTA
    * - sequencer_bench
      - at most 0
@@ -141,7 +141,7 @@
    * - sequencer_bench_checks
      - at least 1000
      - 
-     - 1.439e+05
+     - 1.559e+05
      - 
      - 
      - 
@@ -159,7 +159,7 @@
    * - flow_setup_slack
      - at least 0
      - ns
-     - 796.5
+     - 796.8
      - 
      - 
      - 
@@ -186,7 +186,7 @@
    * - offset
      - at most 15
      - mV
-     - -7.054 to 8.58
+     - -7.023 to 10.83
      - 
      - 
      - 
@@ -195,7 +195,7 @@
    * - thd_hi
      - at most -46
      - dB
-     - -72.79
+     - -72.59
      - 
      - 
      - 
@@ -204,35 +204,35 @@
    * - reset_capture_hi
      - -2 to 2
      - mV
-     - 0.2522
-     - 1.279
-     - 0.2009
-     - 1.413
-     - 1.033
+     - 1.01
+     - 1.662
+     - 0.6892
+     - 0.8173
+     - 1.116
      - whole front end, extracted OTA
    * - reset_capture_lo
      - -2 to 2
      - mV
-     - -0.4808
-     - -0.4247
-     - -0.6843
-     - -1.477
-     - -1.135
+     - 0.1962
+     - 0.1926
+     - -0.2189
+     - -1.382
+     - -1.159
      - whole front end, extracted OTA
    * - reset_loop
      - at least 45
      - deg
-     - 75.2
-     - 70.32
-     - 75.01
-     - 67.83
-     - 75.19
+     - 76.26
+     - 70.93
+     - 76.2
+     - 68.49
+     - 76.49
      - whole front end, extracted OTA
    * - reset_capture_hi_mismatch
      - -2 to 2
      - mV
      - 
-     - -0.6763 to 3.346
+     - -4.067 to 7.67
      - 
      - 
      - 
@@ -241,35 +241,53 @@
      - -2 to 2
      - mV
      - 
-     - -0.8092 to -0.5626
+     - -0.953 to -0.7067
      - 
      - 
      - 
      - whole front end, extracted OTA
+   * - sample_noise_hi
+     - at most 500
+     - uV rms
+     - 365.6
+     - 298.6
+     - 435.7
+     - 324.9
+     - 382.6
+     - whole front end, extracted OTA
+   * - model_sample_noise
+     - at most 15
+     - %
+     - 3.952
+     - 1.999
+     - 4.925
+     - 2.364
+     - 4.297
+     - model against the whole front end, extracted OTA
    * - wake_out_floor_hi
      - at least -50
      - mV
-     - -4.638
-     - -7.287
-     - -3.917
-     - -4.595
-     - -4.777
+     - -4.645
+     - -5.368
+     - -3.923
+     - -4.594
+     - -4.778
      - whole front end, extracted OTA
    * - wake_out_floor_lo
      - at least -50
      - mV
-     - -2.834
-     - -3.059
-     - -2.491
-     - -2.357
-     - -2.752
+     - -2.794
+     - -3.082
+     - -2.459
+     - -2.35
+     - -2.745
      - whole front end, extracted OTA
    * - wake_in_floor_hi
      - at least -50
      - mV
      - -10.33
-     - -16.72
-     - -9.131
+     - -11.49
+     - -9.128
      - -10.19
      - -10.6
      - whole front end, extracted OTA
@@ -277,19 +295,19 @@
      - at least -150
      - mV
      - -102.5
-     - -114.3
-     - -90.47
-     - -101.2
+     - -114.2
+     - -90.46
+     - -101.1
      - -105.2
      - whole front end, extracted OTA
    * - ready_settled_hi
      - -1 to 1
      - %
-     - -0.006795
-     - 0.1616
-     - -0.01912
-     - -0.03449
-     - 0.01377
+     - -0.02549
+     - -0.03831
+     - 0.00277
+     - -0.04628
+     - -0.07479
      - whole front end, extracted OTA
    * - ready_settled_lo
      - -1 to 1
@@ -300,77 +318,194 @@
      - 0
      - 0
      - whole front end, extracted OTA
+   * - wake_full_hi_bottom
+     - at most 60
+     - us
+     - 45.49
+     - 52.56
+     - 40.31
+     - 47.67
+     - 46.84
+     - whole front end, extracted OTA
+   * - ready_full_hi_bottom
+     - -1 to 1
+     - %
+     - -0.1236
+     - 0.3096
+     - -0.004159
+     - -0.2417
+     - -0.169
+     - whole front end, extracted OTA
+   * - wake_full_hi_top
+     - at most 60
+     - us
+     - 49.49
+     - 56.76
+     - 44.31
+     - 51.67
+     - 50.84
+     - whole front end, extracted OTA
+   * - ready_full_hi_top
+     - -1 to 1
+     - %
+     - -0.07189
+     - 0.03618
+     - 0.007687
+     - -0.1757
+     - -0.1183
+     - whole front end, extracted OTA
+   * - wake_full_lo_bottom
+     - at most 60
+     - us
+     - 19.25
+     - 25.94
+     - 15.96
+     - 22.88
+     - 20.84
+     - whole front end, extracted OTA
+   * - ready_full_lo_bottom
+     - -1 to 1
+     - %
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole front end, extracted OTA
+   * - wake_full_lo_top
+     - at most 60
+     - us
+     - 19.25
+     - 25.94
+     - 15.96
+     - 22.88
+     - 20.84
+     - whole front end, extracted OTA
+   * - ready_full_lo_top
+     - -1 to 1
+     - %
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - whole front end, extracted OTA
+   * - wake_full_hi_bottom_own_temp
+     - at most 60
+     - us
+     - 43.58
+     - 48.36
+     - 
+     - 44.82
+     - 
+     - whole front end, extracted OTA
+   * - ready_full_hi_bottom_own_temp
+     - -1 to 1
+     - %
+     - -0.07181
+     - -0.01946
+     - 
+     - -0.1331
+     - 
+     - whole front end, extracted OTA
+   * - wake_full_hi_top_own_temp
+     - at most 60
+     - us
+     - 47.57
+     - 52.42
+     - 
+     - 48.8
+     - 
+     - whole front end, extracted OTA
+   * - ready_full_hi_top_own_temp
+     - -1 to 1
+     - %
+     - -0.02904
+     - -0.07315
+     - 
+     - -0.05598
+     - 
+     - whole front end, extracted OTA
+   * - wake_full_hi_top_mismatch
+     - at most 60
+     - us
+     - 
+     - 56.13 to 58
+     - 
+     - 
+     - 
+     - whole front end, extracted OTA
    * - op_pair_headroom
      - at least 4
      - kT/q
-     - 10.97
-     - 5.82
-     - 15.37
-     - 4.314
-     - 13.71
+     - 10.9 to 11.42
+     - 5.816 to 6.4
+     - 15.22 to 15.74
+     - 4.268 to 4.758
+     - 13.75 to 14.17
      - whole front end, extracted OTA
    * - op_load_headroom
      - at least 4
      - kT/q
-     - 11.95
-     - 16.97
-     - 6.454
-     - 18.72
-     - 4.528
+     - 11.65 to 12.13
+     - 16.65 to 17.2
+     - 6.112 to 6.59
+     - 18.37 to 18.9
+     - 4.292 to 4.685
      - whole front end, extracted OTA
    * - op_dc_pair_headroom
      - at least 4
      - kT/q
-     - 10.97
-     - 5.82
-     - 15.37
-     - 4.314
-     - 13.71
+     - 10.9 to 11.42
+     - 5.816 to 6.4
+     - 15.22 to 15.74
+     - 4.268 to 4.758
+     - 13.75 to 14.17
      - whole front end, extracted OTA
    * - op_dc_load_headroom
      - at least 4
      - kT/q
-     - 11.95
-     - 16.97
-     - 6.454
-     - 18.72
-     - 4.528
+     - 11.65 to 12.13
+     - 16.65 to 17.2
+     - 6.112 to 6.59
+     - 18.37 to 18.9
+     - 4.292 to 4.685
      - whole front end, extracted OTA
    * - op_cm
      - -10 to 10
      - mV
-     - 0.8408
-     - 0.8197
-     - 0.9453
-     - 0.7099
-     - 1.33
+     - -3.426 to 4.71
+     - -3.244 to 4.133
+     - -3.481 to 5.107
+     - -3.064 to 3.806
+     - -3.461 to 4.97
      - whole front end, extracted OTA
    * - op_drift
      - at most 1
      - mV
      - 0
+     - 0 to 0
      - 0
      - 0
-     - 0
-     - 0
+     - 0 to 0
      - whole front end, extracted OTA
    * - sweep_linearity_hi
      - at most 1
      - %
-     - 0.005998
-     - 0.03241
-     - 0.002459
-     - 0.01947
-     - 0.05575
+     - 0.006179
+     - 0.03257
+     - 0.002801
+     - 0.01965
+     - 0.06043
      - whole front end, extracted OTA
    * - sweep_linearity_lo
      - at most 1
      - %
-     - 0.01173
-     - 0.06293
-     - 0.01486
-     - 0.1156
-     - 0.1965
+     - 0.01257
+     - 0.06647
+     - 0.01591
+     - 0.1289
+     - 0.1772
      - whole front end, extracted OTA
    * - sweep_overload_hi
      - at least 0
@@ -378,8 +513,8 @@
      - 0.1187
      - 0.1318
      - 0.1044
-     - 0.1166
-     - 0.1204
+     - 0.1167
+     - 0.1203
      - whole front end, extracted OTA
    * - sweep_overload_lo
      - at least 0
@@ -387,42 +522,42 @@
      - 0.1179
      - 0.1298
      - 0.1034
-     - 0.1132
-     - 0.1163
+     - 0.1133
+     - 0.1165
      - whole front end, extracted OTA
    * - sweep_monotonic_hi
      - at most 1
      - mV
-     - 0.1635
-     - 0.8868
      - 0
-     - 0.5574
+     - 0.478
+     - 0
+     - 0.3383
      - 0
      - whole front end, extracted OTA
    * - sweep_monotonic_lo
      - at most 1
      - mV
-     - 2.184
-     - 10.59
-     - 0.009902
-     - 17.21
-     - 3.168
+     - 0.01292
+     - 3.721
+     - 0.01023
+     - 8.026
+     - 0.01546
      - whole front end, extracted OTA
    * - ota_gain
      - at least 45
      - dB
-     - 58.16
-     - 54.54
-     - 55.57
-     - 50.64
-     - 48.44
+     - 58.19
+     - 54.79
+     - 55.42
+     - 51.09
+     - 48.07
      - extracted OTA alone
    * - ota_ugf
      - at least 150
      - kHz
-     - 230.5
-     - 163.1
-     - 285.4
-     - 176.5
-     - 189
+     - 225.6
+     - 161.5
+     - 277.9
+     - 175.1
+     - 183.6
      - extracted OTA alone

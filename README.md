@@ -23,56 +23,71 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 
 | Row | Limit | Unit | Worst | Corner | Over the corners | Source |
 |---|---|---|---|---|---|---|
-| bandwidth_hi | at least 25 | kHz | 38.18 | slow_cold | 38.18 to 58.28 | whole front end, extracted OTA |
-| phase_margin_hi | at least 50 | deg | 68.29 | sf_cold | 68.29 to 73.35 | whole front end, extracted OTA |
-| phase_margin_lo | at least 50 | deg | 63.39 | sf_cold | 63.39 to 72.22 | whole front end, extracted OTA |
-| wake_hi | at most 60 | us | 43.01 | fs_hot | 37.26 to 43.01 | whole front end, extracted OTA |
-| wake_lo | at most 60 | us | 19.34 | slow_cold | 15.12 to 19.34 | whole front end, extracted OTA |
-| noise_hi | at most 0.2 | nA rms | 0.08476 | fs_hot | 0.06981 to 0.08476 | whole front end, extracted OTA |
-| range_ratio | 9.7 to 10.3 |  | 10.25 | sf_cold | 10.04 to 10.25 | whole front end, extracted OTA |
-| power_on | at most 4 | uW | 3.187 | tt | 3.187 | whole front end, extracted OTA |
-| power_down | at most 50 | nA | 0.3667 | sf_cold | 0.07762 to 0.3667 | whole front end, extracted OTA |
-| function_typical | 0.98 to 1.02 | MOhm | 0.9981 | tt | 0.9981 | whole front end, extracted OTA |
-| function | 0.8 to 1.2 | MOhm | 0.8778 | fast_hot | 0.8778 to 1.112 | whole front end, extracted OTA |
-| model_wake_hi | at most 15 | % | 15.28 | slow_cold | 0.2961 to 15.28 | model against the whole front end, extracted OTA |
-| model_wake_lo | at most 15 | % | 8.398 | tt | 0.3237 to 8.398 | model against the whole front end, extracted OTA |
+| bandwidth_hi | at least 25 | kHz | 38.7 | slow_cold | 38.7 to 57.95 | whole front end, extracted OTA |
+| phase_margin_hi | at least 50 | deg | 66.96 | sf_cold | 66.96 to 71.9 | whole front end, extracted OTA |
+| phase_margin_lo | at least 50 | deg | 62.82 | sf_cold | 62.82 to 72.38 | whole front end, extracted OTA |
+| wake_hi | at most 60 | us | 44.7 | slow_cold | 38.33 to 44.7 | whole front end, extracted OTA |
+| wake_lo | at most 60 | us | 20.13 | slow_cold | 15.41 to 20.13 | whole front end, extracted OTA |
+| noise_hi | at most 0.2 | nA rms | 0.08677 | fs_hot | 0.07058 to 0.08677 | whole front end, extracted OTA |
+| range_ratio | 9.7 to 10.3 |  | 10.26 | fs_hot | 10.04 to 10.26 | whole front end, extracted OTA |
+| power_on | at most 4 | uW | 3.507 | tt | 3.507 | whole front end, extracted OTA |
+| power_down | at most 50 | nA | 0.4199 | sf_cold | 0.08875 to 0.4199 | whole front end, extracted OTA |
+| function_typical | 0.98 to 1.02 | MOhm | 0.998 | tt | 0.998 | whole front end, extracted OTA |
+| function | 0.8 to 1.2 | MOhm | 0.8778 | fast_hot | 0.8778 to 1.111 | whole front end, extracted OTA |
+| model_wake_hi | at most 15 | % | 1.123 | fast_hot | 0.03826 to 1.123 | model against the whole front end, extracted OTA |
+| model_wake_lo | at most 15 | % | 7.612 | fast_hot | 0.5228 to 7.612 | model against the whole front end, extracted OTA |
 | sequencer_bench | at most 0 |  | 0 | tt | 0 | sequencer RTL |
-| sequencer_bench_checks | at least 1000 |  | 1.439e+05 | tt | 1.439e+05 | sequencer RTL |
+| sequencer_bench_checks | at least 1000 |  | 1.559e+05 | tt | 1.559e+05 | sequencer RTL |
 | sequencer_reset | at most 0 |  | 0 | tt | 0 | sequencer RTL |
-| flow_setup_slack | at least 0 | ns | 796.5 | tt | 796.5 | sequencer, routed by OpenROAD |
+| flow_setup_slack | at least 0 | ns | 796.8 | tt | 796.8 | sequencer, routed by OpenROAD |
 | flow_hold_slack | at least 0 | ns | 0.11 | tt | 0.11 | sequencer, routed by OpenROAD |
 | flow_route | at most 0 |  | 0 | tt | 0 | sequencer, routed by OpenROAD |
-| offset (stretch) | at most 15 | mV | 8.58 | tt | -7.054 to 8.58 | whole front end, extracted OTA |
-| thd_hi (stretch) | at most -46 | dB | -72.79 | tt | -72.79 | whole front end, extracted OTA |
-| reset_capture_hi | -2 to 2 | mV | 1.413 | sf_cold | 0.2009 to 1.413 | whole front end, extracted OTA |
-| reset_capture_lo | -2 to 2 | mV | -1.477 | sf_cold | -1.477 to -0.4247 | whole front end, extracted OTA |
-| reset_loop | at least 45 | deg | 67.83 | sf_cold | 67.83 to 75.2 | whole front end, extracted OTA |
-| reset_capture_hi_mismatch | -2 to 2 | mV | 3.346 | slow_cold | -0.6763 to 3.346 | whole front end, extracted OTA |
-| reset_shift_hi_mismatch | -2 to 2 | mV | -0.8092 | slow_cold | -0.8092 to -0.5626 | whole front end, extracted OTA |
-| wake_out_floor_hi | at least -50 | mV | -7.287 | slow_cold | -7.287 to -3.917 | whole front end, extracted OTA |
-| wake_out_floor_lo | at least -50 | mV | -3.059 | slow_cold | -3.059 to -2.357 | whole front end, extracted OTA |
-| wake_in_floor_hi | at least -50 | mV | -16.72 | slow_cold | -16.72 to -9.131 | whole front end, extracted OTA |
-| wake_in_floor_lo | at least -150 | mV | -114.3 | slow_cold | -114.3 to -90.47 | whole front end, extracted OTA |
-| ready_settled_hi | -1 to 1 | % | 0.1616 | slow_cold | -0.03449 to 0.1616 | whole front end, extracted OTA |
-| ready_settled_lo | -1 to 1 | % | 0 | slow_cold | 0 to 0 | whole front end, extracted OTA |
-| op_pair_headroom | at least 4 | kT/q | 4.314 | sf_cold | 4.314 to 15.37 | whole front end, extracted OTA |
-| op_load_headroom | at least 4 | kT/q | 4.528 | fs_hot | 4.528 to 18.72 | whole front end, extracted OTA |
-| op_dc_pair_headroom | at least 4 | kT/q | 4.314 | sf_cold | 4.314 to 15.37 | whole front end, extracted OTA |
-| op_dc_load_headroom | at least 4 | kT/q | 4.528 | fs_hot | 4.528 to 18.72 | whole front end, extracted OTA |
-| op_cm | -10 to 10 | mV | 1.33 | fs_hot | 0.7099 to 1.33 | whole front end, extracted OTA |
-| op_drift | at most 1 | mV | 0 | tt | 0 | whole front end, extracted OTA |
-| sweep_linearity_hi | at most 1 | % | 0.05575 | fs_hot | 0.002459 to 0.05575 | whole front end, extracted OTA |
-| sweep_linearity_lo | at most 1 | % | 0.1965 | fs_hot | 0.01173 to 0.1965 | whole front end, extracted OTA |
+| offset (stretch) | at most 15 | mV | 10.83 | tt | -7.023 to 10.83 | whole front end, extracted OTA |
+| thd_hi (stretch) | at most -46 | dB | -72.59 | tt | -72.59 | whole front end, extracted OTA |
+| reset_capture_hi | -2 to 2 | mV | 1.662 | slow_cold | 0.6892 to 1.662 | whole front end, extracted OTA |
+| reset_capture_lo | -2 to 2 | mV | -1.382 | sf_cold | -1.382 to 0.1962 | whole front end, extracted OTA |
+| reset_loop | at least 45 | deg | 68.49 | sf_cold | 68.49 to 76.49 | whole front end, extracted OTA |
+| reset_capture_hi_mismatch | -2 to 2 | mV | 7.67 | slow_cold | -4.067 to 7.67 | whole front end, extracted OTA |
+| reset_shift_hi_mismatch | -2 to 2 | mV | -0.953 | slow_cold | -0.953 to -0.7067 | whole front end, extracted OTA |
+| sample_noise_hi | at most 500 | uV rms | 435.7 | fast_hot | 298.6 to 435.7 | whole front end, extracted OTA |
+| model_sample_noise | at most 15 | % | 4.925 | fast_hot | 1.999 to 4.925 | model against the whole front end, extracted OTA |
+| wake_out_floor_hi | at least -50 | mV | -5.368 | slow_cold | -5.368 to -3.923 | whole front end, extracted OTA |
+| wake_out_floor_lo | at least -50 | mV | -3.082 | slow_cold | -3.082 to -2.35 | whole front end, extracted OTA |
+| wake_in_floor_hi | at least -50 | mV | -11.49 | slow_cold | -11.49 to -9.128 | whole front end, extracted OTA |
+| wake_in_floor_lo | at least -150 | mV | -114.2 | slow_cold | -114.2 to -90.46 | whole front end, extracted OTA |
+| ready_settled_hi | -1 to 1 | % | -0.07479 | fs_hot | -0.07479 to 0.00277 | whole front end, extracted OTA |
+| ready_settled_lo | -1 to 1 | % | 0 | tt | 0 | whole front end, extracted OTA |
+| wake_full_hi_bottom | at most 60 | us | 52.56 | slow_cold | 40.31 to 52.56 | whole front end, extracted OTA |
+| ready_full_hi_bottom | -1 to 1 | % | 0.3096 | slow_cold | -0.2417 to 0.3096 | whole front end, extracted OTA |
+| wake_full_hi_top | at most 60 | us | 56.76 | slow_cold | 44.31 to 56.76 | whole front end, extracted OTA |
+| ready_full_hi_top | -1 to 1 | % | -0.1757 | sf_cold | -0.1757 to 0.03618 | whole front end, extracted OTA |
+| wake_full_lo_bottom | at most 60 | us | 25.94 | slow_cold | 15.96 to 25.94 | whole front end, extracted OTA |
+| ready_full_lo_bottom | -1 to 1 | % | 0 | tt | 0 to 0 | whole front end, extracted OTA |
+| wake_full_lo_top | at most 60 | us | 25.94 | slow_cold | 15.96 to 25.94 | whole front end, extracted OTA |
+| ready_full_lo_top | -1 to 1 | % | 0 | tt | 0 to 0 | whole front end, extracted OTA |
+| wake_full_hi_bottom_own_temp | at most 60 | us | 48.36 | slow_cold | 43.58 to 48.36 | whole front end, extracted OTA |
+| ready_full_hi_bottom_own_temp | -1 to 1 | % | -0.1331 | sf_cold | -0.1331 to -0.01946 | whole front end, extracted OTA |
+| wake_full_hi_top_own_temp | at most 60 | us | 52.42 | slow_cold | 47.57 to 52.42 | whole front end, extracted OTA |
+| ready_full_hi_top_own_temp | -1 to 1 | % | -0.07315 | slow_cold | -0.07315 to -0.02904 | whole front end, extracted OTA |
+| wake_full_hi_top_mismatch | at most 60 | us | 58 | slow_cold | 56.13 to 58 | whole front end, extracted OTA |
+| op_pair_headroom | at least 4 | kT/q | 4.268 | sf_cold | 4.268 to 15.74 | whole front end, extracted OTA |
+| op_load_headroom | at least 4 | kT/q | 4.292 | fs_hot | 4.292 to 18.9 | whole front end, extracted OTA |
+| op_dc_pair_headroom | at least 4 | kT/q | 4.268 | sf_cold | 4.268 to 15.74 | whole front end, extracted OTA |
+| op_dc_load_headroom | at least 4 | kT/q | 4.292 | fs_hot | 4.292 to 18.9 | whole front end, extracted OTA |
+| op_cm | -10 to 10 | mV | 5.107 | fast_hot | -3.481 to 5.107 | whole front end, extracted OTA |
+| op_drift | at most 1 | mV | 0 | slow_cold | 0 to 0 | whole front end, extracted OTA |
+| sweep_linearity_hi | at most 1 | % | 0.06043 | fs_hot | 0.002801 to 0.06043 | whole front end, extracted OTA |
+| sweep_linearity_lo | at most 1 | % | 0.1772 | fs_hot | 0.01257 to 0.1772 | whole front end, extracted OTA |
 | sweep_overload_hi | at least 0 | mV | 0.1044 | fast_hot | 0.1044 to 0.1318 | whole front end, extracted OTA |
 | sweep_overload_lo | at least 0 | mV | 0.1034 | fast_hot | 0.1034 to 0.1298 | whole front end, extracted OTA |
-| sweep_monotonic_hi | at most 1 | mV | 0.8868 | slow_cold | 0 to 0.8868 | whole front end, extracted OTA |
-| sweep_monotonic_lo | at most 1 | mV | 17.21 | sf_cold | 0.009902 to 17.21 | whole front end, extracted OTA |
-| ota_gain | at least 45 | dB | 48.44 | fs_hot | 48.44 to 58.16 | extracted OTA alone |
-| ota_ugf | at least 150 | kHz | 163.1 | slow_cold | 163.1 to 285.4 | extracted OTA alone |
+| sweep_monotonic_hi | at most 1 | mV | 0.478 | slow_cold | 0 to 0.478 | whole front end, extracted OTA |
+| sweep_monotonic_lo | at most 1 | mV | 8.026 | sf_cold | 0.01023 to 8.026 | whole front end, extracted OTA |
+| ota_gain | at least 45 | dB | 48.07 | fs_hot | 48.07 to 58.19 | extracted OTA alone |
+| ota_ugf | at least 150 | kHz | 161.5 | slow_cold | 161.5 to 277.9 | extracted OTA alone |
 
 <!-- end of results table -->
 
-Three rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). The model's 1% wake time in the high range reads 15.3% early at slow_cold, where the transistors' overshoot after release just leaves the 1% band and the model's stays inside it. All three are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The four-channel version with its ambient-light DAC is not built and stands there too.
+Two rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.2% at every corner. The four-channel version with its ambient-light DAC is not built and stands on the pending list too.
 
 ## Layout of the OTA
 
@@ -84,7 +99,7 @@ The PNG is made from the GDS by `$PYTHON_EXE layout/plot.py build/layout/tia_ota
 
 ## Model, sequencer and schematics
 
-The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response, input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. It also compares the noise that one sample holds on the next stage's 2 pF (the input noise through the closed loop over the whole band, plus kT/C) with a wide-band `.noise` run of the whole front end on that capacitor. ngspice has no periodic noise analysis, so that figure is an estimate from `.noise` with the sampling switch closed. `make model` fits the model at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY. At tt with the extracted OTA (`make model OTA=extracted && make ppg`) the model gives each sample 356 uV rms of noise and recovers the 72 bpm pulse with a pulse signal-to-noise ratio of 3.7 dB.
+The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response, input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. It also compares the noise that one sample holds on the next stage's 2 pF (the input noise through the closed loop over the whole band, plus kT/C) with a wide-band `.noise` run of the whole front end on that capacitor. ngspice has no periodic noise analysis, so that figure is an estimate from `.noise` with the sampling switch closed. `make model` fits the model at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY. At tt with the extracted OTA (`make model OTA=extracted && make ppg`) the model gives each sample 380 uV rms of noise and recovers the 72 bpm pulse with a pulse signal-to-noise ratio of 3.1 dB.
 
 The wake sequencer `tia_wake_seq` holds reset for max(N, 20) cycles and raises READY max(M, 34) cycles after release. The datasheet's window (N from 20 to 24, M from 34 to 38) comes from wakes at full scale at 70 C, which rows of the project's own hold at both ends of the window in each range. The sequencer has a self-checking testbench against a cycle model of its own (`rtl/tb`, 155,886 comparisons in Icarus Verilog), a reset test that counts unknown outputs, and one script (`flow/run.sh`) that takes it through the stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5% derate. It closes with 797 ns of setup slack, 0.11 ns of hold slack and no routing violation, in 1,478 um2 of cells.
 
