@@ -118,7 +118,7 @@ On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus Ver
 make test    # the tests alone (pytest on the measurement code, the model and the flow report reader)
 ```
 
-On a clean clone with an empty HOME and the packages already installed, `.ci/run` took 463 s of wall time on an 8-core machine. The front end's spec rows took 173 s of it and its planted faults 253 s, most of those the replica fault, which reruns the operating-point row with its 30 mismatch samples at every corner.
+On a clean clone with an empty HOME and the packages already installed, `.ci/run` took 463 s of wall time on an 8-core machine. The front end's spec rows took 173 s of it and its three planted faults 253 s. The replica fault reruns the operating-point row, which carries 30 mismatch samples at every corner.
 
 The user targets run the whole front end at any process corner (tt, ss, ff, sf, fs), temperature from 0 to 70 C and supply from 0.55 to 0.65 V (`VDD=`, default 0.6, and `VDD_LOGIC=`, default 1.8):
 
