@@ -477,7 +477,7 @@ Photocurrent swept to twice full scale (``sweep``).
 
 .. image:: img/ppg.png
 
-A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and in every sample the model's noise of one sample (380 uV rms at tt, see Noise of one sample) from a fixed seed. The model recovered the heart rate as 72.0 bpm, with a pulse signal-to-noise ratio of 3.1 dB and 132 nW of average analog-rail power (3.2 uW awake in the dark, from the model bench's own power run).
+A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and in every sample the model's noise of one sample (388 uV rms at tt, see Noise of one sample) from a fixed seed. The model recovered the heart rate as 72.0 bpm, with 132 nW of average analog-rail power (3.2 uW awake in the dark, from the model bench's own power run). The pulse signal-to-noise ratio is 3.0 dB per sample (the pulse's rms against the noise of one sample) and 14.0 dB in 0.5 to 5 Hz of the 100 Hz samples, the band in which light-to-digital PPG converters quote it.
 
 Supply current
 --------------
@@ -580,16 +580,19 @@ The model (``tia/model.py``) carries each range as a small-signal loop and the w
      - Cin = Cpd + Cota + Cfb + Cw, with Cpd = 10 pF and Cw = 5 fF
      - OTA input current (``ota_open``), IN admittance of tia_fb with its force node held (``fb``)
    * - OTA
-     - A = A0 / (1 + s A0 / wu) x (1 + s / wz) / ((1 + s / wp2)(1 + s / wp3)(1 + s / wp4))
-     - ``ota_open``, least squares on the complex response from 0.1 Hz to 3 MHz, OTA loaded by tia_fb and the sampling switch
+     - a source A (v+ - v(IN)) behind Zo, A = A0 / (1 + s A0 / wu) x (1 + s / wz) / ((1 + s / wp2)(1 + s / wp3)(1 + s / wp4))
+     - ``ota_open``, least squares on the complex response from 0.1 Hz to 3 MHz, with the loading of tia_fb taken out through Zo
+   * - OTA output impedance
+     - Zo = (Zhf + (Zdc - Zhf) / (1 + s / wo)) / (1 + s / wr), with the sampling switch and its 2 pF
+     - ``ota_open``, a test current into OUT with the share that tia_fb takes read by an ammeter, 10 Hz to 10 MHz
    * - Closed loop
-     - ZT = Zf A beta / (1 + A beta), beta = Zin / (Zin + Zf), Zin = 1 / (1/Rsh + s Cin), Rsh = 1 GOhm
+     - nodal analysis of IN and OUT: ZT = (A - Zo / Zf) / D, D = (Yin + 1/Zf)(1 + Zo / Zf) + A / Zf - Zo / Zf^2, Yin = 1/Rsh + s Cin, Rsh = 1 GOhm
      -
    * - Noise density
      - in^2 = iRf^2 + (ew^2 (1 + fc/f) (1 + (f/fz)^2) / (1 + (f/fp)^2) + evcm^2 / (1 + (f/fvcm)^2)) x abs(1/Zf + 1/Rsh + j 2 pi f Cin)^2
      - ``fb``, ``vcm`` and ``ota_noise`` (``.noise``), the OTA's white level and 1/f corner from 10 Hz to 25 kHz and its step (fz, fp) from 25 kHz to 1 MHz
    * - Noise of one sample
-     - vs^2 = integral of in^2 abs(ZT)^2 from 10 Hz to 100 MHz + kT/Cs, Cs = 2 pF
+     - vs^2 = integral from 10 Hz to 100 MHz of iRf^2 abs(Hf)^2 + (eota^2 + evcm^2) abs(Hv)^2, plus kT/Cs with Cs = 2 pF. Hf = -(A + Zo Yin) / D carries a current across Zf and Hv = A (Yin + 1/Zf) / D a voltage at the OTA's other input
      -
    * - Output offset
      - OUT - VCM = (Vos - VCM / A0)(1 + Rf / Rsh), Vos referred to zero output
@@ -611,9 +614,9 @@ The table below sets the model beside the transistors at each corner. Both colum
 
 .. include:: model.rst
 
-The model's 1% wake time agrees with the transistors within 1.2% in the high range and 7.7% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too (44.72 us against 44.70 us); the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The model's low-range bandwidth reads 17 to 35% below the transistors, whose low-range response peaks where the loop crosses over. The high-range bandwidth agrees within 3% and the DC transimpedance within 2.2% in both ranges, and the input noise reads 11 to 13% high. The figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above).
+The model's 1% wake time agrees with the transistors within 1.9% in the high range and 11.9% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too; the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The bandwidth agrees within 3.3% in the high range and 6.5% in the low range (row ``model_bandwidth_lo``, at most 10%), since the model carries the OTA's output impedance, through which the photocurrent reaches OUT above the loop's crossover (failure log, Model bandwidth in the low range). The wake still runs the OTA as a plain source, which is why the low range's wake reads 9.3 and 11.9% late at fast_hot and sf_cold. The DC transimpedance agrees within 2.2% in both ranges, and the input noise reads 11 to 13% high. The figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above).
 
-The model's noise of one sample in the high range reads 2.0 to 4.9% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (380.1 against 365.6 uV at tt, 304.6 to 457.1 uV over the corners), from the model bench of the last ``signoff run signoff/tia.toml``. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
+The model's noise of one sample in the high range reads 4.6 to 7.6% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (387.7 against 365.6 uV at tt), from the model bench of the last ``signoff run signoff/tia.toml``. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
 
 Corner crossings
 ----------------

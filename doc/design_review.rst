@@ -130,8 +130,8 @@ The signed-off front end, with the extracted OTA, the model, the sequencer and i
    * - R16
      - The next stage samples OUT onto 2 pF, so a sample holds OUT's whole noise band and not only the signal band of the noise row. At tt a ``.noise`` run from 10 Hz to 20 MHz gave 353 uV rms at OUT against 71 uV in the signal band, and kT/C of 2 pF adds 45 uV. ``make ppg`` used the in-band 79 uV of the model, so its pulse signal-to-noise ratio of 16.7 dB read about 13 dB high.
      - serious
-     - The model's noise of one sample integrates its input noise density through the closed-loop transimpedance over the whole band and adds kT/C, and ``make ppg`` draws every sample with it. The datasheet gives the noise of one sample as an estimate from a wide-band ``.noise`` run. A filter that limits the noise bandwidth ahead of the sampler is left to a later design.
-     - ``sample_noise`` runs ``.noise`` on the sampling capacitor from 10 Hz to 100 GHz with the switch closed (row ``sample_noise_hi``, at most 0.5 mV rms: 299 to 436 uV over the five corners). The model bench compares the model with the same run (row ``model_sample_noise``, within 15%: 2.0 to 4.9%). Both from the last ``signoff run signoff/tia.toml``.
+     - The model's noise of one sample integrates its input noise density through the closed-loop transimpedance over the whole band and adds kT/C, and ``make ppg`` draws every sample with it. The datasheet gives the noise of one sample as an estimate from a wide-band ``.noise`` run. A filter that limits the noise bandwidth ahead of the sampler is left to a later design. The model also carries the OTA's output impedance, because its low-range bandwidth read 17 to 35% below the transistors' and the noise above the loop's crossover depends on it. ``make ppg`` prints the pulse signal-to-noise ratio per sample and in 0.5 to 5 Hz of the 100 Hz samples.
+     - ``sample_noise`` runs ``.noise`` on the sampling capacitor from 10 Hz to 100 GHz with the switch closed (row ``sample_noise_hi``, at most 0.5 mV rms: 299 to 436 uV over the five corners). The model bench compares the model with the same run (row ``model_sample_noise``, within 15%: 4.6 to 7.6%), and its low-range bandwidth with the front end's ``.ac`` (row ``model_bandwidth_lo``, within 10%: 0.02 to 6.5%). All from the last ``signoff run signoff/tia.toml``.
    * - R17
      - Since R10 the replica holds cm through its switch and overrides the pseudo-resistors, so the loads' local common-mode feedback no longer acts, and the README still described it. Over 30 mismatch samples at sf_cold the input pair kept 3.88 to 4.59 kT/q, so 2 of 30 fell under the 4 kT/q floor of the operating-point rows, which ran without mismatch.
      - serious

@@ -154,3 +154,7 @@ The old split had worked as an input offset of about +0.7 to +1.1 mV. Without it
 Replica diode node held by leakage in power-down
 ------------------------------------------------
 With four replica loads, the replica's diode node xr, which nothing held in power-down, made the wake benches' starting operating point fail at slow_cold. ngspice fell back to a transient start with IN at -428 mV, and wake_in_floor_lo read -163 mV against its -150 mV floor. A clamp MC4, like MC1 on cm, now ties xr to VDDA in power-down, and the low range's lowest IN is -114 mV again. The high range's wake deck at slow_cold still starts through ngspice's fallback, as it did with the old OTA, and its figures match the old ones.
+
+Model bandwidth in the low range
+--------------------------------
+The model took the OTA as an ideal voltage source with the gain that its open-loop run saw through tia_fb. Its low-range bandwidth read 17 to 35% below the whole front end's ``.ac`` (82.7 against 99.7 kHz at tt), and above 300 kHz the transistors' response fell as one pole while the model's fell as two (10.4 against 0.9 kOhm at 1 MHz). Above the loop's crossover the photocurrent flows through Cf into the OTA's output, which has about 25 kOhm from 10 kHz to 1 MHz once the Miller capacitor closes around the output stage. The 20 pF of the low range passes much more of it than the 4 pF of the high range. The open-loop run now also drives a test current into OUT, with an ammeter on the branch into tia_fb, and the model carries the OTA as its open-circuit gain behind the fitted output impedance. The closed loop comes from nodal analysis of IN and OUT, and each noise source reaches OUT through its own response, because the OTA's own noise no longer reaches OUT above the crossover while the photocurrent does. The low-range bandwidth now agrees within 0.02 to 6.5% over the five corners (``signoff sim signoff/tia.toml model``). The low range's wake time moved 2 to 5 points further from the transistors at fast_hot and sf_cold (9.3 and 11.9%), because the wake still runs the OTA as a plain source with the open-circuit gain. With the two ammeters in the open-loop deck the operating point failed again at sf_cold within 1000 iterations, and the deck now allows 5000.

@@ -59,6 +59,35 @@ def test_doubled_cf_halves_the_bandwidth():
     assert model.bandwidth(wrong) / model.bandwidth(right) == pytest.approx(0.5, rel=0.02)
 
 
+def test_output_impedance_steps_from_its_dc_value_to_its_plateau():
+    output = stage(zo_dc=500e3, zo_hf=25e3, zo_pole=300.0)
+    assert abs(model.output_impedance(output, 2j * math.pi * 0.01)) == pytest.approx(500e3, rel=1e-4)
+    assert abs(model.output_impedance(output, 2j * math.pi * 1e6)) == pytest.approx(25e3, rel=1e-3)
+
+
+def test_infinite_gain_hides_the_output_impedance():
+    ideal, resistive = stage(), stage(zo_dc=40e3, zo_hf=40e3)
+    f = np.logspace(2, 6, 41)
+    assert np.allclose(model.transimpedance(resistive, f), model.transimpedance(ideal, f), rtol=1e-4)
+
+
+def test_dead_amplifier_passes_the_photocurrent_through_cf_into_zo():
+    # no gain: the photocurrent splits between IN's capacitance and Zf + Zo, and OUT
+    # is the share through Zo, with the sign of a current drawn from IN
+    dead = stage(a0=1e-12, ugf=1e-12, zo_dc=20e3, zo_hf=20e3)
+    f = 1e6
+    s = 2j * math.pi * f
+    z_f = model.feedback_impedance(dead, s)
+    z_in = 1 / (1 / model.R_SHUNT + s * model.input_capacitance(dead))
+    expected = -20e3 * z_in / (z_in + z_f + 20e3)
+    assert model.transimpedance(dead, f) == pytest.approx(expected, rel=1e-6)
+
+
+def test_dead_amplifier_carries_none_of_its_own_noise_to_out():
+    dead = params(en_white=300e-9, hi=stage(a0=1e-12, ugf=1e-12, rf_noise=0.0, zo_dc=20e3, zo_hf=20e3))
+    assert model.output_noise_rms(dead, dead.hi) < 1e-12
+
+
 # noise
 
 def test_resistor_noise_alone_integrates_over_the_band():
@@ -213,6 +242,31 @@ def test_ota_fit_finds_gain_doublet_poles_and_input():
     assert cin == pytest.approx(0.5e-12, rel=1e-3)
 
 
+def test_unloading_recovers_the_ota_behind_its_output_impedance():
+    # A 1000 behind 20 kOhm into a 1 MOhm branch: the run sees the divider and the split
+    f = np.logspace(1, 6, 11)
+    z_o, z_branch, gain = 20e3, 1e6, -1000.0
+    z_out = np.full(len(f), z_o * z_branch / (z_o + z_branch), dtype=complex)
+    branch = z_out / z_branch
+    out = np.full(len(f), gain * z_branch / (z_o + z_branch), dtype=complex)
+    unloaded, impedance = model_fit.unload(f, out, z_out, branch)
+    assert np.allclose(impedance, z_o, rtol=1e-9)
+    assert np.allclose(unloaded, gain, rtol=1e-9)
+    with pytest.raises(ModelError):
+        model_fit.unload(f, out, z_out[:-1], branch)
+
+
+def test_output_impedance_fit_finds_its_steps():
+    truth = stage(zo_dc=500e3, zo_hf=25e3, zo_pole=300.0, zo_rolloff=6e6)
+    f = np.logspace(-1, 8, 181)
+    values = model_fit.fit_output_impedance(f, model.output_impedance(truth, 2j * np.pi * f))
+    assert values == pytest.approx((500e3, 25e3, 300.0, 6e6), rel=0.02)
+    garbled = model.output_impedance(truth, 2j * np.pi * f)
+    garbled[90] = np.nan
+    with pytest.raises(ModelError):
+        model_fit.fit_output_impedance(f, garbled)
+
+
 def test_input_capacitance_beside_rf_and_cf():
     f, (current, _) = measure.read_wrdata(CASES / "good" / "fb_in.dat", 2, complex_data=True)
     capacitance = model_fit.fit_input_capacitance(np.real(f), current, 1e6, 4e-12, 100e-9)
@@ -287,6 +341,22 @@ def test_unknown_deck_fails_the_run(tmp_path):
     simulator = Simulator(Corner("tt", "tt", 27, 0.6, 1.8), tmp_path, header, cells)
     with pytest.raises(RunError):
         simulator.run("no_such_block")
+
+
+def test_pulse_band_snr_of_two_tones():
+    # 1.25 Hz at 1 V against 2 Hz at 0.5 V and 20 Hz at 10 V, which lies outside the band
+    from tia import ppg
+    t = np.arange(0, 8, 1 / 100)
+    pulse = np.sin(2 * np.pi * 1.25 * t)
+    noise = 0.5 * np.sin(2 * np.pi * 2 * t) + 10 * np.sin(2 * np.pi * 20 * t)
+    assert ppg.band_snr_db(pulse, noise, 100) == pytest.approx(20 * math.log10(2), abs=1e-6)
+    assert ppg.band_snr_db(noise, pulse, 100) == pytest.approx(-20 * math.log10(2), abs=1e-6)
+    with pytest.raises(ModelError):
+        ppg.band_snr_db(pulse, np.zeros(len(t)), 100)
+    with pytest.raises(ModelError):
+        ppg.band_power(np.full(len(t), np.nan), 100)
+    with pytest.raises(ModelError):
+        ppg.band_power(pulse, 100, band=(60.0, 70.0))
 
 
 def test_ppg_without_params_exits_non_zero(tmp_path):

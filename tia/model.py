@@ -41,6 +41,12 @@ class Range:
     vos: float               # OTA input offset referred to zero output, V
     vos_reset: float         # the same with the reset path as load (high range), V
     iph_wake: float          # photocurrent of the wake bench, A
+    # OTA output impedance without the feedback network: zo_dc falling to zo_hf above
+    # zo_pole, then rolled off by the load above zo_rolloff (ohm, Hz; 0 for an ideal source)
+    zo_dc: float = 0.0
+    zo_hf: float = 0.0
+    zo_pole: float = math.inf
+    zo_rolloff: float = math.inf
 
 
 @dataclass
@@ -119,7 +125,10 @@ def input_capacitance(stage):
 
 
 def ota_gain(stage, s):
-    """A0 / (1 + s/p1) times the doublet (1 + s/z) / (1 + s/p2) and the poles above it."""
+    """A0 / (1 + s/p1) times the doublet (1 + s/z) / (1 + s/p2) and the poles above it.
+
+    This is the open-circuit gain, behind the output impedance below.
+    """
     gain = stage.a0 / (1 + s * stage.a0 / (2 * np.pi * stage.ugf))
     return gain * ota_shaping(stage, s)
 
@@ -131,22 +140,39 @@ def ota_shaping(stage, s):
     return shaping
 
 
+def output_impedance(stage, s):
+    """Falls from zo_dc to zo_hf as the Miller capacitor closes around the output stage."""
+    step = stage.zo_hf + (stage.zo_dc - stage.zo_hf) / (1 + s / (2 * np.pi * stage.zo_pole))
+    return step / (1 + s / (2 * np.pi * stage.zo_rolloff))
+
+
 def feedback_impedance(stage, s):
     """Cf across a poly resistor whose current lags by tau_rf (its capacitance to the substrate)."""
     return 1 / (s * stage.cf + 1 / (stage.rf * (1 + s * stage.tau_rf)))
 
 
-def loop_gain(stage, s):
-    """A(s) times the feedback factor Zin / (Zin + Zf)."""
-    z_in = 1 / (1 / R_SHUNT + s * input_capacitance(stage))
-    return ota_gain(stage, s) * z_in / (z_in + feedback_impedance(stage, s))
+def responses(stage, f):
+    """OUT per unit of each source, as nodal analysis of IN and OUT gives it.
+
+    The OTA is a source A (v_n - v(IN)) behind Zo. Returns OUT per photocurrent drawn from IN
+    (the transimpedance), per current pushed from OUT to IN across Zf (the feedback network's
+    noise) and per voltage at the OTA's other input (its own noise and VCM's). Above the
+    loop's crossover the photocurrent flows through Cf into Zo, which keeps the low range's
+    response up well past its Rf Cf pole, while the OTA's own noise no longer reaches OUT.
+    """
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    gain = ota_gain(stage, s)
+    z_o = output_impedance(stage, s)
+    y_f = 1 / feedback_impedance(stage, s)
+    y_in = 1 / R_SHUNT + s * input_capacitance(stage)
+    determinant = (y_in + y_f) * (1 + z_o * y_f) + gain * y_f - z_o * y_f**2
+    return ((gain - z_o * y_f) / determinant, -(gain + z_o * y_in) / determinant,
+            gain * (y_in + y_f) / determinant)
 
 
 def transimpedance(stage, f):
     """Closed-loop OUT over photocurrent, ohm (complex)."""
-    s = 2j * np.pi * np.asarray(f, dtype=float)
-    loop = loop_gain(stage, s)
-    return feedback_impedance(stage, s) * loop / (1 + loop)
+    return responses(stage, f)[0]
 
 
 def dc_transimpedance(stage):
@@ -191,11 +217,14 @@ def noise_rms(params, stage, band=NOISE_BAND):
 
 
 def output_noise_rms(params, stage, band=SAMPLE_BAND):
-    """OUT's rms noise: the input noise density through |ZT| over the band, V."""
+    """OUT's rms noise over the band, V: each source through its own response."""
     decades = math.log10(band[1] / band[0])
     f = np.logspace(math.log10(band[0]), math.log10(band[1]), int(500 * decades) + 1)
-    output = noise_density(params, stage, f) * np.abs(transimpedance(stage, f))
-    return math.sqrt(integrate.trapezoid(output**2, f))
+    _, across, voltage = responses(stage, f)
+    vcm = params.vcm_noise**2 / (1 + (f / params.vcm_noise_pole)**2)
+    density = (stage.rf_noise**2 * np.abs(across)**2
+               + (ota_noise(params, f)**2 + vcm) * np.abs(voltage)**2)
+    return math.sqrt(integrate.trapezoid(density, f))
 
 
 def sample_noise(params, stage, c_sample=C_SAMPLE, band=SAMPLE_BAND):

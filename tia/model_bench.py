@@ -80,6 +80,9 @@ def compare(params, transistors):
         error = model.error_pct(figures[f"wake_{name}_model_us"], transistors[f"wake_{name}_us"])
         figures[f"wake_{name}_err_pct"] = abs(error)
         figures[f"wake_{name}_signed_err_pct"] = error
+        error = model.error_pct(figures[f"bw_{name}_model_khz"], transistors[f"bw_{name}_khz"])
+        figures[f"bw_{name}_err_pct"] = abs(error)
+        figures[f"bw_{name}_signed_err_pct"] = error
     error = model.error_pct(figures["sample_hi_model_uv"], transistors["sample_hi_uv"])
     figures["sample_noise_err_pct"] = abs(error)
     figures["sample_noise_signed_err_pct"] = error

@@ -13,7 +13,7 @@ IPH_WAKE = {"hi": 100e-9, "lo": 1e-6}
 
 BLOCKS = {
     "ota_open": (("vos_hi_mv", "vos_lo_mv", "vos_reset_mv", "out_hi_v", "out_lo_v", "out_reset_v",
-                  "gain_hi_db", "gain_lo_db"), ("ota_open.dat",)),
+                  "gain_hi_db", "gain_lo_db"), ("ota_open.dat", "ota_out.dat")),
     "fb": ((), ("fb_ac.dat", "fb_in.dat", "fb_noise_hi.dat", "fb_noise_lo.dat")),
     "ota_wake": ((), ("ota_wake.dat",)),
     "ota_noise": ((), ("ota_noise.dat",)),
@@ -81,6 +81,50 @@ def fit_ota(f, gain, current):
     poles = sorted([dominant, *poles])
     cin = abs(_at(f, np.imag(current), 1e3)) / (2 * np.pi * 1e3)
     return a0, a0 * poles[0], zero, tuple(poles[1:]), cin
+
+
+def unload(f, out, z_out, branch):
+    """Open-circuit gain and output impedance of the OTA from its runs with the feedback network.
+
+    With a test current into OUT, branch is the share of it that the feedback network takes,
+    so the OTA alone has Zo = Zout / (1 - branch). The network loads the source -A v(inn)
+    behind Zo by Zout / Zo, so the open-circuit output is out (1 + Zo branch / Zout).
+    """
+    z_out, branch = np.asarray(z_out), np.asarray(branch)
+    if len(z_out) != len(f) or len(branch) != len(f) or np.any(branch == 1) or np.any(z_out == 0):
+        raise ModelError("the OTA output run does not match its gain run")
+    z_o = z_out / (1 - branch)
+    return np.asarray(out) * (1 + z_o * branch / z_out), z_o
+
+
+ZO_FIT_BAND = (10.0, 1e7)
+ZO_FIT_LIMIT = 0.3
+
+
+def fit_output_impedance(f, z_o, band=ZO_FIT_BAND):
+    """zo_dc, zo_hf, zo_pole and zo_rolloff of model.output_impedance, on a log scale."""
+    f, z_o = np.asarray(f, dtype=float), np.asarray(z_o)
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(z_o[inside])):
+        raise ModelError("the OTA output run does not cover its fitted band")
+    s, z_o = 2j * np.pi * f[inside], z_o[inside]
+
+    def response(x):
+        dc, hf, pole, rolloff = 10**np.asarray(x)
+        step = hf + (dc - hf) / (1 + s / (2 * np.pi * pole))
+        return step / (1 + s / (2 * np.pi * rolloff))
+
+    def residual(x):
+        error = np.log(response(x) / z_o)
+        return np.concatenate([error.real, error.imag])
+
+    starts = ([6.0, 4.5, 2.5, 6.5], [5.5, 4.0, 3.0, 6.0], [6.5, 4.5, 2.0, 7.0])
+    best = min((optimize.least_squares(residual, start, bounds=([2, 1, 0, 4], [9, 7, 7, 9]))
+                for start in starts), key=lambda solution: solution.cost)
+    worst = np.max(np.abs(residual(best.x)))
+    if worst > ZO_FIT_LIMIT:
+        raise ModelError(f"the OTA output impedance does not fit (log error {worst:.2f})")
+    return tuple(10**best.x)
 
 
 def fit_feedback(f, z, name="feedback"):
@@ -233,7 +277,15 @@ def fit(corner, runs):
     open_loop, folder = runs["ota_open"]
     f, (out_hi, out_lo, current_hi, current_lo) = _read(folder, "ota_open.dat", 4, True)
     f = np.real(f)
-    ota = {"hi": fit_ota(f, out_hi, current_hi), "lo": fit_ota(f, out_lo, current_lo)}
+    f_z, (z_hi, z_lo, branch_hi, branch_lo) = _read(folder, "ota_out.dat", 4, True)
+    if len(f_z) != len(f) or not np.allclose(np.real(f_z), f, rtol=1e-9):
+        raise ModelError("the OTA gain and output runs differ in frequency")
+    ota, z_out = {}, {}
+    for name, out, current, z, branch in (("hi", out_hi, current_hi, z_hi, branch_hi),
+                                          ("lo", out_lo, current_lo, z_lo, branch_lo)):
+        gain, z_o = unload(f, out, z, branch)
+        ota[name] = fit_ota(f, gain, current)
+        z_out[name] = fit_output_impedance(f, z_o)
 
     # feedback network
     _, folder = runs["fb"]
@@ -279,7 +331,8 @@ def fit(corner, runs):
         ranges[name] = Range(rf=rf, cf=cf, tau_rf=tau_rf, a0=a0, ugf=ugf, zero=zero, poles=poles,
                              cin=cin, cin_fb=cin_fb[name], rf_noise=rf_noise[name], vos=offset[name],
                              vos_reset=offset["reset"] if name == "hi" else offset[name],
-                             iph_wake=IPH_WAKE[name])
+                             iph_wake=IPH_WAKE[name], zo_dc=z_out[name][0], zo_hf=z_out[name][1],
+                             zo_pole=z_out[name][2], zo_rolloff=z_out[name][3])
     power = runs["power"][0]
     return Params(corner=corner, hi=ranges["hi"], lo=ranges["lo"],
                   r_reset=values["reset"][0], cf_reset=values["reset"][1],

@@ -7,6 +7,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from tia.corner import CornerError, header as kit_header
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 LEAVES = ("tia_ctrl", "tia_bias", "tia_vcm", "tia_ota", "tia_fb")
@@ -24,12 +26,6 @@ INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 PROBLEM = re.compile(r"^(error|.*fatal)|failed to load|cannot open|doAnalyses|simulation\(s\) aborted"
                      r"|measure .* failed|no such vector", re.IGNORECASE | re.MULTILINE)
 SMALL_SIGNAL = re.compile(r"^\s*(ac|noise|op)\b", re.IGNORECASE | re.MULTILINE)
-
-RESCAP = {"tt": ("nom", "nom", "res_typical__cap_typical"),
-          "sf": ("nom", "nom", "res_typical__cap_typical"),
-          "fs": ("nom", "nom", "res_typical__cap_typical"),
-          "ss": ("high", "high", "res_high__cap_high"),
-          "ff": ("low", "low", "res_low__cap_low")}
 
 
 class RunError(Exception):
@@ -71,31 +67,13 @@ class Simulator:
     @classmethod
     def standalone(cls, corner, workdir, netlist_dir):
         """Header and cells written here, as tia/rundeck does, for make model."""
-        kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.tech" / "combined"
-        if not os.environ.get("PDK_ROOT") or not kit.is_dir():
-            raise RunError(f"no kit models at {kit} (is PDK_ROOT set?)")
-        if corner.process not in RESCAP:
-            raise RunError(f"unknown process corner '{corner.process}'")
-        res, cap, rescap = RESCAP[corner.process]
+        try:
+            lines = [f"* {corner.name}"] + kit_header(corner.process, corner.temp, corner.vdd,
+                                                      corner.vdd_logic, options="seed=1 reltol=1e-4")
+        except CornerError as error:
+            raise RunError(str(error)) from None
         workdir = Path(workdir)
         workdir.mkdir(parents=True, exist_ok=True)
-
-        lines = [f"* {corner.name}",
-                 ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1"
-                 " mismatch_factor=1",
-                 f".include {kit}/continuous/parameters_fet_{corner.process}.spice",
-                 f".include {kit}/continuous/parameters_res_{res}.spice",
-                 f".include {kit}/continuous/parameters_cap_{cap}.spice"]
-        lines += [f".include {kit}/continuous/models_{part}.spice"
-                  for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-        lines += [f".include {kit}/corners/{corner.process}.spice",
-                  f".include {kit}/corners/{corner.process}/specialized_cells.spice",
-                  f".include {kit}/rescap/{rescap}.spice",
-                  f".include {kit}/rescap/{rescap}__lin.spice",
-                  ".option seed=1 reltol=1e-4",
-                  f".temp {corner.temp:g}",
-                  f".param vdd={corner.vdd:g}",
-                  f".param vdd_logic={corner.vdd_logic:g}"]
         header = workdir / "header.spice"
         header.write_text("\n".join(lines) + "\n")
 

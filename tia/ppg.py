@@ -23,6 +23,8 @@ LED_CURRENT = 100e-9         # photocurrent of the LED light at the wrist, high 
 PERFUSION = 0.02             # pulsatile share of the LED light
 AMBIENT = 20e-9
 HR_BAND = (0.7, 3.5)
+# light-to-digital PPG converters quote their SNR in this band of the sampled record
+PULSE_BAND = (0.5, 5.0)
 
 
 def pulse_shape(phase):
@@ -33,11 +35,11 @@ def pulse_shape(phase):
     return systolic + dicrotic + notch
 
 
-def photocurrent(t, heart_rate_bpm=HEART_RATE_BPM):
+def photocurrent(t, heart_rate_bpm=HEART_RATE_BPM, perfusion=PERFUSION):
     """LED and ambient photocurrent at the wrist, A."""
     beat = (t * heart_rate_bpm / 60.0) % 1.0
     breathing = 1 + 0.05 * np.sin(2 * np.pi * RESPIRATION_HZ * t)
-    led = LED_CURRENT * breathing * (1 - PERFUSION * pulse_shape(beat))
+    led = LED_CURRENT * breathing * (1 - perfusion * pulse_shape(beat))
     ambient = AMBIENT * (1 + 0.1 * np.sin(2 * np.pi * 0.07 * t))
     return led + ambient
 
@@ -51,6 +53,27 @@ def heart_rate(samples, rate):
     f = np.fft.rfftfreq(size, 1 / rate)
     inside = (f >= HR_BAND[0]) & (f <= HR_BAND[1])
     return 60.0 * f[inside][np.argmax(spectrum[inside])]
+
+
+def band_power(samples, rate, band=PULSE_BAND):
+    """Power of a sampled record inside band, from its spectrum."""
+    samples = np.asarray(samples, dtype=float)
+    if len(samples) < 4 or not np.all(np.isfinite(samples)):
+        raise model.ModelError("no usable sampled record")
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))**2
+    f = np.fft.rfftfreq(len(samples), 1 / rate)
+    inside = (f >= band[0]) & (f <= band[1])
+    if not np.any(inside):
+        raise model.ModelError(f"the record holds no line from {band[0]:g} to {band[1]:g} Hz")
+    return float(np.sum(spectrum[inside]))
+
+
+def band_snr_db(pulse, noise, rate, band=PULSE_BAND):
+    """Pulse over noise in band of the sampled record, dB."""
+    signal, floor = band_power(pulse, rate, band), band_power(noise, rate, band)
+    if not (signal > 0 and floor > 0):
+        raise model.ModelError("the pulse or the noise holds no power in the band")
+    return 10 * math.log10(signal / floor)
 
 
 def play(params, seed=SEED):
@@ -69,10 +92,11 @@ def play(params, seed=SEED):
     noise = model.sample_noise(params, stage)
     times = np.arange(0, DURATION, 1 / PULSE_RATE) + (t_ready - timing.t_en)
     current = photocurrent(times)
+    pulse = gain * settled * (current - photocurrent(times, perfusion=0.0))
     random = np.random.default_rng(seed)
-    out = (params.vcm + model.output_offset(stage, params.vcm) + gain * current * settled
-           + noise * random.standard_normal(len(times)))
-    return times, current, out, noise
+    sampled = noise * random.standard_normal(len(times))
+    out = params.vcm + model.output_offset(stage, params.vcm) + gain * current * settled + sampled
+    return times, current, out, noise, pulse, sampled
 
 
 def main():
@@ -84,14 +108,15 @@ def main():
 
     try:
         params = model.Params.load(options.params)
-        times, current, out, noise = play(params, options.seed)
+        times, current, out, noise, pulse, sampled = play(params, options.seed)
+        snr_band_db = band_snr_db(pulse, sampled, PULSE_RATE)
     except (model.ModelError, OSError) as error:
         print(f"ppg: {error}", file=sys.stderr)
         sys.exit(1)
 
+    # per sample: the pulse's rms against the noise that one sample holds
     recovered = heart_rate(out, PULSE_RATE)
-    pulse = params.hi.rf * LED_CURRENT * PERFUSION * np.std(pulse_shape(np.linspace(0, 1, 1000)))
-    snr_db = 20 * math.log10(pulse / noise)
+    snr_db = 20 * math.log10(np.std(pulse) / noise)
 
     # EN is high for 4% of each period, and the analog rail is awake from ana_en until EN falls
     vdd = params.corner["vdd"]
@@ -102,6 +127,7 @@ def main():
     print(f"hr_played_bpm = {HEART_RATE_BPM:.1f}")
     print(f"hr_recovered_bpm = {recovered:.1f}")
     print(f"pulse_snr_db = {snr_db:.1f}")
+    print(f"pulse_snr_band_db = {snr_band_db:.1f}")
     print(f"sample_noise_uv = {noise * 1e6:.1f}")
     print(f"power_avg_nw = {power * 1e9:.1f}")
     print(f"power_awake_uw = {vdd * params.i_on * 1e6:.3f}")

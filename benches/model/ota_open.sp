@@ -4,9 +4,10 @@
 .include $ROOT/build/netlist/tia_fb.spice
 
 * The pseudo-resistor nodes sit near 100 GOhm, so the default gmin would set them. The three
-* copies together need more than the default 100 iterations at sf_cold, where gmin stepping
-* otherwise fails and ngspice falls back to a transient op that leaves the servos unsettled.
-.option gmin=1e-15 itl1=1000
+* copies together need many more than the default 100 iterations at sf_cold (1000 stopped
+* being enough once the output ammeters were added), where gmin stepping otherwise fails and
+* ngspice falls back to a transient op that leaves the servos unsettled.
+.option gmin=1e-15 itl1=5000
 
 VDDA vdda 0 {vdd}
 VDDL vddl 0 {vdd_logic}
@@ -65,7 +66,8 @@ Rr6 off_s r_flob 1k
 
 * high range: the feedback network, the photodiode at half-scale light and the sampling load
 Xota_hi vdda 0 inp_hi inn_hi out_hi vbn1_hi pd en_l pd_l rst_l pd tia_ota
-Xfb_hi vdda 0 pd_hi sense_hi out_hi h_hi h_hib h_lo h_lob h_flo h_flob tia_fb
+Vbranch_hi out_hi fbd_hi 0
+Xfb_hi vdda 0 pd_hi sense_hi fbd_hi h_hi h_hib h_lo h_lob h_flo h_flob tia_fb
 XSsamp_hi sense_hi vddl samp_hi 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Csamp_hi samp_hi 0 2p
 Cdiode_hi pd_hi 0 10p
@@ -74,12 +76,18 @@ Iph_hi pd_hi 0 100n
 
 * low range
 Xota_lo vdda 0 inp_lo inn_lo out_lo vbn1_lo pd en_l pd_l rst_l pd tia_ota
-Xfb_lo vdda 0 pd_lo sense_lo out_lo l_hi l_hib l_lo l_lob l_flo l_flob tia_fb
+Vbranch_lo out_lo fbd_lo 0
+Xfb_lo vdda 0 pd_lo sense_lo fbd_lo l_hi l_hib l_lo l_lob l_flo l_flob tia_fb
 XSsamp_lo sense_lo vddl samp_lo 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Csamp_lo samp_lo 0 2p
 Cdiode_lo pd_lo 0 10p
 Rdiode_lo pd_lo 0 1G
 Iph_lo pd_lo 0 1u
+
+* test currents into each output for its impedance; the ammeters above split off what the
+* feedback network takes
+Iout_hi 0 out_hi dc 0 ac 0
+Iout_lo 0 out_lo dc 0 ac 0
 
 * high range in reset, both force paths closed: its operating point alone
 Xota_rs vdda 0 inp_rs pd_rs out_rs vbn1_rs pd en_l pd_l rst_l pd tia_ota
@@ -106,7 +114,7 @@ Vtest_lo inn_lo ns_lo dc 0 ac 1
 
 .control
 set num_threads=1
-save out_hi out_lo out_rs inp_hi inp_lo inp_rs inn_hi inn_lo pd_rs vtest_hi#branch vtest_lo#branch
+save out_hi out_lo out_rs inp_hi inp_lo inp_rs inn_hi inn_lo pd_rs vtest_hi#branch vtest_lo#branch vbranch_hi#branch vbranch_lo#branch
 op
 let vos_hi_mv = (v(inn_hi) - v(inp_hi))*1e3
 let vos_lo_mv = (v(inn_lo) - v(inp_lo))*1e3
@@ -128,5 +136,13 @@ meas ac gain_hi find vdb(out_hi) at=1
 meas ac gain_lo find vdb(out_lo) at=1
 echo "gain_hi_db = $&gain_hi"
 echo "gain_lo_db = $&gain_lo"
+
+* output impedance, inputs at AC ground
+alter @vtest_hi[acmag]=0
+alter @vtest_lo[acmag]=0
+alter @iout_hi[acmag]=1
+alter @iout_lo[acmag]=1
+ac dec 20 0.1 100meg
+wrdata ota_out.dat v(out_hi) v(out_lo) i(vbranch_hi) i(vbranch_lo)
 .endc
 .end

@@ -17,7 +17,7 @@ The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased an
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` and `signoff run signoff/ota.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The model rows compare the behavioural model's 1% wake time and its noise of one sample with the whole front end at each corner, and the sequencer's rows come from its RTL in Icarus Verilog and from the OpenROAD flow, with no analog corner. The rows named in the specification come first, then the project's own.
+Every figure below comes from `signoff run signoff/tia.toml` and `signoff run signoff/ota.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The model rows compare the behavioural model's 1% wake time, its noise of one sample and its low-range bandwidth with the whole front end at each corner, and the sequencer's rows come from its RTL in Icarus Verilog and from the OpenROAD flow, with no analog corner. The rows named in the specification come first, then the project's own.
 
 <!-- results table: written by doc/tables.py from the last sign-off runs -->
 
@@ -99,7 +99,7 @@ The PNG is made from the GDS by `$PYTHON_EXE layout/plot.py build/layout/tia_ota
 
 ## Model, sequencer and schematics
 
-The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response, input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. It also compares the noise that one sample holds on the next stage's 2 pF (the input noise through the closed loop over the whole band, plus kT/C) with a wide-band `.noise` run of the whole front end on that capacitor. ngspice has no periodic noise analysis, so that figure is an estimate from `.noise` with the sampling switch closed. `make model` fits the model at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY. At tt with the extracted OTA (`make model OTA=extracted && make ppg`) the model gives each sample 380 uV rms of noise and recovers the 72 bpm pulse with a pulse signal-to-noise ratio of 3.1 dB.
+The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response (with the OTA's output impedance), input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. It also compares the noise that one sample holds on the next stage's 2 pF (the input noise through the closed loop over the whole band, plus kT/C) with a wide-band `.noise` run of the whole front end on that capacitor. ngspice has no periodic noise analysis, so that figure is an estimate from `.noise` with the sampling switch closed. `make model` fits the model at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY. At tt with the extracted OTA (`make model OTA=extracted && make ppg`) the model gives each sample 388 uV rms of noise and recovers the 72 bpm pulse, with a pulse signal-to-noise ratio of 3.0 dB per sample and 14.0 dB in 0.5 to 5 Hz of the 100 Hz samples.
 
 The wake sequencer `tia_wake_seq` holds reset for max(N, 20) cycles and raises READY max(M, 34) cycles after release. The datasheet's window (N from 20 to 24, M from 34 to 38) comes from wakes at full scale at 70 C, which rows of the project's own hold at both ends of the window in each range. The sequencer has a self-checking testbench against a cycle model of its own (`rtl/tb`, 155,886 comparisons in Icarus Verilog), a reset test that counts unknown outputs, and one script (`flow/run.sh`) that takes it through the stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5% derate. It closes with 797 ns of setup slack, 0.11 ns of hold slack and no routing violation, in 1,478 um2 of cells.
 
