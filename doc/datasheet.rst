@@ -604,7 +604,7 @@ The model (``tia/model.py``) carries each range as a small-signal loop and the w
      - VCM (1 - exp(-(t - tana - td) / tauvcm)), OTA running once hold is released and vbn1 is within 1%, OTA offset Vos + dVos exp(-(t - tana - 12 us) / tauos)
      - ``vcm``, ``bias``, ``ota_wake``
    * - Wake
-     - IN, the OTA's integrator (held between the rails), one state for each OTA pole and the current in Rf, integrated through the sequence. In reset the high range's feedback is Rf,hi in parallel with Rf,lo and both capacitors
+     - IN, the OTA's integrator (held between the rails), one state for each OTA pole, the current in Rf, OUT and the drop across Zo below its step, integrated through the sequence. In reset the high range's feedback is Rf,hi in parallel with Rf,lo and both capacitors
      -
    * - Wake time
      - OUT within 1% of its final value, from EN, as the wake benches measure the transistors
@@ -614,7 +614,7 @@ The table below sets the model beside the transistors at each corner. Both colum
 
 .. include:: model.rst
 
-The model's 1% wake time agrees with the transistors within 1.9% in the high range and 11.9% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too; the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The bandwidth agrees within 3.3% in the high range and 6.5% in the low range (row ``model_bandwidth_lo``, at most 10%), since the model carries the OTA's output impedance, through which the photocurrent reaches OUT above the loop's crossover (failure log, Model bandwidth in the low range). The wake still runs the OTA as a plain source, which is why the low range's wake reads 9.3 and 11.9% late at fast_hot and sf_cold. The DC transimpedance agrees within 2.2% in both ranges, and the input noise reads 11 to 13% high. The figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above).
+The model's 1% wake time agrees with the transistors within 1.6% in the high range and 9.1% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too; the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The bandwidth agrees within 3.3% in the high range and 6.5% in the low range (row ``model_bandwidth_lo``, at most 10%), since the model carries the OTA's output impedance, through which the photocurrent reaches OUT above the loop's crossover (failure log, Model bandwidth in the low range). The DC transimpedance agrees within 2.2% in both ranges, and the input noise reads 11 to 13% high. The figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above).
 
 The model's noise of one sample in the high range reads 4.6 to 7.6% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (387.7 against 365.6 uV at tt), from the model bench of the last ``signoff run signoff/tia.toml``. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
 

@@ -89,16 +89,16 @@
      - whole front end, extracted OTA
    * - model_wake_hi
      - at most 15
-     - 0.03826
-     - 0.7044
-     - 1.123
+     - 0.4564
+     - 1.456
+     - 1.898
      - %
      - model against the whole front end, extracted OTA
    * - model_wake_lo
      - at most 15
-     - 0.5228
-     - 0.8982
-     - 7.612
+     - 0.8323
+     - 2.801
+     - 11.86
      - %
      - model against the whole front end, extracted OTA
    * - sequencer_bench
@@ -201,9 +201,16 @@
      - whole front end, extracted OTA
    * - model_sample_noise
      - at most 15
-     - 1.999
-     - 3.952
-     - 4.925
+     - 4.644
+     - 6.048
+     - 7.58
+     - %
+     - model against the whole front end, extracted OTA
+   * - model_bandwidth_lo
+     - at most 10
+     - 0.01761
+     - 0.8624
+     - 6.492
      - %
      - model against the whole front end, extracted OTA
    * - wake_out_floor_hi

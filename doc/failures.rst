@@ -157,4 +157,4 @@ With four replica loads, the replica's diode node xr, which nothing held in powe
 
 Model bandwidth in the low range
 --------------------------------
-The model took the OTA as an ideal voltage source with the gain that its open-loop run saw through tia_fb. Its low-range bandwidth read 17 to 35% below the whole front end's ``.ac`` (82.7 against 99.7 kHz at tt), and above 300 kHz the transistors' response fell as one pole while the model's fell as two (10.4 against 0.9 kOhm at 1 MHz). Above the loop's crossover the photocurrent flows through Cf into the OTA's output, which has about 25 kOhm from 10 kHz to 1 MHz once the Miller capacitor closes around the output stage. The 20 pF of the low range passes much more of it than the 4 pF of the high range. The open-loop run now also drives a test current into OUT, with an ammeter on the branch into tia_fb, and the model carries the OTA as its open-circuit gain behind the fitted output impedance. The closed loop comes from nodal analysis of IN and OUT, and each noise source reaches OUT through its own response, because the OTA's own noise no longer reaches OUT above the crossover while the photocurrent does. The low-range bandwidth now agrees within 0.02 to 6.5% over the five corners (``signoff sim signoff/tia.toml model``). The low range's wake time moved 2 to 5 points further from the transistors at fast_hot and sf_cold (9.3 and 11.9%), because the wake still runs the OTA as a plain source with the open-circuit gain. With the two ammeters in the open-loop deck the operating point failed again at sf_cold within 1000 iterations, and the deck now allows 5000.
+The model took the OTA as an ideal voltage source with the gain that its open-loop run saw through tia_fb. Its low-range bandwidth read 17 to 35% below the whole front end's ``.ac`` (82.7 against 99.7 kHz at tt), and above 300 kHz the transistors' response fell as one pole while the model's fell as two (10.4 against 0.9 kOhm at 1 MHz). Above the loop's crossover the photocurrent flows through Cf into the OTA's output, which has about 25 kOhm from 10 kHz to 1 MHz once the Miller capacitor closes around the output stage. The 20 pF of the low range passes much more of it than the 4 pF of the high range. The open-loop run now also drives a test current into OUT, with an ammeter on the branch into tia_fb, and the model carries the OTA as its open-circuit gain behind the fitted output impedance. The closed loop comes from nodal analysis of IN and OUT, and each noise source reaches OUT through its own response, because the OTA's own noise no longer reaches OUT above the crossover while the photocurrent does. The low-range bandwidth now agrees within 0.02 to 6.5% over the five corners (``signoff sim signoff/tia.toml model``). With the open-circuit gain in a wake that still ran the OTA as a plain source, the low range's wake time moved to 9.3 and 11.9% from the transistors at fast_hot and sf_cold, so the wake now carries OUT and the drop across Zo as states as well. With the two ammeters in the open-loop deck the operating point failed again at sf_cold within 1000 iterations, and the deck now allows 5000.

@@ -12,46 +12,46 @@
      - fs_hot
    * - 1% wake time, high range
      - us
-     - 40.6 / 40.88
-     - 44.72 / 44.7
-     - 37.9 / 38.33
-     - 42.8 / 42.66
-     - 43.7 / 44.08
+     - 40.29 / 40.88
+     - 44.25 / 44.7
+     - 37.74 / 38.33
+     - 42.47 / 42.66
+     - 43.25 / 44.08
    * - 1% wake time, low range
      - us
-     - 18.07 / 17.91
-     - 19.72 / 20.13
-     - 16.58 / 15.41
-     - 18.96 / 17.73
-     - 18.75 / 18.85
+     - 18.41 / 17.91
+     - 20.3 / 20.13
+     - 16.85 / 15.41
+     - 19.83 / 17.73
+     - 19.13 / 18.85
    * - Bandwidth, high range
      - kHz
-     - 47.45 / 46.97
-     - 38.27 / 38.7
-     - 59.57 / 57.95
-     - 47.04 / 47.59
-     - 44.66 / 43.97
+     - 47.95 / 46.97
+     - 39.16 / 38.7
+     - 59.83 / 57.95
+     - 48 / 47.59
+     - 45.3 / 43.97
    * - Bandwidth, low range
      - kHz
-     - 82.7 / 99.66
-     - 68.76 / 90.49
-     - 104.3 / 126.7
-     - 89.65 / 138.3
-     - 77.01 / 94.51
+     - 98.8 / 99.66
+     - 88.7 / 90.49
+     - 123.6 / 126.7
+     - 129.3 / 138.3
+     - 94.53 / 94.51
    * - DC transimpedance, high range
      - kOhm
-     - 999.2 / 998.6
-     - 1114 / 1112
-     - 878.6 / 877.7
-     - 984.9 / 982.9
-     - 1020 / 1018
+     - 998.5 / 998.6
+     - 1112 / 1112
+     - 877.8 / 877.7
+     - 982.9 / 982.9
+     - 1018 / 1018
    * - DC transimpedance, low range
      - kOhm
-     - 99.92 / 99.26
-     - 111.4 / 110.1
-     - 87.86 / 87.02
-     - 98.5 / 96.4
-     - 102 / 99.82
+     - 99.26 / 99.26
+     - 110.1 / 110.1
+     - 87.06 / 87.02
+     - 96.4 / 96.4
+     - 99.9 / 99.82
    * - Input noise, high range, 10 Hz to 25 kHz
      - nA rms
      - 0.08142 / 0.0732
@@ -61,8 +61,8 @@
      - 0.09668 / 0.08666
    * - Noise of one sample on 2 pF, high range
      - uV rms
-     - 380.1 / 365.6
-     - 304.6 / 298.6
-     - 457.1 / 435.7
-     - 332.6 / 324.9
-     - 399.1 / 382.6
+     - 387.7 / 365.6
+     - 312.5 / 298.6
+     - 468.7 / 435.7
+     - 343.4 / 324.9
+     - 408.3 / 382.6

@@ -114,20 +114,20 @@
    * - model_wake_hi
      - at most 15
      - %
-     - 0.7044
-     - 0.03826
-     - 1.123
-     - 0.325
-     - 0.8749
+     - 1.456
+     - 1.006
+     - 1.543
+     - 0.4564
+     - 1.898
      - model against the whole front end, extracted OTA
    * - model_wake_lo
      - at most 15
      - %
-     - 0.8982
-     - 2.021
-     - 7.612
-     - 6.949
-     - 0.5228
+     - 2.801
+     - 0.8323
+     - 9.336
+     - 11.86
+     - 1.508
      - model against the whole front end, extracted OTA
    * - sequencer_bench
      - at most 0
@@ -258,11 +258,20 @@
    * - model_sample_noise
      - at most 15
      - %
-     - 3.952
-     - 1.999
-     - 4.925
-     - 2.364
-     - 4.297
+     - 6.048
+     - 4.644
+     - 7.58
+     - 5.682
+     - 6.708
+     - model against the whole front end, extracted OTA
+   * - model_bandwidth_lo
+     - at most 10
+     - %
+     - 0.8624
+     - 1.971
+     - 2.464
+     - 6.492
+     - 0.01761
      - model against the whole front end, extracted OTA
    * - wake_out_floor_hi
      - at least -50

@@ -191,6 +191,14 @@ def test_ideal_release_settles_as_one_exponential():
     assert model.wake_time(ideal, "hi") == pytest.approx(expected, rel=0.02)
 
 
+def test_output_impedance_behind_a_large_gain_leaves_the_release_alone():
+    ideal = params(cf_reset=4e-12)
+    resistive = params(cf_reset=4e-12, hi=stage(a0=1e5, ugf=1e9, zo_dc=500e3, zo_hf=25e3, zo_pole=300.0))
+    assert model.wake_time(resistive, "hi") == pytest.approx(model.wake_time(ideal, "hi"), rel=0.01)
+    t, out = model.wake(resistive, "hi")
+    assert out[-1] == pytest.approx(0.2 + 0.1, rel=0.01)
+
+
 def test_doubled_cf_fails_the_wake_comparison():
     right = params(cf_reset=4e-12)
     wrong = params(cf_reset=8e-12, hi=stage(cf=8e-12))

@@ -257,11 +257,11 @@ def vcm_level(params, t, t_ana):
 def wake(params, name, step=20e-9):
     """OUT from VSSA through a wake, sampled every step, with the sequencer's edges.
 
-    The state is IN, the OTA's integrator, one state for each pole past the dominant one,
-    and the current in the feedback resistor. The integrator runs at the gain-bandwidth
-    product once hold has fallen and the bias has settled, and stays between the rails.
-    Until hold falls OUT is clamped to VSSA. In reset the feedback is the reset path,
-    after release that of the range.
+    The state is IN, the OTA's integrator, the current in the feedback resistor, OUT, the
+    drop across the low-frequency part of Zo, and one state for each pole past the dominant
+    one. The integrator runs at the gain-bandwidth product once hold has fallen and the bias
+    has settled, and stays between the rails. Until hold falls OUT is clamped to VSSA. In
+    reset the feedback is the reset path, after release that of the range.
     """
     stage = params.range(name)
     timing = params.timing
@@ -281,7 +281,7 @@ def wake(params, name, step=20e-9):
     vdd = params.corner["vdd"]
 
     def output(v_x, poles):
-        """OUT and the inputs of each pole's state."""
+        """The OTA's source voltage and the inputs of each pole's state."""
         inputs = []
         signal = v_x
         for k, state in enumerate(poles):
@@ -289,35 +289,48 @@ def wake(params, name, step=20e-9):
             signal = doublet * signal + (1 - doublet) * state if k == 0 else state
         return signal, inputs
 
+    z_hf = stage.zo_hf
+    omega_z = 2 * np.pi * stage.zo_pole
+    z_step = stage.zo_dc - stage.zo_hf
+
     def derivative(t, state):
-        v_in, v_x, i_rf = state[0], state[1], state[2]
-        poles = state[3:]
+        v_in, v_x, i_rf, v_out, v_step = state[:5]
+        poles = state[5:]
         rf, cf = (r_reset, c_reset) if t < t_release else (stage.rf, stage.cf)
-        v_out, inputs = output(v_x, poles)
+        v_source, inputs = output(v_x, poles)
         di_rf = ((v_out - v_in) / rf - i_rf) / stage.tau_rf
-        dx = 0.0
-        dpoles = np.zeros(len(poles))
-        dout = 0.0
-        if t >= t_run:
-            offset = stage.vos_reset if t < t_release else stage.vos
-            offset += offset_drift(params, t, t_ana)
-            error = vcm_level(params, t, t_ana) + offset - v_in
-            dx = omega_u * error - omega_a * v_x
-            if (v_x <= 0 and dx < 0) or (v_x >= vdd and dx > 0):
-                dx = 0.0
-            dpoles = omega_poles * (np.asarray(inputs) - poles)
+        charge = i_rf - iph - v_in / R_SHUNT
+        if t < t_run:
+            # OUT clamped at VSSA, the OTA idle
+            return [charge / (c_in + cf), 0.0, di_rf, 0.0, 0.0, *np.zeros(len(poles))]
+        offset = stage.vos_reset if t < t_release else stage.vos
+        offset += offset_drift(params, t, t_ana)
+        error = vcm_level(params, t, t_ana) + offset - v_in
+        dx = omega_u * error - omega_a * v_x
+        if (v_x <= 0 and dx < 0) or (v_x >= vdd and dx > 0):
+            dx = 0.0
+        dpoles = omega_poles * (np.asarray(inputs) - poles)
+        if z_hf == 0:
+            # an ideal source: OUT follows the last pole
             if len(poles) == 0:
                 dout = dx
             elif len(poles) == 1:
                 dout = (1 - doublet) * dpoles[0] + doublet * dx
             else:
                 dout = dpoles[-1]
-        din = (cf * dout + i_rf - iph - v_in / R_SHUNT) / (c_in + cf)
-        return [din, dx, di_rf, *dpoles]
+            return [(cf * dout + charge) / (c_in + cf), dx, di_rf, dout, 0.0, *dpoles]
+
+        # OUT is the source less the drop that the feedback network's current makes on Zo
+        drop = v_source - v_step - v_out - z_hf * i_rf
+        din = (charge + drop / z_hf) / c_in
+        dout = din + drop / (z_hf * cf)
+        current = cf * (dout - din) + i_rf
+        dstep = omega_z * (z_step * current - v_step)
+        return [din, dx, di_rf, dout, dstep, *dpoles]
 
     # power-down: OUT clamped at VSSA, IN pulled below it by the photocurrent
     t_grid = np.arange(0.0, timing.t_end + step / 2, step)
-    state = [-iph * r_reset, 0.0, iph] + [0.0] * len(stage.poles)
+    state = [-iph * r_reset, 0.0, iph, 0.0, 0.0] + [0.0] * len(stage.poles)
     breaks = sorted({0.0, t_run, t_release, timing.t_end})
     pieces = []
     for start, stop in zip(breaks[:-1], breaks[1:]):
@@ -329,7 +342,7 @@ def wake(params, name, step=20e-9):
         if not solution.success:
             raise ModelError(f"wake {name}: {solution.message}")
         values = solution.sol(inside)
-        pieces.append(output(values[1], values[3:])[0])
+        pieces.append(values[3])
         state = list(solution.y[:, -1])
     return t_grid, np.concatenate(pieces)
 

@@ -34,8 +34,8 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 | power_down | at most 50 | nA | 0.4199 | sf_cold | 0.08875 to 0.4199 | whole front end, extracted OTA |
 | function_typical | 0.98 to 1.02 | MOhm | 0.998 | tt | 0.998 | whole front end, extracted OTA |
 | function | 0.8 to 1.2 | MOhm | 0.8778 | fast_hot | 0.8778 to 1.111 | whole front end, extracted OTA |
-| model_wake_hi | at most 15 | % | 1.123 | fast_hot | 0.03826 to 1.123 | model against the whole front end, extracted OTA |
-| model_wake_lo | at most 15 | % | 7.612 | fast_hot | 0.5228 to 7.612 | model against the whole front end, extracted OTA |
+| model_wake_hi | at most 15 | % | 1.898 | fs_hot | 0.4564 to 1.898 | model against the whole front end, extracted OTA |
+| model_wake_lo | at most 15 | % | 11.86 | sf_cold | 0.8323 to 11.86 | model against the whole front end, extracted OTA |
 | sequencer_bench | at most 0 |  | 0 | tt | 0 | sequencer RTL |
 | sequencer_bench_checks | at least 1000 |  | 1.559e+05 | tt | 1.559e+05 | sequencer RTL |
 | sequencer_reset | at most 0 |  | 0 | tt | 0 | sequencer RTL |
@@ -50,7 +50,8 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 | reset_capture_hi_mismatch | -2 to 2 | mV | 7.67 | slow_cold | -4.067 to 7.67 | whole front end, extracted OTA |
 | reset_shift_hi_mismatch | -2 to 2 | mV | -0.953 | slow_cold | -0.953 to -0.7067 | whole front end, extracted OTA |
 | sample_noise_hi | at most 500 | uV rms | 435.7 | fast_hot | 298.6 to 435.7 | whole front end, extracted OTA |
-| model_sample_noise | at most 15 | % | 4.925 | fast_hot | 1.999 to 4.925 | model against the whole front end, extracted OTA |
+| model_sample_noise | at most 15 | % | 7.58 | fast_hot | 4.644 to 7.58 | model against the whole front end, extracted OTA |
+| model_bandwidth_lo | at most 10 | % | 6.492 | sf_cold | 0.01761 to 6.492 | model against the whole front end, extracted OTA |
 | wake_out_floor_hi | at least -50 | mV | -5.368 | slow_cold | -5.368 to -3.923 | whole front end, extracted OTA |
 | wake_out_floor_lo | at least -50 | mV | -3.082 | slow_cold | -3.082 to -2.35 | whole front end, extracted OTA |
 | wake_in_floor_hi | at least -50 | mV | -11.49 | slow_cold | -11.49 to -9.128 | whole front end, extracted OTA |
