@@ -59,11 +59,14 @@ doc/img/ota_schematic.png: xschem/tia_ota.sch xschem/tia_ota.sym xschem/xschemrc
 	  --command "xschem zoom_full; xschem print png $(abspath $@) 2200 1000; xschem exit closewindow force" $<
 	@test -s $@ || { echo "xschem printed no PNG of tia_ota" >&2; exit 1; }
 
-# sequencer library for d_cosim, from the RTL through Verilator
-cosim: build/cosim/tia_wake_seq_cosim.so
+# sequencer libraries for d_cosim, from the RTL through Verilator
+cosim: build/cosim/tia_wake_seq_cosim.so build/cosim/tia4_seq_cosim.so
 
 build/cosim/tia_wake_seq_cosim.so: rtl/tia_wake_seq.sv rtl/tia_wake_seq_cosim.sv rtl/build_cosim.sh
-	rtl/build_cosim.sh .
+	rtl/build_cosim.sh . tia_wake_seq
+
+build/cosim/tia4_seq_cosim.so: rtl/tia4_seq.sv rtl/tia4_seq_cosim.sv rtl/tia_wake_seq.sv rtl/build_cosim.sh
+	rtl/build_cosim.sh . tia4_seq
 
 # symbols are committed; this remakes them after a pin change
 symbols:

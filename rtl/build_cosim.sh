@@ -1,37 +1,48 @@
 #!/usr/bin/env bash
-# Build the d_cosim library of tia_wake_seq with Verilator through ngspice's vlnggen.
-#   rtl/build_cosim.sh [PROJECT_ROOT]
+# Build the d_cosim library of a sequencer with Verilator through ngspice's vlnggen.
+#   rtl/build_cosim.sh [PROJECT_ROOT] [tia_wake_seq|tia4_seq]
 set -euo pipefail
 
 root=$(cd "${1:-.}" && pwd)
+design=${2:-tia_wake_seq}
 rtl=$root/rtl
 out=$root/build/cosim
+work=$out/$design
 vlnggen=${VLNGGEN:-/usr/local/share/ngspice/scripts/vlnggen}
-library=tia_wake_seq_cosim.so
+wrapper=${design}_cosim
+library=$wrapper.so
 
-for f in "$rtl/tia_wake_seq.sv" "$rtl/tia_wake_seq_cosim.sv" "$vlnggen"; do
+# sources, wrapper first
+case "$design" in
+  tia_wake_seq) sources=("$rtl/tia_wake_seq_cosim.sv" "$rtl/tia_wake_seq.sv") ;;
+  tia4_seq) sources=("$rtl/tia4_seq_cosim.sv" "$rtl/tia4_seq.sv" "$rtl/tia_wake_seq.sv") ;;
+  *) echo "build_cosim: unknown design '$design'" >&2; exit 2 ;;
+esac
+
+for f in "${sources[@]}" "$vlnggen"; do
   [ -f "$f" ] || { echo "build_cosim: missing $f" >&2; exit 1; }
 done
 for tool in ngspice verilator g++; do
   command -v $tool > /dev/null || { echo "build_cosim: $tool is not installed" >&2; exit 1; }
 done
 
-# fresh build directory
-rm -rf "$out"
-mkdir -p "$out"
-cd "$out"
+# fresh build directory for this design alone
+rm -rf "$work" "$out/$library"
+mkdir -p "$work"
+cd "$work"
 
 # vlnggen names the library after the first argument that ends in .v, so the wrapper goes in
 # through a .v link. Verilator parses every file as SystemVerilog by default.
-ln -s "$rtl/tia_wake_seq_cosim.sv" tia_wake_seq_cosim.v
+ln -s "${sources[0]}" "$wrapper.v"
 
 # vlnggen exits 0 even when Verilator or g++ fails, so success is judged by the library alone.
-ngspice -b "$vlnggen" -- -Wall --top-module tia_wake_seq_cosim \
-  tia_wake_seq_cosim.v "$rtl/tia_wake_seq.sv" < /dev/null > build.log 2>&1 || true
+ngspice -b "$vlnggen" -- -Wall --top-module "$wrapper" \
+  "$wrapper.v" "${sources[@]:1}" < /dev/null > build.log 2>&1 || true
 
 if [ ! -s "$library" ] || grep -qE '%(Error|Warning)' build.log; then
-  echo "build_cosim: no $library, see $out/build.log" >&2
+  echo "build_cosim: no $library, see $work/build.log" >&2
   grep -E '%(Error|Warning)|error' build.log | head -20 >&2 || tail -20 build.log >&2
   exit 1
 fi
+mv "$library" "$out/$library"
 echo "build_cosim: $out/$library"
