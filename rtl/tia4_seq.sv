@@ -1,8 +1,8 @@
 // Sequencer of the four-channel front end. One tia_wake_seq runs the wake for every channel, and
-// each channel's ana_en is the sequencer's ana_en gated by its own enable. The channel enables and
-// the four ambient-light codes are latched on the edge where the sequencer enters its reset phase,
-// at the wake from off and at a RANGE restart, so a value written during a pulse takes effect at
-// the next wake and a DAC never moves while its feedback is released.
+// its outputs pass one register stage on their way out. On the edge where that stage enters reset
+// (the wake from off, or a RANGE restart raising fb_rst), it latches the channel enables and the
+// four ambient-light codes, so a value written during a pulse takes effect at the next wake and a
+// DAC never moves while its feedback is released.
 
 `timescale 1ns / 1ps
 
@@ -29,8 +29,11 @@ module tia4_seq (
   output logic [5:0] code3
 );
 
-  logic       powered;
-  logic [3:0] channels;
+  logic powered;
+  logic sequencer_fb_rst;
+  logic sequencer_rng_hi;
+  logic sequencer_hold;
+  logic sequencer_ready;
 
   tia_wake_seq sequencer (
     .clk      (clk),
@@ -40,44 +43,57 @@ module tia4_seq (
     .n        (n),
     .m        (m),
     .ana_en   (powered),
-    .fb_rst   (fb_rst),
-    .rng_hi   (rng_hi),
-    .hold     (hold),
-    .ready    (ready)
+    .fb_rst   (sequencer_fb_rst),
+    .rng_hi   (sequencer_rng_hi),
+    .hold     (sequencer_hold),
+    .ready    (sequencer_ready)
   );
 
-  // tia_wake_seq has no port for its next state, so the latch reads its synchronized EN and its
-  // RANGE compare by hierarchical reference. That puts the latch on the very edge that powers the
-  // channels or raises fb_rst, where a copy of the synchronizers could resolve a cycle apart.
-  wire en_s         = sequencer.en_s;
-  wire range_change = sequencer.range_change;
+  // tia_wake_seq shows its next state on no port, so the latch can't share its edge. The output
+  // stage costs one cycle of latency and keeps every output timed as tia_wake_seq times it.
+  logic powered_out;
+  logic released;
+  logic biased;
 
-  // Off, powered is low. Released, fb_rst is low.
-  wire wake         = en_s && !powered;
-  wire restart      = en_s && !fb_rst && range_change;
-  wire enter_reset  = wake || restart;
+  // Stored inverted, as in tia_wake_seq, so fb_rst and hold are high out of a two-state power-up.
+  assign fb_rst = ~released;
+  assign hold   = ~biased;
 
-  // channel enables and codes
+  // entry into reset, one edge ahead in the sequencer
+  wire wake        = powered && !powered_out;
+  wire restart     = powered && sequencer_fb_rst && released;
+  wire enter_reset = wake || restart;
+
+  // output stage and latch
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      channels <= 4'b0000;
-      code0    <= 6'd0;
-      code1    <= 6'd0;
-      code2    <= 6'd0;
-      code3    <= 6'd0;
-    end else if (!en_s) begin
-      channels <= 4'b0000;
-    end else if (enter_reset) begin
-      channels <= ch_en;
-      code0    <= alc0;
-      code1    <= alc1;
-      code2    <= alc2;
-      code3    <= alc3;
+      powered_out <= 1'b0;
+      released    <= 1'b0;
+      biased      <= 1'b0;
+      rng_hi      <= 1'b0;
+      ready       <= 1'b0;
+      ana_en      <= 4'b0000;
+      code0       <= 6'd0;
+      code1       <= 6'd0;
+      code2       <= 6'd0;
+      code3       <= 6'd0;
+    end else begin
+      powered_out <= powered;
+      released    <= ~sequencer_fb_rst;
+      biased      <= ~sequencer_hold;
+      rng_hi      <= sequencer_rng_hi;
+      ready       <= sequencer_ready;
+
+      if (!powered) begin
+        ana_en <= 4'b0000;
+      end else if (enter_reset) begin
+        ana_en <= ch_en;
+        code0  <= alc0;
+        code1  <= alc1;
+        code2  <= alc2;
+        code3  <= alc3;
+      end
     end
   end
-
-  // The enables are cleared on the edge that powers down, so at every edge both inputs of each
-  // gate move the same way and ana_en cannot glitch when a channel is dropped at a wake.
-  assign ana_en = channels & {4{powered}};
 
 endmodule
