@@ -24,7 +24,7 @@ POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
 POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow
+.PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow seq4-bench seq4-reset flow4
 
 all: netlist cosim
 
@@ -145,6 +145,16 @@ seq-reset:
 
 flow:
 	flow/run.sh
+
+# the same for tia4_seq
+seq4-bench:
+	rtl/tb/run.sh seq4_bench
+
+seq4-reset:
+	rtl/tb/run.sh seq4_reset
+
+flow4:
+	flow/run.sh tia4_seq
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,1 +1,1 @@
-"""The stock OpenROAD flow of tia_wake_seq and its report reader."""
+"""The stock OpenROAD flow of the sequencers and its report reader."""

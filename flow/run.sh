@@ -1,10 +1,20 @@
 #!/usr/bin/env bash
-# tia_wake_seq through the stock OpenROAD flow on sky130hd, then its figures from the reports.
-#   flow/run.sh [WORK_DIR]     (default build/flow)
+# A sequencer through the stock OpenROAD flow on sky130hd, then its figures from the reports.
+#   flow/run.sh [WORK_DIR]              tia_wake_seq (default build/flow)
+#   flow/run.sh tia4_seq [WORK_DIR]     tia4_seq (default build/flow4)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
+design=tia_wake_seq
+config=$root/flow/config.mk
+default_work=$root/build/flow
+if [ "${1:-}" = tia4_seq ]; then
+  design=tia4_seq
+  config=$root/flow/tia4_seq.mk
+  default_work=$root/build/flow4
+  shift
+fi
+work=$(mkdir -p "${1:-$default_work}" && cd "${1:-$default_work}" && pwd)
 python=${PYTHON:-python3}
 
 # tools and kit
@@ -22,7 +32,7 @@ export FLOW_HOME PDK_ROOT
 
 # fresh run
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/flow.log"
-if ! make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" \
+if ! make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$config" \
     WORK_HOME="$work" FLOW_VARIANT=base finish > "$work/flow.log" 2>&1 < /dev/null; then
   tail -n 30 "$work/flow.log" >&2
   echo "flow: the flow failed, see $work/flow.log" >&2
@@ -30,4 +40,4 @@ if ! make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.
 fi
 
 cd "$root"
-exec "$python" -m flow.report "$work" --platform sky130hd --design tia_wake_seq
+exec "$python" -m flow.report "$work" --platform sky130hd --design "$design"

@@ -13,9 +13,9 @@ def text(name):
     return (CASES / name).read_text()
 
 
-def make_work(root, finish="finish_good.rpt", route="route_good.log"):
-    reports = root / "reports" / "sky130hd" / "tia_wake_seq" / "base"
-    logs = root / "logs" / "sky130hd" / "tia_wake_seq" / "base"
+def make_work(root, finish="finish_good.rpt", route="route_good.log", design="tia_wake_seq"):
+    reports = root / "reports" / "sky130hd" / design / "base"
+    logs = root / "logs" / "sky130hd" / design / "base"
     reports.mkdir(parents=True)
     logs.mkdir(parents=True)
     shutil.copy(CASES / finish, reports / "6_finish.rpt")
@@ -60,6 +60,14 @@ def test_main_prints_every_figure(tmp_path, capsys):
         "area_um2 = 1498",
         "utilization_pct = 45",
     ]
+
+
+def test_main_reads_the_named_design(tmp_path, capsys):
+    work = make_work(tmp_path, design="tia4_seq")
+    assert report.main([str(work), "--design", "tia4_seq"]) == 0
+    assert capsys.readouterr().out.splitlines()[0] == "setup_slack_ns = 796.47"
+    # tia_wake_seq, the default, has no reports in this run
+    assert report.main([str(work)]) == 1
 
 
 # missing report or section
