@@ -1,12 +1,20 @@
-// d_cosim shell for tia4_seq with one input and one output vector, as vlnggen reorders ports.
-// d_cosim takes the bits of a vector MSB first, so a deck lists din[43] (alc3[5]) first and clk last.
+// d_cosim shell for tia4_seq. d_cosim takes the bits of each vector MSB first, and a deck lists
+// the 44 inputs as din[43] (alc3[5]) first and clk last, then the 32 outputs from dout[31].
+//
+// vlnggen reorders ports, and its shim sets an input bit by shifting an int, so a port wider than
+// 32 bits loses its upper bits. The inputs therefore come in two ports, din_high (din[43:32]) and
+// din_low (din[31:0]). Verilator lists the narrower port first, which keeps the order above, and
+// build_cosim.sh stops if it ever lists them otherwise.
 
 `timescale 1ns / 1ps
 
 module tia4_seq_cosim (
-  input  logic [43:0] din,
+  input  logic [11:0] din_high,
+  input  logic [31:0] din_low,
   output logic [31:0] dout
 );
+
+  wire [43:0] din = {din_high, din_low};
 
   tia4_seq sequencer (
     .clk      (din[0]),
