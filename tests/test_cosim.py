@@ -1,7 +1,6 @@
 import subprocess
 from pathlib import Path
 
-
 from tia.model_runs import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
