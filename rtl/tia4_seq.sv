@@ -50,7 +50,8 @@ module tia4_seq (
   );
 
   // tia_wake_seq shows its next state on no port, so the latch can't share its edge. The output
-  // stage costs one cycle of latency and keeps every output timed as tia_wake_seq times it.
+  // stage adds one cycle from EN and RANGE to every output and keeps their timing relative to one
+  // another.
   logic powered_out;
   logic released;
   logic biased;

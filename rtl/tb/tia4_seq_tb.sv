@@ -11,7 +11,7 @@ module tia4_seq_tb;
   localparam int CHANNELS    = 4;
 
   // EN and RANGE reach the outputs through the synchronizer and the output stage, so the model
-  // runs its phases on inputs three edges old and with outputs of its own phase.
+  // runs its phases on inputs three edges old.
   localparam int LATENCY = SYNC_STAGES + 1;
 
   // Inputs change 300 ns after a rising edge and outputs are compared at 600 ns, so neither
