@@ -275,6 +275,22 @@ def test_output_impedance_fit_finds_its_steps():
         model_fit.fit_output_impedance(f, garbled)
 
 
+def test_dac_fit_reads_its_transfer_and_gate_line():
+    figures = {"i30_a": 1e-6, "gm30_s": -30e-6}
+    dac = model_fit.fit_alc(figures, CASES / "good")
+    assert dac.currents[63] == pytest.approx(2.1e-6, rel=1e-6)
+    assert dac.gm_unit == pytest.approx(1e-6, rel=1e-9)
+    assert dac.noise_unit == pytest.approx(math.sqrt(2 * 1.602176634e-19 * 100e-9 / 3), rel=1e-6)
+    # 100 nV/rtHz from 50 Hz to 1 MHz
+    assert dac.gate_noise == pytest.approx(100e-9 * math.sqrt(1e6 - 50), rel=0.05)
+    with pytest.raises(ModelError, match="disagree"):
+        model_fit.fit_alc(dict(figures, i30_a=2e-6), CASES / "good")
+    with pytest.raises(ModelError, match="no figure"):
+        model_fit.fit_alc({"i30_a": 1e-6}, CASES / "good")
+    with pytest.raises(ModelError):
+        model_fit.fit_alc(figures, CASES / "truncated")
+
+
 def test_input_capacitance_beside_rf_and_cf():
     f, (current, _) = measure.read_wrdata(CASES / "good" / "fb_in.dat", 2, complex_data=True)
     capacitance = model_fit.fit_input_capacitance(np.real(f), current, 1e6, 4e-12, 100e-9)
@@ -365,6 +381,70 @@ def test_pulse_band_snr_of_two_tones():
         ppg.band_power(np.full(len(t), np.nan), 100)
     with pytest.raises(ModelError):
         ppg.band_power(pulse, 100, band=(60.0, 70.0))
+
+
+# ambient-light DAC
+
+UNIT = 100e-9 / 3
+
+
+def with_dac(**changes):
+    values = dict(currents=[code * UNIT for code in range(64)], noise_unit=math.sqrt(2 * 1.602e-19 * UNIT),
+                  noise_corner=0.0, gm_unit=1e-6, gate_noise=20e-6)
+    values.update(changes)
+    return params(alc=model.Alc(**values))
+
+
+def test_dac_code_nearest_the_ambient():
+    dac = with_dac()
+    assert model.alc_current(dac, 30) == pytest.approx(1e-6, rel=1e-9)
+    assert model.alc_code(dac, 1e-6) == 30
+    assert model.alc_code(dac, 1e-6 + 0.4 * UNIT) == 30
+    assert model.alc_code(dac, 1e-6 + 0.6 * UNIT) == 31
+    assert model.alc_code(dac, 5e-6) == 63
+    for code in (-1, 64, 3.0):
+        with pytest.raises(ModelError):
+            model.alc_current(dac, code)
+    with pytest.raises(ModelError, match="no DAC"):
+        model.alc_code(params(), 1e-6)
+    with pytest.raises(ModelError):
+        model.Alc(currents=[0.0] * 63, noise_unit=0.0, noise_corner=0.0, gm_unit=0.0, gate_noise=0.0)
+
+
+def test_dac_noise_adds_the_units_in_power():
+    dac = with_dac()
+    band = 25e3 - 10
+    assert model.noise_rms(dac, dac.hi) == pytest.approx(1.287e-13 * math.sqrt(band), rel=1e-3)
+    expected = math.sqrt(1.287e-13**2 * band + 30 * 2 * 1.602e-19 * UNIT * band)
+    assert model.noise_rms(dac, dac.hi, code=30) == pytest.approx(expected, rel=1e-3)
+    assert np.all(model.alc_noise(dac, 0, [10.0, 1e3]) == 0)
+
+
+def test_dac_error_held_from_reset_is_the_gate_noise_through_the_units():
+    dac = with_dac()
+    assert model.alc_sampled_error(dac, 30) == pytest.approx(30 * 1e-6 * 20e-6, rel=1e-9)
+    assert model.alc_sampled_error(dac, 0) == 0.0
+
+
+def test_params_with_a_dac_round_trip(tmp_path):
+    original = with_dac()
+    original.save(tmp_path / "params.json")
+    assert Params.load(tmp_path / "params.json") == original
+
+
+def test_ppg_reads_the_pulse_through_room_light():
+    from tia import ppg
+    record = ppg.play(with_dac())
+    assert set(np.unique(record["codes"])) <= set(range(27, 34))
+    assert ppg.heart_rate(record["difference"], ppg.PULSE_RATE) == pytest.approx(ppg.HEART_RATE_BPM, abs=1.0)
+    # the DAC's held error and the ambient it leaves are common to both reads
+    dac = with_dac()
+    gain = model.dc_transimpedance(dac.hi)
+    step = 1 - math.exp(-2 * math.pi * model.bandwidth(dac.hi) * ppg.LED_SETTLE)
+    assert np.allclose(record["difference"] - record["noise"], gain * step * ppg.led(record["times"]),
+                       rtol=1e-9, atol=1e-12)
+    with pytest.raises(ModelError, match="no DAC"):
+        ppg.play(params())
 
 
 def test_ppg_without_params_exits_non_zero(tmp_path):

@@ -74,6 +74,21 @@ class Timing:
 
 
 @dataclass
+class Alc:
+    """The ambient-light DAC of the four-channel version, from its block run."""
+    currents: tuple          # A sourced into IN at each code 0 to 63
+    noise_unit: float        # white current noise of one unit, A/rtHz
+    noise_corner: float      # 1/f corner of the units' noise, Hz
+    gm_unit: float           # transconductance of one unit from its gate line, S
+    gate_noise: float        # rms noise of the gate line in reset, above the pulse rate, V
+
+    def __post_init__(self):
+        self.currents = tuple(self.currents)
+        if len(self.currents) != 64:
+            raise ModelError(f"the DAC has {len(self.currents)} codes, not 64")
+
+
+@dataclass
 class Params:
     corner: dict
     hi: Range
@@ -95,6 +110,7 @@ class Params:
     i_on: float              # A, awake in the dark
     i_pd: float              # A, powered down
     timing: Timing = field(default_factory=Timing)
+    alc: Alc = None          # only the four-channel version has one
 
     def range(self, name):
         if name not in ("hi", "lo"):
@@ -113,6 +129,8 @@ class Params:
                 data[name]["poles"] = tuple(data[name]["poles"])
                 data[name] = Range(**data[name])
             data["timing"] = Timing(**data["timing"])
+            if data.get("alc") is not None:
+                data["alc"] = Alc(**data["alc"])
             return cls(**data)
         except (OSError, ValueError, TypeError, KeyError) as error:
             raise ModelError(f"{path}: not a parameter file of the model ({error})") from None
@@ -211,23 +229,28 @@ def noise_density(params, stage, f):
     return np.sqrt(stage.rf_noise**2 + (ota_noise(params, f)**2 + vcm) * admittance**2)
 
 
-def noise_rms(params, stage, band=NOISE_BAND):
+def noise_rms(params, stage, band=NOISE_BAND, code=0):
     f = np.logspace(math.log10(band[0]), math.log10(band[1]), 2001)
-    return math.sqrt(integrate.trapezoid(noise_density(params, stage, f)**2, f))
-
-
-def output_noise_rms(params, stage, band=SAMPLE_BAND):
-    """OUT's rms noise over the band, V: each source through its own response."""
-    decades = math.log10(band[1] / band[0])
-    f = np.logspace(math.log10(band[0]), math.log10(band[1]), int(500 * decades) + 1)
-    _, across, voltage = responses(stage, f)
-    vcm = params.vcm_noise**2 / (1 + (f / params.vcm_noise_pole)**2)
-    density = (stage.rf_noise**2 * np.abs(across)**2
-               + (ota_noise(params, f)**2 + vcm) * np.abs(voltage)**2)
+    density = noise_density(params, stage, f)**2 + alc_noise(params, code, f)**2
     return math.sqrt(integrate.trapezoid(density, f))
 
 
-def sample_noise(params, stage, c_sample=C_SAMPLE, band=SAMPLE_BAND):
+def output_noise_rms(params, stage, band=SAMPLE_BAND, code=0):
+    """OUT's rms noise over the band, V: each source through its own response.
+
+    The DAC's units sit beside the photodiode, so their noise takes the transimpedance.
+    """
+    decades = math.log10(band[1] / band[0])
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), int(500 * decades) + 1)
+    photocurrent, across, voltage = responses(stage, f)
+    vcm = params.vcm_noise**2 / (1 + (f / params.vcm_noise_pole)**2)
+    density = (stage.rf_noise**2 * np.abs(across)**2
+               + (ota_noise(params, f)**2 + vcm) * np.abs(voltage)**2
+               + alc_noise(params, code, f)**2 * np.abs(photocurrent)**2)
+    return math.sqrt(integrate.trapezoid(density, f))
+
+
+def sample_noise(params, stage, c_sample=C_SAMPLE, band=SAMPLE_BAND, code=0):
     """rms noise held by one sample on c_sample, V.
 
     The sampler takes OUT's whole band, not only the signal band, and its switch adds kT/C.
@@ -238,7 +261,51 @@ def sample_noise(params, stage, c_sample=C_SAMPLE, band=SAMPLE_BAND):
     if not c_sample > 0:
         raise ModelError(f"sampling capacitance {c_sample!r} is not positive")
     kt_c = BOLTZMANN * (temp + 273.15) / c_sample
-    return math.sqrt(output_noise_rms(params, stage, band)**2 + kt_c)
+    return math.sqrt(output_noise_rms(params, stage, band, code)**2 + kt_c)
+
+
+# ambient-light DAC
+
+def _alc(params, code):
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= 63:
+        raise ModelError(f"DAC code {code!r} is not an integer from 0 to 63")
+    if code and params.alc is None:
+        raise ModelError("these parameters have no DAC (make model fits it from the tia_alc run)")
+    return params.alc
+
+
+def alc_current(params, code):
+    """Current that the DAC sources into IN at code, A."""
+    alc = _alc(params, code)
+    return alc.currents[code] if code else 0.0
+
+
+def alc_code(params, ambient):
+    """The code whose current lies nearest the ambient photocurrent."""
+    alc = _alc(params, 1)
+    return int(np.argmin(np.abs(np.asarray(alc.currents) - ambient)))
+
+
+def alc_noise(params, code, f):
+    """The DAC's output current noise at code, A/rtHz: independent units, white with a 1/f corner."""
+    f = np.asarray(f, dtype=float)
+    alc = _alc(params, code)
+    if not code:
+        return np.zeros_like(f)
+    return alc.noise_unit * np.sqrt(code * (1 + alc.noise_corner / f))
+
+
+def alc_sampled_error(params, code):
+    """rms of the DAC current held from one reset to the next, A (an estimate).
+
+    The gate line's filter opens at release and holds the line's noise of that instant, its
+    kT/C and its reference's noise together, which the units turn into a current that stays
+    for the whole pulse and changes from pulse to pulse.
+    """
+    alc = _alc(params, code)
+    if not code:
+        return 0.0
+    return code * alc.gm_unit * alc.gate_noise
 
 
 # wake

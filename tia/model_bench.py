@@ -112,6 +112,9 @@ def main():
             simulator = Simulator.standalone(standalone_corner(options), out / "runs",
                                              options.netlist_dir)
             params = fit_corner(simulator)
+            block, (keys, files) = model_fit.ALC_BLOCK
+            figures, folder = simulator.run(block, expect=keys, files=files)
+            params.alc = model_fit.fit_alc(figures, folder)
             params.corner["netlist"] = str(Path(options.netlist_dir))
             params.save(out / "params.json")
             for key, value in model_figures(params).items():

@@ -3,10 +3,10 @@
 import math
 
 import numpy as np
-from scipy import optimize
+from scipy import integrate, optimize
 
 from tia import measure
-from tia.model import OFFSET_DRIFT_START, ModelError, Params, Range, Timing
+from tia.model import OFFSET_DRIFT_START, Alc, ModelError, Params, Range, Timing
 
 # bench photocurrents of the ota_open deck and the wake benches
 IPH_WAKE = {"hi": 100e-9, "lo": 1e-6}
@@ -21,6 +21,12 @@ BLOCKS = {
     "bias": ((), ("bias_tran.dat",)),
     "power": (("i_on_ua", "i_pd_na"), ()),
 }
+# the four-channel version's DAC, fitted by make model only: the single channel has none
+ALC_BLOCK = ("alc", (("i30_a", "gm30_s"), ("alc_codes.dat", "alc_gate_noise.dat")))
+ALC_CODE = 30
+# the held error changes from pulse to pulse above the 100 Hz pulse rate
+PULSE_RATE_HALF = 50.0
+ELECTRON = 1.602176634e-19
 VCM_RELEASE = 5e-6
 BIAS_RELEASE = 5e-6
 OTA_RELEASE = 5e-6
@@ -261,6 +267,32 @@ def time_to_band(t, v, release, band=0.01):
     if len(outside) == 0 or t[outside[-1]] < release:
         raise ModelError("no settling seen after release")
     return t[outside[-1] + 1] - release
+
+
+def fit_alc(figures, folder):
+    """The DAC's transfer, its units' shot noise, their transconductance and the gate line's noise.
+
+    The units sit in subthreshold, so each makes close to the shot noise of its current. In
+    reset the reference loop's own noise reaches the output through the gate line, which is
+    what the filter holds at release, so the run gives the line's noise in reset.
+    """
+    for key in ALC_BLOCK[1][0]:
+        if key not in figures or not math.isfinite(figures[key]):
+            raise ModelError(f"alc: no figure {key}")
+    codes, (currents,) = _read(folder, "alc_codes.dat", 1)
+    if len(codes) != 64 or not np.allclose(codes, np.arange(64)):
+        raise ModelError("alc: the code sweep does not hold codes 0 to 63")
+    unit = currents[63] / 63
+    if not unit > 0 or abs(currents[ALC_CODE] - figures["i30_a"]) > 0.01 * currents[ALC_CODE]:
+        raise ModelError("alc: the code sweep and the code-30 run disagree")
+    f, (gate,) = _read(folder, "alc_gate_noise.dat", 1)
+    above = f >= PULSE_RATE_HALF
+    if np.count_nonzero(above) < 10 or not np.all(np.isfinite(gate[above])):
+        raise ModelError("alc: the gate line's noise run holds too few points")
+    gate_noise = math.sqrt(integrate.trapezoid(gate[above]**2, f[above]))
+    return Alc(currents=tuple(float(value) for value in currents),
+               noise_unit=math.sqrt(2 * ELECTRON * unit), noise_corner=0.0,
+               gm_unit=abs(figures["gm30_s"]) / ALC_CODE, gate_noise=gate_noise)
 
 
 def fit(corner, runs):

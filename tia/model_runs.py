@@ -11,7 +11,7 @@ from tia.corner import CornerError, header as kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-LEAVES = ("tia_ctrl", "tia_bias", "tia_vcm", "tia_ota", "tia_fb")
+LEAVES = ("tia_ctrl", "tia_bias", "tia_vcm", "tia_ota", "tia_fb", "tia_alc")
 
 # ngspice set-up, as signoff writes it
 SPICEINIT = """set num_threads=1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Play a 10 s wrist PPG record through the fitted front-end model."""
+"""Play a 10 s wrist PPG record with room light through the fitted model of one channel."""
 
 import argparse
 import math
@@ -21,7 +21,8 @@ HEART_RATE_BPM = 72.0
 RESPIRATION_HZ = 0.25
 LED_CURRENT = 100e-9         # photocurrent of the LED light at the wrist, high range
 PERFUSION = 0.02             # pulsatile share of the LED light
-AMBIENT = 20e-9
+AMBIENT = 1e-6               # room light at the wrist, slowly varying around this
+LED_SETTLE = 25e-6           # LED on after the LED-off read, until the LED-on read
 HR_BAND = (0.7, 3.5)
 # light-to-digital PPG converters quote their SNR in this band of the sampled record
 PULSE_BAND = (0.5, 5.0)
@@ -35,13 +36,16 @@ def pulse_shape(phase):
     return systolic + dicrotic + notch
 
 
-def photocurrent(t, heart_rate_bpm=HEART_RATE_BPM, perfusion=PERFUSION):
-    """LED and ambient photocurrent at the wrist, A."""
+def led(t, heart_rate_bpm=HEART_RATE_BPM, perfusion=PERFUSION):
+    """LED photocurrent at the wrist, A."""
     beat = (t * heart_rate_bpm / 60.0) % 1.0
     breathing = 1 + 0.05 * np.sin(2 * np.pi * RESPIRATION_HZ * t)
-    led = LED_CURRENT * breathing * (1 - perfusion * pulse_shape(beat))
-    ambient = AMBIENT * (1 + 0.1 * np.sin(2 * np.pi * 0.07 * t))
-    return led + ambient
+    return LED_CURRENT * breathing * (1 - perfusion * pulse_shape(beat))
+
+
+def ambient(t):
+    """Room light drifting by a few percent over seconds, A."""
+    return AMBIENT * (1 + 0.08 * np.sin(2 * np.pi * 0.05 * t) + 0.03 * np.sin(2 * np.pi * 0.4 * t + 1))
 
 
 def heart_rate(samples, rate):
@@ -76,27 +80,56 @@ def band_snr_db(pulse, noise, rate, band=PULSE_BAND):
     return 10 * math.log10(signal / floor)
 
 
+def read(params, stage, current, noise):
+    """OUT for a photocurrent less the DAC's, clipped to what the output stage can reach."""
+    level = params.vcm + model.output_offset(stage, params.vcm) + model.dc_transimpedance(stage) * current
+    return np.clip(level + noise, 0.0, params.corner["vdd"] - 0.1)
+
+
 def play(params, seed=SEED):
-    """OUT sampled at READY for each LED pulse, with the noise of one sample and the settling."""
-    stage = params.hi
+    """Two reads in every wake, LED off at READY and LED on after it, and their difference.
+
+    The host picks the first code from an LED-off read in the low range, and after that from
+    each wake's LED-off read in the high range, for the next wake. The DAC's error held from
+    its reset and whatever ambient the code leaves are common to both reads of one wake.
+    """
+    stage, low = params.hi, params.lo
     timing = params.timing
     t_ready = timing.edges()[3]
+    random = np.random.default_rng(seed)
 
-    # settling left at READY, from the model's own wake at its bench photocurrent
+    # settling left at READY, from the model's own wake, and of the LED step after it
     t, out = model.wake(params, "hi")
     final = float(np.mean(out[t >= 0.95 * timing.t_end]))
-    settled = float(np.interp(t_ready, t, out)) / final
-
-    # Each sample holds OUT's whole noise band and the sampling switch's kT/C.
+    settled = float(np.interp(t_ready, t, out) - params.vcm) / (final - params.vcm)
+    step = 1 - math.exp(-2 * math.pi * model.bandwidth(stage) * LED_SETTLE)
     gain = model.dc_transimpedance(stage)
-    noise = model.sample_noise(params, stage)
-    times = np.arange(0, DURATION, 1 / PULSE_RATE) + (t_ready - timing.t_en)
-    current = photocurrent(times)
-    pulse = gain * settled * (current - photocurrent(times, perfusion=0.0))
-    random = np.random.default_rng(seed)
-    sampled = noise * random.standard_normal(len(times))
-    out = params.vcm + model.output_offset(stage, params.vcm) + gain * current * settled + sampled
-    return times, current, out, noise, pulse, sampled
+
+    # first code from an LED-off read in the low range
+    first = read(params, low, ambient(0.0), model.sample_noise(params, low) * random.standard_normal())
+    first -= params.vcm + model.output_offset(low, params.vcm)
+    code = model.alc_code(params, float(first) / model.dc_transimpedance(low))
+
+    times = np.arange(1 / PULSE_RATE, DURATION, 1 / PULSE_RATE) + (t_ready - timing.t_en)
+    codes, off, on, pulse, noise = (np.zeros(len(times)) for _ in range(5))
+    sample_noise = {}
+    for k, now in enumerate(times):
+        if code not in sample_noise:
+            sample_noise[code] = model.sample_noise(params, stage, code=code)
+        held = model.alc_sampled_error(params, code) * random.standard_normal()
+        left = ambient(now) - model.alc_current(params, code) - held
+        first, second = sample_noise[code] * random.standard_normal(2)
+        codes[k] = code
+        off[k] = read(params, stage, left * settled, first)
+        on[k] = read(params, stage, left * settled + led(now) * step, second)
+        pulse[k] = gain * step * (led(now) - led(now, perfusion=0.0))
+        noise[k] = second - first
+
+        # the next wake's code, from this wake's LED-off read
+        seen = (off[k] - params.vcm - model.output_offset(stage, params.vcm)) / gain
+        code = model.alc_code(params, model.alc_current(params, code) + seen)
+    return {"times": times, "codes": codes, "off": off, "on": on, "difference": on - off,
+            "pulse": pulse, "noise": noise, "sample_noise": sample_noise}
 
 
 def main():
@@ -108,19 +141,23 @@ def main():
 
     try:
         params = model.Params.load(options.params)
-        times, current, out, noise, pulse, sampled = play(params, options.seed)
-        snr_band_db = band_snr_db(pulse, sampled, PULSE_RATE)
+        record = play(params, options.seed)
+        recovered = heart_rate(record["difference"], PULSE_RATE)
+        snr_band_db = band_snr_db(record["pulse"], record["noise"], PULSE_RATE)
+        typical = int(np.median(record["codes"]))
+        held = model.alc_sampled_error(params, typical)
     except (model.ModelError, OSError) as error:
         print(f"ppg: {error}", file=sys.stderr)
         sys.exit(1)
 
-    # per sample: the pulse's rms against the noise that one sample holds
-    recovered = heart_rate(out, PULSE_RATE)
-    snr_db = 20 * math.log10(np.std(pulse) / noise)
+    # per sample: the pulse's rms against the noise of one difference of two reads
+    snr_db = 20 * math.log10(np.std(record["pulse"]) / np.std(record["noise"]))
+    clipped = np.count_nonzero((record["on"] >= params.corner["vdd"] - 0.1) | (record["off"] <= 0.0))
 
     # EN is high for 4% of each period, and the analog rail is awake from ana_en until EN falls
     vdd = params.corner["vdd"]
-    power = vdd * (DUTY * (params.i_on + np.mean(current)) + (1 - DUTY) * params.i_pd)
+    current = np.mean(led(record["times"]) + ambient(record["times"]))
+    power = vdd * (DUTY * (params.i_on + current) + (1 - DUTY) * params.i_pd)
 
     print(f"corner = {params.corner['name']} ({params.corner['process']}, "
           f"{params.corner['vdd']:g} V, {params.corner['temp']:g} C)")
@@ -128,7 +165,11 @@ def main():
     print(f"hr_recovered_bpm = {recovered:.1f}")
     print(f"pulse_snr_db = {snr_db:.1f}")
     print(f"pulse_snr_band_db = {snr_band_db:.1f}")
-    print(f"sample_noise_uv = {noise * 1e6:.1f}")
+    print(f"sample_noise_uv = {record['sample_noise'][typical] * 1e6:.1f}")
+    print(f"code_min = {int(record['codes'].min())}")
+    print(f"code_max = {int(record['codes'].max())}")
+    print(f"alc_held_error_na = {held * 1e9:.3f}")
+    print(f"reads_clipped = {clipped}")
     print(f"power_avg_nw = {power * 1e9:.1f}")
     print(f"power_awake_uw = {vdd * params.i_on * 1e6:.3f}")
 
@@ -139,13 +180,18 @@ def main():
 
         png = Path(options.png)
         png.parent.mkdir(parents=True, exist_ok=True)
-        figure, axis = plot.subplots(figsize=(6, 2.6), dpi=90)
-        axis.plot(times, out * 1e3, linewidth=0.8)
-        axis.set_xlabel("time (s)")
-        axis.set_ylabel("OUT at READY (mV)")
-        axis.set_title(f"PPG at {params.corner['name']}: {HEART_RATE_BPM:.0f} bpm played, "
-                       f"{recovered:.1f} bpm recovered", fontsize=9)
-        axis.grid(alpha=0.3)
+        figure, (top, bottom) = plot.subplots(2, 1, figsize=(6, 4.2), dpi=90, sharex=True)
+        top.plot(record["times"], record["off"] * 1e3, linewidth=0.8, label="LED off")
+        top.plot(record["times"], record["on"] * 1e3, linewidth=0.8, label="LED on")
+        top.set_ylabel("OUT (mV)")
+        top.legend(fontsize=8, loc="upper right")
+        top.grid(alpha=0.3)
+        bottom.plot(record["times"], record["difference"] * 1e3, linewidth=0.8)
+        bottom.set_xlabel("time (s)")
+        bottom.set_ylabel("on less off (mV)")
+        bottom.grid(alpha=0.3)
+        top.set_title(f"PPG with 1 uA of room light at {params.corner['name']}: "
+                      f"{HEART_RATE_BPM:.0f} bpm played, {recovered:.1f} bpm recovered", fontsize=9)
         figure.tight_layout()
         figure.savefig(png)
         print(f"ppg: plot in {png}", file=sys.stderr)

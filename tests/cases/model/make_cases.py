@@ -75,3 +75,10 @@ noise = (HERE / "good" / "ota_noise.dat").read_text().splitlines()
 (HERE / "truncated").mkdir(exist_ok=True)
 (HERE / "truncated" / "ota_open.dat").write_text("\n".join(good[:20]) + "\n")
 (HERE / "truncated" / "ota_noise.dat").write_text("\n".join(noise[:41]) + "\n")
+
+# DAC: 33.3 nA units, and a gate line with 100 nV/rtHz from 1 Hz to 1 MHz, 100 uV rms above 50 Hz
+codes = np.arange(64.0)
+write("good", "alc_codes.dat", [codes, codes * 100e-9 / 3])
+f = np.logspace(0, 8, 161)
+write("good", "alc_gate_noise.dat", [f, np.where(f <= 1e6, 100e-9, 1e-12)])
+write("truncated", "alc_codes.dat", [codes[:40], codes[:40] * 100e-9 / 3])
