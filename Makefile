@@ -24,7 +24,7 @@ POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
 POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow seq4-bench seq4-reset flow4
+.PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots plot-dac crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow seq4-bench seq4-reset flow4
 
 all: netlist cosim
 
@@ -104,6 +104,10 @@ hold: check-args netlist
 plots: netlist cosim
 	$(PYTHON) doc/plots.py --jobs $(or $(JOBS),4)
 	$(PYTHON_EXE) layout/plot.py build/layout/tia_ota.gds doc/img/ota_layout.png
+
+# the DAC's transfer and DNL at the five corners, alone
+plot-dac: netlist
+	$(PYTHON) doc/plots.py --dac --jobs $(or $(JOBS),4)
 
 # block benches at the corner crossings, JOBS runs at once (default 4), table in doc/crossings.rst
 crossings: netlist cosim

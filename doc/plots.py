@@ -34,33 +34,45 @@ EVERY_CORNER = ["ac_hi", "ac_lo", "wake_hi", "wake_lo", "noise_hi", "noise_lo", 
 TT_ONLY = ["loop_hi", "loop_lo", "loop_rst", "blocks/seq_cosim"]
 
 
-def run_folder(bench, corner):
+# fixed mismatch seeds of the DAC's plot
+DAC_SEEDS = (1, 2, 3, 4, 5)
+
+
+def run_folder(bench, corner, seed=None):
     process, temp, vdd, _ = CORNERS[corner]
-    return RUNS / f"{Path(bench).name}.{process}.{temp}.{vdd}"
+    suffix = f".seed{seed}" if seed else ""
+    return RUNS / f"{Path(bench).name}.{process}.{temp}.{vdd}{suffix}"
 
 
 def run(job):
-    bench, corner = job
+    bench, corner, *seed = job
     process, temp, vdd, vdd_logic = CORNERS[corner]
     environment = dict(os.environ, NETLIST_DIR=str(EXTRACTED), RUN_ROOT=str(RUNS))
     environment.pop("POST", None)
+    environment.pop("MISMATCH_SEED", None)
+    if seed:
+        environment["MISMATCH_SEED"] = str(seed[0])
     result = subprocess.run(
         [str(ROOT / "tia" / "rundeck"), str(ROOT / "benches" / f"{bench}.sp"),
          process, str(temp), str(vdd), str(vdd_logic)],
         cwd=ROOT, env=environment, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{bench} at {corner} failed:\n{result.stderr}")
-    return bench, corner
+    return job
 
 
-def run_all(jobs):
+def run_all(jobs, only_dac=False):
     if not (EXTRACTED / "tia_ota.spice").is_file():
         sys.exit("plots: no extracted OTA in build/layout/netlist, run make ota-layout first")
-    work = [(bench, corner) for bench in EVERY_CORNER for corner in CORNERS]
-    work += [(bench, "tt") for bench in TT_ONLY]
+    work = [("model/alc", corner) for corner in CORNERS]
+    work += [("model/alc", corner, seed) for corner in CORNERS for seed in DAC_SEEDS]
+    if not only_dac:
+        work += [(bench, corner) for bench in EVERY_CORNER for corner in CORNERS]
+        work += [(bench, "tt") for bench in TT_ONLY]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for bench, corner in pool.map(run, work):
-            print(f"plots: {bench} at {corner}")
+        for job in pool.map(run, work):
+            print(f"plots: {' at '.join(str(part) for part in job[:2])}"
+                  + (f", mismatch seed {job[2]}" if len(job) > 2 else ""))
 
 
 def save(figure, name):
@@ -192,16 +204,45 @@ def sequencer():
     save(figure, "sequencer.png")
 
 
+def dac():
+    figure, (transfer, steps) = plt.subplots(1, 2, figsize=(9, 3.3))
+    for index, corner in enumerate(CORNERS):
+        colour = f"C{index}"
+        codes, (current,) = measure.read_wrdata(run_folder("model/alc", corner) / "alc_codes.dat")
+        transfer.plot(codes, current * 1e6, color=colour, label=corner)
+        for seed in DAC_SEEDS:
+            codes, (current,) = measure.read_wrdata(run_folder("model/alc", corner, seed)
+                                                    / "alc_codes.dat")
+            lsb = (current[-1] - current[0]) / 63
+            steps.plot(codes[1:], np.diff(current) / lsb - 1, color=colour, linewidth=0.5,
+                       label=corner if seed == DAC_SEEDS[0] else None)
+    transfer.set_xlabel("code")
+    transfer.set_ylabel("current into IN (uA)")
+    transfer.set_title("tia_alc transfer, in reset, IN at VDDA/3", fontsize=9)
+    steps.set_xlabel("code")
+    steps.set_ylabel("DNL (LSB)")
+    steps.set_title(f"DNL of {len(DAC_SEEDS)} mismatch seeds at each corner", fontsize=9)
+    for axis in (transfer, steps):
+        axis.grid(alpha=0.3)
+    transfer.legend(fontsize=7)
+    steps.legend(fontsize=7)
+    save(figure, "dac.png")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4, help="rundeck runs at once")
     parser.add_argument("--no-run", action="store_true", help="draw from the runs in build/plots")
+    parser.add_argument("--dac", action="store_true", help="the DAC's plot alone")
     args = parser.parse_args()
     if args.jobs < 1:
         sys.exit("plots: --jobs must be at least 1")
     if not args.no_run:
-        run_all(args.jobs)
+        run_all(args.jobs, only_dac=args.dac)
     IMAGES.mkdir(parents=True, exist_ok=True)
+    dac()
+    if args.dac:
+        return
     transimpedance()
     loop_gain()
     noise()

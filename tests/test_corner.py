@@ -24,3 +24,14 @@ def test_unknown_corner_or_kit_fails(monkeypatch, tmp_path):
         corner.header("xx", 27, 0.6, 1.8)
     with pytest.raises(corner.CornerError, match="not high, low or typical"):
         corner.header("tt", 27, 0.6, 1.8, rescap="medium")
+
+
+def test_mismatch_seed_switches_the_kit_mismatch_on(monkeypatch, tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    plain = corner.header("tt", 27, 0.6, 1.8)
+    assert "MC_MM_SWITCH=0" in plain[1] and ".option seed=1" in plain
+    drawn = corner.header("tt", 27, 0.6, 1.8, options="seed=1 reltol=1e-4", mismatch_seed=7)
+    assert "MC_MM_SWITCH=1" in drawn[1] and ".option seed=7 reltol=1e-4" in drawn
+    with pytest.raises(corner.CornerError, match="mismatch seed"):
+        corner.header("tt", 27, 0.6, 1.8, mismatch_seed=0)

@@ -25,8 +25,11 @@ def kit_models():
     return kit
 
 
-def header(process, temp, vdd, vdd_logic, rescap=None, options="seed=1"):
-    """Lines that load the kit at one corner and set the bench's parameters."""
+def header(process, temp, vdd, vdd_logic, rescap=None, options="seed=1", mismatch_seed=None):
+    """Lines that load the kit at one corner and set the bench's parameters.
+
+    With mismatch_seed the kit draws its device mismatch from that seed, as a sign-off sample does.
+    """
     if process not in RESCAP_OF_PROCESS:
         raise CornerError(f"unknown process corner '{process}' (tt, ss, ff, sf, fs)")
     rescap = rescap or RESCAP_OF_PROCESS[process]
@@ -34,8 +37,16 @@ def header(process, temp, vdd, vdd_logic, rescap=None, options="seed=1"):
         raise CornerError(f"res and cap corner '{rescap}' is not high, low or typical")
     res, cap, library = RESCAP[rescap]
     kit = kit_models()
+    mismatch = 0
+    if mismatch_seed is not None:
+        if not isinstance(mismatch_seed, int) or mismatch_seed < 1:
+            raise CornerError(f"mismatch seed {mismatch_seed!r} is not a positive integer")
+        mismatch = 1
+        options = " ".join([f"seed={mismatch_seed}"] + [part for part in options.split()
+                                                         if not part.startswith("seed=")])
     lines = [f"* res {res}, cap {cap}",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+             f".param MC_MM_SWITCH={mismatch} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1"
+             " mismatch_factor=1",
              f".include {kit}/continuous/parameters_fet_{process}.spice",
              f".include {kit}/continuous/parameters_res_{res}.spice",
              f".include {kit}/continuous/parameters_cap_{cap}.spice"]
@@ -59,10 +70,11 @@ def main():
     arguments.add_argument("vdd", type=float)
     arguments.add_argument("vdd_logic", type=float)
     arguments.add_argument("--rescap", choices=sorted(RESCAP))
+    arguments.add_argument("--mismatch-seed", type=int)
     options = arguments.parse_args()
     try:
         print("\n".join(header(options.process, options.temp, options.vdd, options.vdd_logic,
-                               options.rescap)))
+                               options.rescap, mismatch_seed=options.mismatch_seed)))
     except CornerError as error:
         print(f"corner: {error}", file=sys.stderr)
         sys.exit(2)
