@@ -1,6 +1,6 @@
 # dally-tia build and user targets
 SHELL := bash
-LEAVES := tia_bias tia_ota tia_fb tia_vcm tia_ctrl
+LEAVES := tia_bias tia_ota tia_fb tia_vcm tia_ctrl tia_any tia_disable
 NETLIST := build/netlist
 XSCHEM := xschem -q -x --rcfile xschem/xschemrc
 PYTHON ?= python3

@@ -69,6 +69,31 @@ def test_settle_refuses_bad_steps(case, options, message):
     assert result.stdout == ""
 
 
+@pytest.mark.parametrize("case, taus", [
+    ("wake4_first_slow.txt", [10, 8, 7, 6]),
+    ("wake4_last_slow.txt", [6, 7, 8, 10]),
+])
+def test_settle_four_channels_prints_slowest(case, taus):
+    values = figures(post("post_settle", str(CASES / case), "--channels", "4"))
+    for channel, tau in enumerate(taus):
+        assert values[f"t_wake{channel}_us"] == pytest.approx(tau * math.log(100), rel=2e-3)
+    assert values["t_wake_us"] == pytest.approx(10 * math.log(100), rel=2e-3)
+    assert values["final0_mv"] == pytest.approx(300 if taus[0] == 10 else 250, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wake4_unsettled.txt", "truncated"),
+    ("wake4_garbled.txt", "not a row of numbers"),
+    ("wake_like.txt", "need 5 vectors, the file has 2"),
+    ("missing.txt", "no such file"),
+])
+def test_settle_four_channels_refuses_bad_input(case, message):
+    result = post("post_settle", str(CASES / case), "--channels", "4")
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
 def test_bw_prints_kilohertz():
     values = figures(post("post_bw", str(CASES / "pole_25k.txt")))
     assert values == {"bw_khz": pytest.approx(25.0, rel=2e-3)}

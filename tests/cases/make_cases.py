@@ -36,6 +36,23 @@ en = np.interp(t, [0, 2.365e-6, 2.375e-6, 100e-6], [0, 0, 1.8, 1.8])
 out = np.where(t < 2.37e-6, 0.0, 0.3 * (1 - np.exp(-(t - 2.37e-6) / 8e-6)))
 write("wake_like.txt", [t, out, t, en])
 
+# four-channel wakes as 'wrdata wake.dat v(out0) v(out1) v(out2) v(out3) v(en)' writes them: EN
+# as above, and each channel rises to its own level with its own tau, the slowest first in one
+# file and last in the other; in the third, channel 2 is still rising at the end
+def wake4(taus, finals):
+    columns = [t]
+    for tau, final in zip(taus, finals):
+        columns += [np.where(t < 2.37e-6, 0.0, final * (1 - np.exp(-(t - 2.37e-6) / tau))), t]
+    return columns + [en]
+
+
+write("wake4_first_slow.txt", wake4([10e-6, 8e-6, 7e-6, 6e-6], [0.3, 0.28, 0.32, 0.25]))
+write("wake4_last_slow.txt", wake4([6e-6, 7e-6, 8e-6, 10e-6], [0.25, 0.32, 0.28, 0.3]))
+write("wake4_unsettled.txt", wake4([6e-6, 7e-6, 80e-6, 8e-6], [0.25, 0.32, 0.28, 0.3]))
+lines = (HERE / "wake4_first_slow.txt").read_text().splitlines()
+lines[500] = lines[500].replace("e-0", "e-O", 1)
+(HERE / "wake4_garbled.txt").write_text("\n".join(lines) + "\n")
+
 # single pole at 25 kHz, 1 MOhm, and a two-pole loop gain with 60 dB at DC
 f = np.logspace(1, 8, 141)
 response = 1e6 / (1 + 1j * f / 25e3)

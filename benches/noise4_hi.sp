@@ -1,0 +1,28 @@
+* noise4_hi: input-referred current noise of channel 0, high range, 10 Hz to 25 kHz, DAC at code 30
+.include $ROOT/build/netlist/tia_ctrl.spice
+.include $ROOT/build/netlist/tia_bias.spice
+.include $ROOT/build/netlist/tia_vcm.spice
+.include $ROOT/build/netlist/tia_ota.spice
+.include $ROOT/build/netlist/tia_fb.spice
+.include $ROOT/build/netlist/tia_any.spice
+.include $ROOT/build/netlist/tia_disable.spice
+.include $ROOT/build/netlist/tia_alc.spice
+.include $ROOT/spice/dally_tia4.spice
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/front_end4.spice
+.param en_level={vdd_logic} en3_level={vdd_logic} rst_level=0 rng_level={vdd_logic}
+.param code=30 ambient=1u led=100n step0=0 step=0 t_step=1u
+
+.control
+set num_threads=1
+* default matrix solver: KLU breaks .noise
+noise v(out0) Iled0 dec 20 10 25k
+setplot noise1
+wrdata noise.dat inoise_spectrum
+setplot noise2
+let in_na = inoise_total*1e9
+let out_uv = onoise_total*1e6
+echo "in_rms_na = $&in_na"
+echo "out_rms_uv = $&out_uv"
+.endc
+.end
