@@ -17,6 +17,10 @@ xctrl_shared VDDA_CTRL VSSA VDDL ana_en_any VSSA VSSA VSSA pd en_l shared_pd_l s
 xbias VDDA_BIAS VSSA VDDL IREF vbn1 vbp2 pd en_l tia_bias
 xvcm VDDA_VCM VSSA vcm pd en_l tia_vcm
 
+* VCM carries the 4 pF of MIM in tia_vcm and the input bodies of four OTAs, and must stay at
+* 8 pF or less to settle inside the reset window. A 1 MHz .ac probe of this netlist with the
+* extracted OTA reads 7.3 pF at tt and 7.9 pF at slow_cold, of which the OTAs add 0.74 pF each.
+
 * Each channel gets its own fb_rst and hold, forced high while the channel is disabled, so that
 * it sits in reset with its output clamped as in power-down while the others run.
 
