@@ -24,7 +24,7 @@ POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
 POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
 
 .DELETE_ON_ERROR:
-.PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow
+.PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow seq4-bench seq4-reset flow4
 
 all: netlist cosim
 
@@ -59,11 +59,14 @@ doc/img/ota_schematic.png: xschem/tia_ota.sch xschem/tia_ota.sym xschem/xschemrc
 	  --command "xschem zoom_full; xschem print png $(abspath $@) 2200 1000; xschem exit closewindow force" $<
 	@test -s $@ || { echo "xschem printed no PNG of tia_ota" >&2; exit 1; }
 
-# sequencer library for d_cosim, from the RTL through Verilator
-cosim: build/cosim/tia_wake_seq_cosim.so
+# sequencer libraries for d_cosim, from the RTL through Verilator
+cosim: build/cosim/tia_wake_seq_cosim.so build/cosim/tia4_seq_cosim.so
 
 build/cosim/tia_wake_seq_cosim.so: rtl/tia_wake_seq.sv rtl/tia_wake_seq_cosim.sv rtl/build_cosim.sh
-	rtl/build_cosim.sh .
+	rtl/build_cosim.sh . tia_wake_seq
+
+build/cosim/tia4_seq_cosim.so: rtl/tia4_seq.sv rtl/tia4_seq_cosim.sv rtl/tia_wake_seq.sv rtl/build_cosim.sh
+	rtl/build_cosim.sh . tia4_seq
 
 # symbols are committed; this remakes them after a pin change
 symbols:
@@ -142,6 +145,16 @@ seq-reset:
 
 flow:
 	flow/run.sh
+
+# the same for tia4_seq
+seq4-bench:
+	rtl/tb/run.sh seq4_bench
+
+seq4-reset:
+	rtl/tb/run.sh seq4_reset
+
+flow4:
+	flow/run.sh tia4_seq
 
 test:
 	$(PYTHON) -m pytest -q tests
