@@ -10,20 +10,20 @@
 .include $ROOT/spice/dally_tia4.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/branches4.spice
-.param en_level={vdd_logic} en3_level=0 rst_level=0 rng_level={vdd_logic}
-.param code=30 ambient=1u led=100n step0=50n step=50n t_step=5u
+.param en_level={vdd_logic} en3_level=0 rst_level={vdd_logic} t_release=2u rng_level={vdd_logic}
+.param code=30 ambient=1u led=100n step0=50n step=50n t_step=45u
 .csparam logic_high={vdd_logic} supply={vdd}
 
 .control
 set num_threads=1
 save out0 out1 out2 out3 i(vota) i(vbias) i(vfb) i(vvcm) i(vctrl) i(valc)
-tran 10n 45u 0 50n
+tran 10n 85u 0 50n
 
 * channel 3's highest and lowest OUT
 let out_off = -1
 let out_off_min = 1
-meas tran out_off max v(out3) from=0 to=45u
-meas tran out_off_min min v(out3) from=0 to=45u
+meas tran out_off max v(out3) from=0 to=85u
+meas tran out_off_min min v(out3) from=0 to=85u
 if out_off le -1 or out_off_min ge 1
   echo "channels: no OUT3, so no figure is printed"
   quit 1
@@ -39,8 +39,8 @@ set unit = _mohm
 foreach channel 0 1 2
   let before = -1
   let after = -1
-  meas tran before avg v(out$channel) from=3u to=5u
-  meas tran after avg v(out$channel) from=40u to=45u
+  meas tran before avg v(out$channel) from=40u to=45u
+  meas tran after avg v(out$channel) from=80u to=85u
   if before le 0 or after le 0
     echo "channels: no OUT$channel around the LED step, so no figure is printed"
     quit 1
@@ -56,14 +56,14 @@ echo "rt_mohm = $&rt_mohm"
 * analog-rail current before the step, with three channels and then with four
 let i_analog = i(vota) + i(vbias) + i(vfb) + i(vvcm) + i(vctrl) + i(valc)
 let i_three = 1
-meas tran i_three avg i_analog from=1u to=5u
+meas tran i_three avg i_analog from=15u to=25u
 * the second run starts a new plot, so the first current is kept in a variable
 set three = $&i_three
 alter ven3 dc = $&logic_high
-tran 10n 5u 0 50n
+tran 10n 25u 0 50n
 let i_analog = i(vota) + i(vbias) + i(vfb) + i(vvcm) + i(vctrl) + i(valc)
 let i_four = 1
-meas tran i_four avg i_analog from=1u to=5u
+meas tran i_four avg i_analog from=15u to=25u
 let i_three = $three
 if i_three ge 0 or i_four ge 0
   echo "channels: no analog-rail current, so no figure is printed"

@@ -10,19 +10,19 @@
 .include $ROOT/spice/dally_tia4.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/front_end4.spice
-.param en_level={vdd_logic} en3_level={vdd_logic} rst_level=0 rng_level={vdd_logic}
-.param code=30 ambient=1u led=100n step0=238n step=0 t_step=5u
+.param en_level={vdd_logic} en3_level={vdd_logic} rst_level={vdd_logic} t_release=2u rng_level={vdd_logic}
+.param code=30 ambient=1u led=100n step0=238n step=0 t_step=60u
 
 .control
 set num_threads=1
 save out0 out1 out2 out3
-tran 10n 40u 0 50n
+tran 10n 95u 0 50n
 
-* channel 0's step, from the 2 us before it to the last 5 us
+* channel 0's step, from the 4 us before it to the last 5 us
 let before0 = -1
 let after0 = -1
-meas tran before0 avg v(out0) from=3u to=5u
-meas tran after0 avg v(out0) from=35u to=40u
+meas tran before0 avg v(out0) from=56u to=60u
+meas tran after0 avg v(out0) from=90u to=95u
 if before0 le 0 or after0 le 0
   echo "crosstalk: no OUT0 around the step, so no figure is printed"
   quit 1
@@ -42,9 +42,9 @@ foreach channel 1 2 3
   let before = -1
   let high = -1
   let low = 1
-  meas tran before avg v(out$channel) from=3u to=5u
-  meas tran high max v(out$channel) from=5u to=40u
-  meas tran low min v(out$channel) from=5u to=40u
+  meas tran before avg v(out$channel) from=56u to=60u
+  meas tran high max v(out$channel) from=60u to=95u
+  meas tran low min v(out$channel) from=60u to=95u
   if before le 0 or high lt 0 or low ge 1
     echo "crosstalk: no OUT$channel around the step, so no figure is printed"
     quit 1

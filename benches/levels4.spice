@@ -8,7 +8,10 @@ Ren0 en0_drive ana_en0 1k
 Ren1 en1_drive ana_en1 1k
 Ren2 en2_drive ana_en2 1k
 Ren3 en3_drive ana_en3 1k
-Vrst rst_drive 0 {rst_level}
+* fb_rst starts at rst_level and falls at t_release with a 10 ns edge. tia_alc sets its gate line
+* only in reset and holds it after release, so a transient of an awake channel with a code starts
+* in reset at the operating point and releases fb_rst at t_release.
+Vrst rst_drive 0 pwl(0 {rst_level} {t_release} {rst_level} {t_release + 10n} 0)
 Rrst rst_drive fb_rst 1k
 Vrng rng_drive 0 {rng_level}
 Rrng rng_drive rng_hi 1k

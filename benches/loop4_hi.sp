@@ -10,11 +10,14 @@
 .include $ROOT/spice/dally_tia4.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/loop4_body.spice
-.param en_level={vdd_logic} en3_level={vdd_logic} rst_level=0 rng_level={vdd_logic}
+.param en_level={vdd_logic} en3_level={vdd_logic} rst_level=0 t_release=1u rng_level={vdd_logic}
 .param code=30 ambient=1u led=100n step0=0 step=0 t_step=1u
 
 .control
 set num_threads=1
+set bench = loop4_hi
+.include $ROOT/benches/awake4_check.spice
+
 * channel 0's LED carries no ac input here
 alter @iled0[acmag]=0
 ac dec 20 10 100meg

@@ -10,11 +10,14 @@
 .include $ROOT/spice/dally_tia4.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/front_end4.spice
-.param en_level={vdd_logic} en3_level={vdd_logic} rst_level=0 rng_level={vdd_logic}
+.param en_level={vdd_logic} en3_level={vdd_logic} rst_level=0 t_release=1u rng_level={vdd_logic}
 .param code=30 ambient=1u led=100n step0=0 step=0 t_step=1u
 
 .control
 set num_threads=1
+set bench = noise4_hi
+.include $ROOT/benches/awake4_check.spice
+
 * default matrix solver: KLU breaks .noise
 noise v(out0) Iled0 dec 20 10 25k
 setplot noise1

@@ -10,7 +10,7 @@
 .include $ROOT/spice/dally_tia4.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/branches4.spice
-.param en_level={vdd_logic} en3_level={vdd_logic} rst_level=0 rng_level=0
+.param en_level={vdd_logic} en3_level={vdd_logic} rst_level={vdd_logic} t_release=2u rng_level=0
 .param code=0 ambient=0 led=1u step0=0 step=0 t_step=1u
 
 .control
@@ -27,14 +27,14 @@ let i_ctrl = 1
 let i_alc = 1
 let i_vddl = 1
 let vsupply = -1
-meas tran i_ota avg i(vota) from=10u to=40u
-meas tran i_bias avg i(vbias) from=10u to=40u
-meas tran i_fb avg i(vfb) from=10u to=40u
-meas tran i_vcm avg i(vvcm) from=10u to=40u
-meas tran i_ctrl avg i(vctrl) from=10u to=40u
-meas tran i_alc avg i(valc) from=10u to=40u
-meas tran i_vddl avg i(vddl) from=10u to=40u
-meas tran vsupply avg v(vdda_ota) from=10u to=40u
+meas tran i_ota avg i(vota) from=20u to=40u
+meas tran i_bias avg i(vbias) from=20u to=40u
+meas tran i_fb avg i(vfb) from=20u to=40u
+meas tran i_vcm avg i(vvcm) from=20u to=40u
+meas tran i_ctrl avg i(vctrl) from=20u to=40u
+meas tran i_alc avg i(valc) from=20u to=40u
+meas tran i_vddl avg i(vddl) from=20u to=40u
+meas tran vsupply avg v(vdda_ota) from=20u to=40u
 if i_ota eq 1 or i_bias eq 1 or i_fb eq 1 or i_vcm eq 1 or i_ctrl eq 1 or i_alc eq 1 or i_vddl eq 1 or vsupply le 0
   echo "power4: a supply current was not measured, so no figure is printed"
   quit 1

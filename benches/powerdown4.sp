@@ -10,7 +10,7 @@
 .include $ROOT/spice/dally_tia4.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/branches4.spice
-.param en_level=0 en3_level=0 rst_level={vdd_logic} rng_level={vdd_logic}
+.param en_level=0 en3_level=0 rst_level={vdd_logic} t_release=1 rng_level={vdd_logic}
 .param code=0 ambient=0 led=0 step0=0 step=0 t_step=1u
 
 .control
