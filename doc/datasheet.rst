@@ -477,7 +477,7 @@ Photocurrent swept to twice full scale (``sweep``).
 
 .. image:: img/ppg.png
 
-A 10 s wrist PPG record played through the behavioural model at tt with the extracted OTA (``make model OTA=extracted && make ppg``), sampled at READY of every 100 Hz LED pulse at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 20 nA of ambient light, and in every sample the model's noise of one sample (388 uV rms at tt, see Noise of one sample) from a fixed seed. The model recovered the heart rate as 72.0 bpm, with 132 nW of average analog-rail power (3.2 uW awake in the dark, from the model bench's own power run). The pulse signal-to-noise ratio is 3.0 dB per sample (the pulse's rms against the noise of one sample) and 14.0 dB in 0.5 to 5 Hz of the 100 Hz samples, the band in which light-to-digital PPG converters quote it.
+A 10 s wrist PPG record played through the behavioural model of one channel at tt with the extracted OTA (``make model OTA=extracted && make ppg``), with 100 Hz LED pulses at 4% duty. The record carries a 72 bpm pulse with its dicrotic notch (2% of 100 nA of LED light), respiration at 0.25 Hz and 1 uA of room light drifting by about 10%, which the channel's DAC cancels as the section on the four-channel version describes. Every wake reads OUT with the LED off at READY and with it on 25 us later, each read with the model's noise of one sample at its code (410 uV rms at tt, see Noise of one sample) from a fixed seed, and the lower trace is their difference. The model recovered the heart rate as 72.1 bpm. The pulse signal-to-noise ratio is -0.5 dB per sample (the pulse's rms against the noise of one difference) and 8.8 dB in 0.5 to 5 Hz of the 100 Hz samples, the band in which light-to-digital PPG converters quote it. Without room light and with one read per wake the same model gave 3.0 and 14.0 dB.
 
 Supply current
 --------------
@@ -561,6 +561,99 @@ OTA layout
 .. image:: img/ota_layout.png
 
 ``tia_ota`` measures 14,627 um2 (``tia_ota.area_um2`` from ``signoff run signoff/ota.toml``). The input units sit in one deep n-well in two rows in the columns D A B B A D, each column in its own p-well, so both inputs have equal well area. The lower row is the input pair and the upper row the replica's input units, so the two share one centroid. The PMOS loads sit in two n-wells by body net, D 1A 2B | 2A 1B D, and the replica's loads two by two in their own n-well beside the deep n-well. DRC in KLayout and Magic is clean and netgen LVS matches the schematic. The image is drawn from the GDS by ``layout/plot.py`` (``make plots``).
+
+Four-channel version
+--------------------
+
+``dally_tia4`` puts four channels of the front end on one ``tia_bias``, one ``tia_vcm`` and one sequencer, and gives each channel an ambient-light cancellation DAC, ``tia_alc``. The DAC sources into IN the ambient photocurrent that the photodiode sinks, so only the LED's part flows through Rf. The host measures the ambient with the LED off and writes a 6-bit code for each channel.
+
+::
+
+   EN, RANGE, CH_EN[3:0] --> tia4_seq (tia_wake_seq, one output stage, channel enables and codes latched at reset)
+   ALC0..ALC3[5:0]            |  ana_en[3:0], fb_rst, rng_hi, hold, code0..code3 (VDDL)
+   CLK, N, M     READY <--    v
+   IREF --> tia_bias --vbn1--> 4 x { tia_disable, tia_ctrl, tia_ota, tia_fb, tia_alc } <-- vcm -- tia_vcm
+   ana_en[3:0] --> tia_any --> tia_ctrl (shared): bias and VCM on while any channel is enabled
+
+Each channel has its own ``tia_ctrl``, ``tia_ota`` (the drawn one in sign-off), ``tia_fb`` and ``tia_alc``. ``tia_disable`` holds a disabled channel in reset with its output clamped while the others run, and ``tia_any`` turns the shared blocks off only when all four channels are off.
+
+Ports of dally_tia4
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSSA, VDDL
+     - supply
+     - 0.55 to 0.65 V, 1.6 to 1.95 V
+     - as in ``dally_tia``
+   * - IN0 to IN3
+     - input
+     - VCM
+     - photodiode cathodes
+   * - OUT0 to OUT3
+     - output
+     - VCM to VDDA - 0.1 V
+     - each into its own sampling switch and 2 pF
+   * - IREF
+     - input
+     - 100 nA sunk
+     - one reference for all four channels and their DACs
+   * - ana_en0 to ana_en3, fb_rst, rng_hi, hold
+     - input
+     - VDDL logic
+     - from ``tia4_seq``
+   * - code0_0 to code3_5
+     - input
+     - VDDL logic
+     - the latched DAC codes from ``tia4_seq``, LSB first
+
+Sequencer registers
+~~~~~~~~~~~~~~~~~~~
+
+``tia4_seq`` wraps ``tia_wake_seq`` unchanged and adds these inputs. Each is sampled on the clock edge at which the sequencer enters its reset phase, which is the wake from off and a RANGE change while enabled. A value written during a pulse therefore takes effect at the next wake, and a DAC never changes while its feedback is released.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Width
+     - Function
+   * - ``ch_en``
+     - 4
+     - channel k is powered while ``ch_en[k]`` was set at the last entry into reset; ``ana_en[k]`` = ``ana_en`` and the latched bit
+   * - ``alc0`` to ``alc3``
+     - 6 each
+     - DAC code of each channel, 33.3 nA per LSB with IREF = 100 nA, code 63 about 2.1 uA
+
+Every output of ``tia4_seq`` passes one register stage, because the stock flow keeps ``tia_wake_seq`` as its own module and the latch cannot share its edge. EN and RANGE reach every output one cycle later than in the single channel, 3 to 4 cycles from an asynchronous EN, and the wake is 1 us longer. The outputs keep their timing relative to one another.
+
+DAC
+~~~
+
+The DAC has 63 low-threshold PMOS units (40/6 each) from VDDA into IN, in binary groups of 1 to 32, each group behind its own source switch. The switches' gates are NAND(code bit, enable) on VDDL, so power-down cuts the code current at the sources and every n-well stays on VDDA. In reset a reference loop on the channel's own replica units, fed from ``vbn1``, sets the units' common gate line, and at release a bypass switch opens so that the gate line is held behind a pseudo-resistor filter for the whole pulse.
+
+.. image:: img/dac.png
+
+The plot is ``make plot-dac``: the DAC's current with IN held at VDDA/3 in reset, at the five corners with the extracted OTA's leaves, and the DNL of five fixed mismatch seeds at each corner (``benches/model/alc.sp`` through ``tia/rundeck``). Without mismatch code 63 gives 2.10 uA at tt, 1.94 uA at slow_cold, 2.30 uA at fast_hot, 1.93 uA at sf_cold and 2.34 uA at fs_hot, within 10% of 2.1 uA, and the five seeds keep the DNL within 0.24 LSB at every corner. The rows ``alc_full_scale``, ``alc_monotonic`` and ``alc_dnl`` hold the same figures over 30 mismatch samples at each corner in sign-off.
+
+Crosstalk
+~~~~~~~~~
+
+A 238 nA LED step on channel 0, after READY with every channel awake, moved the other channels' outputs by at most -64.3 dB of channel 0's step at tt and -62.1 dB at fast_hot, but -55.0 dB at slow_cold and -56.3 dB at sf_cold, so the project's -60 dB row is not met at the cold corners (bench ``crosstalk`` of ``signoff run signoff/tia4.toml``). The coupling runs through VCM and ``vbn1``, which every channel shares.
+
+Application note: reading ambient light in the same wake
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each wake reads OUT twice. The first read is taken at READY with the LED off, and the second after the LED has been on for about 25 us (six Rf Cf time constants of the high range). Their difference is the LED's signal. The DAC's current is held from its reset to the end of the pulse, so whatever ambient the code leaves and the DAC's own error from that reset are the same in both reads and drop out. That error changes from pulse to pulse, because the gate line holds the noise it had at release, and it is too slow to filter at a 100 Hz pulse rate. The model estimates that error from a ``.noise`` run of the gate line in reset (its noise above 50 Hz times the units' transconductance): 8.2 nA rms at code 30 and tt (``make model OTA=extracted``). That is about twenty times the kT/C of the plan, because the reference loop's own noise up to about 1 MHz is held, not only the line's kT/C. It is removed by the second read, as the record below shows, but a single read with the LED on would carry it.
+
+Choose the first code from an LED-off read in the low range with code 0, since 1 uA of ambient alone would take the high range past its full scale: code = round((OUT - VCM) / (100 kOhm x 33.3 nA)). After that, each wake's LED-off read in the high range gives the next code as the present code plus round((OUT - VCM) / (1 MOhm x 33.3 nA)). The code written in one wake is latched at the next one. The two reads stay inside the output swing as long as the ambient left over is between about -150 nA and the full scale less the LED's current, which is several LSB either way.
+
+``make model && make ppg`` plays this scheme through the model with 1 uA of ambient drifting by about 10% over seconds, on top of the record described above. At tt the model recovered the 72 bpm pulse as 72.1 bpm, the codes stayed between 29 and 34 and no read left the output swing. The pulse signal-to-noise ratio of the difference is -0.5 dB per sample (the pulse's rms against the noise of one difference of two reads, each with 410 uV rms) and 8.8 dB in 0.5 to 5 Hz of the 100 Hz samples (``make model OTA=extracted && make ppg``, the figure above).
 
 Behavioural model
 -----------------

@@ -172,3 +172,38 @@ The first cut moved away from the plan in one place: there is no reset switch ac
    * - C4
      - In power-down ``fb_rst`` is high, so both force switches connect IN to the clamped OTA output through the feedback resistors.
      - ``powerdown`` shows no VDDA branch above 0.32 nA at fast_hot, with every branch positive.
+
+Review of the four-channel plan
+-------------------------------
+
+The plan of the four-channel version (four channels on one bias, VCM and sequencer, each with an ambient-light DAC) was read against the specification's rows of that version before it was built. Each finding was worked by hand arithmetic and single-transistor operating points at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - R20
+     - A source resistor of 0.15 to 0.2 V in each DAC unit left a 25/2 low-threshold unit 7.3 nA instead of 33 nA at ss, 0.55 V, 0 C, so code 30 would cancel well under half of 1 uA of ambient and the high range would clip.
+     - serious
+     - No degeneration: each unit (40/6) sits behind a source switch of 16/0.35, and a reference loop sets the common gate line in reset. The pulse-to-pulse error that degeneration was to divide is removed by reading the ambient in the same wake.
+     - ``alc`` (rows ``alc_full_scale``, ``alc_monotonic``, ``alc_dnl``, 30 mismatch samples at every corner): without mismatch code 63 gives 1.93 to 2.34 uA over the corners (``make plot-dac``). The high range at the cold corners is not met in the whole version (see the pending list).
+   * - R21
+     - A gate line clamped to VDDL would take about 63 us to slew to its bias on the reference current, and a VDDL-level node on a p+ diffusion in a VDDA n-well would feed VDDA from VDDL.
+     - serious
+     - The code current is cut at source-side switches whose gates are NAND(bit, enable) on VDDL. The gate line is clamped to VDDA in power-down, and every n-well of the DAC is on VDDA.
+     - ``powerdown4`` prints the VDDL current and every VDDA branch, signed (row ``power_down``). ``wake4_hi`` runs at the reset floor, N = 20, at every corner.
+   * - R22
+     - A transimpedance read from the absolute output with 1 uA of ambient and code 30 would need the ambient cancelled to within 2 nA (0.06 LSB).
+     - serious
+     - ``wake4_hi`` and ``wake4_lo`` read the transimpedance from an LED step after READY with the codes held, so the ambient the code leaves drops out.
+     - Rows ``function_typical`` and ``function`` of the four-channel configuration. At tt the farthest channel reads 0.980 MOhm.
+   * - R23
+     - Four inn bodies add about 0.45 pF each to VCM, so VCM takes 17.4 us to reach 0.5%, and with ambient light the photodiodes start further below VCM.
+     - minor
+     - VCM's MIM stays at 4 pF, and a 1 MHz probe of the top level reads 7.3 pF on VCM at tt and 7.9 pF at slow_cold with the extracted OTA, inside 8 pF. The reset floor stays at N = 20.
+     - ``wake4_hi`` and ``wake4_lo`` print V(IN) - V(VCM) in the last reset cycle and the lowest IN of every channel at every corner, at N = 20.

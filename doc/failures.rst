@@ -158,3 +158,31 @@ With four replica loads, the replica's diode node xr, which nothing held in powe
 Model bandwidth in the low range
 --------------------------------
 The model took the OTA as an ideal voltage source with the gain that its open-loop run saw through tia_fb. Its low-range bandwidth read 17 to 35% below the whole front end's ``.ac`` (82.7 against 99.7 kHz at tt), and above 300 kHz the transistors' response fell as one pole while the model's fell as two (10.4 against 0.9 kOhm at 1 MHz). Above the loop's crossover the photocurrent flows through Cf into the OTA's output, which has about 25 kOhm from 10 kHz to 1 MHz once the Miller capacitor closes around the output stage. The 20 pF of the low range passes much more of it than the 4 pF of the high range. The open-loop run now also drives a test current into OUT, with an ammeter on the branch into tia_fb, and the model carries the OTA as its open-circuit gain behind the fitted output impedance. The closed loop comes from nodal analysis of IN and OUT, and each noise source reaches OUT through its own response, because the OTA's own noise no longer reaches OUT above the crossover while the photocurrent does. The low-range bandwidth now agrees within 0.02 to 6.5% over the five corners (``signoff sim signoff/tia.toml model``). With the open-circuit gain in a wake that still ran the OTA as a plain source, the low range's wake time moved to 9.3 and 11.9% from the transistors at fast_hot and sf_cold, so the wake now carries OUT and the drop across Zo as states as well. With the two ammeters in the open-loop deck the operating point failed again at sf_cold within 1000 iterations, and the deck now allows 5000.
+
+Four-channel sequencer: a latch on the wrapped sequencer's edge
+---------------------------------------------------------------
+``tia4_seq`` first read ``tia_wake_seq``'s synchronized EN and RANGE by hierarchical reference, so that it could latch the codes on the same edge. Icarus, Verilator and plain Yosys accepted it, but the stock flow reads the RTL with ``--keep-hierarchy`` and stopped on a hierarchical reference across a preserved module. ``tia4_seq`` now passes every output through one register stage and latches on that stage's entry into reset, which costs one clock cycle from EN and RANGE.
+
+Input bits above 31 lost through d_cosim
+----------------------------------------
+vlnggen's shim sets an input bit with a shift on a 32-bit int, so bits 32 to 43 of the 44-bit input vector never reached Verilator, and the codes of channels 2 and 3 read 0 in ngspice. The wrapper now has two input ports of at most 32 bits, the build script stops on a wider port or on an input order that differs from the decks', and a test reads every bit back through ngspice.
+
+A glitch monitor that could not see glitches
+--------------------------------------------
+A zero-delay monitor on ``ana_en`` missed a deliberately hazardous AND gating, because Icarus never showed the transient. Each ``ana_en[k]`` is now a flip-flop output, glitch-free by construction rather than by a test.
+
+Both d_cosim libraries built into one folder
+--------------------------------------------
+``rtl/build_cosim.sh`` emptied the whole of ``build/cosim``, so building the second library deleted the first. Each design now builds in its own folder.
+
+Awake operating point of the four-channel benches
+-------------------------------------------------
+The DAC sets its gate line only in reset, through its reference loop, and holds it behind a filter afterwards. An operating point taken with ``fb_rst`` low therefore left the gate line wherever the filter's leakage put it, and the outputs of the ``.ac``, loop and noise decks sat outside their swing. Those decks now refuse such an operating point, and the awake transients start in reset and release ``fb_rst``.
+
+DAC error held from reset
+-------------------------
+The plan put the DAC's pulse-to-pulse error at about 0.4 nA rms, the kT/C of the gate line times the units' transconductance. A ``.noise`` run of the gate line in reset gives 240 uV rms above 50 Hz at slow_cold, most of it from the reference loop's own noise up to about 1 MHz, so the held error is 4.8 nA rms at code 30 there and 8.2 nA at tt (``benches/model/alc.sp``). It is common to the two reads of one wake and drops out of their difference, which the model's PPG record shows. A narrower loop at release would lower it.
+
+High range of the four-channel version at the cold corners
+----------------------------------------------------------
+In the first sign-off run of the four-channel version the high range's OUT saturated near VDDA after release at slow_cold and sf_cold, with 1 uA of ambient and code 30, and ``wake4_hi`` read a transimpedance near zero there. The same bench met its rows at tt, fast_hot and fs_hot (0.861 to 1.008 MOhm). The cause has not been found yet. The row stands on the pending list.

@@ -15,6 +15,14 @@ The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased an
                                                                           sampling switch, 2 pF
 ```
 
+The four-channel version `dally_tia4` puts four channels on one `tia_bias`, one `tia_vcm` and one sequencer, `tia4_seq`, and gives each channel an ambient-light cancellation DAC, `tia_alc`, that sources into IN the room light that its photodiode sinks. The host reads each channel with the LED off, writes a 6-bit code (33.3 nA per LSB), and reads every pulse twice in the same wake, LED off and on, so that the ambient the code leaves and the DAC's own error cancel in the difference. The datasheet's section on the four-channel version has its ports, registers and an application note.
+
+```
+ EN, RANGE, CH_EN[3:0], ALC0..3[5:0] -> tia4_seq (tia_wake_seq inside) -- ana_en[3:0], fb_rst, rng_hi, hold, codes
+ IREF -> tia_bias -- vbn1 --> 4 x { tia_disable, tia_ctrl, tia_ota, tia_fb, tia_alc } <-- vcm -- tia_vcm
+ ana_en[3:0] -> tia_any -> shared tia_ctrl: bias and VCM on while any channel is on
+```
+
 ## Results
 
 Every figure below comes from `signoff run signoff/tia.toml` and `signoff run signoff/ota.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The model rows compare the behavioural model's 1% wake time, its noise of one sample and its low-range bandwidth with the whole front end at each corner, and the sequencer's rows come from its RTL in Icarus Verilog and from the OpenROAD flow, with no analog corner. The rows named in the specification come first, then the project's own.
@@ -88,7 +96,7 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 
 <!-- end of results table -->
 
-Two rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.2% at every corner. The four-channel version with its ambient-light DAC is not built and stands on the pending list too.
+Two rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.2% at every corner. The four-channel version with its ambient-light DAC is built; its rows that are not met yet stand on the pending list too.
 
 ## Layout of the OTA
 
@@ -100,7 +108,7 @@ The PNG is made from the GDS by `$PYTHON_EXE layout/plot.py build/layout/tia_ota
 
 ## Model, sequencer and schematics
 
-The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response (with the OTA's output impedance), input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. It also compares the noise that one sample holds on the next stage's 2 pF (the input noise through the closed loop over the whole band, plus kT/C) with a wide-band `.noise` run of the whole front end on that capacitor. ngspice has no periodic noise analysis, so that figure is an estimate from `.noise` with the sampling switch closed. `make model` fits the model at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY. At tt with the extracted OTA (`make model OTA=extracted && make ppg`) the model gives each sample 388 uV rms of noise and recovers the 72 bpm pulse, with a pulse signal-to-noise ratio of 3.0 dB per sample and 14.0 dB in 0.5 to 5 Hz of the 100 Hz samples.
+The Python model (`tia/model.py`) carries each range's DC transimpedance, closed-loop response (with the OTA's output impedance), input noise density, output offset and wake transient. The `model` bench fits it at every corner from block runs of the OTA, the feedback network, the bias and VCM, made through the sign-off netlists with the extracted OTA, and compares its 1% wake time with a whole-circuit wake in each range. It also compares the noise that one sample holds on the next stage's 2 pF (the input noise through the closed loop over the whole band, plus kT/C) with a wide-band `.noise` run of the whole front end on that capacitor. ngspice has no periodic noise analysis, so that figure is an estimate from `.noise` with the sampling switch closed. `make model` fits the model at one corner and `make ppg` plays a 10 s wrist PPG record through it with 100 Hz LED pulses at 4% duty, sampled at READY. The record carries 1 uA of room light, which the channel's DAC cancels, and reads each wake twice (LED off, then on). At tt with the extracted OTA (`make model OTA=extracted && make ppg`) the model recovers the 72 bpm pulse as 72.1 bpm from the difference of the two reads, with a pulse signal-to-noise ratio of -0.5 dB per sample and 8.8 dB in 0.5 to 5 Hz of the 100 Hz samples.
 
 The wake sequencer `tia_wake_seq` holds reset for max(N, 20) cycles and raises READY max(M, 34) cycles after release. The datasheet's window (N from 20 to 24, M from 34 to 38) comes from wakes at full scale at 70 C, which rows of the project's own hold at both ends of the window in each range. The sequencer has a self-checking testbench against a cycle model of its own (`rtl/tb`, 155,886 comparisons in Icarus Verilog), a reset test that counts unknown outputs, and one script (`flow/run.sh`) that takes it through the stock OpenROAD flow for sky130hd, timed at the slow and fast corners with a 5% derate. It closes with 797 ns of setup slack, 0.11 ns of hold slack and no routing violation, in 1,478 um2 of cells.
 
@@ -108,7 +116,7 @@ The bias, VCM, control and OTA leaves are drawn xschem schematics. The feedback 
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machines that build it (`signoff help`). It runs every bench of a configuration at each corner, with the fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/tia.limits.toml` and `signoff/ota.limits.toml`, equal copies of the locked files. `signoff/ota.toml` judges the drawn OTA alone (DRC, LVS, extraction and its open-loop rows) and `signoff/tia.toml` the whole front end with that extraction in it. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. Today the OTA ends SIGNOFF PASS and the front end SIGNOFF OPEN, with only the rows on the pending list open, which CI prints. Each run also applies its planted faults to a copy of the project (patches in `tests/cases/faults/`, each a slip a designer could make) and requires a row or check to catch them: the replica's current switch gated from the reset line, the high range's Cf units each carrying the unit count, the sequencer's READY floor tested on N, and an OTA load on the wrong well in the layout.
+The project needs the `signoff` command, which is installed on the machines that build it (`signoff help`). It runs every bench of a configuration at each corner, with the fixed-seed mismatch samples, and holds each figure to the specification's limits in `signoff/tia.limits.toml` and `signoff/ota.limits.toml`, equal copies of the locked files. `signoff/ota.toml` judges the drawn OTA alone (DRC, LVS, extraction and its open-loop rows) and `signoff/tia.toml` the whole front end with that extraction in it. `signoff/tia4.toml` judges the four-channel version against `signoff/tia4.limits.toml` with the same extraction: its locked rows for the worst of the four channels, the DAC's rows, crosstalk, a disabled channel, and its sequencer's bench, reset test and flow. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. Today the OTA ends SIGNOFF PASS, and the front end and the four-channel version SIGNOFF OPEN, with only the rows on the pending list open, which CI prints. The four-channel version misses rows of its high range at the cold corners and its crosstalk row there, as the pending list says. Each run also applies its planted faults to a copy of the project (patches in `tests/cases/faults/`, each a slip a designer could make) and requires a row or check to catch them: the replica's current switch gated from the reset line, the high range's Cf units each carrying the unit count, the sequencer's READY floor tested on N, an OTA load on the wrong well in the layout, and the four-channel sequencer latching its codes while awake.
 
 ## Set-up and use
 
