@@ -639,7 +639,7 @@ The DAC has 63 low-threshold PMOS units (40/6 each) from VDDA into IN, in binary
 
 .. image:: img/dac.png
 
-The plot is ``make plot-dac``: the DAC's current with IN held at VDDA/3 in reset, at the five corners with the extracted OTA's leaves, and the DNL of five fixed mismatch seeds at each corner (``benches/model/alc.sp`` through ``tia/rundeck``). Without mismatch code 63 gives 2.10 uA at tt, 1.94 uA at slow_cold, 2.30 uA at fast_hot, 1.93 uA at sf_cold and 2.34 uA at fs_hot, within 10% of 2.1 uA, and the five seeds keep the DNL within 0.24 LSB at every corner. The rows ``alc_full_scale``, ``alc_monotonic`` and ``alc_dnl`` hold the same figures over 30 mismatch samples at each corner in sign-off.
+The plot is ``make plot-dac``: the DAC's current with IN held at VDDA/3 in reset, at the five corners with the extracted OTA's leaves, and the DNL of five fixed mismatch seeds at each corner (``benches/model/alc.sp`` through ``tia/rundeck``). Without mismatch code 63 gives 2.10 uA at tt, 1.94 uA at slow_cold, 2.30 uA at fast_hot, 1.93 uA at sf_cold and 2.34 uA at fs_hot, within 10% of 2.1 uA, and the five seeds keep the DNL within 0.24 LSB at every corner. Over 30 mismatch samples at each corner in sign-off the DAC stays monotonic with its DNL inside 0.5 LSB (rows ``alc_monotonic`` and ``alc_dnl``), but its full scale spans -16.1 to +21.5% of 2.1 uA, and 55 of the 150 samples fall outside the 10% of ``alc_full_scale``, so the reference's mismatch needs more area (see the pending list).
 
 Crosstalk
 ~~~~~~~~~

@@ -191,17 +191,17 @@ The plan of the four-channel version (four channels on one bias, VCM and sequenc
      - A source resistor of 0.15 to 0.2 V in each DAC unit left a 25/2 low-threshold unit 7.3 nA instead of 33 nA at ss, 0.55 V, 0 C, so code 30 would cancel well under half of 1 uA of ambient and the high range would clip.
      - serious
      - No degeneration: each unit (40/6) sits behind a source switch of 16/0.35, and a reference loop sets the common gate line in reset. The pulse-to-pulse error that degeneration was to divide is removed by reading the ambient in the same wake.
-     - ``alc`` (rows ``alc_full_scale``, ``alc_monotonic``, ``alc_dnl``, 30 mismatch samples at every corner): without mismatch code 63 gives 1.93 to 2.34 uA over the corners (``make plot-dac``). The high range at the cold corners is not met in the whole version (see the pending list).
+     - ``alc`` (rows ``alc_full_scale``, ``alc_monotonic``, ``alc_dnl``, 30 mismatch samples at every corner): without mismatch code 63 gives 1.93 to 2.34 uA over the corners (``make plot-dac``); monotonic and DNL met, full scale not met under mismatch (-16.1 to +21.5%). The high range at the cold corners is not met in the whole version (see the pending list).
    * - R21
      - A gate line clamped to VDDL would take about 63 us to slew to its bias on the reference current, and a VDDL-level node on a p+ diffusion in a VDDA n-well would feed VDDA from VDDL.
      - serious
      - The code current is cut at source-side switches whose gates are NAND(bit, enable) on VDDL. The gate line is clamped to VDDA in power-down, and every n-well of the DAC is on VDDA.
-     - ``powerdown4`` prints the VDDL current and every VDDA branch, signed (row ``power_down``). ``wake4_hi`` runs at the reset floor, N = 20, at every corner.
+     - ``powerdown4`` prints the VDDL current and every VDDA branch, signed (row ``power_down``, not met: 208 nA per channel at fs_hot, 70 C). ``wake4_hi`` runs at the reset floor, N = 20, at every corner.
    * - R22
      - A transimpedance read from the absolute output with 1 uA of ambient and code 30 would need the ambient cancelled to within 2 nA (0.06 LSB).
      - serious
      - ``wake4_hi`` and ``wake4_lo`` read the transimpedance from an LED step after READY with the codes held, so the ambient the code leaves drops out.
-     - Rows ``function_typical`` and ``function`` of the four-channel configuration. At tt the farthest channel reads 0.980 MOhm.
+     - Rows ``function_typical`` and ``function`` of the four-channel configuration. At tt the farthest channel reads 0.9798 MOhm, just under 0.98, and the cold corners are not met (see the pending list).
    * - R23
      - Four inn bodies add about 0.45 pF each to VCM, so VCM takes 17.4 us to reach 0.5%, and with ambient light the photodiodes start further below VCM.
      - minor

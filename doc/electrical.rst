@@ -89,16 +89,16 @@
      - whole front end, extracted OTA
    * - model_wake_hi
      - at most 15
-     - 0.4564
-     - 1.456
-     - 1.898
+     - 0.06401
+     - 0.9967
+     - 1.571
      - %
      - model against the whole front end, extracted OTA
    * - model_wake_lo
      - at most 15
-     - 0.8323
-     - 2.801
-     - 11.86
+     - 0.2768
+     - 1.38
+     - 9.131
      - %
      - model against the whole front end, extracted OTA
    * - sequencer_bench

@@ -12,18 +12,18 @@
      - fs_hot
    * - 1% wake time, high range
      - us
-     - 40.29 / 40.88
-     - 44.25 / 44.7
-     - 37.74 / 38.33
-     - 42.47 / 42.66
-     - 43.25 / 44.08
+     - 40.48 / 40.88
+     - 44.54 / 44.7
+     - 37.86 / 38.33
+     - 42.63 / 42.66
+     - 43.39 / 44.08
    * - 1% wake time, low range
      - us
-     - 18.41 / 17.91
-     - 20.3 / 20.13
-     - 16.85 / 15.41
-     - 19.83 / 17.73
-     - 19.13 / 18.85
+     - 18.15 / 17.91
+     - 19.93 / 20.13
+     - 16.62 / 15.41
+     - 19.35 / 17.73
+     - 18.9 / 18.85
    * - Bandwidth, high range
      - kHz
      - 47.95 / 46.97

@@ -114,20 +114,20 @@
    * - model_wake_hi
      - at most 15
      - %
-     - 1.456
-     - 1.006
-     - 1.543
-     - 0.4564
-     - 1.898
+     - 0.9967
+     - 0.3548
+     - 1.226
+     - 0.06401
+     - 1.571
      - model against the whole front end, extracted OTA
    * - model_wake_lo
      - at most 15
      - %
-     - 2.801
-     - 0.8323
-     - 9.336
-     - 11.86
-     - 1.508
+     - 1.38
+     - 0.9941
+     - 7.863
+     - 9.131
+     - 0.2768
      - model against the whole front end, extracted OTA
    * - sequencer_bench
      - at most 0

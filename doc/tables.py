@@ -19,7 +19,10 @@ CORNERS = ["tt", "slow_cold", "fast_hot", "sf_cold", "fs_hot"]
 RUNS = {
     "tia": ("signoff/tia.toml", "build/signoff/tia/spec/values.csv"),
     "ota": ("signoff/ota.toml", "build/signoff/ota/spec/values.csv"),
+    "tia4": ("signoff/tia4.toml", "build/signoff/tia4/spec/values.csv"),
 }
+# the datasheet's tables are of the single channel and the drawn OTA
+SINGLE = ("tia", "ota")
 MODEL_RUNS = "build/signoff/tia/spec/model/{corner}/command.log"
 MODEL_ROWS = [
     ("1% wake time, high range", "us", "wake_hi_model_us", "wake_hi_us"),
@@ -98,6 +101,14 @@ def source_of(run, row):
     bench = row["figure"].split(".")[0]
     if run == "ota":
         return "extracted OTA alone"
+    if run == "tia4":
+        if bench in ("seq4_bench", "seq4_reset"):
+            return "four-channel sequencer RTL"
+        if bench == "flow4":
+            return "four-channel sequencer, routed by OpenROAD"
+        if bench == "alc":
+            return "DAC with tia_bias, schematic"
+        return "four channels, extracted OTA"
     if bench == "model":
         return "model against the whole front end, extracted OTA"
     if bench in ("seq_bench", "seq_reset"):
@@ -129,11 +140,12 @@ def readme_block(table):
     lines = [README_START, "",
              "| Row | Limit | Unit | Worst | Corner | Over the corners | Source |",
              "|---|---|---|---|---|---|---|"]
-    for _, row, by_corner, source in table:
+    for run, row, by_corner, source in table:
         value, corner = worst(row, by_corner)
         every = [v for values in by_corner.values() for v in values]
         kind = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{kind} | {limit_text(row)} | {row.get('unit', '')} | "
+        name = f"tia4 {row['name']}" if run == "tia4" else row["name"]
+        lines.append(f"| {name}{kind} | {limit_text(row)} | {row.get('unit', '')} | "
                      f"{number(value)} | {corner} | {span(every)} | {source} |")
     lines += ["", README_END]
     return "\n".join(lines)
@@ -204,7 +216,7 @@ def model_table(figures):
 def main():
     for _, values_path in RUNS.values():
         if not (ROOT / values_path).is_file():
-            sys.exit(f"tables: no {values_path}; run signoff on both configurations first")
+            sys.exit(f"tables: no {values_path}; run signoff on every configuration first")
     table = collect()
     if not table:
         sys.exit("tables: the sign-off runs hold no measured row")
@@ -214,8 +226,9 @@ def main():
     if not pattern.search(readme):
         sys.exit("tables: README.md has no results-table markers")
     (ROOT / "README.md").write_text(pattern.sub(lambda _: readme_block(table), readme))
-    (ROOT / "doc" / "results.rst").write_text(datasheet_table(table))
-    (ROOT / "doc" / "electrical.rst").write_text(electrical_table(table))
+    single = [entry for entry in table if entry[0] in SINGLE]
+    (ROOT / "doc" / "results.rst").write_text(datasheet_table(single))
+    (ROOT / "doc" / "electrical.rst").write_text(electrical_table(single))
     (ROOT / "doc" / "model.rst").write_text(model_table(model_figures()))
 
 

@@ -25,7 +25,7 @@ The four-channel version `dally_tia4` puts four channels on one `tia_bias`, one 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tia.toml` and `signoff run signoff/ota.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The model rows compare the behavioural model's 1% wake time, its noise of one sample and its low-range bandwidth with the whole front end at each corner, and the sequencer's rows come from its RTL in Icarus Verilog and from the OpenROAD flow, with no analog corner. The rows named in the specification come first, then the project's own.
+Every figure below comes from `signoff run signoff/tia.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/tia4.toml`, the runs that CI makes, in ngspice at the five corners: tt (0.6 V, 27 C), slow_cold (ss, 0.55 V, 0 C, res and cap high), fast_hot (ff, 0.65 V, 70 C, res and cap low), sf_cold (sf, 0.55 V, 0 C) and fs_hot (fs, 0.55 V, 70 C). The front end is simulated with the OTA extracted from its layout (Magic, with wiring capacitance and the wells' junctions) and the other four leaves from their xschem netlists with estimated wire loads. Rows with mismatch samples give the spread of every sample at every corner named. The model rows compare the behavioural model's 1% wake time, its noise of one sample and its low-range bandwidth with the whole front end at each corner, and the sequencer's rows come from its RTL in Icarus Verilog and from the OpenROAD flow, with no analog corner. The rows named in the specification come first, then the project's own. The rows of the four-channel version, from `signoff run signoff/tia4.toml`, follow with the prefix tia4, each the worst of the four channels.
 
 <!-- results table: written by doc/tables.py from the last sign-off runs -->
 
@@ -42,8 +42,8 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 | power_down | at most 50 | nA | 0.4199 | sf_cold | 0.08875 to 0.4199 | whole front end, extracted OTA |
 | function_typical | 0.98 to 1.02 | MOhm | 0.998 | tt | 0.998 | whole front end, extracted OTA |
 | function | 0.8 to 1.2 | MOhm | 0.8778 | fast_hot | 0.8778 to 1.111 | whole front end, extracted OTA |
-| model_wake_hi | at most 15 | % | 1.898 | fs_hot | 0.4564 to 1.898 | model against the whole front end, extracted OTA |
-| model_wake_lo | at most 15 | % | 11.86 | sf_cold | 0.8323 to 11.86 | model against the whole front end, extracted OTA |
+| model_wake_hi | at most 15 | % | 1.571 | fs_hot | 0.06401 to 1.571 | model against the whole front end, extracted OTA |
+| model_wake_lo | at most 15 | % | 9.131 | sf_cold | 0.2768 to 9.131 | model against the whole front end, extracted OTA |
 | sequencer_bench | at most 0 |  | 0 | tt | 0 | sequencer RTL |
 | sequencer_bench_checks | at least 1000 |  | 1.559e+05 | tt | 1.559e+05 | sequencer RTL |
 | sequencer_reset | at most 0 |  | 0 | tt | 0 | sequencer RTL |
@@ -93,10 +93,30 @@ Every figure below comes from `signoff run signoff/tia.toml` and `signoff run si
 | sweep_monotonic_lo | at most 1 | mV | 8.026 | sf_cold | 0.01023 to 8.026 | whole front end, extracted OTA |
 | ota_gain | at least 45 | dB | 48.07 | fs_hot | 48.07 to 58.19 | extracted OTA alone |
 | ota_ugf | at least 150 | kHz | 161.5 | slow_cold | 161.5 to 277.9 | extracted OTA alone |
+| tia4 wake_hi | at most 60 | us | 45.89 | tt | 27.94 to 45.89 | four channels, extracted OTA |
+| tia4 wake_lo | at most 60 | us | 31.41 | slow_cold | 19.03 to 31.41 | four channels, extracted OTA |
+| tia4 power_on | at most 4 | uW | 3.106 | tt | 3.106 | four channels, extracted OTA |
+| tia4 power_down | at most 50 | nA | 208 | fs_hot | 3.665 to 208 | four channels, extracted OTA |
+| tia4 function_typical | 0.98 to 1.02 | MOhm | 0.9798 | tt | 0.9798 | four channels, extracted OTA |
+| tia4 function | 0.8 to 1.2 | MOhm | -0.002824 | slow_cold | -0.002824 to 1.008 | four channels, extracted OTA |
+| tia4 sequencer_bench | at most 0 |  | 0 | tt | 0 | four-channel sequencer RTL |
+| tia4 sequencer_bench_checks | at least 1000 |  | 9.5e+05 | tt | 9.5e+05 | four-channel sequencer RTL |
+| tia4 sequencer_reset | at most 0 |  | 0 | tt | 0 | four-channel sequencer RTL |
+| tia4 flow_setup_slack | at least 0 | ns | 796.6 | tt | 796.6 | four-channel sequencer, routed by OpenROAD |
+| tia4 flow_hold_slack | at least 0 | ns | 0.1 | tt | 0.1 | four-channel sequencer, routed by OpenROAD |
+| tia4 flow_route | at most 0 |  | 0 | tt | 0 | four-channel sequencer, routed by OpenROAD |
+| tia4 crosstalk | at most -60 | dB | -54.97 | slow_cold | -64.3 to -54.97 | four channels, extracted OTA |
+| tia4 channel_off_clamped | at most 10 | mV | -2.169 | sf_cold | -2.598 to -2.169 | four channels, extracted OTA |
+| tia4 channel_off_floor | at least -50 | mV | -2.731 | fs_hot | -2.731 to -2.384 | four channels, extracted OTA |
+| tia4 channels_function | 0.8 to 1.2 | MOhm | -0.0077 | sf_cold | -0.0077 to 1.114 | four channels, extracted OTA |
+| tia4 channels_power | at most 0.8 |  | 0.7874 | fs_hot | 0.3051 to 0.7874 | four channels, extracted OTA |
+| tia4 alc_full_scale | -10 to 10 | % | 21.55 | fs_hot | -16.11 to 21.55 | DAC with tia_bias, schematic |
+| tia4 alc_monotonic | at least 0.01 | LSB | 0.7114 | sf_cold | 0.7114 to 0.9862 | DAC with tia_bias, schematic |
+| tia4 alc_dnl | at most 0.5 | LSB | 0.3002 | sf_cold | 0.02618 to 0.3002 | DAC with tia_bias, schematic |
 
 <!-- end of results table -->
 
-Two rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.2% at every corner. The four-channel version with its ambient-light DAC is built; its rows that are not met yet stand on the pending list too.
+Two rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.6% at every corner. The four-channel version with its ambient-light DAC is built, but its first sign-off run leaves several rows unmet: the high range at the cold corners, its power-down current at fs_hot, the DAC's full scale under mismatch and the crosstalk at the cold corners. Its .ac, loop and noise benches stop in ngspice, so bandwidth_hi, phase_margin_hi, noise_hi and, at two corners, phase_margin_lo have no figure in the table. All of them stand on the pending list with their figures.
 
 ## Layout of the OTA
 
@@ -127,7 +147,7 @@ On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus Ver
 make test    # the tests alone (pytest on the measurement code, the model and the flow report reader)
 ```
 
-On a clean clone with an empty HOME and the packages already installed, `.ci/run` took 463 s of wall time on an 8-core machine. The front end's spec rows took 173 s of it and its three planted faults 253 s. The replica fault reruns the operating-point row, which carries 30 mismatch samples at every corner.
+On a clean clone with an empty HOME and the packages already installed, `.ci/run` took 1,667 s of wall time on an 8-core machine that was running other simulations at the same time, with the four-channel configuration the largest part. The replica fault reruns the operating-point row, which carries 30 mismatch samples at every corner.
 
 The user targets run the whole front end at any process corner (tt, ss, ff, sf, fs), temperature from 0 to 70 C and supply from 0.55 to 0.65 V (`VDD=`, default 0.6, and `VDD_LOGIC=`, default 1.8):
 
@@ -143,6 +163,8 @@ make ppg                              # a 10 s PPG record through the fitted mod
 make seq-bench                        # the sequencer's self-checking testbench in Icarus Verilog
 make seq-reset                        # its reset test
 make flow                             # the sequencer through OpenROAD-flow-scripts, into build/flow
+make seq4-bench seq4-reset flow4      # the same for the four-channel sequencer
+make plot-dac                         # the DAC's transfer and DNL at the five corners, into doc/img/dac.png
 make schematic-compare REF=39ee0f3    # the leaf netlists of a commit against the working tree
 make schematic-png                    # the OTA sheet for the datasheet (needs xvfb-run)
 make plots                            # the datasheet plots, at the five corners with the extracted OTA
@@ -154,11 +176,11 @@ make plots                            # the datasheet plots, at the five corners
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells `tia_bias`, `tia_ota`, `tia_fb`, `tia_vcm`, `tia_ctrl` with symbols, drawn in xschem except `tia_fb`, whose resistor and capacitor array `xschem/gen/tia_fb.py` (with its helper `sch.py`) types out |
-| `spice/dally_tia.spice` | the hand-written level above the leaves |
+| `xschem/` | leaf cells `tia_bias`, `tia_ota`, `tia_fb`, `tia_vcm`, `tia_ctrl`, and for the four-channel version `tia_alc`, `tia_any` and `tia_disable`, with symbols, drawn in xschem except `tia_fb`, whose resistor and capacitor array `xschem/gen/tia_fb.py` (with its helper `sch.py`) types out |
+| `spice/` | the hand-written levels above the leaves, `dally_tia.spice` and `dally_tia4.spice` |
 | `layout/` | the Magic script that draws `tia_ota`, and the script that plots it |
-| `rtl/` | the wake sequencer in SystemVerilog, its d_cosim wrapper and build script; `rtl/tb/` its testbench and reset test |
-| `flow/` | the sequencer's OpenROAD-flow-scripts configuration, constraints, run script and report reader |
+| `rtl/` | the wake sequencer and the four-channel sequencer `tia4_seq` in SystemVerilog, their d_cosim wrappers and build script; `rtl/tb/` their testbenches and reset tests |
+| `flow/` | both sequencers' OpenROAD-flow-scripts configurations, constraints, run script and report reader |
 | `benches/` | the sign-off benches (plain ngspice decks); `benches/blocks/` holds the block benches, `benches/model/` the model's block runs and `benches/long/` the 100 s hold |
 | `tia/` | the measurement code (`measure.py`), the post scripts that signoff calls, `rundeck` for runs outside signoff, the model, its fit, bench and PPG record |
 | `tools/` | the corner-crossing runner and its cases and criteria, and the netlist comparison |
