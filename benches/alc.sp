@@ -16,7 +16,8 @@ Vrng rng_drive 0 0
 Rrng rng_drive rng_hi 1k
 Vhold hold_drive 0 0
 Rhold hold_drive hold 1k
-xctrl vdda 0 vddl ana_en fb_rst rng_hi hold pd en_l pd_l rst_l hold_l hi hi_b lo lo_b force_lo force_lo_b tia_ctrl
+xctrl vdda 0 vddl ana_en fb_rst rng_hi hold pd en_l pd_l rst_l hold_l hi hi_b lo lo_b force_lo force_lo_b
++ hold_a tia_ctrl
 xref iref 0 bench_iref
 xbias vdda 0 vddl iref vbn1 vbp2 pd en_l tia_bias
 

@@ -207,3 +207,8 @@ The plan of the four-channel version (four channels on one bias, VCM and sequenc
      - minor
      - VCM's MIM stays at 4 pF, and a 1 MHz probe of the top level reads 7.3 pF on VCM at tt and 7.9 pF at slow_cold with the extracted OTA, inside 8 pF. The reset floor stays at N = 20.
      - ``wake4_hi`` and ``wake4_lo`` print V(IN) - V(VCM) in the last reset cycle and the lowest IN of every channel at every corner, at N = 20.
+   * - R35
+     - In sleep at 2.38 uA in the low range, the high range's off PMOS has VDDL on its gate and FH below VSSA: 2.20 V at fs_hot.
+     - serious
+     - Range-switch drivers on rails at VDDA in sleep, clamps driven from VDDA.
+     - ``stress`` rows.

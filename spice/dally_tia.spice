@@ -7,13 +7,13 @@
 
 * level shift and drivers
 xctrl VDDA_CTRL VSSA VDDL ana_en fb_rst rng_hi hold pd en_l pd_l rst_l hold_l hi hi_b lo lo_b
-+ force_lo force_lo_b tia_ctrl
++ force_lo force_lo_b hold_a tia_ctrl
 
 * bias, common mode, amplifier, feedback
 xbias VDDA_BIAS VSSA VDDL IREF vbn1 vbp2 pd en_l tia_bias
 xvcm VDDA_VCM VSSA vcm pd en_l tia_vcm
-xota VDDA_OTA VSSA vcm IN ota_out vbn1 pd en_l pd_l rst_l hold_l tia_ota
-xfb VDDA_FB VSSA IN OUT fb_drive hi hi_b lo lo_b force_lo force_lo_b tia_fb
+xota VDDA_OTA VSSA vcm IN ota_out vbn1 pd en_l pd_l rst_l hold_a tia_ota
+xfb VDDA_FB VSSA IN OUT fb_drive hi hi_b lo lo_b force_lo force_lo_b hold_a tia_fb
 
 * wires between blocks, estimated
 Cw_in IN VSSA 5f

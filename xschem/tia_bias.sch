@@ -212,3 +212,76 @@ T {vbn1 to VSSA} 810 200 0 0 0.2 0.2 {}
 T {vbp2 to VDDL,} 1050 -375 0 0 0.2 0.2 {}
 T {n-well on VDDL} 1050 -355 0 0 0.2 0.2 {}
 T {tia_bias: input-pair gate bias vbn1 from IREF} -400 -620 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -450 0 0 {name=MI0p
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -350 0 0 {name=MI0n
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -200 0 0 {name=MK0d
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 -400 0 0 {name=lk1 sig_type=std_logic lab=en_l}
+C {devices/lab_pin.sym} 1620 -400 0 1 {name=lk2 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1520 -510 0 0 {name=lk3 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1520 -290 0 0 {name=lk4 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1300 -260 0 1 {name=lk5 sig_type=std_logic lab=vbp2}
+C {devices/lab_pin.sym} 1280 -200 0 1 {name=lk6 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=lk7 sig_type=std_logic lab=en_b}
+N 1520 -450 1540 -450 {}
+N 1540 -450 1540 -480 {}
+N 1540 -480 1520 -480 {}
+N 1520 -350 1540 -350 {}
+N 1540 -350 1540 -320 {}
+N 1540 -320 1520 -320 {}
+N 1480 -450 1460 -450 {}
+N 1460 -450 1460 -350 {}
+N 1460 -350 1480 -350 {}
+N 1520 -420 1520 -380 {}
+N 1380 -400 1460 -400 {}
+N 1520 -400 1620 -400 {}
+N 1520 -480 1520 -510 {}
+N 1520 -320 1520 -290 {}
+N 1260 -230 1260 -260 {}
+N 1260 -170 1260 -140 {}
+N 1260 -260 1300 -260 {}
+N 1300 -260 1300 -140 {}
+N 1300 -140 1260 -140 {}
+N 1260 -200 1280 -200 {}
+N 1220 -200 1180 -200 {}
+T {half of MK0, drain and source on vbp2: cancels the charge MK0 dumps} 1060 -110 0 0 0.2 0.2 {}
+T {onto vbp2 as it turns off, which would lift vbp2 above VDDL at 1.95 V} 1060 -90 0 0 0.2 0.2 {}
+T {en_b lags en_l by one gate} 1560 -500 0 0 0.2 0.2 {}

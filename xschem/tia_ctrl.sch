@@ -162,7 +162,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=Mp_hi
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=Mp_hi
 W=2
 L=0.35
 nf=1
@@ -173,7 +173,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mn_hi
@@ -190,7 +190,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=Mp_lo
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 650 0 0 {name=Mp_lo
 W=2
 L=0.35
 nf=1
@@ -201,7 +201,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 0 750 0 0 {name=Mn_lo
@@ -218,7 +218,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 400 650 0 0 {name=Mp_lo_b
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 650 0 0 {name=Mp_lo_b
 W=2
 L=0.35
 nf=1
@@ -229,7 +229,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=Mn_lo_b
@@ -246,7 +246,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=Mp_force_lo_b
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=Mp_force_lo_b
 W=2
 L=0.35
 nf=1
@@ -257,7 +257,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=Mn_force_lo_b
@@ -516,7 +516,6 @@ N 40 330 20 330 {}
 N -20 200 -40 200 {}
 N -40 200 -40 300 {}
 N -40 300 -20 300 {}
-N 420 170 420 100 {}
 N 420 230 420 270 {}
 N 420 330 420 400 {}
 N 420 200 440 200 {}
@@ -536,7 +535,6 @@ N 840 350 900 350 {}
 N 420 250 900 250 {}
 N -300 550 800 550 {}
 N -300 850 800 850 {}
-N 20 620 20 550 {}
 N 20 680 20 720 {}
 N 20 780 20 850 {}
 N 20 650 40 650 {}
@@ -548,7 +546,6 @@ N 40 780 20 780 {}
 N -20 650 -40 650 {}
 N -40 650 -40 750 {}
 N -40 750 -20 750 {}
-N 420 620 420 550 {}
 N 420 680 420 720 {}
 N 420 780 420 850 {}
 N 420 650 440 650 {}
@@ -561,7 +558,7 @@ N 380 650 360 650 {}
 N 360 650 360 750 {}
 N 360 750 380 750 {}
 N -240 700 -40 700 {}
-N 20 700 360 700 {}
+N 20 700 260 700 {}
 N 160 740 160 700 {}
 N 160 800 160 850 {}
 N 840 800 900 800 {}
@@ -617,10 +614,11 @@ N 120 1210 150 1210 {}
 N 120 1300 150 1300 {}
 N -20 1100 -40 1100 {}
 N -40 1100 -40 1210 {}
-N -240 1210 80 1210 {}
+N -240 1210 -40 1210 {}
+N 40 1210 80 1210 {}
+C {devices/lab_pin.sym} 40 1210 0 0 {name=l31b sig_type=std_logic lab=rst_l_b}
 N 80 1300 -240 1300 {}
 N 240 1100 220 1100 {}
-N 620 1070 620 1000 {}
 N 620 1130 620 1170 {}
 N 620 1230 620 1380 {}
 N 620 1100 640 1100 {}
@@ -652,7 +650,7 @@ C {devices/lab_pin.sym} -300 -50 0 0 {name=l12 sig_type=std_logic lab=VSSA}
 C {devices/lab_wire.sym} 220 -200 0 0 {name=l13 sig_type=std_logic lab=rst_l_b}
 C {devices/lab_pin.sym} -300 100 0 0 {name=l14 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -300 400 0 0 {name=l15 sig_type=std_logic lab=VSSA}
-C {devices/lab_wire.sym} 220 250 0 0 {name=l16 sig_type=std_logic lab=hi_b}
+C {devices/lab_wire.sym} 220 250 0 0 {name=l16 sig_type=std_logic lab=hi_b_l}
 C {devices/lab_pin.sym} 840 350 0 0 {name=l17 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} -300 550 0 0 {name=l18 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -300 850 0 0 {name=l19 sig_type=std_logic lab=VSSA}
@@ -668,9 +666,9 @@ C {devices/lab_wire.sym} 120 1255 3 0 {name=l28 sig_type=std_logic lab=nand_mid}
 C {devices/lab_pin.sym} 150 1210 0 1 {name=l29 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 150 1300 0 1 {name=l30 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} -240 1210 0 0 {name=l31 sig_type=std_logic lab=rng_hi}
-C {devices/lab_pin.sym} -240 1300 0 0 {name=l32 sig_type=std_logic lab=rst_l_b}
+C {devices/lab_pin.sym} -240 1300 0 0 {name=l32 sig_type=std_logic lab=rng_hi}
 C {devices/lab_pin.sym} 220 1100 0 0 {name=l33 sig_type=std_logic lab=rst_l_b}
-C {devices/lab_wire.sym} 440 1150 0 0 {name=l34 sig_type=std_logic lab=force_lo}
+C {devices/lab_wire.sym} 440 1150 0 0 {name=l34 sig_type=std_logic lab=force_lo_l}
 C {devices/lab_pin.sym} 840 1330 0 0 {name=l35 sig_type=std_logic lab=force_lo}
 T {lvt: 2.5 uA at 0.55 V, ss, 0 C} 60 -1210 0 0 0.2 0.2 {}
 T {gate swings to VDDL, minimum} 60 -990 0 0 0.2 0.2 {}
@@ -683,7 +681,310 @@ T {force_lo = not(rng_hi and not fb_rst): the low-range network is switched in} 
 T {in the low range and in parallel during every reset} -380 960 0 0 0.2 0.2 {}
 T {NAND pull-ups, L=0.35 for leakage} 300 1040 0 0 0.2 0.2 {}
 T {series pair, twice} 160 1300 0 0 0.2 0.2 {}
+T {rng_hi at the bottom, so the middle node} -380 1400 0 0 0.2 0.2 {}
+T {is never left floating below VSSA} -380 1420 0 0 0.2 0.2 {}
 T {the inverter width} 160 1320 0 0 0.2 0.2 {}
 T {tia_ctrl: level shifting and decoding of the sequencer outputs} -400 -1560 0 0 0.4 0.4 {}
 T {Every VDDL inverter is 2/0.35 over 1/0.15. The PMOS use L=0.35 because L=0.15 leaks 30 nA/um at 1.95 V and 70 C,} -400 -1500 0 0 0.2 0.2 {}
 T {and still give 35 uA/um at ss. The minimum NMOS charges 50 fF in 3 ns.} -400 -1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=Mvn_l
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -700 0 0 {name=Mvn_a
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -560 0 0 {name=Cvn W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=Mvp_l
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -250 0 0 {name=Mvp_a
+W=2
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -110 0 0 {name=Cvp W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=Mp_hi_b_a
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=Mn_hi_b_a
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=Mp_force_lo_lb
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=Mn_force_lo_lb
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=Mp_force_lo
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=Mn_force_lo
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1550 0 0 {name=Mp_hold_a
+W=2
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1650 0 0 {name=Mn_hold_a
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/opin.sym} 1500 1600 0 0 {name=p_hold_a lab=hold_a}
+C {devices/lab_pin.sym} 420 170 0 0 {name=lr1 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 20 620 0 0 {name=lr2 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 420 620 0 0 {name=lr3 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 620 1070 0 0 {name=lr4 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 360 700 0 0 {name=lr5 sig_type=std_logic lab=hi_b_l}
+C {devices/lab_pin.sym} 1220 -760 0 0 {name=lr6 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1420 -760 0 0 {name=lr7 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1460 -700 0 1 {name=lr8 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1140 -700 0 0 {name=lr9 sig_type=std_logic lab=hold_l}
+C {devices/lab_pin.sym} 1600 -620 0 1 {name=lr10 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1320 -500 0 0 {name=lr11 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1220 -310 0 0 {name=lr12 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1420 -310 0 0 {name=lr13 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1460 -250 0 1 {name=lr14 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1140 -250 0 0 {name=lr15 sig_type=std_logic lab=rst_l}
+C {devices/lab_pin.sym} 1600 -170 0 1 {name=lr16 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 1320 -50 0 0 {name=lr17 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1080 250 0 0 {name=lr18 sig_type=std_logic lab=rng_hi}
+C {devices/lab_pin.sym} 1320 250 0 1 {name=lr19 sig_type=std_logic lab=hi_b}
+C {devices/lab_pin.sym} 1220 140 0 0 {name=lr20 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 1220 360 0 0 {name=lr21 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1080 1150 0 0 {name=lr22 sig_type=std_logic lab=force_lo_l}
+C {devices/lab_pin.sym} 1320 1150 0 1 {name=lr23 sig_type=std_logic lab=force_lo_lb}
+C {devices/lab_pin.sym} 1220 1040 0 0 {name=lr24 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1220 1260 0 0 {name=lr25 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1380 1150 0 0 {name=lr26 sig_type=std_logic lab=force_lo_lb}
+C {devices/lab_pin.sym} 1620 1150 0 1 {name=lr27 sig_type=std_logic lab=force_lo}
+C {devices/lab_pin.sym} 1520 1040 0 0 {name=lr28 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1520 1260 0 0 {name=lr29 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1080 1600 0 0 {name=lr30 sig_type=std_logic lab=hold_l_b}
+C {devices/lab_pin.sym} 1320 1600 0 1 {name=lr31 sig_type=std_logic lab=hold_a}
+C {devices/lab_pin.sym} 1220 1490 0 0 {name=lr32 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1220 1710 0 0 {name=lr33 sig_type=std_logic lab=VSSA}
+N 1220 -700 1240 -700 {}
+N 1240 -700 1240 -730 {}
+N 1240 -730 1220 -730 {}
+N 1220 -730 1220 -760 {}
+N 1420 -730 1420 -760 {}
+N 1420 -700 1460 -700 {}
+N 1180 -700 1140 -700 {}
+N 1380 -700 1340 -700 {}
+N 1340 -700 1340 -780 {}
+N 1340 -780 1140 -780 {}
+N 1140 -780 1140 -700 {}
+N 1220 -670 1220 -620 {}
+N 1420 -670 1420 -620 {}
+N 1220 -620 1600 -620 {}
+N 1320 -590 1320 -620 {}
+N 1320 -530 1320 -500 {}
+N 1220 -250 1240 -250 {}
+N 1240 -250 1240 -280 {}
+N 1240 -280 1220 -280 {}
+N 1220 -280 1220 -310 {}
+N 1420 -280 1420 -310 {}
+N 1420 -250 1460 -250 {}
+N 1180 -250 1140 -250 {}
+N 1380 -250 1340 -250 {}
+N 1340 -250 1340 -330 {}
+N 1340 -330 1140 -330 {}
+N 1140 -330 1140 -250 {}
+N 1220 -220 1220 -170 {}
+N 1420 -220 1420 -170 {}
+N 1220 -170 1600 -170 {}
+N 1320 -140 1320 -170 {}
+N 1320 -80 1320 -50 {}
+N 1220 200 1240 200 {}
+N 1240 200 1240 170 {}
+N 1240 170 1220 170 {}
+N 1220 300 1240 300 {}
+N 1240 300 1240 330 {}
+N 1240 330 1220 330 {}
+N 1180 200 1160 200 {}
+N 1160 200 1160 300 {}
+N 1160 300 1180 300 {}
+N 1220 230 1220 270 {}
+N 1080 250 1160 250 {}
+N 1220 250 1320 250 {}
+N 1220 170 1220 140 {}
+N 1220 330 1220 360 {}
+N 1220 1100 1240 1100 {}
+N 1240 1100 1240 1070 {}
+N 1240 1070 1220 1070 {}
+N 1220 1200 1240 1200 {}
+N 1240 1200 1240 1230 {}
+N 1240 1230 1220 1230 {}
+N 1180 1100 1160 1100 {}
+N 1160 1100 1160 1200 {}
+N 1160 1200 1180 1200 {}
+N 1220 1130 1220 1170 {}
+N 1080 1150 1160 1150 {}
+N 1220 1150 1320 1150 {}
+N 1220 1070 1220 1040 {}
+N 1220 1230 1220 1260 {}
+N 1520 1100 1540 1100 {}
+N 1540 1100 1540 1070 {}
+N 1540 1070 1520 1070 {}
+N 1520 1200 1540 1200 {}
+N 1540 1200 1540 1230 {}
+N 1540 1230 1520 1230 {}
+N 1480 1100 1460 1100 {}
+N 1460 1100 1460 1200 {}
+N 1460 1200 1480 1200 {}
+N 1520 1130 1520 1170 {}
+N 1380 1150 1460 1150 {}
+N 1520 1150 1620 1150 {}
+N 1520 1070 1520 1040 {}
+N 1520 1230 1520 1260 {}
+N 1220 1550 1240 1550 {}
+N 1240 1550 1240 1520 {}
+N 1240 1520 1220 1520 {}
+N 1220 1650 1240 1650 {}
+N 1240 1650 1240 1680 {}
+N 1240 1680 1220 1680 {}
+N 1180 1550 1160 1550 {}
+N 1160 1550 1160 1650 {}
+N 1160 1650 1180 1650 {}
+N 1220 1580 1220 1620 {}
+N 1080 1600 1160 1600 {}
+N 1220 1600 1320 1600 {}
+N 1220 1520 1220 1490 {}
+N 1220 1680 1220 1710 {}
+T {Switched rails for the range-switch gates. In sleep and for the first cycles of a wake the clamps sink} 1040 -900 0 0 0.2 0.2 {}
+T {the photocurrent, so IN, FH, FL and OUT sit below VSSA. vn then sits at VDDA and drives the NMOS gates,} 1040 -880 0 0 0.2 0.2 {}
+T {and it moves to VDDL when hold falls and the OTA lifts those nodes. vp drives the PMOS off level the same way,} 1040 -860 0 0 0.2 0.2 {}
+T {switched by the reset, because FH follows IN until the reset loop has brought IN up to VCM.} 1040 -840 0 0 0.2 0.2 {}
+T {L=0.5 for leakage from VDDL} 1260 -760 0 0 0.2 0.2 {}
+T {200 fF holds the rail against the drivers' edges} 1060 -520 0 0 0.2 0.2 {}
+T {lvt with its well on vp: conducts with vp at VDDA} 1260 150 0 0 0.2 0.2 {}
+T {drives the 24 um force switch} 1560 1050 0 0 0.2 0.2 {}
+T {hold at VDDA for the output clamps, whose drains sit below VSSA in sleep} 1260 1500 0 0 0.2 0.2 {}

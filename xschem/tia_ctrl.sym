@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -54 -6 0 0 0.3 0.3 {}
 T {@name} 135 -152 0 0 0.2 0.2 {}
-P 4 5 130 -140 -130 -140 -130 140 130 140 130 -140 {}
+P 4 5 130 -140 -130 -140 -130 160 130 160 130 -140 {}
 B 5 147.5 -132.5 152.5 -127.5 {name=VDDA dir=inout}
 L 7 130 -130 150 -130 {}
 T {VDDA} 125 -134 0 1 0.2 0.2 {}
@@ -60,3 +60,6 @@ T {force_lo} 125 106 0 1 0.2 0.2 {}
 B 5 147.5 127.5 152.5 132.5 {name=force_lo_b dir=out}
 L 4 130 130 150 130 {}
 T {force_lo_b} 125 126 0 1 0.2 0.2 {}
+B 5 147.5 147.5 152.5 152.5 {name=hold_a dir=out}
+L 4 130 150 150 150 {}
+T {hold_a} 125 146 0 1 0.2 0.2 {}

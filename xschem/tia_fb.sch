@@ -12,12 +12,15 @@ T {Cf_lo 20 pF puts the feedback zero (80 kHz) below the loop crossing} 320 -900
 T {Range TG PMOS wells are on VDDA because every p+ diffusion stays between VSSA and VDDA} -200 -700 0 0 0.2 0.2 {}
 T {force hi, 0.3 uA max, 1.9k at slow_cold} -260 -650 0 0 0.2 0.2 {}
 T {minimum, conducts at fast corners only} 340 -650 0 0 0.2 0.2 {}
-T {force lo, 3 uA at slow_cold, 0.4k (under 0.5% of Rf)} 1240 -650 0 0 0.2 0.2 {}
+T {force lo, also carries the photocurrent in sleep with its gate at VDDA} 1240 -650 0 0 0.2 0.2 {}
 T {half the NMOS width, fast corners only} 1840 -650 0 0 0.2 0.2 {}
 T {sense hi, 2 pF sampling charge only} 2740 -650 0 0 0.2 0.2 {}
 T {minimum} 3340 -650 0 0 0.2 0.2 {}
 T {sense lo, same as sense hi} 4240 -650 0 0 0.2 0.2 {}
 T {minimum} 4840 -650 0 0 0.2 0.2 {}
+T {In sleep the photocurrent flows from VSSA through this clamp and the low-range force switch, both with} -200 -500 0 0 0.2 0.2 {}
+T {their gates at VDDA, so no node below VSSA meets a gate at VDDL} -200 -470 0 0 0.2 0.2 {}
+T {OUT within 20 mV of VSSA at 1 uA, slow_cold} 5440 -650 0 0 0.2 0.2 {}
 T {No reset switch of its own: in reset force_lo closes too, so the reset loop is the low-range loop} -200 -430 0 0 0.2 0.2 {}
 T {in parallel with the high-range one, and Cf_hi discharges through Rf_lo.} -200 -400 0 0 0.2 0.2 {}
 T {typed out by xschem/gen/tia_fb.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
@@ -32,6 +35,7 @@ C {devices/ipin.sym} -400 -920 0 0 {name=p_lo lab=lo}
 C {devices/ipin.sym} -400 -880 0 0 {name=p_lo_b lab=lo_b}
 C {devices/ipin.sym} -400 -840 0 0 {name=p_force_lo lab=force_lo}
 C {devices/ipin.sym} -400 -800 0 0 {name=p_force_lo_b lab=force_lo_b}
+C {devices/ipin.sym} -400 -760 0 0 {name=p_hold_a lab=hold_a}
 C {sky130_fd_pr/res_high_po.sym} -200 -1100 0 0 {name=Rdum1
 W=1.41
 L=216
@@ -321,7 +325,7 @@ C {devices/lab_pin.sym} 280 -600 0 0 {name=l102 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l103 sig_type=std_logic lab=FH}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l104 sig_type=std_logic lab=VDDA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=Mfl_n
-W=4
+W=24
 L=0.15
 nf=1
 mult=1
@@ -428,18 +432,36 @@ C {devices/lab_pin.sym} 4820 -630 0 1 {name=l125 sig_type=std_logic lab=FL}
 C {devices/lab_pin.sym} 4780 -600 0 0 {name=l126 sig_type=std_logic lab=lo_b}
 C {devices/lab_pin.sym} 4820 -570 0 1 {name=l127 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 4820 -600 0 1 {name=l128 sig_type=std_logic lab=VDDA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5400 -600 0 0 {name=Mhold
+W=24
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 5420 -630 0 1 {name=l129 sig_type=std_logic lab=ota_out}
+C {devices/lab_pin.sym} 5380 -600 0 0 {name=l130 sig_type=std_logic lab=hold_a}
+C {devices/lab_pin.sym} 5420 -570 0 1 {name=l131 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 5420 -600 0 1 {name=l132 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 1800 -300 0 0 {name=Cw_IN m=1 value=25f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -330 0 0 {name=l129 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1800 -270 0 0 {name=l130 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1800 -330 0 0 {name=l133 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1800 -270 0 0 {name=l134 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 1900 -300 0 0 {name=Cw_FH m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -330 0 0 {name=l131 sig_type=std_logic lab=FH}
-C {devices/lab_pin.sym} 1900 -270 0 0 {name=l132 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1900 -330 0 0 {name=l135 sig_type=std_logic lab=FH}
+C {devices/lab_pin.sym} 1900 -270 0 0 {name=l136 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 2000 -300 0 0 {name=Cw_FL m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -330 0 0 {name=l133 sig_type=std_logic lab=FL}
-C {devices/lab_pin.sym} 2000 -270 0 0 {name=l134 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2000 -330 0 0 {name=l137 sig_type=std_logic lab=FL}
+C {devices/lab_pin.sym} 2000 -270 0 0 {name=l138 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 2100 -300 0 0 {name=Cw_ota_out m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 -330 0 0 {name=l135 sig_type=std_logic lab=ota_out}
-C {devices/lab_pin.sym} 2100 -270 0 0 {name=l136 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2100 -330 0 0 {name=l139 sig_type=std_logic lab=ota_out}
+C {devices/lab_pin.sym} 2100 -270 0 0 {name=l140 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 2200 -300 0 0 {name=Cw_OUT m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2200 -330 0 0 {name=l137 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2200 -270 0 0 {name=l138 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 2200 -330 0 0 {name=l141 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2200 -270 0 0 {name=l142 sig_type=std_logic lab=VSSA}

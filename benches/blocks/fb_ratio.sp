@@ -19,7 +19,7 @@ rh3 off_src h_lo 1k
 rh4 on_src h_lob 1k
 rh5 off_src h_flo 1k
 rh6 on_src h_flob 1k
-xh vdda 0 inh outh otah h_hi h_hib h_lo h_lob h_flo h_flob tia_fb
+xh vdda 0 inh outh otah h_hi h_hib h_lo h_lob h_flo h_flob 0 tia_fb
 cdh inh 0 10p
 rdh inh 0 1g
 ih inh 0 dc {ih1} ac 1
@@ -34,7 +34,7 @@ rl3 on_src l_lo 1k
 rl4 off_src l_lob 1k
 rl5 on_src l_flo 1k
 rl6 off_src l_flob 1k
-xl vdda 0 inl outl otal l_hi l_hib l_lo l_lob l_flo l_flob tia_fb
+xl vdda 0 inl outl otal l_hi l_hib l_lo l_lob l_flo l_flob 0 tia_fb
 cdl inl 0 10p
 rdl inl 0 1g
 il inl 0 dc {il1} ac 1
@@ -49,7 +49,7 @@ rr3 off_src r_lo 1k
 rr4 on_src r_lob 1k
 rr5 on_src r_flo 1k
 rr6 off_src r_flob 1k
-xr vdda 0 inr outr otar r_hi r_hib r_lo r_lob r_flo r_flob tia_fb
+xr vdda 0 inr outr otar r_hi r_hib r_lo r_lob r_flo r_flob 0 tia_fb
 cdr inr 0 10p
 rdr inr 0 1g
 ir inr 0 dc {ih1}

@@ -17,7 +17,7 @@ rh3 off_src h_lo 1k
 rh4 on_src h_lob 1k
 rh5 off_src h_flo 1k
 rh6 on_src h_flob 1k
-xh vdda 0 inh outh otah h_hi h_hib h_lo h_lob h_flo h_flob tia_fb
+xh vdda 0 inh outh otah h_hi h_hib h_lo h_lob h_flo h_flob 0 tia_fb
 cdh inh 0 10p
 rdh inh 0 1g noisy=0
 ih inh 0 dc 20n ac 1
@@ -32,7 +32,7 @@ rl3 on_src l_lo 1k
 rl4 off_src l_lob 1k
 rl5 on_src l_flo 1k
 rl6 off_src l_flob 1k
-xl vdda 0 inl outl otal l_hi l_hib l_lo l_lob l_flo l_flob tia_fb
+xl vdda 0 inl outl otal l_hi l_hib l_lo l_lob l_flo l_flob 0 tia_fb
 cdl inl 0 10p
 rdl inl 0 1g noisy=0
 il inl 0 dc 0.2u ac 1
@@ -47,7 +47,7 @@ rr3 off_src r_lo 1k
 rr4 on_src r_lob 1k
 rr5 on_src r_flo 1k
 rr6 off_src r_flob 1k
-xr vdda 0 inr outr otar r_hi r_hib r_lo r_lob r_flo r_flob tia_fb
+xr vdda 0 inr outr otar r_hi r_hib r_lo r_lob r_flo r_flob 0 tia_fb
 cdr inr 0 10p
 rdr inr 0 1g noisy=0
 ir inr 0 dc 20n ac 1
@@ -56,12 +56,12 @@ xsr outr vddl sr 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 p
 csr sr 0 2p
 
 * IN admittance of each range with the force node held: Rf, Cf and what IN carries to VSSA
-xyh vdda 0 inyh outyh otayh h_hi h_hib h_lo h_lob h_flo h_flob tia_fb
+xyh vdda 0 inyh outyh otayh h_hi h_hib h_lo h_lob h_flo h_flob 0 tia_fb
 vyh inyh vcm dc 0 ac 1
 vholdh otayh 0 {vdd/3 + 0.1}
 xsyh outyh vddl syh 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 csyh syh 0 2p
-xyl vdda 0 inyl outyl otayl l_hi l_hib l_lo l_lob l_flo l_flob tia_fb
+xyl vdda 0 inyl outyl otayl l_hi l_hib l_lo l_lob l_flo l_flob 0 tia_fb
 vyl inyl vcm dc 0 ac 1
 vholdl otayl 0 {vdd/3 + 0.1}
 xsyl outyl vddl syl 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -67,7 +67,7 @@ Rr6 off_s r_flob 1k
 * high range: the feedback network, the photodiode at half-scale light and the sampling load
 Xota_hi vdda 0 inp_hi inn_hi out_hi vbn1_hi pd en_l pd_l rst_l pd tia_ota
 Vbranch_hi out_hi fbd_hi 0
-Xfb_hi vdda 0 pd_hi sense_hi fbd_hi h_hi h_hib h_lo h_lob h_flo h_flob tia_fb
+Xfb_hi vdda 0 pd_hi sense_hi fbd_hi h_hi h_hib h_lo h_lob h_flo h_flob 0 tia_fb
 XSsamp_hi sense_hi vddl samp_hi 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Csamp_hi samp_hi 0 2p
 Cdiode_hi pd_hi 0 10p
@@ -77,7 +77,7 @@ Iph_hi pd_hi 0 100n
 * low range
 Xota_lo vdda 0 inp_lo inn_lo out_lo vbn1_lo pd en_l pd_l rst_l pd tia_ota
 Vbranch_lo out_lo fbd_lo 0
-Xfb_lo vdda 0 pd_lo sense_lo fbd_lo l_hi l_hib l_lo l_lob l_flo l_flob tia_fb
+Xfb_lo vdda 0 pd_lo sense_lo fbd_lo l_hi l_hib l_lo l_lob l_flo l_flob 0 tia_fb
 XSsamp_lo sense_lo vddl samp_lo 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Csamp_lo samp_lo 0 2p
 Cdiode_lo pd_lo 0 10p
@@ -91,7 +91,7 @@ Iout_lo 0 out_lo dc 0 ac 0
 
 * high range in reset, both force paths closed: its operating point alone
 Xota_rs vdda 0 inp_rs pd_rs out_rs vbn1_rs pd en_l pd_l rst_l pd tia_ota
-Xfb_rs vdda 0 pd_rs sense_rs out_rs r_hi r_hib r_lo r_lob r_flo r_flob tia_fb
+Xfb_rs vdda 0 pd_rs sense_rs out_rs r_hi r_hib r_lo r_lob r_flo r_flob 0 tia_fb
 XSsamp_rs sense_rs vddl samp_rs 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Csamp_rs samp_rs 0 2p
 Cdiode_rs pd_rs 0 10p

@@ -13,7 +13,7 @@ VDDL vddl 0 {vdd_logic}
 Vpd pd_s 0 pwl(0 {vdd} 5u {vdd} 5.005u 0)
 Vpdl pdl_s 0 pwl(0 {vdd_logic} 5u {vdd_logic} 5.005u 0)
 Ven en_s 0 pwl(0 0 5u 0 5.005u {vdd_logic})
-Vhold hold_s 0 pwl(0 {vdd_logic} 11u {vdd_logic} 11.005u 0)
+Vhold hold_s 0 pwl(0 {vdd} 11u {vdd} 11.005u 0)
 Vrst rst_s 0 {vdd_logic}
 Rctl_pd pd_s pd 1k
 Rctl_pdl pdl_s pd_l 1k
@@ -42,7 +42,7 @@ Rr4 on_s r_lob 1k
 Rr5 on_s r_flo 1k
 Rr6 off_s r_flob 1k
 Xota vdda 0 inp in out vbn1 pd en_l pd_l rst_l hold tia_ota
-Xfb vdda 0 in sense out r_hi r_hib r_lo r_lob r_flo r_flob tia_fb
+Xfb vdda 0 in sense out r_hi r_hib r_lo r_lob r_flo r_flob hold tia_fb
 XSsamp sense vddl samp 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Csamp samp 0 2p
 Cdiode in 0 10p

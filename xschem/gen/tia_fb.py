@@ -8,7 +8,7 @@ sch = Schematic()
 for i, (kind, net) in enumerate([
         ("iopin", "VDDA"), ("iopin", "VSSA"), ("iopin", "IN"), ("opin", "OUT"),
         ("iopin", "ota_out"), ("ipin", "hi"), ("ipin", "hi_b"), ("ipin", "lo"),
-        ("ipin", "lo_b"), ("ipin", "force_lo"), ("ipin", "force_lo_b")]):
+        ("ipin", "lo_b"), ("ipin", "force_lo"), ("ipin", "force_lo_b"), ("ipin", "hold_a")]):
     sch.port(kind, -400, -1200 + 40 * i, net)
 
 # unit resistor array: 20 units for Rf_hi, 2 for Rf_lo, a dummy at each end
@@ -41,7 +41,7 @@ sch.mos(-300, -600, "Mfh_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "hi", "S": "
 sch.mos(300, -600, "Mfh_p", "pfet_01v8_lvt", {"S": "ota_out", "G": "hi_b", "D": "FH", "B": "VDDA"},
         1, 0.35, note="minimum, conducts at fast corners only")
 sch.mos(1200, -600, "Mfl_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "force_lo", "S": "FL", "B": "VSSA"},
-        4, 0.15, note="force lo, 3 uA at slow_cold, 0.4k (under 0.5% of Rf)")
+        24, 0.15, note="force lo, also carries the photocurrent in sleep with its gate at VDDA")
 sch.mos(1800, -600, "Mfl_p", "pfet_01v8_lvt", {"S": "ota_out", "G": "force_lo_b", "D": "FL", "B": "VDDA"},
         2, 0.35, note="half the NMOS width, fast corners only")
 sch.mos(2700, -600, "Msh_n", "nfet_01v8_lvt", {"D": "FH", "G": "hi", "S": "OUT", "B": "VSSA"},
@@ -52,6 +52,12 @@ sch.mos(4200, -600, "Msl_n", "nfet_01v8_lvt", {"D": "FL", "G": "lo", "S": "OUT",
         1, 0.15, note="sense lo, same as sense hi")
 sch.mos(4800, -600, "Msl_p", "pfet_01v8_lvt", {"S": "FL", "G": "lo_b", "D": "OUT", "B": "VDDA"},
         1, 0.35, note="minimum")
+
+# output clamp in sleep
+sch.text(-200, -500, "In sleep the photocurrent flows from VSSA through this clamp and the low-range force switch, both with")
+sch.text(-200, -470, "their gates at VDDA, so no node below VSSA meets a gate at VDDL")
+sch.mos(5400, -600, "Mhold", "nfet_01v8_lvt", {"D": "ota_out", "G": "hold_a", "S": "VSSA", "B": "VSSA"},
+        24, 0.15, note="OUT within 20 mV of VSSA at 1 uA, slow_cold")
 
 # reset
 sch.text(-200, -430, "No reset switch of its own: in reset force_lo closes too, so the reset loop is the low-range loop")
