@@ -416,3 +416,60 @@ def test_tian_from_ngspice_probe():
 def test_tian_unequal_lengths_raise():
     with pytest.raises(MeasureError):
         measure.tian_loop_gain([1, 2], [1, 2], [1, 2], [1])
+
+
+# noise over a band
+
+DECADE_20 = 10 * 10 ** (np.arange(81) / 20)
+
+
+def test_white_noise_over_the_band():
+    density = np.full_like(DECADE_20, 10e-9)
+    expected = 10e-9 * math.sqrt(25e3 - 10)
+    assert measure.noise_rms(DECADE_20, density, 10, 25e3) == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_a_logarithm():
+    density = 1e-6 / np.sqrt(DECADE_20)
+    expected = 1e-6 * math.sqrt(math.log(25e3 / 10))
+    assert measure.noise_rms(DECADE_20, density, 10, 25e3) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("power", [-2.0, -0.5, 1.0])
+def test_power_laws_are_exact_up_to_the_band_end(power):
+    # 25 kHz falls between the points at 22.4 and 25.1 kHz
+    density = np.sqrt(1e-16 * (DECADE_20 / 1e3) ** power)
+    area = 1e-16 * 1e3 ** -power * (25e3 ** (power + 1) - 10 ** (power + 1)) / (power + 1)
+    assert measure.noise_rms(DECADE_20, density, 10, 25e3) == pytest.approx(math.sqrt(area), rel=1e-9)
+
+
+def test_white_and_flicker_noise_within_the_sampling_error():
+    white, corner = 10e-9, 1e3
+    density = white * np.sqrt(1 + corner / DECADE_20)
+    expected = white * math.sqrt(25e3 - 10 + corner * math.log(25e3 / 10))
+    assert measure.noise_rms(DECADE_20, density, 10, 25e3) == pytest.approx(expected, rel=1e-4)
+
+
+def test_band_ending_on_the_last_point():
+    f = np.linspace(10, 25e3, 500)
+    density = np.full_like(f, 10e-9)
+    assert measure.noise_rms(f, density, 10, 25e3) == pytest.approx(10e-9 * math.sqrt(24990), rel=1e-9)
+
+
+@pytest.mark.parametrize("f, start, stop, message", [
+    (DECADE_20[:68], 10, 25e3, "ends at 22387.2 Hz, short of 25000 Hz"),
+    (DECADE_20[1:], 10, 25e3, "starts at 11.2202 Hz, not at 10 Hz"),
+    (DECADE_20 / 10, 10, 25e3, "starts at 1 Hz, not at 10 Hz"),
+    (DECADE_20, 25e3, 10, "need 0 < start"),
+    (DECADE_20[::-1], 10, 25e3, "increase strictly"),
+])
+def test_spectrum_outside_the_band_raises(f, start, stop, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.noise_rms(f, np.full_like(f, 10e-9), start, stop)
+
+
+def test_density_that_is_not_positive_raises():
+    density = np.full_like(DECADE_20, 10e-9)
+    density[40] = 0
+    with pytest.raises(MeasureError, match="must be positive"):
+        measure.noise_rms(DECADE_20, density, 10, 25e3)

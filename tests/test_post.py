@@ -1,10 +1,13 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from tia.model_runs import FIGURE
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -145,3 +148,76 @@ def test_bad_option_fails():
     result = post("post_thd", str(CASES / "sine_1k.txt"), "--f0", "fast")
     assert result.returncode == 2
     assert "not a number" in result.stderr
+
+
+# noise over the signal band
+
+def test_noise_prints_each_figure_in_its_unit():
+    values = figures(post("post_noise", f"out_rms_uv={CASES / 'noise_white.txt'}",
+                          f"in_rms_na={CASES / 'noise_flicker.txt'}"))
+    # 10 nV/rtHz white and 1 uV/rtHz at 1 Hz of 1/f, read as volts and as amperes
+    assert values["out_rms_uv"] == pytest.approx(0.01 * math.sqrt(25e3 - 10), rel=1e-5)
+    assert values["in_rms_na"] == pytest.approx(1e3 * math.sqrt(math.log(2500)), rel=1e-5)
+
+
+def test_noise_band_option():
+    values = figures(post("post_noise", f"out_rms_uv={CASES / 'noise_white.txt'}",
+                          "--band", "10", "10k"))
+    assert values["out_rms_uv"] == pytest.approx(0.01 * math.sqrt(9990), rel=1e-5)
+
+
+def test_noise_of_ngspice_rc_matches_closed_form_and_ngspice(tmp_path):
+    shutil.copy(CASES / "rc_noise.sp", tmp_path)
+    run = subprocess.run(["ngspice", "-b", "rc_noise.sp"], cwd=tmp_path, capture_output=True,
+                         text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    printed = dict(match.groups() for match in map(FIGURE.match, run.stdout.splitlines()) if match)
+
+    # 4kTR through the RC low pass, 100 kOhm and 318.31 pF at 27 C
+    kt = 1.380649e-23 * 300.15
+    corner = 1 / (2 * math.pi * 100e3 * 318.31e-12)
+
+    def exact_uv(stop):
+        area = 4 * kt * 100e3 * corner * (math.atan(stop / corner) - math.atan(10 / corner))
+        return 1e6 * math.sqrt(area)
+
+    values = figures(post("post_noise", "rc_uv=rc_noise.dat", signoff_dir=tmp_path))
+    assert values["rc_uv"] == pytest.approx(exact_uv(25e3), rel=1e-3)
+    # over ngspice's own band, which 'dec 20 10 25k' ends at 22.39 kHz
+    last = f"{10 * 10 ** (67 / 20):.10g}"
+    values = figures(post("post_noise", "rc_uv=rc_noise.dat", "--band", "10", last,
+                          signoff_dir=tmp_path))
+    assert values["rc_uv"] == pytest.approx(float(printed["rc_22k_uv"]), rel=1e-5)
+    assert values["rc_uv"] == pytest.approx(exact_uv(float(last)), rel=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_short.txt", "ends at 22387.2 Hz, short of 25000 Hz"),
+    ("noise_from_1hz.txt", "starts at 1 Hz, not at 10 Hz"),
+    ("noise_garbled.txt", "not a row of numbers"),
+    ("wake_like.txt", "4 columns, but 1 real vector(s)"),
+    ("missing.txt", "no such file"),
+    ("empty.txt", "no data"),
+    ("nan.txt", "NaN"),
+])
+def test_noise_refuses_bad_spectra(case, message):
+    # the good figure before the bad one is not printed either
+    result = post("post_noise", f"out_rms_uv={CASES / 'noise_white.txt'}",
+                  f"in_rms_na={CASES / case}")
+    assert result.returncode == 1
+    assert result.stderr.startswith("post_noise: ")
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["noise_white.txt"], "is not NAME=FILE"),
+    (["out_rms=noise_white.txt"], "does not end in a unit"),
+    (["out_uv=noise_white.txt", "out_uv=noise_flicker.txt"], "named twice"),
+    (["out_uv=noise_white.txt", "--band", "10", "fast"], "not a number"),
+])
+def test_noise_bad_arguments_fail(arguments, message):
+    result = post("post_noise", *arguments, signoff_dir=CASES)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert result.stdout == ""

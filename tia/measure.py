@@ -370,6 +370,48 @@ def thd(t, v, f0, harmonics=5, t_start=None, periods=None, samples_per_period=25
     return 20.0 * math.log10(max(distortion, 1e-15))
 
 
+# noise
+
+def noise_rms(f, density, start, stop):
+    """rms of a noise density (per rtHz) from start to stop Hz.
+
+    The squared density is taken as a power law of frequency between points, as ngspice
+    integrates its own .noise totals, and its value at stop follows the same law from the
+    points on either side. The spectrum must start at start and reach stop, to within the
+    rounding of wrdata, so that a sweep over some other band gives no figure.
+    """
+    f, density = _series(f, density, "f", "density")
+    if not 0 < start < stop:
+        raise MeasureError(f"need 0 < start ({start:g} Hz) < stop ({stop:g} Hz)")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("frequencies must increase strictly")
+    if np.any(density <= 0):
+        raise MeasureError("a noise density must be positive")
+    slack = 1e-6
+    if abs(f[0] - start) > slack * start:
+        raise MeasureError(f"the spectrum starts at {f[0]:g} Hz, not at {start:g} Hz")
+    if f[-1] < stop * (1 - slack):
+        raise MeasureError(f"the spectrum ends at {f[-1]:g} Hz, short of {stop:g} Hz")
+
+    power = density**2
+    end = int(np.searchsorted(f, stop * (1 - slack)))
+    exponent = math.log(power[end] / power[end - 1]) / math.log(f[end] / f[end - 1])
+    f_band = np.append(f[:end], stop)
+    power_band = np.append(power[:end], power[end - 1] * (stop / f[end - 1])**exponent)
+    return math.sqrt(_power_law_area(f_band, power_band))
+
+
+def _power_law_area(f, power):
+    """Area under a power density that is a power law between neighbouring points."""
+    log_ratio = np.log(f[1:] / f[:-1])
+    rise = np.log(power[1:] / power[:-1]) / log_ratio + 1
+    # a 1/f segment integrates to a logarithm
+    one_over_f = np.abs(rise) < 1e-12
+    scale = np.where(one_over_f, log_ratio,
+                     np.expm1(rise * log_ratio) / np.where(one_over_f, 1.0, rise))
+    return float(np.sum(power[:-1] * f[:-1] * scale))
+
+
 # photocurrent sweep
 
 def _sweep(current, out, minimum=3):

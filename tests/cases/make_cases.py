@@ -103,3 +103,16 @@ broken = {
 }
 for name, line in broken.items():
     (HERE / name).write_text("\n".join(lines[:500] + [line] + lines[501:]) + "\n")
+
+# noise densities as 'wrdata FILE onoise_spectrum' writes them, 20 points a decade from 10 Hz to
+# 100 kHz: white at 10 nV/rtHz and 1/f at 1 uV/rtHz at 1 Hz; then white ending at 22.4 kHz, where
+# 'dec 20 10 25k' ends, white from 1 Hz, and white with a garbled row
+f = 10 * 10 ** (np.arange(81) / 20)
+write("noise_white.txt", [f, np.full_like(f, 10e-9)])
+write("noise_flicker.txt", [f, 1e-6 / np.sqrt(f)])
+write("noise_short.txt", [f[:68], np.full(68, 10e-9)])
+f_low = 10 ** (np.arange(101) / 20)
+write("noise_from_1hz.txt", [f_low, np.full_like(f_low, 10e-9)])
+lines = (HERE / "noise_white.txt").read_text().splitlines()
+lines[30] = lines[30].replace("e-0", "e-O", 1)
+(HERE / "noise_garbled.txt").write_text("\n".join(lines) + "\n")
