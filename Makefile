@@ -22,6 +22,7 @@ endif
 POST_BW = $(PYTHON) tia/post_bw.py ac.dat
 POST_PM = $(PYTHON) tia/post_pm.py --tian loop.dat
 POST_SETTLE = $(PYTHON) tia/post_settle.py wake.dat --t-end 80u
+POST_NOISE = $(PYTHON) tia/post_noise.py in_rms_na=noise.dat out_rms_uv=noise_out.dat
 
 .DELETE_ON_ERROR:
 .PHONY: all netlist netlist-drawn schematic-compare schematic-png symbols cosim tia wake hold plots plot-dac crossings test check-args ota-layout ota-gds model ppg clean seq-bench seq-reset flow seq4-bench seq4-reset flow4
@@ -90,7 +91,7 @@ check-args:
 tia: check-args netlist
 	POST="$(POST_BW)" tia/rundeck benches/ac_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 	POST="$(POST_PM)" tia/rundeck benches/loop_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
-	tia/rundeck benches/noise_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
+	POST="$(POST_NOISE)" tia/rundeck benches/noise_$(RANGE).sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)
 
 wake: check-args netlist cosim
 	POST="$(POST_SETTLE)" tia/rundeck benches/wake_hi.sp $(CORNER) $(TEMP) $(VDD) $(VDD_LOGIC)

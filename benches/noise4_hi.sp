@@ -19,13 +19,11 @@ set bench = noise4_hi
 .include $ROOT/benches/awake4_check.spice
 
 * default matrix solver: KLU breaks .noise
-noise v(out0) Iled0 dec 20 10 25k
+* No dec sweep from 10 Hz has a point at 25 kHz, so the sweep runs past the band and
+* tia/post_noise.py integrates the densities from 10 Hz to exactly 25 kHz.
+noise v(out0) Iled0 dec 20 10 100k
 setplot noise1
 wrdata noise.dat inoise_spectrum
-setplot noise2
-let in_na = inoise_total*1e9
-let out_uv = onoise_total*1e6
-echo "in_rms_na = $&in_na"
-echo "out_rms_uv = $&out_uv"
+wrdata noise_out.dat onoise_spectrum
 .endc
 .end

@@ -14,6 +14,8 @@ Iph in 0 dc {iph} ac 1
 * sampling capacitor with the switch closed. The switch and 2 pF have their own corner near
 * 100 MHz, and the sweep runs three decades past it, where under 0.1% of their kT/C is left.
 * The run to 1 GHz beside it shows how far the integral has settled.
+* The signal-band runs of OUT go past 25 kHz, where no dec sweep from 10 Hz has a point, and
+* tia/post_noise.py integrates their densities from 10 Hz to exactly 25 kHz.
 .control
 set num_threads=1
 * default matrix solver: KLU breaks .noise
@@ -33,9 +35,9 @@ echo "sample_hi_1g_uv = $&rms_uv"
 noise v(out) Iph dec 20 10 20meg
 let rms_uv = onoise_total*1e6
 echo "out_20meg_hi_uv = $&rms_uv"
-noise v(out) Iph dec 20 10 25k
-let rms_uv = onoise_total*1e6
-echo "out_band_hi_uv = $&rms_uv"
+noise v(out) Iph dec 20 10 100k
+setplot previous
+wrdata band_hi.dat onoise_spectrum
 
 * low range at its half scale
 alterparam rng_level=0
@@ -50,8 +52,8 @@ echo "sample_lo_uv = $&rms_uv"
 noise v(xload.hold) Iph dec 20 10 1g
 let rms_uv = onoise_total*1e6
 echo "sample_lo_1g_uv = $&rms_uv"
-noise v(out) Iph dec 20 10 25k
-let rms_uv = onoise_total*1e6
-echo "out_band_lo_uv = $&rms_uv"
+noise v(out) Iph dec 20 10 100k
+setplot previous
+wrdata band_lo.dat onoise_spectrum
 .endc
 .end

@@ -8,7 +8,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import integrate
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -44,14 +43,15 @@ def transistor_figures(simulator, params):
         figures[f"wake_{name}_us"] = measure.settling_time(t, ys[0], t_en, timing.t_end) * 1e6
         figures[f"t_en_{name}_us"] = t_en * 1e6
 
-        printed, folder = simulator.run(f"front_{name}", files=("front_ac.dat",),
+        files = ("front_ac.dat", "front_noise.dat") if name == "hi" else ("front_ac.dat",)
+        printed, folder = simulator.run(f"front_{name}", files=files,
                                         expect=("sample_uv",) if name == "hi" else ())
         f, (z,) = measure.read_wrdata(folder / "front_ac.dat", 1, complex_data=True)
         figures[f"bw_{name}_khz"] = measure.bandwidth(np.real(f), z) / 1e3
         figures[f"rt_{name}_kohm"] = abs(z[0]) / 1e3
         if name == "hi":
             f, (density,) = measure.read_wrdata(folder / "front_noise.dat", 1)
-            figures["noise_hi_na"] = math.sqrt(integrate.trapezoid(density**2, f)) * 1e9
+            figures["noise_hi_na"] = measure.noise_rms(f, density, *model.NOISE_BAND) * 1e9
             figures["sample_hi_uv"] = printed["sample_uv"]
     return figures
 

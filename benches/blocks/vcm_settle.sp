@@ -53,7 +53,17 @@ setplot noise1
 let vn_1k_nv = onoise_spectrum*1e9
 echo "vn_1k_nv = $&vn_1k_nv"
 
-noise v(vcm2) vdda2 dec 20 10 25k
+* A lin sweep has a point at exactly 25 kHz, where the signal band ends, and this block is small
+* enough for 2500 points. The deck refuses a sweep that ends elsewhere.
+noise v(vcm2) vdda2 lin 2500 10 25k
+setplot previous
+let band_start = frequency[0]
+let band_end = frequency[length(frequency)-1]
+if abs(band_start - 10) gt 1e-6 or abs(band_end - 25k) gt 1e-3
+  echo "vcm_settle: the noise sweep runs from $&band_start to $&band_end Hz, not 10 Hz to 25 kHz"
+  quit 1
+end
+setplot next
 let vn_rms_uv = onoise_total*1e6
 echo "vn_rms_uv = $&vn_rms_uv"
 .endc

@@ -13,7 +13,8 @@ Iph in 0 dc 100n ac 1
 .control
 set num_threads=1
 * default matrix solver: KLU breaks .noise
-noise v(out) Iph dec 20 10 25k
+* past 25 kHz, which no dec sweep from 10 Hz hits: the model bench ends the band there
+noise v(out) Iph dec 20 10 100k
 setplot noise1
 wrdata front_noise.dat inoise_spectrum
 * whole spectrum on the sampling capacitor, to three decades past the switch's own corner
