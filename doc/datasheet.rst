@@ -1,7 +1,7 @@
 dally-tia datasheet
 ===================
 
-dally-tia converts the current of a PPG photodiode into a voltage for the next stage's sampling capacitor. It runs from a 0.6 V analog rail on SKY130, gives 1 MOhm (high range) or 100 kOhm (low range) of transimpedance with at least 25 kHz of bandwidth, and draws under 4 uW while awake. Between LED pulses it is powered down, and a small sequencer on the 1.8 V logic rail wakes it within 60 us of EN and raises READY when OUT can be sampled.
+dally-tia converts the current of a PPG photodiode into a voltage for the next stage's sampling capacitor. It runs from a 0.6 V analog rail on SKY130, gives 1 MOhm (high range) or 100 kOhm (low range) of transimpedance with at least 25 kHz of bandwidth, and draws under 4 uW while awake at 0.6 V and 27 C. Between LED pulses it is powered down, and a small sequencer on the 1.8 V logic rail wakes it within 60 us of EN and raises READY when OUT can be sampled.
 
 The photodiode cathode connects to IN and its anode to VSSA. The OTA holds IN at VCM (VDDA/3) while the photocurrent flows through the feedback resistor, so OUT rises with light: OUT = VCM + Iph x Rf. The OTA is a two-stage amplifier whose input pair is bulk-driven, gate-biased and tail-less. A body-to-gate interface drives a class-AB output stage, so the output can source the low range's full scale from a 0.6 V rail. The common-mode level of the first stage is set by a replica of it, described under Operation.
 
@@ -158,7 +158,7 @@ Every row below is from ``signoff run signoff/tia.toml`` with the OTA extracted 
 
 .. include:: electrical.rst
 
-The transimpedance follows the sheet resistance of res_high_po, which is why it spans 0.88 to 1.11 MOhm over the corners. The range ratio sits above 10 because the low range has less loop gain at DC, most at sf_cold, where the first-stage drains sit lowest. The noise is a ``.noise`` figure of the enabled, unclocked front end. The sampling switch is held closed in every bench, so no clocked noise is included.
+The transimpedance follows the sheet resistance of res_high_po, which is why it spans 0.88 to 1.11 MOhm over the corners. The range ratio sits above 10 because the low range has less loop gain at DC, most at sf_cold, where the first-stage drains sit lowest. The noise is a ``.noise`` figure of the enabled, unclocked front end, its input-referred density integrated from 10 Hz to 25 kHz. The sampling switch is held closed in every bench, so no clocked noise is included. The low range has no noise row. At 1 uA it reads 0.450 to 0.603 nA rms over the five corners (``benches/noise_lo.sp`` through ``tia/rundeck`` at each corner, extracted OTA).
 
 Two rows are not met. Under mismatch, V(IN) - V(VCM) in the last reset cycle is the OTA's own input offset, up to 7.67 mV at slow_cold over 10 samples, and the design has no offset trim. Above full scale in the low range OUT would have to rise beyond VDDA, so the output stage saturates and OUT then falls by the photocurrent times the resistance of the output path, up to 8.0 mV at sf_cold. No reading above full scale falls below the full-scale reading, so an overload never reads as a smaller signal.
 
@@ -167,7 +167,7 @@ Noise of one sample
 
 The noise rows above cover the signal band, 10 Hz to 25 kHz. The next stage samples OUT onto 2 pF behind its switch, though, and a sample holds all of OUT's noise that the switch and capacitor pass, together with the switch's own kT/C. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of one sample is an estimate: the rms of a ``.noise`` run on the sampling capacitor with the switch closed, from 10 Hz to 100 GHz (bench ``sample_noise``). The switch, about 0.8 kOhm at tt, puts the corner of its 2 pF at 72 to 116 MHz over the corners, so the sweep ends three decades above it, and the same run to 1 GHz reads under 0.02% lower. The kT/C of 2 pF (45.5 uV at 27 C) is part of the figure. Most of the noise comes from the loop itself between 25 kHz and 1 MHz, where the OTA's noise sees a noise gain of about 1 + Cpd/Cf before the loop rolls off.
 
-The figures below are from the last ``signoff run signoff/tia.toml`` (bench ``sample_noise``) at the five corners with the extracted OTA. The high range runs at 100 nA and the low range at 1 uA.
+The figures below are from ``signoff sim signoff/tia.toml sample_noise`` at each of the five corners with the extracted OTA. The high range runs at 100 nA and the low range at 1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -180,27 +180,27 @@ The figures below are from the last ``signoff run signoff/tia.toml`` (bench ``sa
    * - tt
      - 365.6
      - 231.4
-     - 72.6
+     - 81.2
      - 100
    * - slow_cold
      - 298.6
      - 194.9
-     - 76.4
+     - 85.6
      - 72
    * - fast_hot
      - 435.7
      - 272.3
-     - 73.2
+     - 81.5
      - 116
    * - sf_cold
      - 324.9
      - 206.0
-     - 70.2
+     - 78.8
      - 100
    * - fs_hot
      - 382.6
      - 243.6
-     - 88.1
+     - 98.8
      - 90
 
 The row ``sample_noise_hi`` holds the high range to 0.5 mV rms at every corner. That is about one LSB of a 10-bit conversion of the 0.45 V output span (0.44 mV), so a sample's noise does not waste the converter's resolution. A filter that limits OUT's noise bandwidth ahead of the sampler would bring a sample down towards the signal band's figure. The front end has none.
@@ -385,7 +385,7 @@ Application notes
 Sampling after READY
 ~~~~~~~~~~~~~~~~~~~~
 
-Sample OUT on the first CLK edge after READY, and keep the LED on from before EN until the sample is taken, because the wake benches settle OUT with the photocurrent present. READY rises 56 to 65 us after EN with N and M in the window, so a 400 us LED pulse (100 Hz at 4% duty) leaves ample time for several samples. The sampling switch and its 2 pF are part of every bench, so the kick of the switch is included in the settled value.
+Sample OUT on the first CLK edge after READY, and keep the LED on from before EN until the sample is taken, because the wake benches settle OUT with the photocurrent present. READY rises 56 to 65 us after EN with N and M in the window, so a 400 us LED pulse (100 Hz at 4% duty) leaves ample time for several samples. The sampling switch and its 2 pF are part of every bench, so the kick of the switch is included in the settled value. Keep the sampling switch closed from before EN until the sample is taken, as every bench does. A switch that first closes at READY onto a discharged capacitor needs more time than one CLK cycle to settle.
 
 Choosing N and M
 ~~~~~~~~~~~~~~~~
@@ -639,7 +639,7 @@ The DAC has 63 low-threshold PMOS units (40/6 each) from VDDA into IN, in binary
 
 .. image:: img/dac.png
 
-The plot is ``make plot-dac``: the DAC's current with IN held at VDDA/3 in reset, at the five corners with the extracted OTA's leaves, and the DNL of five fixed mismatch seeds at each corner (``benches/model/alc.sp`` through ``tia/rundeck``). Without mismatch code 63 gives 2.10 uA at tt, 1.94 uA at slow_cold, 2.30 uA at fast_hot, 1.93 uA at sf_cold and 2.34 uA at fs_hot, within 10% of 2.1 uA, and the five seeds keep the DNL within 0.24 LSB at every corner. Over 30 mismatch samples at each corner in sign-off the DAC stays monotonic with its DNL inside 0.5 LSB (rows ``alc_monotonic`` and ``alc_dnl``), but its full scale spans -16.1 to +21.5% of 2.1 uA, and 55 of the 150 samples fall outside the 10% of ``alc_full_scale``, so the reference's mismatch needs more area (see the pending list).
+The plot is ``make plot-dac``: the DAC's current with IN held at VDDA/3 in reset, at the five corners with the extracted OTA's leaves, and the DNL of five fixed mismatch seeds at each corner (``benches/model/alc.sp`` through ``tia/rundeck``). Without mismatch code 63 gives 2.10 uA at tt, 1.94 uA at slow_cold, 2.30 uA at fast_hot, 1.93 uA at sf_cold and 2.34 uA at fs_hot, within 12% of 2.1 uA, and the five seeds keep the DNL within 0.24 LSB at every corner. Over 30 mismatch samples at each corner in sign-off the DAC stays monotonic with its DNL inside 0.5 LSB (rows ``alc_monotonic`` and ``alc_dnl``), but its full scale spans -16.1 to +21.5% of 2.1 uA, and 55 of the 150 samples fall outside the 10% of ``alc_full_scale``, so the reference's mismatch needs more area (see the pending list).
 
 Crosstalk
 ~~~~~~~~~
@@ -707,7 +707,7 @@ The table below sets the model beside the transistors at each corner. Both colum
 
 .. include:: model.rst
 
-The model's 1% wake time agrees with the transistors within 1.6% in the high range and 9.1% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too; the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The bandwidth agrees within 3.3% in the high range and 6.5% in the low range (row ``model_bandwidth_lo``, at most 10%), since the model carries the OTA's output impedance, through which the photocurrent reaches OUT above the loop's crossover (failure log, Model bandwidth in the low range). The DC transimpedance agrees within 2.2% in both ranges, and the input noise reads 11 to 13% high. The figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above).
+The model's 1% wake time agrees with the transistors within 1.6% in the high range and 9.1% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too; the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The bandwidth agrees within 3.3% in the high range and 6.5% in the low range (row ``model_bandwidth_lo``, at most 10%), since the model carries the OTA's output impedance, through which the photocurrent reaches OUT above the loop's crossover (failure log, Model bandwidth in the low range). The DC transimpedance agrees within 2.2% in both ranges. These figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above). The model's input noise from 10 Hz to 25 kHz reads 0.3 to 1.1% below the transistors' (0.0814 against 0.0823 nA rms at tt), from ``signoff sim signoff/tia.toml model`` at each of the five corners.
 
 The model's noise of one sample in the high range reads 4.6 to 7.6% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (387.7 against 365.6 uV at tt), from the model bench of the last ``signoff run signoff/tia.toml``. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
 

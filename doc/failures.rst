@@ -186,3 +186,7 @@ The plan put the DAC's pulse-to-pulse error at about 0.4 nA rms, the kT/C of the
 High range of the four-channel version at the cold corners
 ----------------------------------------------------------
 In the first sign-off run of the four-channel version the high range's OUT saturated near VDDA after release at slow_cold and sf_cold, with 1 uA of ambient and code 30, and ``wake4_hi`` read a transimpedance near zero there. The same bench met its rows at tt, fast_hot and fs_hot (0.861 to 1.008 MOhm). The cause has not been found yet. The row stands on the pending list.
+
+Signal band ended at 22.4 kHz
+-----------------------------
+Every signal-band noise deck swept ``noise ... dec 20 10 25k``. A dec sweep from 10 Hz steps by a twentieth of a decade and stops at its last point below 25 kHz, 22.39 kHz, so ngspice's ``inoise_total`` and ``onoise_total`` left out 22.4 to 25 kHz. At fast_hot the high range read 0.0831 nA rms (OUT 73.2 uV), and the same spectrum taken to 25 kHz gives 0.0924 nA (81.5 uV). The model integrates its own density to 25 kHz, so against the 22.4 kHz figure its input noise read 11 to 13% high. The decks of the front end and the model bench's ``front_hi`` now sweep to 100 kHz and write their densities, and ``tia/post_noise.py`` integrates them from 10 Hz to 25 kHz as a power law between points, as ngspice does. The model bench calls the same integral. A spectrum that does not start at 10 Hz or does not reach 25 kHz gives no figure. With the extracted OTA the high range now reads 0.0797 to 0.0976 nA rms over the five corners (``signoff sim signoff/tia.toml noise_hi`` at each corner), and the model's input noise is within 1.1% of the transistors' (``signoff sim signoff/tia.toml model``). The VCM block bench, which ``make crossings`` runs without a post script, takes a lin sweep that ends on 25 kHz and stops when its sweep ends elsewhere. Its VCM noise at tt on the schematic went from 9.83 to 10.35 uV rms (``tia/rundeck benches/blocks/vcm_settle.sp tt 27``).

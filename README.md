@@ -1,6 +1,6 @@
 # dally-tia
 
-dally-tia is the photodiode transimpedance front end of a wrist-worn optical heart-rate (PPG) chip, on SKY130. It runs from a 0.6 V analog rail, gives 1 MOhm (high range) or 100 kOhm (low range) of transimpedance with at least 25 kHz of bandwidth, draws under 4 uW while awake and sleeps between LED pulses. A small sequencer on the chip's 1.8 V logic rail wakes it, holds the feedback network in reset while the bias and VCM settle, and raises READY for the ADC.
+dally-tia is the photodiode transimpedance front end of a wrist-worn optical heart-rate (PPG) chip, on SKY130. It runs from a 0.6 V analog rail, gives 1 MOhm (high range) or 100 kOhm (low range) of transimpedance with at least 25 kHz of bandwidth, draws under 4 uW while awake at 0.6 V and 27 C and sleeps between LED pulses. A small sequencer on the chip's 1.8 V logic rail wakes it, holds the feedback network in reset while the bias and VCM settle, and raises READY for the ADC.
 
 The amplifier is a two-stage OTA whose input pair is bulk-driven, gate-biased and tail-less, and a body-to-gate interface drives a class-AB output stage. The photodiode cathode (IN) drives the bulk of one input device, and VCM (VDDA/3) the other. The gate node of the PMOS loads (cm) is held by a replica of the first stage, four input units (two with their bodies on IN, two on VCM) into four diode-connected loads, whenever the OTA is enabled. The MOS pseudo-resistors from each drain to cm are still drawn, but at over 100 GOhm they are overridden by the replica, so the loads' local common-mode feedback does not act. The first-stage drains therefore sit at the replica's diode voltage, VDDA less the source-gate voltage of a load, and because d1 also drives the output PMOS the output stage's idle current stays in ratio with the loads at every corner.
 
