@@ -192,3 +192,7 @@ Range-switch PMOS above the device rating in sleep
 The kit's 1.8 V devices are rated for 1.95 V between any two terminals. ``tia_ctrl`` drove every range-switch gate from VDDL, so an off PMOS of a range switch had VDDL on its gate. In sleep with the low range selected, the clamps held the OTA output at VSSA and the photocurrent pulled IN to -Iph x Rf,lo, and the high range's force node FH followed IN through Rhi. At the low range's full scale (2.38 uA) the high range's PMOS saw 2.04 V at tt, 2.16 V at fast_hot and 2.20 V at fs_hot from gate to FH (``stress``, whole front end with the extracted OTA). The NMOS switches and the OTA's clamp, with their gates at VDDL and their drains a few millivolts below VSSA, read up to 1.956 V at fast_hot. No bench read device voltages, and the power-down bench runs dark. The range-switch drivers now run from two rails in ``tia_ctrl`` that sit at VDDA while ``hold`` (for the NMOS gates) or ``fb_rst`` (for the PMOS off level) is high and at VDDL afterwards, and the output clamps take ``hold`` at VDDA level. A VDDA-level clamp is weaker, so the low-range force switch went from 4 to 24 um and a 24 um clamp in ``tia_fb`` joins the OTA's own. Every static state now stays at or below VDDL at every corner.
 
 The wake benches of ``stress`` then showed two more cases. The middle node of the ``force_lo`` NAND floated about 0.12 V below VSSA through sleep in the low range, because the switching input sat at the bottom of the stack. The static input now sits at the bottom. When EN rose, ``tia_bias``'s clamp MK0 left its channel charge on ``vbp2`` as it turned off and lifted it 68 mV above VDDL at fast_hot. A half-size dummy driven one gate later takes that charge back, and the 2 ns average fell from 1.982 V to 1.956 V. A slower gate edge on MK0 was tried first and left its gate node floating 0.1 V below VSSA while ``vbp2`` fell.
+
+Signal band ended at 22.4 kHz
+-----------------------------
+Every signal-band noise deck swept ``noise ... dec 20 10 25k``. A dec sweep from 10 Hz steps by a twentieth of a decade and stops at its last point below 25 kHz, 22.39 kHz, so ngspice's ``inoise_total`` and ``onoise_total`` left out 22.4 to 25 kHz. At fast_hot the high range read 0.0831 nA rms (OUT 73.2 uV), and the same spectrum taken to 25 kHz gives 0.0924 nA (81.5 uV). The model integrates its own density to 25 kHz, so against the 22.4 kHz figure its input noise read 11 to 13% high. The decks of the front end and the model bench's ``front_hi`` now sweep to 100 kHz and write their densities, and ``tia/post_noise.py`` integrates them from 10 Hz to 25 kHz as a power law between points, as ngspice does. The model bench calls the same integral. A spectrum that does not start at 10 Hz or does not reach 25 kHz gives no figure. With the extracted OTA the high range now reads 0.0797 to 0.0976 nA rms over the five corners (``signoff sim signoff/tia.toml noise_hi`` at each corner), and the model's input noise is within 1.1% of the transistors' (``signoff sim signoff/tia.toml model``). The VCM block bench, which ``make crossings`` runs without a post script, takes a lin sweep that ends on 25 kHz and stops when its sweep ends elsewhere. Its VCM noise at tt on the schematic went from 9.83 to 10.35 uV rms (``tia/rundeck benches/blocks/vcm_settle.sp tt 27``).
