@@ -24,42 +24,43 @@ xvcm VDDA_VCM VSSA vcm pd en_l tia_vcm
 
 * Each channel gets its own fb_rst and hold, forced high while the channel is disabled, so that
 * it sits in reset with its output clamped as in power-down while the others run.
+* Its OTA also takes vbn1 through a switch that opens and clamps while the channel is disabled.
 
 * channel 0
-xdisable0 VDDL VSSA fb_rst pd_l0 fb_rst0 hold hold0 tia_disable
+xdisable0 VDDL VSSA fb_rst pd_l0 fb_rst0 hold hold0 vbn1 en_l0 vbn1_0 tia_disable
 xctrl0 VDDA_CTRL VSSA VDDL ana_en0 fb_rst0 rng_hi hold0 pd0 en_l0 pd_l0 rst_l0 hold_l0 hi0 hi_b0
 + lo0 lo_b0 force_lo0 force_lo_b0 hold_a0 tia_ctrl
-xota0 VDDA_OTA VSSA vcm IN0 ota_out0 vbn1 pd0 en_l0 pd_l0 rst_l0 hold_a0 tia_ota
+xota0 VDDA_OTA VSSA vcm IN0 ota_out0 vbn1_0 pd0 en_l0 pd_l0 rst_l0 hold_a0 tia_ota
 xfb0 VDDA_FB VSSA IN0 OUT0 fb_drive0 hi0 hi_b0 lo0 lo_b0 force_lo0 force_lo_b0 hold_a0
 + tia_fb
 xalc0 VDDA_ALC VSSA VDDL IN0 vbn1 en_l0 pd_l0 rst_l0 code0_0 code0_1 code0_2 code0_3 code0_4 code0_5
 + tia_alc
 
 * channel 1
-xdisable1 VDDL VSSA fb_rst pd_l1 fb_rst1 hold hold1 tia_disable
+xdisable1 VDDL VSSA fb_rst pd_l1 fb_rst1 hold hold1 vbn1 en_l1 vbn1_1 tia_disable
 xctrl1 VDDA_CTRL VSSA VDDL ana_en1 fb_rst1 rng_hi hold1 pd1 en_l1 pd_l1 rst_l1 hold_l1 hi1 hi_b1
 + lo1 lo_b1 force_lo1 force_lo_b1 hold_a1 tia_ctrl
-xota1 VDDA_OTA VSSA vcm IN1 ota_out1 vbn1 pd1 en_l1 pd_l1 rst_l1 hold_a1 tia_ota
+xota1 VDDA_OTA VSSA vcm IN1 ota_out1 vbn1_1 pd1 en_l1 pd_l1 rst_l1 hold_a1 tia_ota
 xfb1 VDDA_FB VSSA IN1 OUT1 fb_drive1 hi1 hi_b1 lo1 lo_b1 force_lo1 force_lo_b1 hold_a1
 + tia_fb
 xalc1 VDDA_ALC VSSA VDDL IN1 vbn1 en_l1 pd_l1 rst_l1 code1_0 code1_1 code1_2 code1_3 code1_4 code1_5
 + tia_alc
 
 * channel 2
-xdisable2 VDDL VSSA fb_rst pd_l2 fb_rst2 hold hold2 tia_disable
+xdisable2 VDDL VSSA fb_rst pd_l2 fb_rst2 hold hold2 vbn1 en_l2 vbn1_2 tia_disable
 xctrl2 VDDA_CTRL VSSA VDDL ana_en2 fb_rst2 rng_hi hold2 pd2 en_l2 pd_l2 rst_l2 hold_l2 hi2 hi_b2
 + lo2 lo_b2 force_lo2 force_lo_b2 hold_a2 tia_ctrl
-xota2 VDDA_OTA VSSA vcm IN2 ota_out2 vbn1 pd2 en_l2 pd_l2 rst_l2 hold_a2 tia_ota
+xota2 VDDA_OTA VSSA vcm IN2 ota_out2 vbn1_2 pd2 en_l2 pd_l2 rst_l2 hold_a2 tia_ota
 xfb2 VDDA_FB VSSA IN2 OUT2 fb_drive2 hi2 hi_b2 lo2 lo_b2 force_lo2 force_lo_b2 hold_a2
 + tia_fb
 xalc2 VDDA_ALC VSSA VDDL IN2 vbn1 en_l2 pd_l2 rst_l2 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
 + tia_alc
 
 * channel 3
-xdisable3 VDDL VSSA fb_rst pd_l3 fb_rst3 hold hold3 tia_disable
+xdisable3 VDDL VSSA fb_rst pd_l3 fb_rst3 hold hold3 vbn1 en_l3 vbn1_3 tia_disable
 xctrl3 VDDA_CTRL VSSA VDDL ana_en3 fb_rst3 rng_hi hold3 pd3 en_l3 pd_l3 rst_l3 hold_l3 hi3 hi_b3
 + lo3 lo_b3 force_lo3 force_lo_b3 hold_a3 tia_ctrl
-xota3 VDDA_OTA VSSA vcm IN3 ota_out3 vbn1 pd3 en_l3 pd_l3 rst_l3 hold_a3 tia_ota
+xota3 VDDA_OTA VSSA vcm IN3 ota_out3 vbn1_3 pd3 en_l3 pd_l3 rst_l3 hold_a3 tia_ota
 xfb3 VDDA_FB VSSA IN3 OUT3 fb_drive3 hi3 hi_b3 lo3 lo_b3 force_lo3 force_lo_b3 hold_a3
 + tia_fb
 xalc3 VDDA_ALC VSSA VDDL IN3 vbn1 en_l3 pd_l3 rst_l3 code3_0 code3_1 code3_2 code3_3 code3_4 code3_5

@@ -268,6 +268,9 @@ def transient(path):
     ([], 3.0),
     (["--start", "EN", "--end", "done"], 1.0),
     (["--start", "en", "--end", "done", "--average", "2n"], 0.5),
+    (["--from", "10n", "--to", "30n"], 1.0),
+    (["--from", "1n", "--to", "30n"], 3.0),
+    (["--from", "10n", "--to", "30n", "--average", "2n"], 0.5),
 ])
 def test_post_transient_window(signoff, options, expected):
     transient(signoff / "tran.raw")
@@ -281,6 +284,10 @@ def test_post_transient_window(signoff, options, expected):
     (["wake=tran.raw", "--start", "en"], "go together"),
     (["hi=hi.raw", "--average", "2n"], "a transient is needed"),
     (["hi=none.raw"], "no such file"),
+    (["wake=tran.raw", "--from", "10n"], "go together"),
+    (["wake=tran.raw", "--from", "30n", "--to", "10n"], "not inside the run"),
+    (["wake=tran.raw", "--from", "10n", "--to", "50n"], "not inside the run"),
+    (["wake=tran.raw", "--from", "10n", "--to", "30n", "--start", "en", "--end", "done"], "not both"),
 ])
 def test_post_refuses_bad_runs(signoff, arguments, message):
     transient(signoff / "tran.raw")

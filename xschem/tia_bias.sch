@@ -259,7 +259,7 @@ C {devices/lab_pin.sym} 1620 -400 0 1 {name=lk2 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1520 -510 0 0 {name=lk3 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} 1520 -290 0 0 {name=lk4 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 1300 -260 0 1 {name=lk5 sig_type=std_logic lab=vbp2}
-C {devices/lab_pin.sym} 1280 -200 0 1 {name=lk6 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 1280 -200 0 1 {name=lk6 sig_type=std_logic lab=vbp2}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=lk7 sig_type=std_logic lab=en_b}
 N 1520 -450 1540 -450 {}
 N 1540 -450 1540 -480 {}
@@ -282,6 +282,6 @@ N 1300 -260 1300 -140 {}
 N 1300 -140 1260 -140 {}
 N 1260 -200 1280 -200 {}
 N 1220 -200 1180 -200 {}
-T {half of MK0, drain and source on vbp2: cancels the charge MK0 dumps} 1060 -110 0 0 0.2 0.2 {}
+T {half of MK0, every terminal but the gate on vbp2: cancels the charge MK0 dumps} 1060 -110 0 0 0.2 0.2 {}
 T {onto vbp2 as it turns off, which would lift vbp2 above VDDL at 1.95 V} 1060 -90 0 0 0.2 0.2 {}
 T {en_b lags en_l by one gate} 1560 -500 0 0 0.2 0.2 {}

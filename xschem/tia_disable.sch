@@ -284,3 +284,55 @@ C {devices/lab_pin.sym} 60 220 0 0 {name=l10 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 210 220 0 0 {name=l11 sig_type=std_logic lab=off}
 C {devices/lab_wire.sym} 200 160 0 0 {name=l12 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 60 60 0 0 {name=l13 sig_type=std_logic lab=off}
+C {devices/ipin.sym} -300 500 0 0 {name=p_vbn1 lab=vbn1}
+C {devices/ipin.sym} -300 560 0 0 {name=p_en lab=en}
+C {devices/opin.sym} 600 600 0 0 {name=p_vbn1_ch lab=vbn1_ch}
+C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=Mn_vbn1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 350 680 0 0 {name=Mn_vbn1_off
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 440 0 0 {name=lv1 sig_type=std_logic lab=vbn1}
+C {devices/lab_pin.sym} 160 500 0 1 {name=lv2 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 40 500 0 0 {name=lv3 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 370 740 0 0 {name=lv4 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 290 680 0 0 {name=lv5 sig_type=std_logic lab=off}
+N 120 470 120 440 {}
+N 120 500 160 500 {}
+N 80 500 40 500 {}
+N 120 530 120 600 {}
+N 120 600 370 600 {}
+N 370 600 600 600 {}
+N 370 650 370 600 {}
+N 370 680 410 680 {}
+N 370 710 370 740 {}
+N 410 680 410 740 {}
+N 410 740 370 740 {}
+N 330 680 290 680 {}
+T {A disabled channel's OTA takes its pair's gate bias from its own line, clamped to VSSA. On the shared} -300 420 0 0 0.2 0.2 {}
+T {vbn1 its pair would pull d1 low, and the output PMOS would take the header's drain below VSSA with VDDL on its gate.} -300 440 0 0 0.2 0.2 {}
+T {gate line only, minimum} 160 460 0 0 0.2 0.2 {}
+T {L=0.5 for leakage} 410 640 0 0 0.2 0.2 {}
