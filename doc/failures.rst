@@ -196,3 +196,15 @@ The wake benches of ``stress`` then showed two more cases. The middle node of th
 Signal band ended at 22.4 kHz
 -----------------------------
 Every signal-band noise deck swept ``noise ... dec 20 10 25k``. A dec sweep from 10 Hz steps by a twentieth of a decade and stops at its last point below 25 kHz, 22.39 kHz, so ngspice's ``inoise_total`` and ``onoise_total`` left out 22.4 to 25 kHz. At fast_hot the high range read 0.0831 nA rms (OUT 73.2 uV), and the same spectrum taken to 25 kHz gives 0.0924 nA (81.5 uV). The model integrates its own density to 25 kHz, so against the 22.4 kHz figure its input noise read 11 to 13% high. The decks of the front end and the model bench's ``front_hi`` now sweep to 100 kHz and write their densities, and ``tia/post_noise.py`` integrates them from 10 Hz to 25 kHz as a power law between points, as ngspice does. The model bench calls the same integral. A spectrum that does not start at 10 Hz or does not reach 25 kHz gives no figure. With the extracted OTA the high range now reads 0.0797 to 0.0976 nA rms over the five corners (``signoff sim signoff/tia.toml noise_hi`` at each corner), and the model's input noise is within 1.1% of the transistors' (``signoff sim signoff/tia.toml model``). The VCM block bench, which ``make crossings`` runs without a post script, takes a lin sweep that ends on 25 kHz and stops when its sweep ends elsewhere. Its VCM noise at tt on the schematic went from 9.83 to 10.35 uV rms (``tia/rundeck benches/blocks/vcm_settle.sp tt 27``).
+
+Switched-rail drivers leaked from VDDL
+--------------------------------------
+The first range-switch drivers on the rails ``vn`` and ``vp`` used low-threshold PMOS of L = 0.35 um, because a standard PMOS cannot pull up from a rail at VDDA. With the rail at VDDL, the three drivers whose outputs sit low hold their PMOS at VSG = 0 with 1.95 V across them, and ``ctrl_levels`` read 2.6 uA from VDDL while awake at fs_hot and 1.3 uA at fast_hot. At L = 1 um the leakage fell to 31 nA, but the edges at VDDA level took 360 ns at sf_cold. Each driver now has an NMOS pull-up beside the L = 1 um PMOS, driven by the complement of its input, which lifts the line while the rail sits at VDDA, and every edge is under 25 ns.
+
+Disabled channel's output header below its rating
+-------------------------------------------------
+With one channel of the four-channel version disabled at the low range's full scale while the others ran, the shared ``vbn1`` kept the disabled channel's input pair on. Its first-stage drain d1 fell, the output PMOS conducted, and the header's drain followed the clamped output to 11 mV below VSSA with VDDL on the header's gate, 1.961 V at fs_hot (``stress4``). ``tia_disable`` now gives the channel's OTA its own ``vbn1`` line through a switch that opens and clamps the line while the channel is disabled.
+
+Wake's operating point with the vbp2 dummy
+------------------------------------------
+With the charge-cancelling dummy on ``vbp2``, the operating point that the wake benches start from failed gmin and source stepping at sf_cold and fell back to a transient one, which left IN at -148 mV at EN instead of -102 mV. The bench fixture now allows 1000 Newton iterations at the operating point, which converges without stepping.

@@ -164,7 +164,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=Mp_hi
 W=2
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -192,7 +192,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 650 0 0 {name=Mp_lo
 W=2
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,7 +220,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 650 0 0 {name=Mp_lo_b
 W=2
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -248,7 +248,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=Mp_force_lo_b
 W=2
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -532,7 +532,8 @@ N 20 250 360 250 {}
 N 160 290 160 250 {}
 N 160 350 160 400 {}
 N 840 350 900 350 {}
-N 420 250 900 250 {}
+N 420 250 580 250 {}
+N 580 250 900 250 {}
 N -300 550 800 550 {}
 N -300 850 800 850 {}
 N 20 680 20 720 {}
@@ -562,7 +563,8 @@ N 20 700 260 700 {}
 N 160 740 160 700 {}
 N 160 800 160 850 {}
 N 840 800 900 800 {}
-N 420 700 900 700 {}
+N 420 700 580 700 {}
+N 580 700 900 700 {}
 N -300 1450 800 1450 {}
 N -300 1750 800 1750 {}
 N 20 1520 20 1450 {}
@@ -634,7 +636,8 @@ N 280 1150 560 1150 {}
 N 380 1190 380 1150 {}
 N 380 1250 380 1380 {}
 N 840 1330 900 1330 {}
-N 620 1150 900 1150 {}
+N 620 1150 780 1150 {}
+N 780 1150 900 1150 {}
 C {devices/lab_pin.sym} -340 -1400 0 1 {name=l1 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -340 -1360 0 1 {name=l2 sig_type=std_logic lab=VDDL}
 C {devices/lab_pin.sym} -340 -1320 0 1 {name=l3 sig_type=std_logic lab=VSSA}
@@ -747,7 +750,7 @@ spiceprefix=X
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -110 0 0 {name=Cvp W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=Mp_hi_b_a
 W=2
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -803,7 +806,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1100 0 0 {name=Mp_force_lo
 W=2
-L=0.35
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -988,3 +991,131 @@ T {200 fF holds the rail against the drivers' edges} 1060 -520 0 0 0.2 0.2 {}
 T {lvt with its well on vp: conducts with vp at VDDA} 1260 150 0 0 0.2 0.2 {}
 T {drives the 24 um force switch} 1560 1050 0 0 0.2 0.2 {}
 T {hold at VDDA for the output clamps, whose drains sit below VSSA in sleep} 1260 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 620 0 0 {name=Mn_lo_up
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=Mn_hi_b_up
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1060 0 0 {name=Mn_force_lo_up
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 560 160 0 0 {name=Mn_hi_up
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 560 620 0 0 {name=Mn_lo_b_up
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 760 1070 0 0 {name=Mn_force_lo_b_up
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 260 570 0 0 {name=lu1 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 190 620 0 0 {name=lu2 sig_type=std_logic lab=hi_b_l}
+C {devices/lab_pin.sym} 290 620 0 1 {name=lu3 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1320 110 0 0 {name=lu4 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 1250 160 0 0 {name=lu5 sig_type=std_logic lab=hi_b_l}
+C {devices/lab_pin.sym} 1350 160 0 1 {name=lu6 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 1620 1010 0 0 {name=lu7 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 1550 1060 0 0 {name=lu8 sig_type=std_logic lab=force_lo_l}
+C {devices/lab_pin.sym} 1650 1060 0 1 {name=lu9 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 580 110 0 0 {name=lu10 sig_type=std_logic lab=vn}
+C {devices/lab_pin.sym} 510 160 0 0 {name=lu11 sig_type=std_logic lab=rng_hi}
+C {devices/lab_pin.sym} 610 160 0 1 {name=lu12 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 580 570 0 0 {name=lu13 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 510 620 0 0 {name=lu14 sig_type=std_logic lab=rng_hi}
+C {devices/lab_pin.sym} 610 620 0 1 {name=lu15 sig_type=std_logic lab=VSSA}
+C {devices/lab_pin.sym} 780 1020 0 0 {name=lu16 sig_type=std_logic lab=vp}
+C {devices/lab_pin.sym} 710 1070 0 0 {name=lu17 sig_type=std_logic lab=force_lo_lb}
+C {devices/lab_pin.sym} 810 1070 0 1 {name=lu18 sig_type=std_logic lab=VSSA}
+N 260 590 260 570 {}
+N 220 620 190 620 {}
+N 260 620 290 620 {}
+N 260 650 260 700 {}
+N 1320 130 1320 110 {}
+N 1280 160 1250 160 {}
+N 1320 160 1350 160 {}
+N 1320 190 1320 250 {}
+N 1620 1030 1620 1010 {}
+N 1580 1060 1550 1060 {}
+N 1620 1060 1650 1060 {}
+N 1620 1090 1620 1150 {}
+N 580 130 580 110 {}
+N 540 160 510 160 {}
+N 580 160 610 160 {}
+N 580 190 580 250 {}
+N 580 590 580 570 {}
+N 540 620 510 620 {}
+N 580 620 610 620 {}
+N 580 650 580 700 {}
+N 780 1040 780 1020 {}
+N 740 1070 710 1070 {}
+N 780 1070 810 1070 {}
+N 780 1100 780 1150 {}
+T {NMOS pull-ups lift the range lines while their rail sits at VDDA, where an lvt PMOS of L=1} 1040 -800 0 0 0.2 0.2 {}
+T {is slow. The PMOS are L=1 because at L=0.35 they leak 0.9 uA from VDDL at fs_hot with the rail at VDDL.} 1040 -780 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ vhold hold_src 0 pwl(0 {vdd_logic} 26u {vdd_logic} 26.01u 0 70u 0 70.01u {vdd_lo
 r4 hold_src hold 1k
 
 xctrl vdda 0 vddl ana_en fb_rst rng_hi hold pd en_l pd_l rst_l hold_l hi hi_b lo lo_b force_lo force_lo_b
-+ tia_ctrl
++ hold_a tia_ctrl
 
 * gate loads of the blocks with their wiring
 * pd_l drives the two output-stage headers of the OTA (about 67 fF of gate at tt).
@@ -34,11 +34,13 @@ clo lo 0 30f
 clob lo_b 0 30f
 cflo force_lo 0 30f
 cflob force_lo_b 0 30f
+* hold_a drives the OTA's clamp and the 24 um clamp of tia_fb
+chold_a hold_a 0 40f
 
 .control
 set num_threads=1
 save all @m.xctrl.xmn_rst_l.msky130_fd_pr__nfet_01v8[id] @m.xctrl.xmp_rst_l_b.msky130_fd_pr__pfet_01v8[id]
-+ @m.xctrl.xmn_force_lo1.msky130_fd_pr__nfet_01v8[id] @m.xctrl.xmp_force_lo_b.msky130_fd_pr__pfet_01v8[id]
++ @m.xctrl.xmn_force_lo1.msky130_fd_pr__nfet_01v8[id] @m.xctrl.xmp_force_lo_b.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 2n 80u
 
 * supply currents, power-down then enabled
@@ -59,7 +61,7 @@ echo "i_on_vddl_na = $&i_on_vddl_na"
 * The model's [id] takes the sign of its internal drain, so magnitudes are used.
 let leak_rst_l = abs(@m.xctrl.xmn_rst_l.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xctrl.xmp_rst_l_b.msky130_fd_pr__pfet_01v8[id])
 let leak_force_lo = abs(@m.xctrl.xmn_force_lo1.msky130_fd_pr__nfet_01v8[id])
-let leak_force_lo_b = abs(@m.xctrl.xmp_force_lo_b.msky130_fd_pr__pfet_01v8[id])
+let leak_force_lo_b = abs(@m.xctrl.xmp_force_lo_b.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran i_leak_rst_l avg leak_rst_l from=10u to=19.9u
 meas tran i_leak_force_lo avg leak_force_lo from=10u to=19.9u
 meas tran i_leak_force_lo_b avg leak_force_lo_b from=10u to=19.9u
