@@ -261,7 +261,7 @@ bias_startup (tia_bias)
      - ``vbp2_v``
      - Verdict
    * - tt
-     - 4.745
+     - 4.744
      - 1.032
      - 0.3075
      - 0.3267
@@ -273,68 +273,68 @@ bias_startup (tia_bias)
      - 0.1759
      - pass
    * - fast_hot
-     - 3.883
-     - 0.8688
+     - 3.894
+     - 0.8808
      - 0.2525
      - 0.5031
      - pass
    * - sf_cold
-     - 5.434
-     - 1.301
+     - 5.439
+     - 1.303
      - 0.303
      - 0.1371
      - pass
    * - fs_hot
-     - 4.187
-     - 0.8324
+     - 4.191
+     - 0.8365
      - 0.2981
      - 0.4483
      - pass
    * - ss_cold_0v65
-     - 5.092
-     - 1.043
+     - 5.091
+     - 1.042
      - 0.3507
      - 0.2747
      - pass
    * - ff_hot_0v55
-     - 4.065
-     - 0.8619
+     - 4.075
+     - 0.8724
      - 0.2508
      - 0.4041
      - pass
    * - ss_hot_0v65
-     - 4.614
-     - 0.9879
+     - 4.612
+     - 0.9869
      - 0.2872
      - 0.3793
      - pass
    * - ff_cold_0v55
-     - 4.759
-     - 1.032
+     - 4.761
+     - 1.037
      - 0.3135
      - 0.2969
      - pass
    * - ff_hot_passives_high
-     - 3.925
-     - 0.8688
+     - 3.937
+     - 0.8808
      - 0.2525
      - 0.5031
      - pass
    * - ss_cold_passives_low
-     - 5.48
+     - 5.479
      - 1.194
      - 0.3486
      - 0.1759
      - pass
    * - sf_hot
-     - 4.65
-     - 1.175
+     - 4.651
+     - 1.177
      - 0.2393
      - 0.2404
      - pass
    * - fs_cold
-     - 4.972
-     - 0.9744
+     - 4.973
+     - 0.9756
      - 0.3591
      - 0.3416
      - pass
@@ -521,91 +521,91 @@ ota_power (tia_ota)
    * - tt
      - 0.01467
      - 0.00133
-     - 1.348e-05
+     - 8.405e-05
      - 4.526
      - 0.2012
      - pass
    * - slow_cold
      - 0.00104
      - 8.439e-05
-     - 6.585e-06
+     - 8.788e-06
      - 3.329
      - 0.1847
      - pass
    * - fast_hot
      - 0.311
      - 0.0279
-     - 0.0007309
+     - 0.005182
      - 5.61
      - 0.22
      - pass
    * - sf_cold
      - 0.005858
      - 0.0006526
-     - 6.57e-06
+     - 0.0001172
      - 3.255
      - 0.1846
      - pass
    * - fs_hot
      - 0.08184
      - 0.005274
-     - 0.0007312
+     - 0.0009396
      - 4.407
      - 0.1855
      - pass
    * - ss_cold_0v65
      - 0.001059
      - 8.836e-05
-     - 6.287e-06
+     - 8.457e-06
      - 4.903
      - 0.2178
      - pass
    * - ff_hot_0v55
      - 0.307
      - 0.02699
-     - 0.0007312
+     - 0.005182
      - 4.26
      - 0.1854
      - pass
    * - ss_hot_0v65
      - 0.1007
      - 0.006915
-     - 0.0007291
+     - 0.0009343
      - 4.708
      - 0.2199
      - pass
    * - ff_cold_0v55
      - 0.0047
      - 0.0004832
-     - 8.278e-06
+     - 4.932e-05
      - 4.181
      - 0.1846
      - pass
    * - ff_hot_passives_high
      - 0.311
      - 0.0279
-     - 0.0007309
+     - 0.005182
      - 5.61
      - 0.22
      - pass
    * - ss_cold_passives_low
      - 0.00104
      - 8.439e-05
-     - 6.585e-06
+     - 8.788e-06
      - 3.329
      - 0.1847
      - pass
    * - sf_hot
      - 0.3691
      - 0.03411
-     - 0.0007294
+     - 0.009671
      - 3.451
      - 0.1853
      - pass
    * - fs_cold
      - 0.0008006
      - 6.133e-05
-     - 8.271e-06
+     - 1.082e-05
      - 3.966
      - 0.1849
      - pass
@@ -883,95 +883,95 @@ ctrl_levels (tia_ctrl)
      - ``i_pd_vdda_na``
      - Verdict
    * - tt
-     - 4.239e-06
-     - 0.2612
-     - 3.537
-     - 3.185
-     - 0.0006627
+     - 3.888e-05
+     - 0.864
+     - 3.679
+     - 8.718
+     - 0.01082
      - pass
    * - slow_cold
-     - 9.061e-06
-     - 0.1226
+     - 1.119e-05
+     - 1.161
      - 13.25
-     - 3.126
-     - 0.0005506
+     - 12.92
+     - 0.009472
      - pass
    * - fast_hot
-     - 9.833e-06
-     - 0.3276
-     - 2.478
-     - 2.782
-     - 0.006583
+     - 0.002213
+     - 1.046
+     - 2.468
+     - 6.448
+     - 0.04924
      - pass
    * - sf_cold
-     - 1.081e-05
-     - 0.1163
-     - 24.57
-     - 3.084
-     - 0.0005922
+     - 1.221e-05
+     - 0.9662
+     - 24.59
+     - 12.76
+     - 0.009781
      - pass
    * - fs_hot
-     - 5.301e-06
-     - 0.3301
-     - 2.782
-     - 3.202
-     - 0.0008801
+     - 0.007293
+     - 1.32
+     - 2.793
+     - 7.093
+     - 0.01372
      - pass
    * - ss_cold_0v65
-     - 9.061e-06
-     - 0.1226
-     - 5.643
-     - 3.13
-     - 0.0006507
+     - 1.081e-05
+     - 0.9527
+     - 5.655
+     - 12.1
+     - 0.01177
      - pass
    * - ff_hot_0v55
-     - 1.285e-05
-     - 0.3276
-     - 2.741
-     - 2.782
-     - 0.00566
+     - 0.002213
+     - 1.112
+     - 2.643
+     - 6.682
+     - 0.04267
      - pass
    * - ss_hot_0v65
-     - 8.081e-06
-     - 0.1182
-     - 3.668
-     - 3.225
-     - 0.0009283
+     - 9.682e-05
+     - 0.7966
+     - 3.691
+     - 11.16
+     - 0.01725
      - pass
    * - ff_cold_0v55
-     - 2.842e-06
-     - 0.2941
-     - 3.216
-     - 2.998
-     - 0.0006179
+     - 4.274e-05
+     - 0.727
+     - 3.146
+     - 6.565
+     - 0.009159
      - pass
    * - ff_hot_passives_high
-     - 9.833e-06
-     - 0.3276
-     - 2.478
-     - 2.782
-     - 0.006583
+     - 0.002213
+     - 0.9185
+     - 2.418
+     - 7.284
+     - 0.04924
      - pass
    * - ss_cold_passives_low
-     - 9.061e-06
-     - 0.1226
-     - 13.25
-     - 3.126
-     - 0.0005506
+     - 1.081e-05
+     - 1.373
+     - 13.22
+     - 11.18
+     - 0.009472
      - pass
    * - sf_hot
-     - 2.646e-05
-     - 0.1196
-     - 6.986
-     - 3.08
-     - 0.004392
+     - 5.385e-05
+     - 1.008
+     - 6.873
+     - 11.58
+     - 0.0397
      - pass
    * - fs_cold
-     - 3.507e-06
-     - 0.3046
-     - 2.791
-     - 3.056
-     - 0.0005511
+     - 0.0002008
+     - 0.8499
+     - 2.816
+     - 6.947
+     - 0.00876
      - pass
 
 seq_cosim (tia_wake_seq)
