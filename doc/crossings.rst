@@ -883,95 +883,95 @@ ctrl_levels (tia_ctrl)
      - ``i_pd_vdda_na``
      - Verdict
    * - tt
-     - 3.888e-05
-     - 0.864
-     - 3.679
-     - 8.718
-     - 0.01082
+     - 0.001457
+     - 0.2141
+     - 3.227
+     - 8.744
+     - 0.009616
      - pass
    * - slow_cold
-     - 1.119e-05
-     - 1.161
-     - 13.25
+     - 0.1109
+     - 0.1876
+     - 13.15
      - 12.92
-     - 0.009472
+     - 0.008422
      - pass
    * - fast_hot
-     - 0.002213
-     - 1.046
-     - 2.468
-     - 6.448
-     - 0.04924
+     - 0.03805
+     - 0.266
+     - 2.421
+     - 6.398
+     - 0.04786
      - pass
    * - sf_cold
-     - 1.221e-05
-     - 0.9662
+     - 0.03942
+     - 0.2193
      - 24.59
      - 12.76
-     - 0.009781
+     - 0.008731
      - pass
    * - fs_hot
-     - 0.007293
-     - 1.32
-     - 2.793
-     - 7.093
-     - 0.01372
+     - 0.1232
+     - 0.3824
+     - 2.73
+     - 7.099
+     - 0.01223
      - pass
    * - ss_cold_0v65
-     - 1.081e-05
-     - 0.9527
-     - 5.655
-     - 12.1
-     - 0.01177
+     - 0.07777
+     - 0.1354
+     - 5.634
+     - 12.11
+     - 0.01082
      - pass
    * - ff_hot_0v55
-     - 0.002213
-     - 1.112
-     - 2.643
-     - 6.682
-     - 0.04267
+     - 0.03805
+     - 0.4227
+     - 2.595
+     - 6.687
+     - 0.04118
      - pass
    * - ss_hot_0v65
-     - 9.682e-05
-     - 0.7966
-     - 3.691
-     - 11.16
-     - 0.01725
+     - 0.1074
+     - 0.1618
+     - 3.629
+     - 11.17
+     - 0.01623
      - pass
    * - ff_cold_0v55
-     - 4.274e-05
-     - 0.727
-     - 3.146
-     - 6.565
-     - 0.009159
+     - 0.0007757
+     - 0.1725
+     - 2.891
+     - 6.57
+     - 0.007737
      - pass
    * - ff_hot_passives_high
-     - 0.002213
-     - 0.9185
-     - 2.418
-     - 7.284
-     - 0.04924
+     - 0.03824
+     - 0.192
+     - 2.422
+     - 7.387
+     - 0.04786
      - pass
    * - ss_cold_passives_low
-     - 1.081e-05
-     - 1.373
-     - 13.22
-     - 11.18
-     - 0.009472
+     - 0.01536
+     - 0.2741
+     - 13.15
+     - 11.2
+     - 0.008422
      - pass
    * - sf_hot
-     - 5.385e-05
-     - 1.008
-     - 6.873
-     - 11.58
-     - 0.0397
+     - 0.05104
+     - 0.2344
+     - 6.863
+     - 11.59
+     - 0.03859
      - pass
    * - fs_cold
-     - 0.0002008
-     - 0.8499
-     - 2.816
-     - 6.947
-     - 0.00876
+     - 0.003398
+     - 0.3241
+     - 2.78
+     - 6.951
+     - 0.007341
      - pass
 
 seq_cosim (tia_wake_seq)

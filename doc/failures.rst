@@ -208,3 +208,7 @@ With one channel of the four-channel version disabled at the low range's full sc
 Wake's operating point with the vbp2 dummy
 ------------------------------------------
 With the charge-cancelling dummy on ``vbp2``, the operating point that the wake benches start from failed gmin and source stepping at sf_cold and fell back to a transient one, which left IN at -148 mV at EN instead of -102 mV. The bench fixture now allows 1000 Newton iterations at the operating point, which converges without stepping.
+
+Range-switch gates at VDDL before OUT had risen
+-----------------------------------------------
+With ``vn`` switched to VDDL by a header of 1/0.35 the moment ``hold`` fell, the range-switch gates reached VDDL within a few nanoseconds, while the OTA took longer to lift OUT and FL from their sleep level. At fs, 0 C, 0.55 V and the low range's full scale FL was still 32 mV below VSSA with ``force_lo`` at VDDL, 1.984 V on a 2 ns average (``stress_wake_lo`` at the crossing fs_cold). A 0.42/8 header into 1 pF now ramps ``vn`` over about 3 us, and a 1/0.35 header on ``rst_l`` takes over at the end of the reset. The same case reads 1.965 V, the logic edges of ``tia_ctrl``.

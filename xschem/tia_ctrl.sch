@@ -691,8 +691,8 @@ T {tia_ctrl: level shifting and decoding of the sequencer outputs} -400 -1560 0 
 T {Every VDDL inverter is 2/0.35 over 1/0.15. The PMOS use L=0.35 because L=0.15 leaks 30 nA/um at 1.95 V and 70 C,} -400 -1500 0 0 0.2 0.2 {}
 T {and still give 35 uA/um at ss. The minimum NMOS charges 50 fF in 3 ns.} -400 -1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=Mvn_l
-W=1
-L=0.35
+W=0.42
+L=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -718,7 +718,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -560 0 0 {name=Cvn W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 -560 0 0 {name=Cvn W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -250 0 0 {name=Mvp_l
 W=1
 L=0.35
@@ -1119,3 +1119,28 @@ N 780 1070 810 1070 {}
 N 780 1100 780 1150 {}
 T {NMOS pull-ups lift the range lines while their rail sits at VDDA, where an lvt PMOS of L=1} 1040 -800 0 0 0.2 0.2 {}
 T {is slow. The PMOS are L=1 because at L=0.35 they leak 0.9 uA from VDDL at fs_hot with the rail at VDDL.} 1040 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=Mvn_s
+W=1
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -760 0 0 {name=lw1 sig_type=std_logic lab=VDDL}
+C {devices/lab_pin.sym} 950 -700 0 0 {name=lw2 sig_type=std_logic lab=rst_l}
+N 1020 -700 1040 -700 {}
+N 1040 -700 1040 -730 {}
+N 1040 -730 1020 -730 {}
+N 1020 -730 1020 -760 {}
+N 980 -700 950 -700 {}
+N 1020 -670 1020 -620 {}
+N 1020 -620 1220 -620 {}
+T {Mvn_l, 0.42/8 into 1 pF, ramps vn over about 3 us after hold falls, so the range lines reach VDDL} 1040 -960 0 0 0.2 0.2 {}
+T {only after the OTA has lifted OUT and FL above VSSA. Mvn_s holds vn stiff once the reset ends.} 1040 -940 0 0 0.2 0.2 {}

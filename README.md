@@ -116,7 +116,7 @@ Every figure below comes from `signoff run signoff/tia.toml`, `signoff run signo
 
 <!-- end of results table -->
 
-Every MOSFET stays within the kit's 1.95 V rating in every operating point of sleep and of both awake ranges, dark and at full scale, at every corner (`device_voltage`). Over a full-scale wake, averaged over 2 ns, logic edges lift a lightly loaded VDDL node up to 8 mV above the rail at fast_hot and fs_hot, where VDDL is 1.95 V itself, so the two wake rows of the device voltage stand on the pending list there.
+Every MOSFET stays within the kit's 1.95 V rating in every operating point of sleep and of both awake ranges, dark and at full scale, at every corner (`device_voltage`). Over a full-scale wake, averaged over 2 ns, logic edges lift a VDDL node up to 14 mV above the rail at fast_hot and fs_hot, where VDDL is 1.95 V itself, so the two wake rows of the device voltage are out of reach there and stand on the pending list with three recorded attempts.
 
 Two more rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.6% at every corner. The four-channel version with its ambient-light DAC is built, but its first sign-off run leaves several rows unmet: the high range at the cold corners, its power-down current at fs_hot, the DAC's full scale under mismatch and the crosstalk at the cold corners. Its .ac, loop and noise benches stop in ngspice, so bandwidth_hi, phase_margin_hi, noise_hi and, at two corners, phase_margin_lo have no figure in the table. All of them stand on the pending list with their figures.
 
