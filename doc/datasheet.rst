@@ -255,7 +255,7 @@ The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), w
 
 The window of N and M is set by wakes at full scale (238 nA in the high range, 2.38 uA in the low range) at 70 C, where OUT settles slowest after release. The high range sets both ends. At slow_cold and 70 C its OUT reaches the 1% band about 17 us after release, overshoots by 2.6% at about 23 us and comes back into the band about 30 us after release. The low range's loop stays closed across release, because the reset loop is the low-range loop itself, so its wake (17 to 27 us) does not depend on N and OUT at READY is within 0.001% of final.
 
-N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold with 100 nA, and N = 16 captured IN 35 to 37 mV from VCM at the low range's full scale. N at most 24 keeps the high range's wake about 3 us inside 60 us: 56.8 us at slow_cold and 70 C, and 56.1 to 58.0 us over 10 mismatch samples there. N = 28 took 60.0 us at the same case with the OTA as first signed off, and 4 of 10 samples took longer. M must be at least 34, which leaves OUT about 5 us more than it needs after release. The worst pairing is N = 24 with M = 34, where OUT at READY was 0.35% from its final value at slow_cold and 70 C. M = 25 gave 1.7% there with the OTA as first signed off. A larger M only delays READY, and the window stops at 38 so that READY comes at most 65 us after EN.
+N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold with 100 nA, and N = 16 captured IN 35 to 37 mV from VCM at the low range's full scale. N at most 24 keeps the high range's wake about 3 us inside 60 us: 56.7 us at slow_cold and 70 C, and 55.9 to 57.8 us over 10 mismatch samples there. N = 28 took 60.0 us at the same case with the OTA as first signed off, and 4 of 10 samples took longer. M must be at least 34, which leaves OUT about 5 us more than it needs after release. The worst pairing is N = 24 with M = 34, where OUT at READY was 0.34% from its final value at slow_cold and 70 C. M = 25 gave 1.7% there with the OTA as first signed off. A larger M only delays READY, and the window stops at 38 so that READY comes at most 65 us after EN.
 
 .. list-table::
    :header-rows: 1
@@ -287,67 +287,67 @@ The rows below come from the four full-scale wake benches, each at every corner 
      - fs_hot
    * - ``wake_hi_full_bottom``, 70 C
      - wake (us)
-     - 45.49
-     - 52.56
-     - 40.31
-     - 47.67
-     - 46.84
+     - 45.39
+     - 52.48
+     - 40.18
+     - 47.57
+     - 46.72
    * -
      - OUT at READY (%)
-     - -0.124
-     - 0.310
-     - -0.004
-     - -0.242
-     - -0.169
+     - -0.123
+     - 0.299
+     - -0.003
+     - -0.243
+     - -0.170
    * - ``wake_hi_full_top``, 70 C
      - wake (us)
-     - 49.49
-     - 56.76
-     - 44.31
-     - 51.67
-     - 50.84
+     - 49.38
+     - 56.68
+     - 44.18
+     - 51.57
+     - 50.72
    * -
      - OUT at READY (%)
-     - -0.072
-     - 0.036
+     - -0.071
+     - 0.031
      - 0.008
-     - -0.176
-     - -0.118
+     - -0.174
+     - -0.117
    * - ``wake_hi_full_bottom``, own temperature
      - wake (us)
-     - 43.58
-     - 48.36
-     - 40.31
-     - 44.82
-     - 46.84
+     - 43.48
+     - 48.28
+     - 40.18
+     - 44.72
+     - 46.72
    * -
      - OUT at READY (%)
-     - -0.072
-     - -0.019
-     - -0.004
-     - -0.133
-     - -0.169
+     - -0.071
+     - -0.023
+     - -0.003
+     - -0.131
+     - -0.170
    * - ``wake_hi_full_top``, own temperature
      - wake (us)
-     - 47.57
-     - 52.42
-     - 44.31
-     - 48.80
-     - 50.84
+     - 47.46
+     - 52.33
+     - 44.18
+     - 48.70
+     - 50.72
    * -
      - OUT at READY (%)
-     - -0.029
-     - -0.073
+     - -0.028
+     - -0.074
      - 0.008
-     - -0.056
-     - -0.118
+     - -0.054
+     - -0.117
    * - ``wake_lo_full_bottom`` and ``wake_lo_full_top``, 70 C
      - wake (us)
-     - 19.25
-     - 25.94
-     - 15.96
-     - 22.88
-     - 20.84
+     - 19.20
+     - 25.86
+     - 15.93
+     - 22.92
+     - 19.69
    * -
      - OUT at READY (%)
      - 0.000
@@ -356,7 +356,7 @@ The rows below come from the four full-scale wake benches, each at every corner 
      - 0.000
      - 0.000
 
-The mismatch set (``wake_full_hi_top_mismatch``, 10 samples of ``wake_hi_full_top`` at slow_cold and 70 C) woke in 56.1 to 58.0 us. The pairing N = 24, M = 34 was run outside CI with ``signoff sim signoff/tia.toml wake_hi_full_top --at temp=70 --at m_strap=34`` at every corner, and OUT at READY was -0.12% (tt), 0.35% (slow_cold), 0.00% (fast_hot), -0.24% (sf_cold) and -0.17% (fs_hot). The former top N = 28 was run the same way with ``--at n_strap=28`` before the OTA's replica grew.
+The mismatch set (``wake_full_hi_top_mismatch``, 10 samples of ``wake_hi_full_top`` at slow_cold and 70 C) woke in 55.9 to 57.8 us. The pairing N = 24, M = 34 was run outside CI with ``signoff sim signoff/tia.toml wake_hi_full_top --at temp=70 --at m_strap=34`` at every corner, and OUT at READY was -0.12% (tt), 0.34% (slow_cold), 0.00% (fast_hot), -0.24% (sf_cold) and -0.17% (fs_hot). The former top N = 28 was run the same way with ``--at n_strap=28`` before the OTA's replica grew.
 
 Sequencer verification
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -397,9 +397,9 @@ N = 20 and M = 36 are the defaults of the benches. Strap N and M inside the wind
 Reset capture at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the high range the reset holds IN within 2 mV of VCM at full scale without mismatch: 0.18 to 1.67 mV over the five corners at 70 C and at their own temperatures, with N = 20 and N = 24 (last ``signoff run signoff/tia.toml``). Under mismatch the capture carries the OTA's own offset, as at half scale (see the pending list).
+In the high range the reset holds IN within 2 mV of VCM at full scale without mismatch: 0.18 to 1.66 mV over the five corners at 70 C and at their own temperatures, with N = 20 and N = 24 (last ``signoff run signoff/tia.toml``). Under mismatch the capture carries the OTA's own offset, as at half scale (see the pending list).
 
-In the low range the capture at full scale is not within 2 mV. IN starts from -Iph x Rf below VSSA (down to -304 mV), and at slow_cold the reset loop has not brought it all the way to VCM by release. The table gives V(IN) - V(VCM) over the last reset cycle in mV, from ``wake_lo_full_bottom`` (N = 20) and ``wake_lo_full_top`` (N = 24) with the extracted OTA, at 70 C from the last ``signoff run signoff/tia.toml`` and at the own temperatures of tt, slow_cold and sf_cold from ``signoff sim`` with ``--at temp=``. fast_hot and fs_hot sit at 70 C in both rows of a pair. The low range's loop stays closed through release and carries IN on to VCM, so its wake and OUT at READY are not affected (see the window table above).
+In the low range the capture at full scale is not within 2 mV. IN starts from -Iph x Rf below VSSA (down to -308 mV), and at slow_cold the reset loop has not brought it all the way to VCM by release. The table gives V(IN) - V(VCM) over the last reset cycle in mV, from ``wake_lo_full_bottom`` (N = 20) and ``wake_lo_full_top`` (N = 24) with the extracted OTA, at 70 C from the last ``signoff run signoff/tia.toml`` and at the own temperatures of tt, slow_cold and sf_cold from ``signoff sim`` with ``--at temp=``. fast_hot and fs_hot sit at 70 C in both rows of a pair. The low range's loop stays closed through release and carries IN on to VCM, so its wake and OUT at READY are not affected (see the window table above).
 
 .. list-table::
    :header-rows: 1
@@ -411,34 +411,34 @@ In the low range the capture at full scale is not within 2 mV. IN starts from -I
      - sf_cold
      - fs_hot
    * - 20, 70 C
-     - -1.86
-     - 28.46
+     - -1.88
+     - 28.47
      - -1.67
-     - -6.83
-     - -4.28
+     - -6.87
+     - -4.93
    * - 24, 70 C
      - -1.68
-     - 2.83
+     - 2.41
      - -1.63
      - -5.13
-     - -5.81
+     - -5.86
    * - 20, own temperature
-     - -1.48
-     - 11.00
+     - -1.47
+     - 12.94
      - -1.67
      - -6.17
-     - -4.28
+     - -4.93
    * - 24, own temperature
-     - -1.05
-     - -4.27
+     - -1.04
+     - -4.31
      - -1.63
-     - -5.04
-     - -5.81
+     - -5.03
+     - -5.86
 
 Input excursion at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In power-down and for the first 6 cycles after ``ana_en``, OUT is clamped to VSSA and the photocurrent flows through Rf, so IN sits at -Iph x Rf below VSSA. At full scale the lowest IN from EN to READY is -21.6 to -28.4 mV in the high range and -214 to -304 mV in the low range (``wake_*_full_*`` at 70 C, lowest at slow_cold; -272 mV at slow_cold and 0 C). OUT stays within 14 mV of VSSA except in the low range at slow_cold and 70 C, where it dips to -40 mV as the clamp lets go. The ``wake_in_floor_lo`` row holds IN above -150 mV at the bench's 1 uA, not at full scale.
+In power-down and for the first 6 cycles after ``ana_en``, OUT is clamped to VSSA and the photocurrent flows through Rf, so IN sits at -Iph x Rf below VSSA. At full scale the lowest IN from EN to READY is -21.2 to -29.5 mV in the high range and -211 to -308 mV in the low range (``wake_*_full_*`` at 70 C, lowest at slow_cold; -32.8 mV and -303 mV at slow_cold and 0 C). OUT stays within 21 mV of VSSA except in the low range at slow_cold, where it sits at -38 to -42 mV in sleep, the drop across the output clamps and the low-range force switch with VDDA on their gates. The ``wake_in_floor_lo`` row holds IN above -150 mV at the bench's 1 uA, not at full scale.
 
 Only the photodiode's own junction is forward-biased there, by as much as IN is below VSSA. The junctions of the front end on IN stay reverse-biased: IN is the p-well of the OTA's inn input units, whose sources sit at VSSA and drains at d2, and that p-well sits in a deep n-well on VDDA. The feedback network touches IN with poly resistors and MIM capacitors only. The bench's photodiode is a capacitor with a shunt resistor and has no junction, so the forward current of a real photodiode is not simulated. That current flows from VSSA into IN beside Rf and can only lift IN towards VSSA.
 
