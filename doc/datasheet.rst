@@ -492,7 +492,7 @@ Enabled, low range, 1 uA of photocurrent, tt (``power``). The photocurrent itsel
    * - Branch
      - Current (uA)
    * - tia_ota, with the 1 uA photocurrent
-     - 4.42
+     - 4.95
    * - tia_bias, with the 100 nA reference
      - 0.39
    * - tia_vcm
@@ -500,7 +500,7 @@ Enabled, low range, 1 uA of photocurrent, tt (``power``). The photocurrent itsel
    * - tia_fb, tia_ctrl
      - under 0.001
    * - VDDL
-     - 0.000003
+     - 0.0001
 
 Power-down at 70 C (``powerdown``), in nA. Every VDDA branch is positive, so the logic rail feeds no current into the analog rail through a clamp.
 
@@ -514,11 +514,11 @@ Power-down at 70 C (``powerdown``), in nA. Every VDDA branch is positive, so the
      - sf_cold
      - fs_hot
    * - tia_ota
-     - 0.150
-     - 0.087
-     - 0.267
-     - 0.317
-     - 0.070
+     - 0.172
+     - 0.099
+     - 0.312
+     - 0.371
+     - 0.082
    * - tia_bias
      - 0.014
      - 0.007
@@ -532,11 +532,11 @@ Power-down at 70 C (``powerdown``), in nA. Every VDDA branch is positive, so the
      - 0.011
      - 0.001
    * - tia_ctrl
-     - 0.001
-     - 0.0003
-     - 0.006
-     - 0.004
-     - 0.0003
+     - 0.011
+     - 0.005
+     - 0.038
+     - 0.030
+     - 0.005
    * - tia_fb
      - 0.0002
      - 0.0002
@@ -544,11 +544,11 @@ Power-down at 70 C (``powerdown``), in nA. Every VDDA branch is positive, so the
      - 0.0002
      - 0.0002
    * - VDDL
-     - 0.030
+     - 0.027
      - 0.007
-     - 0.161
-     - 0.085
-     - 0.016
+     - 0.131
+     - 0.078
+     - 0.015
 
 Schematics
 ----------
