@@ -450,7 +450,7 @@ RANGE may change at any time. While awake, a change drops READY and runs the who
 Overload and power-down
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Up to twice full scale the reading stays at or above the full-scale reading in both ranges (``sweep_overload_hi`` and ``sweep_overload_lo``), so an overload is seen as full scale. In power-down every node is clamped to a rail, IREF is opened and VCM is off, and the analog rail draws under 0.5 nA at 70 C (0.42 nA at sf_cold, last sign-off run).
+Up to twice full scale the reading stays at or above the full-scale reading in both ranges (``sweep_overload_hi`` and ``sweep_overload_lo``), so an overload is seen as full scale. In power-down every node is clamped to a rail, IREF is opened and VCM is off, and the analog rail draws under 0.5 nA at 70 C (0.45 nA at sf_cold, last sign-off run).
 
 Typical performance
 -------------------
