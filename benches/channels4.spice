@@ -21,7 +21,7 @@ xload2 out2 0 vddl bench_sample
 xload3 out3 0 vddl bench_sample
 
 * Four channels need a larger gmin than the fixture's, and more Newton iterations, at the
-* operating point. Without them gmin and source stepping fail at sf_cold and ngspice falls back to
-* a transient operating point that has not settled (OUT near VDDA). 1e-14 S is still a thousand
-* times below the conductance of the OTA's pseudo-resistors.
-.option gmin=1e-14 itl1=1000
+* operating point. Without them gmin and source stepping fail at the cold corners and ngspice
+* falls back to a transient operating point that has not settled (OUT near VDDA). 1e-14 S is
+* still a thousand times below the conductance of the OTA's pseudo-resistors.
+.option gmin=1e-14 itl1=5000

@@ -22,6 +22,7 @@ Chold hold VSSA 2p
 * The OTA's load-gate node is held by pseudo-resistors of about 100 GOhm, so the default gmin
 * of 1e-12 S would set its level. Every bench lowers it.
 .option gmin=1e-15
-* The wake's operating point starts from the clamped power-down state, which takes more Newton
-* iterations than the default at sf_cold before it converges without gmin or source stepping.
-.option itl1=1000
+* The operating points of the clamped power-down state take more Newton iterations than the
+* default at the cold corners before they converge without gmin or source stepping, which
+* otherwise fail and leave a transient operating point.
+.option itl1=5000

@@ -210,9 +210,9 @@ Operation
 
 When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 20) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 34) cycles later.
 
-The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. Two clamps do it, the OTA's own and a 24 um one in ``tia_fb``, and the photocurrent reaches them through the low-range force switch. So in sleep IN, FL and OUT sit below VSSA. At the low range's full scale (2.38 uA) IN sits at -303 mV and OUT at -37 mV at slow_cold, and at -244 mV and -6 mV at tt (``signoff sim signoff/tia.toml stress``, figures ``in_sleep_lo_mv`` and ``out_sleep_lo_mv``, extracted OTA). At 1 uA the wake rows hold IN above -150 mV and OUT above -50 mV.
+The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. Two clamps do it, the OTA's own and a 96 um one in ``tia_fb``, and the photocurrent reaches them through the force switches. So in sleep IN, FL and OUT sit below VSSA. At the low range's full scale (2.38 uA) IN sits at -303 mV and OUT at -37 mV at slow_cold, and at -244 mV and -6 mV at tt (``signoff sim signoff/tia.toml stress``, figures ``in_sleep_lo_mv`` and ``out_sleep_lo_mv``, extracted OTA). At 1 uA the wake rows hold IN above -150 mV and OUT above -50 mV.
 
-The kit's 1.8 V devices are rated for 1.95 V between any two terminals, and VDDL reaches 1.95 V at fast_hot and fs_hot. So no gate that touches a node below VSSA may sit at VDDL. ``tia_ctrl`` drives the output clamps from VDDA, and it runs the range-switch drivers from two rails of its own. The NMOS gates come from ``vn``, which sits at VDDA while ``hold`` is high. When ``hold`` falls, a weak header ramps ``vn`` to VDDL over about 3 us on 1 pF, so the gates reach VDDL only after the OTA has lifted OUT and FL above VSSA, and a second header holds it stiff from the end of the reset. The PMOS off level comes from ``vp``, which sits at VDDA until the reset ends, because the other range's force node follows IN until the reset loop has brought IN up to VCM. The low-range force switch closes in sleep with only VDDA on its gate, which is why it is 24 um wide. The drivers on the two rails pull up through a low-threshold PMOS of L = 1 um and an NMOS beside it. The NMOS lifts the line quickly while the rail sits at VDDA, and the long PMOS keeps the drivers' leakage from VDDL to about 30 nA at fs_hot while the rail sits at VDDL. In every operating point of sleep and of the awake ranges, dark and at full scale, no MOSFET sees more than VDDL (row ``device_voltage``). Over a wake at full scale, averaged over 2 ns, the worst is 1.81 V at tt and 1.964 V at fast_hot and fs_hot, where VDDL is the rating itself and logic edges lift a VDDL node a few millivolts above the rail (rows ``device_voltage_wake_hi`` and ``device_voltage_wake_lo``, out of reach there and on the pending list). A node held at VDDL by an on PMOS of resistance R and coupled by an edge of amplitude dV through C rises above the rail by an area of about C dV R, 3 mV over 2 ns for a minimum gate, whatever the speed of the edge. At the eight corner crossings of ``tools/crossings.toml`` every operating point also stays at VDDL (``tia/rundeck benches/stress.sp`` with the extracted OTA).
+The kit's 1.8 V devices are rated for 1.95 V between any two terminals, and VDDL reaches 1.95 V at fast_hot and fs_hot. So no gate that touches a node below VSSA may sit at VDDL. ``tia_ctrl`` drives the output clamps from VDDA, and it runs the range-switch drivers from two rails of its own. The NMOS gates come from ``vn``, which sits at VDDA while ``hold`` is high. When ``hold`` falls, a weak header ramps ``vn`` to VDDL over about 3 us on 1 pF, so the gates reach VDDL only after the OTA has lifted OUT and FL above VSSA, and a second header holds it stiff from the end of the reset. The PMOS off level comes from ``vp``, which sits at VDDA until the reset ends, because the other range's force node follows IN until the reset loop has brought IN up to VCM. The force switches close in sleep with only VDDA on their gates, which is why the low range's is 48 um wide and the high range's 8 um, enough to keep OUT within 10 mV of VSSA at 1 uA at slow_cold in either range. The drivers on the two rails pull up through a low-threshold PMOS of L = 1 um and an NMOS beside it. The NMOS lifts the line quickly while the rail sits at VDDA, and the long PMOS keeps the drivers' leakage from VDDL to about 30 nA at fs_hot while the rail sits at VDDL. In every operating point of sleep and of the awake ranges, dark and at full scale, no MOSFET sees more than VDDL (row ``device_voltage``). Over a wake at full scale, averaged over 2 ns, the worst is 1.81 V at tt and 1.964 V at fast_hot and fs_hot, where VDDL is the rating itself and logic edges lift a VDDL node a few millivolts above the rail (rows ``device_voltage_wake_hi`` and ``device_voltage_wake_lo``, out of reach there and on the pending list). A node held at VDDL by an on PMOS of resistance R and coupled by an edge of amplitude dV through C rises above the rail by an area of about C dV R, 3 mV over 2 ns for a minimum gate, whatever the speed of the edge. At the eight corner crossings of ``tools/crossings.toml`` every operating point also stays at VDDL (``tia/rundeck benches/stress.sp`` with the extracted OTA).
 
 During reset the low-range feedback network (100 kOhm with 20 pF) is switched in parallel with the selected one, so the loop stays closed and holds IN at VCM while Cf_hi discharges. The OTA's load-gate node cm is driven by a replica of the first stage whenever the OTA is enabled. The replica has four input units, two with their bodies on IN and two on VCM, into four diode-connected loads of the same size as the first stage's loads, and its diode node joins cm through a small switch. The pseudo-resistors from each drain to cm are over 100 GOhm, so they would take milliseconds to settle and pass too little current to hold cm at sf_cold, and the replica overrides them. The loads' local common-mode feedback therefore does not act. The first-stage drains settle where the loads carry the pair's current with cm on their gates, which is the replica's diode voltage, VDDA less the source-gate voltage of a load. Because d1 also drives the output PMOS, the output stage's idle current stays in ratio with the loads at every corner. A change of RANGE while awake restarts the reset phase and drops READY, and the range switches only move inside reset.
 

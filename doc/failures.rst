@@ -189,7 +189,7 @@ In the first sign-off run of the four-channel version the high range's OUT satur
 
 Range-switch PMOS above the device rating in sleep
 --------------------------------------------------
-The kit's 1.8 V devices are rated for 1.95 V between any two terminals. ``tia_ctrl`` drove every range-switch gate from VDDL, so an off PMOS of a range switch had VDDL on its gate. In sleep with the low range selected, the clamps held the OTA output at VSSA and the photocurrent pulled IN to -Iph x Rf,lo, and the high range's force node FH followed IN through Rhi. At the low range's full scale (2.38 uA) the high range's PMOS saw 2.04 V at tt, 2.16 V at fast_hot and 2.20 V at fs_hot from gate to FH (``stress``, whole front end with the extracted OTA). The NMOS switches and the OTA's clamp, with their gates at VDDL and their drains a few millivolts below VSSA, read up to 1.956 V at fast_hot. No bench read device voltages, and the power-down bench runs dark. The range-switch drivers now run from two rails in ``tia_ctrl`` that sit at VDDA while ``hold`` (for the NMOS gates) or ``fb_rst`` (for the PMOS off level) is high and at VDDL afterwards, and the output clamps take ``hold`` at VDDA level. A VDDA-level clamp is weaker, so the low-range force switch went from 4 to 24 um and a 24 um clamp in ``tia_fb`` joins the OTA's own. Every static state now stays at or below VDDL at every corner.
+The kit's 1.8 V devices are rated for 1.95 V between any two terminals. ``tia_ctrl`` drove every range-switch gate from VDDL, so an off PMOS of a range switch had VDDL on its gate. In sleep with the low range selected, the clamps held the OTA output at VSSA and the photocurrent pulled IN to -Iph x Rf,lo, and the high range's force node FH followed IN through Rhi. At the low range's full scale (2.38 uA) the high range's PMOS saw 2.04 V at tt, 2.16 V at fast_hot and 2.20 V at fs_hot from gate to FH (``stress``, whole front end with the extracted OTA). The NMOS switches and the OTA's clamp, with their gates at VDDL and their drains a few millivolts below VSSA, read up to 1.956 V at fast_hot. No bench read device voltages, and the power-down bench runs dark. The range-switch drivers now run from two rails in ``tia_ctrl`` that sit at VDDA while ``hold`` (for the NMOS gates) or ``fb_rst`` (for the PMOS off level) is high and at VDDL afterwards, and the output clamps take ``hold`` at VDDA level. A VDDA-level clamp is weaker, so the low-range force switch went from 4 to 48 um, the high range's from 1 to 8 um, and a 96 um clamp in ``tia_fb`` joins the OTA's own. With 24 um devices and the high range's 1 um switch, a disabled channel of the four-channel version sat 46 mV below VSSA at slow_cold with 1.1 uA (``channels``). Every static state now stays at or below VDDL at every corner.
 
 The wake benches of ``stress`` then showed two more cases. The middle node of the ``force_lo`` NAND floated about 0.12 V below VSSA through sleep in the low range, because the switching input sat at the bottom of the stack. The static input now sits at the bottom. When EN rose, ``tia_bias``'s clamp MK0 left its channel charge on ``vbp2`` as it turned off and lifted it 68 mV above VDDL at fast_hot. A half-size dummy driven one gate later takes that charge back, and the 2 ns average fell from 1.982 V to 1.956 V. A slower gate edge on MK0 was tried first and left its gate node floating 0.1 V below VSSA while ``vbp2`` fell.
 
@@ -207,7 +207,7 @@ With one channel of the four-channel version disabled at the low range's full sc
 
 Wake's operating point with the vbp2 dummy
 ------------------------------------------
-With the charge-cancelling dummy on ``vbp2``, the operating point that the wake benches start from failed gmin and source stepping at sf_cold and fell back to a transient one, which left IN at -148 mV at EN instead of -102 mV. The bench fixture now allows 1000 Newton iterations at the operating point, which converges without stepping.
+With the charge-cancelling dummy on ``vbp2``, the operating point that the wake benches start from failed gmin and source stepping at sf_cold and fell back to a transient one, which left IN at -148 mV at EN instead of -102 mV. The bench fixture now allows 5000 Newton iterations at the operating point, which converges without stepping, and so does the four-channel fixture, whose ``channels`` operating point fell back the same way at slow_cold once ``tia_disable`` had its ``vbn1`` switch and then read a saturated output.
 
 Range-switch gates at VDDL before OUT had risen
 -----------------------------------------------

@@ -4,26 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Rf array of 50 kOhm units (W=1.41 L=216), 20 in series for 1 MOhm and 2 for 100 kOhm} -200 -1300 0 0 0.2 0.2 {}
-T {draw order D H H H H H H H H H H L L H H H H H H H H H H D for a common centroid} -200 -1270 0 0 0.2 0.2 {}
-T {2 pF units (31.5 x 31.5) with the top plate (c0) on IN and the bottom plate on the driven force node} -200 -930 0 0 0.2 0.2 {}
-T {Cf_hi 4 pF for 40 kHz} -80 -900 0 0 0.2 0.2 {}
-T {Cf_lo 20 pF puts the feedback zero (80 kHz) below the loop crossing} 320 -900 0 0 0.2 0.2 {}
-T {Range TG PMOS wells are on VDDA because every p+ diffusion stays between VSSA and VDDA} -200 -700 0 0 0.2 0.2 {}
-T {force hi, 0.3 uA max, 1.9k at slow_cold} -260 -650 0 0 0.2 0.2 {}
-T {minimum, conducts at fast corners only} 340 -650 0 0 0.2 0.2 {}
-T {force lo, also carries the photocurrent in sleep with its gate at VDDA} 1240 -650 0 0 0.2 0.2 {}
-T {half the NMOS width, fast corners only} 1840 -650 0 0 0.2 0.2 {}
-T {sense hi, 2 pF sampling charge only} 2740 -650 0 0 0.2 0.2 {}
-T {minimum} 3340 -650 0 0 0.2 0.2 {}
-T {sense lo, same as sense hi} 4240 -650 0 0 0.2 0.2 {}
-T {minimum} 4840 -650 0 0 0.2 0.2 {}
-T {In sleep the photocurrent flows from VSSA through this clamp and the low-range force switch, both with} -200 -500 0 0 0.2 0.2 {}
-T {their gates at VDDA, so no node below VSSA meets a gate at VDDL} -200 -470 0 0 0.2 0.2 {}
-T {OUT within 20 mV of VSSA at 1 uA, slow_cold} 5440 -650 0 0 0.2 0.2 {}
-T {No reset switch of its own: in reset force_lo closes too, so the reset loop is the low-range loop} -200 -430 0 0 0.2 0.2 {}
-T {in parallel with the high-range one, and Cf_hi discharges through Rf_lo.} -200 -400 0 0 0.2 0.2 {}
-T {typed out by xschem/gen/tia_fb.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -1200 0 0 {name=p_VDDA lab=VDDA}
 C {devices/iopin.sym} -400 -1160 0 0 {name=p_VSSA lab=VSSA}
 C {devices/iopin.sym} -400 -1120 0 0 {name=p_IN lab=IN}
@@ -36,6 +16,8 @@ C {devices/ipin.sym} -400 -880 0 0 {name=p_lo_b lab=lo_b}
 C {devices/ipin.sym} -400 -840 0 0 {name=p_force_lo lab=force_lo}
 C {devices/ipin.sym} -400 -800 0 0 {name=p_force_lo_b lab=force_lo_b}
 C {devices/ipin.sym} -400 -760 0 0 {name=p_hold_a lab=hold_a}
+T {Rf array of 50 kOhm units (W=1.41 L=216), 20 in series for 1 MOhm and 2 for 100 kOhm} -200 -1300 0 0 0.2 0.2 {}
+T {draw order D H H H H H H H H H H L L H H H H H H H H H H D for a common centroid} -200 -1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 -1100 0 0 {name=Rdum1
 W=1.41
 L=216
@@ -252,15 +234,18 @@ mult=1}
 C {devices/lab_pin.sym} 2100 -1130 0 0 {name=l70 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2100 -1070 0 0 {name=l71 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 2080 -1100 0 0 {name=l72 sig_type=std_logic lab=VSSA}
+T {2 pF units (31.5 x 31.5) with the top plate (c0) on IN and the bottom plate on the driven force node} -200 -930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -850 0 0 {name=Chi1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -100 -880 0 0 {name=l73 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} -100 -820 0 0 {name=l74 sig_type=std_logic lab=FH}
+T {Cf_hi 4 pF for 40 kHz} -80 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -850 0 0 {name=Chi2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -880 0 0 {name=l75 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 0 -820 0 0 {name=l76 sig_type=std_logic lab=FH}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -850 0 0 {name=Clo1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -880 0 0 {name=l77 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 300 -820 0 0 {name=l78 sig_type=std_logic lab=FL}
+T {Cf_lo 20 pF puts the feedback zero (80 kHz) below the loop crossing} 320 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -850 0 0 {name=Clo2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -880 0 0 {name=l79 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 400 -820 0 0 {name=l80 sig_type=std_logic lab=FL}
@@ -288,8 +273,9 @@ C {devices/lab_pin.sym} 1100 -820 0 0 {name=l94 sig_type=std_logic lab=FL}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -850 0 0 {name=Clo10 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -880 0 0 {name=l95 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1200 -820 0 0 {name=l96 sig_type=std_logic lab=FL}
+T {Range TG PMOS wells are on VDDA because every p+ diffusion stays between VSSA and VDDA} -200 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -600 0 0 {name=Mfh_n
-W=1
+W=8
 L=0.15
 nf=1
 mult=1
@@ -306,6 +292,7 @@ C {devices/lab_pin.sym} -280 -630 0 1 {name=l97 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} -320 -600 0 0 {name=l98 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} -280 -570 0 1 {name=l99 sig_type=std_logic lab=FH}
 C {devices/lab_pin.sym} -280 -600 0 1 {name=l100 sig_type=std_logic lab=VSSA}
+T {force hi, 0.3 uA max awake; in sleep it takes the high range's share at VDDA} -260 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=Mfh_p
 W=1
 L=0.35
@@ -324,8 +311,9 @@ C {devices/lab_pin.sym} 320 -630 0 1 {name=l101 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} 280 -600 0 0 {name=l102 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l103 sig_type=std_logic lab=FH}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l104 sig_type=std_logic lab=VDDA}
+T {minimum, conducts at fast corners only} 340 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=Mfl_n
-W=24
+W=48
 L=0.15
 nf=1
 mult=1
@@ -342,6 +330,7 @@ C {devices/lab_pin.sym} 1220 -630 0 1 {name=l105 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l106 sig_type=std_logic lab=force_lo}
 C {devices/lab_pin.sym} 1220 -570 0 1 {name=l107 sig_type=std_logic lab=FL}
 C {devices/lab_pin.sym} 1220 -600 0 1 {name=l108 sig_type=std_logic lab=VSSA}
+T {force lo, also carries the photocurrent in sleep with its gate at VDDA} 1240 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -600 0 0 {name=Mfl_p
 W=2
 L=0.35
@@ -360,6 +349,7 @@ C {devices/lab_pin.sym} 1820 -630 0 1 {name=l109 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l110 sig_type=std_logic lab=force_lo_b}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l111 sig_type=std_logic lab=FL}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l112 sig_type=std_logic lab=VDDA}
+T {half the NMOS width, fast corners only} 1840 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -600 0 0 {name=Msh_n
 W=1
 L=0.15
@@ -378,6 +368,7 @@ C {devices/lab_pin.sym} 2720 -630 0 1 {name=l113 sig_type=std_logic lab=FH}
 C {devices/lab_pin.sym} 2680 -600 0 0 {name=l114 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 2720 -570 0 1 {name=l115 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2720 -600 0 1 {name=l116 sig_type=std_logic lab=VSSA}
+T {sense hi, 2 pF sampling charge only} 2740 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 -600 0 0 {name=Msh_p
 W=1
 L=0.35
@@ -396,6 +387,7 @@ C {devices/lab_pin.sym} 3320 -630 0 1 {name=l117 sig_type=std_logic lab=FH}
 C {devices/lab_pin.sym} 3280 -600 0 0 {name=l118 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} 3320 -570 0 1 {name=l119 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3320 -600 0 1 {name=l120 sig_type=std_logic lab=VDDA}
+T {minimum} 3340 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4200 -600 0 0 {name=Msl_n
 W=1
 L=0.15
@@ -414,6 +406,7 @@ C {devices/lab_pin.sym} 4220 -630 0 1 {name=l121 sig_type=std_logic lab=FL}
 C {devices/lab_pin.sym} 4180 -600 0 0 {name=l122 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 4220 -570 0 1 {name=l123 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 4220 -600 0 1 {name=l124 sig_type=std_logic lab=VSSA}
+T {sense lo, same as sense hi} 4240 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 -600 0 0 {name=Msl_p
 W=1
 L=0.35
@@ -432,8 +425,11 @@ C {devices/lab_pin.sym} 4820 -630 0 1 {name=l125 sig_type=std_logic lab=FL}
 C {devices/lab_pin.sym} 4780 -600 0 0 {name=l126 sig_type=std_logic lab=lo_b}
 C {devices/lab_pin.sym} 4820 -570 0 1 {name=l127 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 4820 -600 0 1 {name=l128 sig_type=std_logic lab=VDDA}
+T {minimum} 4840 -650 0 0 0.2 0.2 {}
+T {In sleep the photocurrent flows from VSSA through this clamp and the force switches, all with} -200 -500 0 0 0.2 0.2 {}
+T {their gates at VDDA, so no node below VSSA meets a gate at VDDL} -200 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5400 -600 0 0 {name=Mhold
-W=24
+W=96
 L=0.15
 nf=1
 mult=1
@@ -450,6 +446,9 @@ C {devices/lab_pin.sym} 5420 -630 0 1 {name=l129 sig_type=std_logic lab=ota_out}
 C {devices/lab_pin.sym} 5380 -600 0 0 {name=l130 sig_type=std_logic lab=hold_a}
 C {devices/lab_pin.sym} 5420 -570 0 1 {name=l131 sig_type=std_logic lab=VSSA}
 C {devices/lab_pin.sym} 5420 -600 0 1 {name=l132 sig_type=std_logic lab=VSSA}
+T {OUT within 10 mV of VSSA at 1 uA in either range, slow_cold} 5440 -650 0 0 0.2 0.2 {}
+T {No reset switch of its own: in reset force_lo closes too, so the reset loop is the low-range loop} -200 -430 0 0 0.2 0.2 {}
+T {in parallel with the high-range one, and Cf_hi discharges through Rf_lo.} -200 -400 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1800 -300 0 0 {name=Cw_IN m=1 value=25f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1800 -330 0 0 {name=l133 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1800 -270 0 0 {name=l134 sig_type=std_logic lab=VSSA}
@@ -465,3 +464,4 @@ C {devices/lab_pin.sym} 2100 -270 0 0 {name=l140 sig_type=std_logic lab=VSSA}
 C {devices/capa.sym} 2200 -300 0 0 {name=Cw_OUT m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2200 -330 0 0 {name=l141 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2200 -270 0 0 {name=l142 sig_type=std_logic lab=VSSA}
+T {typed out by xschem/gen/tia_fb.py, so edit the script and run it again} -400 -1500 0 0 0.2 0.2 {}

@@ -37,11 +37,11 @@ for k in range(10):
 # range switches: force (inside the loop) and sense (Kelvin, carries only sampling charge)
 sch.text(-200, -700, "Range TG PMOS wells are on VDDA because every p+ diffusion stays between VSSA and VDDA")
 sch.mos(-300, -600, "Mfh_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "hi", "S": "FH", "B": "VSSA"},
-        1, 0.15, note="force hi, 0.3 uA max, 1.9k at slow_cold")
+        8, 0.15, note="force hi, 0.3 uA max awake; in sleep it takes the high range's share at VDDA")
 sch.mos(300, -600, "Mfh_p", "pfet_01v8_lvt", {"S": "ota_out", "G": "hi_b", "D": "FH", "B": "VDDA"},
         1, 0.35, note="minimum, conducts at fast corners only")
 sch.mos(1200, -600, "Mfl_n", "nfet_01v8_lvt", {"D": "ota_out", "G": "force_lo", "S": "FL", "B": "VSSA"},
-        24, 0.15, note="force lo, also carries the photocurrent in sleep with its gate at VDDA")
+        48, 0.15, note="force lo, also carries the photocurrent in sleep with its gate at VDDA")
 sch.mos(1800, -600, "Mfl_p", "pfet_01v8_lvt", {"S": "ota_out", "G": "force_lo_b", "D": "FL", "B": "VDDA"},
         2, 0.35, note="half the NMOS width, fast corners only")
 sch.mos(2700, -600, "Msh_n", "nfet_01v8_lvt", {"D": "FH", "G": "hi", "S": "OUT", "B": "VSSA"},
@@ -54,10 +54,10 @@ sch.mos(4800, -600, "Msl_p", "pfet_01v8_lvt", {"S": "FL", "G": "lo_b", "D": "OUT
         1, 0.35, note="minimum")
 
 # output clamp in sleep
-sch.text(-200, -500, "In sleep the photocurrent flows from VSSA through this clamp and the low-range force switch, both with")
+sch.text(-200, -500, "In sleep the photocurrent flows from VSSA through this clamp and the force switches, all with")
 sch.text(-200, -470, "their gates at VDDA, so no node below VSSA meets a gate at VDDL")
 sch.mos(5400, -600, "Mhold", "nfet_01v8_lvt", {"D": "ota_out", "G": "hold_a", "S": "VSSA", "B": "VSSA"},
-        24, 0.15, note="OUT within 20 mV of VSSA at 1 uA, slow_cold")
+        96, 0.15, note="OUT within 10 mV of VSSA at 1 uA in either range, slow_cold")
 
 # reset
 sch.text(-200, -430, "No reset switch of its own: in reset force_lo closes too, so the reset loop is the low-range loop")
