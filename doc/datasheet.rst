@@ -167,7 +167,7 @@ Noise of one sample
 
 The noise rows above cover the signal band, 10 Hz to 25 kHz. The next stage samples OUT onto 2 pF behind its switch, though, and a sample holds all of OUT's noise that the switch and capacitor pass, together with the switch's own kT/C. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the noise of one sample is an estimate: the rms of a ``.noise`` run on the sampling capacitor with the switch closed, from 10 Hz to 100 GHz (bench ``sample_noise``). The switch, about 0.8 kOhm at tt, puts the corner of its 2 pF at 72 to 116 MHz over the corners, so the sweep ends three decades above it, and the same run to 1 GHz reads under 0.02% lower. The kT/C of 2 pF (45.5 uV at 27 C) is part of the figure. Most of the noise comes from the loop itself between 25 kHz and 1 MHz, where the OTA's noise sees a noise gain of about 1 + Cpd/Cf before the loop rolls off.
 
-The figures below are from ``signoff sim signoff/tia.toml sample_noise`` at each of the five corners with the extracted OTA. The high range runs at 100 nA and the low range at 1 uA.
+The figures below are from ``sample_noise`` in the last ``signoff run signoff/tia.toml`` at each of the five corners with the extracted OTA. The high range runs at 100 nA and the low range at 1 uA.
 
 .. list-table::
    :header-rows: 1
@@ -178,29 +178,29 @@ The figures below are from ``signoff sim signoff/tia.toml sample_noise`` at each
      - OUT, 10 Hz to 25 kHz, high range (uV rms)
      - Switch corner (MHz)
    * - tt
-     - 365.6
-     - 231.4
-     - 81.2
+     - 366.1
+     - 231.3
+     - 81.4
      - 100
    * - slow_cold
-     - 298.6
-     - 194.9
-     - 85.6
+     - 299.0
+     - 194.8
+     - 85.7
      - 72
    * - fast_hot
-     - 435.7
-     - 272.3
-     - 81.5
+     - 435.9
+     - 272.0
+     - 81.6
      - 116
    * - sf_cold
-     - 324.9
-     - 206.0
-     - 78.8
+     - 325.2
+     - 205.9
+     - 78.9
      - 100
    * - fs_hot
-     - 382.6
-     - 243.6
-     - 98.8
+     - 383.0
+     - 243.4
+     - 99.0
      - 90
 
 The row ``sample_noise_hi`` holds the high range to 0.5 mV rms at every corner. That is about one LSB of a 10-bit conversion of the 0.45 V output span (0.44 mV), so a sample's noise does not waste the converter's resolution. A filter that limits OUT's noise bandwidth ahead of the sampler would bring a sample down towards the signal band's figure. The front end has none.
@@ -210,7 +210,7 @@ Operation
 
 When EN rises, the sequencer synchronizes it and raises ``ana_en`` on the third clock edge. The bias, VCM and OTA start from their clamped power-down state. The sequencer holds ``fb_rst`` for max(N, 20) cycles of the 1 MHz clock, then releases it, and raises READY max(M, 34) cycles later.
 
-The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. Two clamps do it, the OTA's own and a 96 um one in ``tia_fb``, and the photocurrent reaches them through the force switches. So in sleep IN, FL and OUT sit below VSSA. At the low range's full scale (2.38 uA) IN sits at -303 mV and OUT at -37 mV at slow_cold, and at -244 mV and -6 mV at tt (``signoff sim signoff/tia.toml stress``, figures ``in_sleep_lo_mv`` and ``out_sleep_lo_mv``, extracted OTA). At 1 uA the wake rows hold IN above -150 mV and OUT above -50 mV.
+The OTA output is clamped to VSSA by ``hold`` in power-down and for 6 cycles after ``ana_en`` rises, because until the output stage is biased nothing else sinks the photocurrent that flows through Rf. Two clamps do it, the OTA's own and a 96 um one in ``tia_fb``, and the photocurrent reaches them through the force switches. So in sleep IN, FL and OUT sit below VSSA. At the low range's full scale (2.38 uA) IN sits at -284 mV and OUT at -19 mV at slow_cold, and at -240 mV and -3 mV at tt (``signoff sim signoff/tia.toml stress``, figures ``in_sleep_lo_mv`` and ``out_sleep_lo_mv``, extracted OTA). At 1 uA the wake rows hold IN above -150 mV and OUT above -50 mV.
 
 The kit's 1.8 V devices are rated for 1.95 V between any two terminals, and VDDL reaches 1.95 V at fast_hot and fs_hot. So no gate that touches a node below VSSA may sit at VDDL. ``tia_ctrl`` drives the output clamps from VDDA, and it runs the range-switch drivers from two rails of its own. The NMOS gates come from ``vn``, which sits at VDDA while ``hold`` is high. When ``hold`` falls, a weak header ramps ``vn`` to VDDL over about 3 us on 1 pF, so the gates reach VDDL only after the OTA has lifted OUT and FL above VSSA, and a second header holds it stiff from the end of the reset. The PMOS off level comes from ``vp``, which sits at VDDA until the reset ends, because the other range's force node follows IN until the reset loop has brought IN up to VCM. The force switches close in sleep with only VDDA on their gates, which is why the low range's is 48 um wide and the high range's 8 um, enough to keep OUT within 10 mV of VSSA at 1 uA at slow_cold in either range. The drivers on the two rails pull up through a low-threshold PMOS of L = 1 um and an NMOS beside it. The NMOS lifts the line quickly while the rail sits at VDDA, and the long PMOS keeps the drivers' leakage from VDDL to about 30 nA at fs_hot while the rail sits at VDDL. In every operating point of sleep and of the awake ranges, dark and at full scale, no MOSFET sees more than VDDL (row ``device_voltage``). Over a wake at full scale, averaged over 2 ns, the worst is 1.81 V at tt and 1.964 V at fast_hot and fs_hot, where VDDL is the rating itself and logic edges lift a VDDL node a few millivolts above the rail (rows ``device_voltage_wake_hi`` and ``device_voltage_wake_lo``, out of reach there and on the pending list). A node held at VDDL by an on PMOS of resistance R and coupled by an edge of amplitude dV through C rises above the rail by an area of about C dV R, 3 mV over 2 ns for a minimum gate, whatever the speed of the edge. At the eight corner crossings of ``tools/crossings.toml`` every operating point also stays at VDDL (``tia/rundeck benches/stress.sp`` with the extracted OTA).
 
@@ -255,7 +255,7 @@ The diagram is the ``benches/blocks/seq_cosim.sp`` run at tt (``make plots``), w
 
 The window of N and M is set by wakes at full scale (238 nA in the high range, 2.38 uA in the low range) at 70 C, where OUT settles slowest after release. The high range sets both ends. At slow_cold and 70 C its OUT reaches the 1% band about 17 us after release, overshoots by 2.6% at about 23 us and comes back into the band about 30 us after release. The low range's loop stays closed across release, because the reset loop is the low-range loop itself, so its wake (17 to 27 us) does not depend on N and OUT at READY is within 0.001% of final.
 
-N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold with 100 nA, and N = 16 captured IN 35 to 37 mV from VCM at the low range's full scale. N at most 24 keeps the high range's wake about 3 us inside 60 us: 56.7 us at slow_cold and 70 C, and 55.9 to 57.8 us over 10 mismatch samples there. N = 28 took 60.0 us at the same case with the OTA as first signed off, and 4 of 10 samples took longer. M must be at least 34, which leaves OUT about 5 us more than it needs after release. The worst pairing is N = 24 with M = 34, where OUT at READY was 0.34% from its final value at slow_cold and 70 C. M = 25 gave 1.7% there with the OTA as first signed off. A larger M only delays READY, and the window stops at 38 so that READY comes at most 65 us after EN.
+N must be at least 20. With N = 16, V(IN) - V(VCM) in the last reset cycle was 2.03 mV in the high range at slow_cold with 100 nA, and N = 16 captured IN 35 to 37 mV from VCM at the low range's full scale. N at most 24 keeps the high range's wake about 3 us inside 60 us: 56.5 us at slow_cold and 70 C, and 55.7 to 57.7 us over 10 mismatch samples there. N = 28 took 60.0 us at the same case with the OTA as first signed off, and 4 of 10 samples took longer. M must be at least 34, which leaves OUT about 5 us more than it needs after release. The worst pairing is N = 24 with M = 34, where OUT at READY was 0.32% from its final value at slow_cold and 70 C. M = 25 gave 1.7% there with the OTA as first signed off. A larger M only delays READY, and the window stops at 38 so that READY comes at most 65 us after EN.
 
 .. list-table::
    :header-rows: 1
@@ -287,67 +287,67 @@ The rows below come from the four full-scale wake benches, each at every corner 
      - fs_hot
    * - ``wake_hi_full_bottom``, 70 C
      - wake (us)
-     - 45.39
-     - 52.48
-     - 40.18
-     - 47.57
-     - 46.72
+     - 45.23
+     - 52.34
+     - 40.00
+     - 47.43
+     - 46.55
    * -
      - OUT at READY (%)
-     - -0.123
-     - 0.299
-     - -0.003
+     - -0.122
+     - 0.283
+     - -0.002
      - -0.243
      - -0.170
    * - ``wake_hi_full_top``, 70 C
      - wake (us)
-     - 49.38
-     - 56.68
-     - 44.18
-     - 51.57
-     - 50.72
+     - 49.22
+     - 56.53
+     - 44.00
+     - 51.43
+     - 50.55
    * -
      - OUT at READY (%)
-     - -0.071
-     - 0.031
+     - -0.069
+     - 0.024
      - 0.008
-     - -0.174
-     - -0.117
+     - -0.171
+     - -0.115
    * - ``wake_hi_full_bottom``, own temperature
      - wake (us)
-     - 43.48
-     - 48.28
-     - 40.18
-     - 44.72
-     - 46.72
+     - 43.33
+     - 48.15
+     - 40.00
+     - 44.58
+     - 46.55
    * -
      - OUT at READY (%)
-     - -0.071
-     - -0.023
-     - -0.003
-     - -0.131
+     - -0.069
+     - -0.027
+     - -0.002
+     - -0.128
      - -0.170
    * - ``wake_hi_full_top``, own temperature
      - wake (us)
-     - 47.46
-     - 52.33
-     - 44.18
-     - 48.70
-     - 50.72
+     - 47.32
+     - 52.21
+     - 44.00
+     - 48.57
+     - 50.55
    * -
      - OUT at READY (%)
-     - -0.028
+     - -0.027
      - -0.074
      - 0.008
-     - -0.054
-     - -0.117
+     - -0.052
+     - -0.115
    * - ``wake_lo_full_bottom`` and ``wake_lo_full_top``, 70 C
      - wake (us)
-     - 19.20
-     - 25.86
-     - 15.93
-     - 22.92
-     - 19.69
+     - 19.17
+     - 25.76
+     - 15.92
+     - 22.91
+     - 19.66
    * -
      - OUT at READY (%)
      - 0.000
@@ -356,7 +356,7 @@ The rows below come from the four full-scale wake benches, each at every corner 
      - 0.000
      - 0.000
 
-The mismatch set (``wake_full_hi_top_mismatch``, 10 samples of ``wake_hi_full_top`` at slow_cold and 70 C) woke in 55.9 to 57.8 us. The pairing N = 24, M = 34 was run outside CI with ``signoff sim signoff/tia.toml wake_hi_full_top --at temp=70 --at m_strap=34`` at every corner, and OUT at READY was -0.12% (tt), 0.34% (slow_cold), 0.00% (fast_hot), -0.24% (sf_cold) and -0.17% (fs_hot). The former top N = 28 was run the same way with ``--at n_strap=28`` before the OTA's replica grew.
+The mismatch set (``wake_full_hi_top_mismatch``, 10 samples of ``wake_hi_full_top`` at slow_cold and 70 C) woke in 55.7 to 57.7 us. The pairing N = 24, M = 34 was run outside CI with ``signoff sim signoff/tia.toml wake_hi_full_top --at temp=70 --at m_strap=34`` at every corner, and OUT at READY was -0.12% (tt), 0.32% (slow_cold), 0.00% (fast_hot), -0.24% (sf_cold) and -0.17% (fs_hot). The former top N = 28 was run the same way with ``--at n_strap=28`` before the OTA's replica grew.
 
 Sequencer verification
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -397,9 +397,9 @@ N = 20 and M = 36 are the defaults of the benches. Strap N and M inside the wind
 Reset capture at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the high range the reset holds IN within 2 mV of VCM at full scale without mismatch: 0.18 to 1.66 mV over the five corners at 70 C and at their own temperatures, with N = 20 and N = 24 (last ``signoff run signoff/tia.toml``). Under mismatch the capture carries the OTA's own offset, as at half scale (see the pending list).
+In the high range the reset holds IN within 2 mV of VCM at full scale without mismatch: 0.17 to 1.66 mV over the five corners at 70 C and at their own temperatures, with N = 20 and N = 24 (last ``signoff run signoff/tia.toml``). Under mismatch the capture carries the OTA's own offset, as at half scale (see the pending list).
 
-In the low range the capture at full scale is not within 2 mV. IN starts from -Iph x Rf below VSSA (down to -308 mV), and at slow_cold the reset loop has not brought it all the way to VCM by release. The table gives V(IN) - V(VCM) over the last reset cycle in mV, from ``wake_lo_full_bottom`` (N = 20) and ``wake_lo_full_top`` (N = 24) with the extracted OTA, at 70 C from the last ``signoff run signoff/tia.toml`` and at the own temperatures of tt, slow_cold and sf_cold from ``signoff sim`` with ``--at temp=``. fast_hot and fs_hot sit at 70 C in both rows of a pair. The low range's loop stays closed through release and carries IN on to VCM, so its wake and OUT at READY are not affected (see the window table above).
+In the low range the capture at full scale is not within 2 mV. IN starts from -Iph x Rf below VSSA (down to -298 mV), and at slow_cold the reset loop has not brought it all the way to VCM by release. The table gives V(IN) - V(VCM) over the last reset cycle in mV, from ``wake_lo_full_bottom`` (N = 20) and ``wake_lo_full_top`` (N = 24) with the extracted OTA, at 70 C from the last ``signoff run signoff/tia.toml`` and at the own temperatures of tt, slow_cold and sf_cold from ``signoff sim`` with ``--at temp=``. fast_hot and fs_hot sit at 70 C in both rows of a pair. The low range's loop stays closed through release and carries IN on to VCM, so its wake and OUT at READY are not affected (see the window table above).
 
 .. list-table::
    :header-rows: 1
@@ -411,34 +411,34 @@ In the low range the capture at full scale is not within 2 mV. IN starts from -I
      - sf_cold
      - fs_hot
    * - 20, 70 C
-     - -1.88
-     - 28.47
-     - -1.67
-     - -6.87
-     - -4.93
+     - -1.89
+     - 27.84
+     - -1.68
+     - -6.89
+     - -4.94
    * - 24, 70 C
      - -1.68
-     - 2.41
-     - -1.63
-     - -5.13
+     - 1.97
+     - -1.64
+     - -5.12
      - -5.86
    * - 20, own temperature
      - -1.47
-     - 12.94
-     - -1.67
-     - -6.17
-     - -4.93
+     - 10.98
+     - -1.68
+     - -6.21
+     - -4.94
    * - 24, own temperature
      - -1.04
-     - -4.31
-     - -1.63
+     - -4.29
+     - -1.64
      - -5.03
      - -5.86
 
 Input excursion at full scale
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In power-down and for the first 6 cycles after ``ana_en``, OUT is clamped to VSSA and the photocurrent flows through Rf, so IN sits at -Iph x Rf below VSSA. At full scale the lowest IN from EN to READY is -21.2 to -29.5 mV in the high range and -211 to -308 mV in the low range (``wake_*_full_*`` at 70 C, lowest at slow_cold; -32.8 mV and -303 mV at slow_cold and 0 C). OUT stays within 21 mV of VSSA except in the low range at slow_cold, where it sits at -38 to -42 mV in sleep, the drop across the output clamps and the low-range force switch with VDDA on their gates. The ``wake_in_floor_lo`` row holds IN above -150 mV at the bench's 1 uA, not at full scale.
+In power-down and for the first 6 cycles after ``ana_en``, OUT is clamped to VSSA and the photocurrent flows through Rf, so IN sits at -Iph x Rf below VSSA. At full scale the lowest IN from EN to READY is -21.0 to -28.3 mV in the high range and -207 to -298 mV in the low range (``wake_*_full_*`` at 70 C, lowest at slow_cold; -29.1 mV and -285 mV at slow_cold and 0 C). OUT stays within 9 mV of VSSA except in the low range at slow_cold, where it sits at -20 to -36 mV in sleep, the drop across the output clamps and the low-range force switch with VDDA on their gates. The ``wake_in_floor_lo`` row holds IN above -150 mV at the bench's 1 uA, not at full scale.
 
 Only the photodiode's own junction is forward-biased there, by as much as IN is below VSSA. The junctions of the front end on IN stay reverse-biased: IN is the p-well of the OTA's inn input units, whose sources sit at VSSA and drains at d2, and that p-well sits in a deep n-well on VDDA. The feedback network touches IN with poly resistors and MIM capacitors only. The bench's photodiode is a capacitor with a shunt resistor and has no junction, so the forward current of a real photodiode is not simulated. That current flows from VSSA into IN beside Rf and can only lift IN towards VSSA.
 
@@ -709,9 +709,9 @@ The table below sets the model beside the transistors at each corner. Both colum
 
 .. include:: model.rst
 
-The model's 1% wake time agrees with the transistors within 1.6% in the high range and 9.1% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too; the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The bandwidth agrees within 3.3% in the high range and 6.5% in the low range (row ``model_bandwidth_lo``, at most 10%), since the model carries the OTA's output impedance, through which the photocurrent reaches OUT above the loop's crossover (failure log, Model bandwidth in the low range). The DC transimpedance agrees within 2.2% in both ranges. These figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above). The model's input noise from 10 Hz to 25 kHz reads 0.3 to 1.1% below the transistors' (0.0814 against 0.0823 nA rms at tt), from ``signoff sim signoff/tia.toml model`` at each of the five corners.
+The model's 1% wake time agrees with the transistors within 1.4% in the high range and 8.8% in the low range at every corner. With the OTA as first signed off the high range read 15.3% early at slow_cold, where the transistors overshot by 2.98 mV after release against a 1% band of 2.95 mV and so counted the re-entry into the band, while the model's 2.6 mV overshoot stayed inside it. With the first stage centred for mismatch the two agree there too; the three attempts at the model are recorded in the failure log (Model wake time at slow_cold). The bandwidth agrees within 3.3% in the high range and 6.5% in the low range (row ``model_bandwidth_lo``, at most 10%), since the model carries the OTA's output impedance, through which the photocurrent reaches OUT above the loop's crossover (failure log, Model bandwidth in the low range). The DC transimpedance agrees within 2.2% in both ranges. These figures are from the model bench of the last ``signoff run signoff/tia.toml`` (the table above). The model's input noise from 10 Hz to 25 kHz reads 0.3 to 1.1% below the transistors' (0.0815 against 0.0825 nA rms at tt), from the model bench of the last ``signoff run signoff/tia.toml`` at each of the five corners.
 
-The model's noise of one sample in the high range reads 4.6 to 7.6% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (387.7 against 365.6 uV at tt), from the model bench of the last ``signoff run signoff/tia.toml``. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
+The model's noise of one sample in the high range reads 4.6 to 7.6% above the transistors' wide-band ``.noise`` on the sampling capacitor at the five corners (388.1 against 366.1 uV at tt), from the model bench of the last ``signoff run signoff/tia.toml``. The step in the OTA's noise above 100 kHz carries that agreement. Without it the model read 4 to 7% low, as the failure log records (Model noise above the signal band).
 
 Corner crossings
 ----------------

@@ -12,37 +12,37 @@
      - fs_hot
    * - 1% wake time, high range
      - us
-     - 40.48 / 40.88
-     - 44.54 / 44.7
-     - 37.86 / 38.33
-     - 42.63 / 42.66
-     - 43.39 / 44.08
+     - 40.53 / 40.27
+     - 44.61 / 44.2
+     - 37.89 / 37.61
+     - 42.66 / 42.08
+     - 43.43 / 43.37
    * - 1% wake time, low range
      - us
-     - 18.15 / 17.91
-     - 19.93 / 20.13
-     - 16.62 / 15.41
-     - 19.35 / 17.73
-     - 18.9 / 18.85
+     - 18.15 / 17.89
+     - 19.92 / 20.12
+     - 16.63 / 15.45
+     - 19.32 / 17.77
+     - 18.9 / 18.8
    * - Bandwidth, high range
      - kHz
-     - 47.95 / 46.97
-     - 39.16 / 38.7
-     - 59.83 / 57.95
-     - 48 / 47.59
-     - 45.3 / 43.97
+     - 47.95 / 46.95
+     - 39.16 / 38.67
+     - 59.84 / 57.92
+     - 47.99 / 47.57
+     - 45.3 / 43.94
    * - Bandwidth, low range
      - kHz
-     - 98.8 / 99.66
-     - 88.7 / 90.49
-     - 123.6 / 126.7
-     - 129.3 / 138.3
-     - 94.53 / 94.51
+     - 98.88 / 99.62
+     - 88.79 / 90.45
+     - 123.7 / 126.7
+     - 129.2 / 138.3
+     - 94.58 / 94.47
    * - DC transimpedance, high range
      - kOhm
      - 998.5 / 998.6
      - 1112 / 1112
-     - 877.8 / 877.7
+     - 877.7 / 877.6
      - 982.9 / 982.9
      - 1018 / 1018
    * - DC transimpedance, low range
@@ -54,15 +54,15 @@
      - 99.9 / 99.82
    * - Input noise, high range, 10 Hz to 25 kHz
      - nA rms
-     - 0.08142 / 0.0732
-     - 0.0794 / 0.07031
-     - 0.09213 / 0.08308
-     - 0.0798 / 0.07127
-     - 0.09668 / 0.08666
+     - 0.08154 / 0.08246
+     - 0.07955 / 0.07978
+     - 0.09225 / 0.09255
+     - 0.07991 / 0.08021
+     - 0.09686 / 0.09776
    * - Noise of one sample on 2 pF, high range
      - uV rms
-     - 387.7 / 365.6
-     - 312.5 / 298.6
-     - 468.7 / 435.7
-     - 343.4 / 324.9
-     - 408.3 / 382.6
+     - 388.1 / 366.1
+     - 312.8 / 299
+     - 468.9 / 435.9
+     - 343.6 / 325.2
+     - 408.7 / 383

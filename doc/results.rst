@@ -15,70 +15,70 @@
    * - bandwidth_hi
      - at least 25
      - kHz
-     - 46.97
-     - 38.7
-     - 57.95
-     - 47.59
-     - 43.97
+     - 46.95
+     - 38.67
+     - 57.92
+     - 47.57
+     - 43.94
      - whole front end, extracted OTA
    * - phase_margin_hi
      - at least 50
      - deg
      - 71.9
-     - 69.76
-     - 70.24
-     - 66.96
-     - 70.02
+     - 69.77
+     - 70.21
+     - 66.95
+     - 69.99
      - whole front end, extracted OTA
    * - phase_margin_lo
      - at least 50
      - deg
-     - 71.08
-     - 66.79
-     - 71.44
-     - 62.82
-     - 72.38
+     - 70.94
+     - 66.64
+     - 71.27
+     - 62.65
+     - 72.23
      - whole front end, extracted OTA
    * - wake_hi
      - at most 60
      - us
-     - 40.88
-     - 44.7
-     - 38.33
-     - 42.66
-     - 44.08
+     - 40.27
+     - 44.2
+     - 37.61
+     - 42.08
+     - 43.37
      - whole front end, extracted OTA
    * - wake_lo
      - at most 60
      - us
-     - 17.91
-     - 20.13
-     - 15.41
-     - 17.73
-     - 18.85
+     - 17.89
+     - 20.12
+     - 15.45
+     - 17.77
+     - 18.8
      - whole front end, extracted OTA
    * - noise_hi
      - at most 0.2
      - nA rms
-     - 0.07331
-     - 0.07058
-     - 0.08307
-     - 0.07131
-     - 0.08677
+     - 0.08246
+     - 0.07978
+     - 0.09255
+     - 0.08021
+     - 0.09776
      - whole front end, extracted OTA
    * - range_ratio
      - 9.7 to 10.3
      - 
-     - 10.04 to 10.1
-     - 10.08 to 10.15
+     - 10.04 to 10.09
      - 10.07 to 10.13
-     - 10.16 to 10.25
-     - 10.16 to 10.26
+     - 10.06 to 10.11
+     - 10.16 to 10.23
+     - 10.17 to 10.24
      - whole front end, extracted OTA
    * - power_on
      - at most 4
      - uW
-     - 3.507
+     - 3.508
      - 
      - 
      - 
@@ -87,11 +87,11 @@
    * - power_down
      - at most 50
      - nA
-     - 0.1913
-     - 0.1074
-     - 0.3617
-     - 0.4199
-     - 0.08875
+     - 0.2011
+     - 0.1125
+     - 0.3939
+     - 0.4463
+     - 0.09331
      - whole front end, extracted OTA
    * - function_typical
      - 0.98 to 1.02
@@ -114,20 +114,20 @@
    * - model_wake_hi
      - at most 15
      - %
-     - 0.9967
-     - 0.3548
-     - 1.226
-     - 0.06401
-     - 1.571
+     - 0.6498
+     - 0.943
+     - 0.7542
+     - 1.377
+     - 0.1373
      - model against the whole front end, extracted OTA
    * - model_wake_lo
      - at most 15
      - %
-     - 1.38
-     - 0.9941
-     - 7.863
-     - 9.131
-     - 0.2768
+     - 1.463
+     - 0.99
+     - 7.693
+     - 8.72
+     - 0.5173
      - model against the whole front end, extracted OTA
    * - sequencer_bench
      - at most 0
@@ -186,7 +186,7 @@
    * - offset
      - at most 15
      - mV
-     - -7.023 to 10.83
+     - -7.344 to 8.728
      - 
      - 
      - 
@@ -195,7 +195,7 @@
    * - thd_hi
      - at most -46
      - dB
-     - -72.59
+     - -72.69
      - 
      - 
      - 
@@ -204,35 +204,35 @@
    * - reset_capture_hi
      - -2 to 2
      - mV
-     - 1.01
-     - 1.662
-     - 0.6892
-     - 0.8173
+     - 1.008
+     - 1.652
+     - 0.6856
+     - 0.8213
      - 1.116
      - whole front end, extracted OTA
    * - reset_capture_lo
      - -2 to 2
      - mV
-     - 0.1962
-     - 0.1926
-     - -0.2189
-     - -1.382
-     - -1.159
+     - 0.1956
+     - 0.1897
+     - -0.2238
+     - -1.38
+     - -1.164
      - whole front end, extracted OTA
    * - reset_loop
      - at least 45
      - deg
+     - 76.03
+     - 70.69
+     - 75.97
+     - 68.25
      - 76.26
-     - 70.93
-     - 76.2
-     - 68.49
-     - 76.49
      - whole front end, extracted OTA
    * - reset_capture_hi_mismatch
      - -2 to 2
      - mV
      - 
-     - -4.067 to 7.67
+     - -5.348 to 5.284
      - 
      - 
      - 
@@ -241,7 +241,7 @@
      - -2 to 2
      - mV
      - 
-     - -0.953 to -0.7067
+     - -0.9795 to -0.6619
      - 
      - 
      - 
@@ -249,74 +249,74 @@
    * - sample_noise_hi
      - at most 500
      - uV rms
-     - 365.6
-     - 298.6
-     - 435.7
-     - 324.9
-     - 382.6
+     - 366.1
+     - 299
+     - 435.9
+     - 325.2
+     - 383
      - whole front end, extracted OTA
    * - model_sample_noise
      - at most 15
      - %
-     - 6.048
-     - 4.644
-     - 7.58
-     - 5.682
-     - 6.708
+     - 6.004
+     - 4.604
+     - 7.566
+     - 5.674
+     - 6.7
      - model against the whole front end, extracted OTA
    * - model_bandwidth_lo
      - at most 10
      - %
-     - 0.8624
-     - 1.971
-     - 2.464
-     - 6.492
-     - 0.01761
+     - 0.7381
+     - 1.834
+     - 2.363
+     - 6.533
+     - 0.1141
      - model against the whole front end, extracted OTA
    * - wake_out_floor_hi
      - at least -50
      - mV
-     - -4.645
-     - -5.368
-     - -3.923
-     - -4.594
-     - -4.778
+     - -1.004
+     - -1.806
+     - -0.9281
+     - -1.267
+     - -1.145
      - whole front end, extracted OTA
    * - wake_out_floor_lo
      - at least -50
      - mV
-     - -2.794
-     - -3.082
-     - -2.459
-     - -2.35
-     - -2.745
+     - -1.171
+     - -9.787
+     - -0.287
+     - -1.382
+     - -3.926
      - whole front end, extracted OTA
    * - wake_in_floor_hi
      - at least -50
      - mV
-     - -10.33
-     - -11.49
-     - -9.128
-     - -10.19
-     - -10.6
+     - -10.15
+     - -12.27
+     - -8.881
+     - -10.05
+     - -10.69
      - whole front end, extracted OTA
    * - wake_in_floor_lo
      - at least -150
      - mV
-     - -102.5
-     - -114.2
-     - -90.46
-     - -101.1
-     - -105.2
+     - -101.3
+     - -121.4
+     - -88.31
+     - -100.3
+     - -106.4
      - whole front end, extracted OTA
    * - ready_settled_hi
      - -1 to 1
      - %
-     - -0.02549
-     - -0.03831
-     - 0.00277
-     - -0.04628
-     - -0.07479
+     - -0.02161
+     - -0.04142
+     - 0.003845
+     - -0.03967
+     - -0.06824
      - whole front end, extracted OTA
    * - ready_settled_lo
      - -1 to 1
@@ -330,47 +330,47 @@
    * - wake_full_hi_bottom
      - at most 60
      - us
-     - 45.49
-     - 52.56
-     - 40.31
-     - 47.67
-     - 46.84
+     - 45.23
+     - 52.34
+     - 40
+     - 47.43
+     - 46.55
      - whole front end, extracted OTA
    * - ready_full_hi_bottom
      - -1 to 1
      - %
-     - -0.1236
-     - 0.3096
-     - -0.004159
-     - -0.2417
-     - -0.169
+     - -0.1219
+     - 0.283
+     - -0.001939
+     - -0.2425
+     - -0.1701
      - whole front end, extracted OTA
    * - wake_full_hi_top
      - at most 60
      - us
-     - 49.49
-     - 56.76
-     - 44.31
-     - 51.67
-     - 50.84
+     - 49.22
+     - 56.53
+     - 44
+     - 51.43
+     - 50.55
      - whole front end, extracted OTA
    * - ready_full_hi_top
      - -1 to 1
      - %
-     - -0.07189
-     - 0.03618
-     - 0.007687
-     - -0.1757
-     - -0.1183
+     - -0.06861
+     - 0.02428
+     - 0.007851
+     - -0.1709
+     - -0.1145
      - whole front end, extracted OTA
    * - wake_full_lo_bottom
      - at most 60
      - us
-     - 19.25
-     - 25.94
-     - 15.96
-     - 22.88
-     - 20.84
+     - 19.17
+     - 25.76
+     - 15.92
+     - 22.91
+     - 19.66
      - whole front end, extracted OTA
    * - ready_full_lo_bottom
      - -1 to 1
@@ -384,11 +384,11 @@
    * - wake_full_lo_top
      - at most 60
      - us
-     - 19.25
-     - 25.94
-     - 15.96
-     - 22.88
-     - 20.84
+     - 19.17
+     - 25.75
+     - 15.92
+     - 22.92
+     - 19.66
      - whole front end, extracted OTA
    * - ready_full_lo_top
      - -1 to 1
@@ -402,44 +402,44 @@
    * - wake_full_hi_bottom_own_temp
      - at most 60
      - us
-     - 43.58
-     - 48.36
+     - 43.33
+     - 48.15
      - 
-     - 44.82
+     - 44.58
      - 
      - whole front end, extracted OTA
    * - ready_full_hi_bottom_own_temp
      - -1 to 1
      - %
-     - -0.07181
-     - -0.01946
+     - -0.06905
+     - -0.02725
      - 
-     - -0.1331
+     - -0.1283
      - 
      - whole front end, extracted OTA
    * - wake_full_hi_top_own_temp
      - at most 60
      - us
-     - 47.57
-     - 52.42
+     - 47.32
+     - 52.21
      - 
-     - 48.8
+     - 48.57
      - 
      - whole front end, extracted OTA
    * - ready_full_hi_top_own_temp
      - -1 to 1
      - %
-     - -0.02904
-     - -0.07315
+     - -0.0269
+     - -0.07442
      - 
-     - -0.05598
+     - -0.05215
      - 
      - whole front end, extracted OTA
    * - wake_full_hi_top_mismatch
      - at most 60
      - us
      - 
-     - 56.13 to 58
+     - 55.73 to 57.68
      - 
      - 
      - 
@@ -447,47 +447,47 @@
    * - op_pair_headroom
      - at least 4
      - kT/q
-     - 10.9 to 11.42
-     - 5.816 to 6.4
-     - 15.22 to 15.74
-     - 4.268 to 4.758
-     - 13.75 to 14.17
+     - 10.98 to 11.38
+     - 5.882 to 6.427
+     - 15.29 to 15.65
+     - 4.351 to 4.77
+     - 13.8 to 14.17
      - whole front end, extracted OTA
    * - op_load_headroom
      - at least 4
      - kT/q
-     - 11.65 to 12.13
-     - 16.65 to 17.2
-     - 6.112 to 6.59
-     - 18.37 to 18.9
-     - 4.292 to 4.685
+     - 11.62 to 12.03
+     - 16.74 to 17.23
+     - 6.053 to 6.534
+     - 18.39 to 18.82
+     - 4.311 to 4.676
      - whole front end, extracted OTA
    * - op_dc_pair_headroom
      - at least 4
      - kT/q
-     - 10.9 to 11.42
-     - 5.816 to 6.4
-     - 15.22 to 15.74
-     - 4.268 to 4.758
-     - 13.75 to 14.17
+     - 10.98 to 11.38
+     - 5.882 to 6.427
+     - 15.29 to 15.65
+     - 4.351 to 4.77
+     - 13.8 to 14.17
      - whole front end, extracted OTA
    * - op_dc_load_headroom
      - at least 4
      - kT/q
-     - 11.65 to 12.13
-     - 16.65 to 17.2
-     - 6.112 to 6.59
-     - 18.37 to 18.9
-     - 4.292 to 4.685
+     - 11.62 to 12.03
+     - 16.74 to 17.23
+     - 6.053 to 6.534
+     - 18.39 to 18.82
+     - 4.311 to 4.676
      - whole front end, extracted OTA
    * - op_cm
      - -10 to 10
      - mV
-     - -3.426 to 4.71
-     - -3.244 to 4.133
-     - -3.481 to 5.107
-     - -3.064 to 3.806
-     - -3.461 to 4.97
+     - -2.132 to 5.178
+     - -1.914 to 4.644
+     - -2.213 to 5.551
+     - -1.949 to 4.231
+     - -2.138 to 5.428
      - whole front end, extracted OTA
    * - op_drift
      - at most 1
@@ -501,20 +501,20 @@
    * - sweep_linearity_hi
      - at most 1
      - %
-     - 0.006179
-     - 0.03257
-     - 0.002801
-     - 0.01965
-     - 0.06043
+     - 0.006112
+     - 0.03208
+     - 0.002502
+     - 0.01945
+     - 0.05988
      - whole front end, extracted OTA
    * - sweep_linearity_lo
      - at most 1
      - %
-     - 0.01257
-     - 0.06647
-     - 0.01591
-     - 0.1289
-     - 0.1772
+     - 0.01236
+     - 0.06467
+     - 0.01594
+     - 0.1279
+     - 0.1751
      - whole front end, extracted OTA
    * - sweep_overload_hi
      - at least 0
@@ -522,14 +522,14 @@
      - 0.1187
      - 0.1318
      - 0.1044
-     - 0.1167
+     - 0.2267
      - 0.1203
      - whole front end, extracted OTA
    * - sweep_overload_lo
      - at least 0
      - mV
-     - 0.1179
-     - 0.1298
+     - 0.118
+     - 0.1299
      - 0.1034
      - 0.1133
      - 0.1165
@@ -538,19 +538,46 @@
      - at most 1
      - mV
      - 0
-     - 0.478
+     - 0.224
      - 0
-     - 0.3383
+     - 0.2489
      - 0
      - whole front end, extracted OTA
    * - sweep_monotonic_lo
      - at most 1
      - mV
-     - 0.01292
-     - 3.721
-     - 0.01023
-     - 8.026
-     - 0.01546
+     - 0.01273
+     - 3.126
+     - 0.01015
+     - 7.643
+     - 0.01524
+     - whole front end, extracted OTA
+   * - device_voltage
+     - at most 1.95
+     - V
+     - 1.8
+     - 1.6
+     - 1.95
+     - 1.6
+     - 1.95
+     - whole front end, extracted OTA
+   * - device_voltage_wake_hi
+     - at most 1.95
+     - V
+     - 1.807
+     - 1.613
+     - 1.959
+     - 1.609
+     - 1.957
+     - whole front end, extracted OTA
+   * - device_voltage_wake_lo
+     - at most 1.95
+     - V
+     - 1.812
+     - 1.613
+     - 1.964
+     - 1.61
+     - 1.964
      - whole front end, extracted OTA
    * - ota_gain
      - at least 45

@@ -31,94 +31,99 @@ Every figure below comes from `signoff run signoff/tia.toml`, `signoff run signo
 
 | Row | Limit | Unit | Worst | Corner | Over the corners | Source |
 |---|---|---|---|---|---|---|
-| bandwidth_hi | at least 25 | kHz | 38.7 | slow_cold | 38.7 to 57.95 | whole front end, extracted OTA |
-| phase_margin_hi | at least 50 | deg | 66.96 | sf_cold | 66.96 to 71.9 | whole front end, extracted OTA |
-| phase_margin_lo | at least 50 | deg | 62.82 | sf_cold | 62.82 to 72.38 | whole front end, extracted OTA |
-| wake_hi | at most 60 | us | 44.7 | slow_cold | 38.33 to 44.7 | whole front end, extracted OTA |
-| wake_lo | at most 60 | us | 20.13 | slow_cold | 15.41 to 20.13 | whole front end, extracted OTA |
-| noise_hi | at most 0.2 | nA rms | 0.08677 | fs_hot | 0.07058 to 0.08677 | whole front end, extracted OTA |
-| range_ratio | 9.7 to 10.3 |  | 10.26 | fs_hot | 10.04 to 10.26 | whole front end, extracted OTA |
-| power_on | at most 4 | uW | 3.507 | tt | 3.507 | whole front end, extracted OTA |
-| power_down | at most 50 | nA | 0.4199 | sf_cold | 0.08875 to 0.4199 | whole front end, extracted OTA |
+| bandwidth_hi | at least 25 | kHz | 38.67 | slow_cold | 38.67 to 57.92 | whole front end, extracted OTA |
+| phase_margin_hi | at least 50 | deg | 66.95 | sf_cold | 66.95 to 71.9 | whole front end, extracted OTA |
+| phase_margin_lo | at least 50 | deg | 62.65 | sf_cold | 62.65 to 72.23 | whole front end, extracted OTA |
+| wake_hi | at most 60 | us | 44.2 | slow_cold | 37.61 to 44.2 | whole front end, extracted OTA |
+| wake_lo | at most 60 | us | 20.12 | slow_cold | 15.45 to 20.12 | whole front end, extracted OTA |
+| noise_hi | at most 0.2 | nA rms | 0.09776 | fs_hot | 0.07978 to 0.09776 | whole front end, extracted OTA |
+| range_ratio | 9.7 to 10.3 |  | 10.24 | fs_hot | 10.04 to 10.24 | whole front end, extracted OTA |
+| power_on | at most 4 | uW | 3.508 | tt | 3.508 | whole front end, extracted OTA |
+| power_down | at most 50 | nA | 0.4463 | sf_cold | 0.09331 to 0.4463 | whole front end, extracted OTA |
 | function_typical | 0.98 to 1.02 | MOhm | 0.998 | tt | 0.998 | whole front end, extracted OTA |
 | function | 0.8 to 1.2 | MOhm | 0.8778 | fast_hot | 0.8778 to 1.111 | whole front end, extracted OTA |
-| model_wake_hi | at most 15 | % | 1.571 | fs_hot | 0.06401 to 1.571 | model against the whole front end, extracted OTA |
-| model_wake_lo | at most 15 | % | 9.131 | sf_cold | 0.2768 to 9.131 | model against the whole front end, extracted OTA |
+| model_wake_hi | at most 15 | % | 1.377 | sf_cold | 0.1373 to 1.377 | model against the whole front end, extracted OTA |
+| model_wake_lo | at most 15 | % | 8.72 | sf_cold | 0.5173 to 8.72 | model against the whole front end, extracted OTA |
 | sequencer_bench | at most 0 |  | 0 | tt | 0 | sequencer RTL |
 | sequencer_bench_checks | at least 1000 |  | 1.559e+05 | tt | 1.559e+05 | sequencer RTL |
 | sequencer_reset | at most 0 |  | 0 | tt | 0 | sequencer RTL |
 | flow_setup_slack | at least 0 | ns | 796.8 | tt | 796.8 | sequencer, routed by OpenROAD |
 | flow_hold_slack | at least 0 | ns | 0.11 | tt | 0.11 | sequencer, routed by OpenROAD |
 | flow_route | at most 0 |  | 0 | tt | 0 | sequencer, routed by OpenROAD |
-| offset (stretch) | at most 15 | mV | 10.83 | tt | -7.023 to 10.83 | whole front end, extracted OTA |
-| thd_hi (stretch) | at most -46 | dB | -72.59 | tt | -72.59 | whole front end, extracted OTA |
-| reset_capture_hi | -2 to 2 | mV | 1.662 | slow_cold | 0.6892 to 1.662 | whole front end, extracted OTA |
-| reset_capture_lo | -2 to 2 | mV | -1.382 | sf_cold | -1.382 to 0.1962 | whole front end, extracted OTA |
-| reset_loop | at least 45 | deg | 68.49 | sf_cold | 68.49 to 76.49 | whole front end, extracted OTA |
-| reset_capture_hi_mismatch | -2 to 2 | mV | 7.67 | slow_cold | -4.067 to 7.67 | whole front end, extracted OTA |
-| reset_shift_hi_mismatch | -2 to 2 | mV | -0.953 | slow_cold | -0.953 to -0.7067 | whole front end, extracted OTA |
-| sample_noise_hi | at most 500 | uV rms | 435.7 | fast_hot | 298.6 to 435.7 | whole front end, extracted OTA |
-| model_sample_noise | at most 15 | % | 7.58 | fast_hot | 4.644 to 7.58 | model against the whole front end, extracted OTA |
-| model_bandwidth_lo | at most 10 | % | 6.492 | sf_cold | 0.01761 to 6.492 | model against the whole front end, extracted OTA |
-| wake_out_floor_hi | at least -50 | mV | -5.368 | slow_cold | -5.368 to -3.923 | whole front end, extracted OTA |
-| wake_out_floor_lo | at least -50 | mV | -3.082 | slow_cold | -3.082 to -2.35 | whole front end, extracted OTA |
-| wake_in_floor_hi | at least -50 | mV | -11.49 | slow_cold | -11.49 to -9.128 | whole front end, extracted OTA |
-| wake_in_floor_lo | at least -150 | mV | -114.2 | slow_cold | -114.2 to -90.46 | whole front end, extracted OTA |
-| ready_settled_hi | -1 to 1 | % | -0.07479 | fs_hot | -0.07479 to 0.00277 | whole front end, extracted OTA |
+| offset (stretch) | at most 15 | mV | 8.728 | tt | -7.344 to 8.728 | whole front end, extracted OTA |
+| thd_hi (stretch) | at most -46 | dB | -72.69 | tt | -72.69 | whole front end, extracted OTA |
+| reset_capture_hi | -2 to 2 | mV | 1.652 | slow_cold | 0.6856 to 1.652 | whole front end, extracted OTA |
+| reset_capture_lo | -2 to 2 | mV | -1.38 | sf_cold | -1.38 to 0.1956 | whole front end, extracted OTA |
+| reset_loop | at least 45 | deg | 68.25 | sf_cold | 68.25 to 76.26 | whole front end, extracted OTA |
+| reset_capture_hi_mismatch | -2 to 2 | mV | -5.348 | slow_cold | -5.348 to 5.284 | whole front end, extracted OTA |
+| reset_shift_hi_mismatch | -2 to 2 | mV | -0.9795 | slow_cold | -0.9795 to -0.6619 | whole front end, extracted OTA |
+| sample_noise_hi | at most 500 | uV rms | 435.9 | fast_hot | 299 to 435.9 | whole front end, extracted OTA |
+| model_sample_noise | at most 15 | % | 7.566 | fast_hot | 4.604 to 7.566 | model against the whole front end, extracted OTA |
+| model_bandwidth_lo | at most 10 | % | 6.533 | sf_cold | 0.1141 to 6.533 | model against the whole front end, extracted OTA |
+| wake_out_floor_hi | at least -50 | mV | -1.806 | slow_cold | -1.806 to -0.9281 | whole front end, extracted OTA |
+| wake_out_floor_lo | at least -50 | mV | -9.787 | slow_cold | -9.787 to -0.287 | whole front end, extracted OTA |
+| wake_in_floor_hi | at least -50 | mV | -12.27 | slow_cold | -12.27 to -8.881 | whole front end, extracted OTA |
+| wake_in_floor_lo | at least -150 | mV | -121.4 | slow_cold | -121.4 to -88.31 | whole front end, extracted OTA |
+| ready_settled_hi | -1 to 1 | % | -0.06824 | fs_hot | -0.06824 to 0.003845 | whole front end, extracted OTA |
 | ready_settled_lo | -1 to 1 | % | 0 | tt | 0 | whole front end, extracted OTA |
-| wake_full_hi_bottom | at most 60 | us | 52.56 | slow_cold | 40.31 to 52.56 | whole front end, extracted OTA |
-| ready_full_hi_bottom | -1 to 1 | % | 0.3096 | slow_cold | -0.2417 to 0.3096 | whole front end, extracted OTA |
-| wake_full_hi_top | at most 60 | us | 56.76 | slow_cold | 44.31 to 56.76 | whole front end, extracted OTA |
-| ready_full_hi_top | -1 to 1 | % | -0.1757 | sf_cold | -0.1757 to 0.03618 | whole front end, extracted OTA |
-| wake_full_lo_bottom | at most 60 | us | 25.94 | slow_cold | 15.96 to 25.94 | whole front end, extracted OTA |
+| wake_full_hi_bottom | at most 60 | us | 52.34 | slow_cold | 40 to 52.34 | whole front end, extracted OTA |
+| ready_full_hi_bottom | -1 to 1 | % | 0.283 | slow_cold | -0.2425 to 0.283 | whole front end, extracted OTA |
+| wake_full_hi_top | at most 60 | us | 56.53 | slow_cold | 44 to 56.53 | whole front end, extracted OTA |
+| ready_full_hi_top | -1 to 1 | % | -0.1709 | sf_cold | -0.1709 to 0.02428 | whole front end, extracted OTA |
+| wake_full_lo_bottom | at most 60 | us | 25.76 | slow_cold | 15.92 to 25.76 | whole front end, extracted OTA |
 | ready_full_lo_bottom | -1 to 1 | % | 0 | tt | 0 to 0 | whole front end, extracted OTA |
-| wake_full_lo_top | at most 60 | us | 25.94 | slow_cold | 15.96 to 25.94 | whole front end, extracted OTA |
+| wake_full_lo_top | at most 60 | us | 25.75 | slow_cold | 15.92 to 25.75 | whole front end, extracted OTA |
 | ready_full_lo_top | -1 to 1 | % | 0 | tt | 0 to 0 | whole front end, extracted OTA |
-| wake_full_hi_bottom_own_temp | at most 60 | us | 48.36 | slow_cold | 43.58 to 48.36 | whole front end, extracted OTA |
-| ready_full_hi_bottom_own_temp | -1 to 1 | % | -0.1331 | sf_cold | -0.1331 to -0.01946 | whole front end, extracted OTA |
-| wake_full_hi_top_own_temp | at most 60 | us | 52.42 | slow_cold | 47.57 to 52.42 | whole front end, extracted OTA |
-| ready_full_hi_top_own_temp | -1 to 1 | % | -0.07315 | slow_cold | -0.07315 to -0.02904 | whole front end, extracted OTA |
-| wake_full_hi_top_mismatch | at most 60 | us | 58 | slow_cold | 56.13 to 58 | whole front end, extracted OTA |
-| op_pair_headroom | at least 4 | kT/q | 4.268 | sf_cold | 4.268 to 15.74 | whole front end, extracted OTA |
-| op_load_headroom | at least 4 | kT/q | 4.292 | fs_hot | 4.292 to 18.9 | whole front end, extracted OTA |
-| op_dc_pair_headroom | at least 4 | kT/q | 4.268 | sf_cold | 4.268 to 15.74 | whole front end, extracted OTA |
-| op_dc_load_headroom | at least 4 | kT/q | 4.292 | fs_hot | 4.292 to 18.9 | whole front end, extracted OTA |
-| op_cm | -10 to 10 | mV | 5.107 | fast_hot | -3.481 to 5.107 | whole front end, extracted OTA |
+| wake_full_hi_bottom_own_temp | at most 60 | us | 48.15 | slow_cold | 43.33 to 48.15 | whole front end, extracted OTA |
+| ready_full_hi_bottom_own_temp | -1 to 1 | % | -0.1283 | sf_cold | -0.1283 to -0.02725 | whole front end, extracted OTA |
+| wake_full_hi_top_own_temp | at most 60 | us | 52.21 | slow_cold | 47.32 to 52.21 | whole front end, extracted OTA |
+| ready_full_hi_top_own_temp | -1 to 1 | % | -0.07442 | slow_cold | -0.07442 to -0.0269 | whole front end, extracted OTA |
+| wake_full_hi_top_mismatch | at most 60 | us | 57.68 | slow_cold | 55.73 to 57.68 | whole front end, extracted OTA |
+| op_pair_headroom | at least 4 | kT/q | 4.351 | sf_cold | 4.351 to 15.65 | whole front end, extracted OTA |
+| op_load_headroom | at least 4 | kT/q | 4.311 | fs_hot | 4.311 to 18.82 | whole front end, extracted OTA |
+| op_dc_pair_headroom | at least 4 | kT/q | 4.351 | sf_cold | 4.351 to 15.65 | whole front end, extracted OTA |
+| op_dc_load_headroom | at least 4 | kT/q | 4.311 | fs_hot | 4.311 to 18.82 | whole front end, extracted OTA |
+| op_cm | -10 to 10 | mV | 5.551 | fast_hot | -2.213 to 5.551 | whole front end, extracted OTA |
 | op_drift | at most 1 | mV | 0 | slow_cold | 0 to 0 | whole front end, extracted OTA |
-| sweep_linearity_hi | at most 1 | % | 0.06043 | fs_hot | 0.002801 to 0.06043 | whole front end, extracted OTA |
-| sweep_linearity_lo | at most 1 | % | 0.1772 | fs_hot | 0.01257 to 0.1772 | whole front end, extracted OTA |
-| sweep_overload_hi | at least 0 | mV | 0.1044 | fast_hot | 0.1044 to 0.1318 | whole front end, extracted OTA |
-| sweep_overload_lo | at least 0 | mV | 0.1034 | fast_hot | 0.1034 to 0.1298 | whole front end, extracted OTA |
-| sweep_monotonic_hi | at most 1 | mV | 0.478 | slow_cold | 0 to 0.478 | whole front end, extracted OTA |
-| sweep_monotonic_lo | at most 1 | mV | 8.026 | sf_cold | 0.01023 to 8.026 | whole front end, extracted OTA |
+| sweep_linearity_hi | at most 1 | % | 0.05988 | fs_hot | 0.002502 to 0.05988 | whole front end, extracted OTA |
+| sweep_linearity_lo | at most 1 | % | 0.1751 | fs_hot | 0.01236 to 0.1751 | whole front end, extracted OTA |
+| sweep_overload_hi | at least 0 | mV | 0.1044 | fast_hot | 0.1044 to 0.2267 | whole front end, extracted OTA |
+| sweep_overload_lo | at least 0 | mV | 0.1034 | fast_hot | 0.1034 to 0.1299 | whole front end, extracted OTA |
+| sweep_monotonic_hi | at most 1 | mV | 0.2489 | sf_cold | 0 to 0.2489 | whole front end, extracted OTA |
+| sweep_monotonic_lo | at most 1 | mV | 7.643 | sf_cold | 0.01015 to 7.643 | whole front end, extracted OTA |
+| device_voltage | at most 1.95 | V | 1.95 | fast_hot | 1.6 to 1.95 | whole front end, extracted OTA |
+| device_voltage_wake_hi | at most 1.95 | V | 1.959 | fast_hot | 1.609 to 1.959 | whole front end, extracted OTA |
+| device_voltage_wake_lo | at most 1.95 | V | 1.964 | fast_hot | 1.61 to 1.964 | whole front end, extracted OTA |
 | ota_gain | at least 45 | dB | 48.07 | fs_hot | 48.07 to 58.19 | extracted OTA alone |
 | ota_ugf | at least 150 | kHz | 161.5 | slow_cold | 161.5 to 277.9 | extracted OTA alone |
-| tia4 wake_hi | at most 60 | us | 45.89 | tt | 27.94 to 45.89 | four channels, extracted OTA |
-| tia4 wake_lo | at most 60 | us | 31.41 | slow_cold | 19.03 to 31.41 | four channels, extracted OTA |
+| tia4 wake_hi | at most 60 | us | 53.37 | sf_cold | 34.86 to 53.37 | four channels, extracted OTA |
+| tia4 wake_lo | at most 60 | us | 31.5 | slow_cold | 19.04 to 31.5 | four channels, extracted OTA |
 | tia4 power_on | at most 4 | uW | 3.106 | tt | 3.106 | four channels, extracted OTA |
-| tia4 power_down | at most 50 | nA | 208 | fs_hot | 3.665 to 208 | four channels, extracted OTA |
-| tia4 function_typical | 0.98 to 1.02 | MOhm | 0.9798 | tt | 0.9798 | four channels, extracted OTA |
-| tia4 function | 0.8 to 1.2 | MOhm | -0.002824 | slow_cold | -0.002824 to 1.008 | four channels, extracted OTA |
+| tia4 power_down | at most 50 | nA | 208.1 | fs_hot | 3.671 to 208.1 | four channels, extracted OTA |
+| tia4 function_typical | 0.98 to 1.02 | MOhm | 0.9794 | tt | 0.9794 | four channels, extracted OTA |
+| tia4 function | 0.8 to 1.2 | MOhm | -0.00199 | sf_cold | -0.00199 to 1.008 | four channels, extracted OTA |
 | tia4 sequencer_bench | at most 0 |  | 0 | tt | 0 | four-channel sequencer RTL |
 | tia4 sequencer_bench_checks | at least 1000 |  | 9.5e+05 | tt | 9.5e+05 | four-channel sequencer RTL |
 | tia4 sequencer_reset | at most 0 |  | 0 | tt | 0 | four-channel sequencer RTL |
 | tia4 flow_setup_slack | at least 0 | ns | 796.6 | tt | 796.6 | four-channel sequencer, routed by OpenROAD |
 | tia4 flow_hold_slack | at least 0 | ns | 0.1 | tt | 0.1 | four-channel sequencer, routed by OpenROAD |
 | tia4 flow_route | at most 0 |  | 0 | tt | 0 | four-channel sequencer, routed by OpenROAD |
-| tia4 crosstalk | at most -60 | dB | -54.97 | slow_cold | -64.3 to -54.97 | four channels, extracted OTA |
-| tia4 channel_off_clamped | at most 10 | mV | -2.169 | sf_cold | -2.598 to -2.169 | four channels, extracted OTA |
-| tia4 channel_off_floor | at least -50 | mV | -2.731 | fs_hot | -2.731 to -2.384 | four channels, extracted OTA |
-| tia4 channels_function | 0.8 to 1.2 | MOhm | -0.0077 | sf_cold | -0.0077 to 1.114 | four channels, extracted OTA |
-| tia4 channels_power | at most 0.8 |  | 0.7874 | fs_hot | 0.3051 to 0.7874 | four channels, extracted OTA |
-| tia4 alc_full_scale | -10 to 10 | % | 21.55 | fs_hot | -16.11 to 21.55 | DAC with tia_bias, schematic |
-| tia4 alc_monotonic | at least 0.01 | LSB | 0.7114 | sf_cold | 0.7114 to 0.9862 | DAC with tia_bias, schematic |
-| tia4 alc_dnl | at most 0.5 | LSB | 0.3002 | sf_cold | 0.02618 to 0.3002 | DAC with tia_bias, schematic |
+| tia4 crosstalk | at most -60 | dB | -55.06 | slow_cold | -64.34 to -55.06 | four channels, extracted OTA |
+| tia4 channel_off_clamped | at most 10 | mV | -0.1903 | fast_hot | -7.818 to -0.1903 | four channels, extracted OTA |
+| tia4 channel_off_floor | at least -50 | mV | -8.137 | slow_cold | -8.137 to -0.212 | four channels, extracted OTA |
+| tia4 channels_function | 0.8 to 1.2 | MOhm | -0.002756 | sf_cold | -0.002756 to 1.114 | four channels, extracted OTA |
+| tia4 channels_power | at most 0.8 |  | 0.7716 | fs_hot | 0.7181 to 0.7716 | four channels, extracted OTA |
+| tia4 device_voltage_channels | at most 1.95 | V | 1.95 | fast_hot | 1.6 to 1.95 | four channels, extracted OTA |
+| tia4 device_voltage_sleep | at most 1.95 | V | 1.95 | fast_hot | 1.6 to 1.95 | four channels, extracted OTA |
+| tia4 alc_full_scale | -10 to 10 | % | 29.95 | fs_hot | -15.33 to 29.95 | DAC with tia_bias, schematic |
+| tia4 alc_monotonic | at least 0.01 | LSB | 0.8012 | slow_cold | 0.8012 to 0.9902 | DAC with tia_bias, schematic |
+| tia4 alc_dnl | at most 0.5 | LSB | 0.217 | slow_cold | 0.04643 to 0.217 | DAC with tia_bias, schematic |
 
 <!-- end of results table -->
 
-Every MOSFET stays within the kit's 1.95 V rating in every operating point of sleep and of both awake ranges, dark and at full scale, at every corner (`device_voltage`). Over a full-scale wake, averaged over 2 ns, logic edges lift a VDDL node up to 14 mV above the rail at fast_hot and fs_hot, where VDDL is 1.95 V itself, so the two wake rows of the device voltage are out of reach there and stand on the pending list with three recorded attempts.
+Every MOSFET stays within the kit's 1.95 V rating in every operating point of sleep and of both awake ranges, dark and at full scale, at every corner (`device_voltage`). Over a full-scale wake, averaged over 2 ns, logic edges lift a VDDL node up to 14 mV above the rail at fast_hot and fs_hot (the worst 2 ns averages read 1.959 and 1.964 V), where VDDL is 1.95 V itself, so the two wake rows of the device voltage are out of reach there and stand on the pending list with three recorded attempts.
 
-Two more rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.6% at every corner. The four-channel version with its ambient-light DAC is built, but its first sign-off run leaves several rows unmet: the high range at the cold corners, its power-down current at fs_hot, the DAC's full scale under mismatch and the crosstalk at the cold corners. Its .ac, loop and noise benches stop in ngspice, so bandwidth_hi, phase_margin_hi, noise_hi and, at two corners, phase_margin_lo have no figure in the table. All of them stand on the pending list with their figures.
+Two more rows are not met. The reset capture under mismatch is the OTA's own input offset, which the design does not trim. The low range cannot stay strictly monotonic up to twice full scale, because OUT would have to rise above VDDA there, and the saturated output then falls by the photocurrent times the resistance of the output path. Every reading above full scale still stays at or above the full-scale reading (`sweep_overload_lo`). Both are on the pending list with their best figures and reasons, and `doc/failures.rst` keeps the attempts. The model's 1% wake time in the high range, which read 15.3% early at slow_cold with the OTA as first signed off, now agrees within 1.4% at every corner. The four-channel version with its ambient-light DAC is built, but its sign-off run leaves several rows unmet: the high range at the cold corners, its power-down current at fast_hot and fs_hot, the DAC's full scale under mismatch and the crosstalk at the cold corners. Its .ac, loop and noise benches stop in ngspice, so bandwidth_hi, phase_margin_hi, noise_hi and, at fast_hot, phase_margin_lo have no figure in the table. All of them stand on the pending list with their figures.
 
 ## Layout of the OTA
 
@@ -149,7 +154,7 @@ On a fresh machine of the project's kind (ngspice, xschem, Verilator, Icarus Ver
 make test    # the tests alone (pytest on the measurement code, the model and the flow report reader)
 ```
 
-On a clean clone with an empty HOME and the packages already installed, `.ci/run` took 1,667 s of wall time on an 8-core machine that was running other simulations at the same time, with the four-channel configuration the largest part. The replica fault reruns the operating-point row, which carries 30 mismatch samples at every corner.
+On a clean clone with an empty HOME and the packages already installed, `.ci/run` took 3,056 s of wall time on an 8-core machine, with the four-channel configuration the largest part. Its DAC bench sweeps the code over 150 mismatch samples, and with the fixture's limit of 5000 Newton iterations at an operating point its slow points take longest. The replica fault reruns the operating-point row, which carries 30 mismatch samples at every corner.
 
 The user targets run the whole front end at any process corner (tt, ss, ff, sf, fs), temperature from 0 to 70 C and supply from 0.55 to 0.65 V (`VDD=`, default 0.6, and `VDD_LOGIC=`, default 1.8):
 
