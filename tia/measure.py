@@ -372,6 +372,10 @@ def thd(t, v, f0, harmonics=5, t_start=None, periods=None, samples_per_period=25
 
 # noise
 
+# the specification's signal band, Hz
+SIGNAL_BAND = (10.0, 25e3)
+
+
 def noise_rms(f, density, start, stop):
     """rms of a noise density (per rtHz) from start to stop Hz.
 

@@ -15,7 +15,7 @@ R_SHUNT = 1e9
 C_WIRE_IN = 5e-15
 C_SAMPLE = 2e-12
 BOLTZMANN = 1.380649e-23
-NOISE_BAND = (10.0, 25e3)
+NOISE_BAND = measure.SIGNAL_BAND
 # The closed loop is more than five decades down at 10 MHz in both ranges.
 SAMPLE_BAND = (10.0, 1e8)
 OFFSET_DRIFT_START = 12e-6

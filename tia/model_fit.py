@@ -166,7 +166,7 @@ def fit_input_capacitance(f, current, rf, cf, tau, frequency=10e3):
     return capacitance
 
 
-def fit_flicker(f, density, band=(10.0, 25e3)):
+def fit_flicker(f, density, band=measure.SIGNAL_BAND):
     """White level and 1/f corner of a voltage noise density, by least squares on its square."""
     inside = (f >= band[0]) & (f <= band[1])
     if inside.sum() < 4:

@@ -13,7 +13,6 @@ if __package__ in (None, ""):
 from tia import measure  # noqa: E402
 from tia.post_common import input_path, number, report, run  # noqa: E402
 
-BAND = (10.0, 25e3)
 UNITS = {"pa": 1e-12, "na": 1e-9, "nv": 1e-9, "uv": 1e-6, "mv": 1e-3}
 
 
@@ -36,7 +35,8 @@ def main():
                "NAME scales the figure.")
     arguments.add_argument("figures", nargs="+", type=figure, metavar="NAME=FILE",
                            help="a figure and the file of its density (in_rms_na=noise.dat)")
-    arguments.add_argument("--band", nargs=2, type=number, default=BAND, metavar=("START", "STOP"),
+    arguments.add_argument("--band", nargs=2, type=number, default=measure.SIGNAL_BAND,
+                           metavar=("START", "STOP"),
                            help="band in Hz (default 10 25k)")
     options = arguments.parse_args()
 
